@@ -1,0 +1,142 @@
+namespace eval ::suture::recipe {
+    variable cell {}
+}
+
+# RECIPE COMMANDS
+proc ::suture::recipe::define_cell {name args} {
+    variable cell
+    set options [dict merge {-kit sky130_fd_sc_hd -footprint {} -ports {}} $args]
+    set cell [dict create name $name kit [dict get $options -kit] \
+        footprint [dict get $options -footprint] ports [dict get $options -ports] \
+        pins {} pin_order {} pg_pins {} storage {} arcs {} arc_order {}]
+}
+
+proc ::suture::recipe::define_pg_pin {name type} {
+    variable cell
+    if {$type ni {primary_power primary_ground nwell pwell}} {
+        error "pg_pin $name: unknown pg_type \"$type\""
+    }
+    dict set cell pg_pins $name $type
+}
+
+proc ::suture::recipe::define_pin {name args} {
+    variable cell
+    set pin [dict create direction {}]
+    foreach {option value} $args {
+        switch -- $option {
+            -direction { dict set pin direction $value }
+            -clock { dict set pin clock $value }
+            -function { dict set pin function $value }
+            -max_load { dict set pin max_capacitance [::suture::si_value $value] }
+            default { error "pin $name: unknown option $option" }
+        }
+    }
+    if {[dict get $pin direction] ni {input output}} {
+        error "pin $name: direction must be input or output"
+    }
+    dict set cell pins $name $pin
+    dict lappend cell pin_order $name
+}
+
+proc ::suture::recipe::define_ff {state inverted args} {
+    variable cell
+    dict set cell storage [dict create kind ff names [list $state $inverted] {*}[string map {- {}} $args]]
+}
+
+# One arc is one or more deck jobs; a constraint arc is searched once for each data edge.
+proc ::suture::recipe::define_arc {name args} {
+    variable cell
+    set arc [dict create side {}]
+    foreach {option value} $args {
+        switch -- $option {
+            -kind - -type - -related - -pin - -output - -criterion - -sense - -side - -pins {
+                dict set arc [string range $option 1 end] $value
+            }
+            default { error "arc $name: unknown option $option" }
+        }
+    }
+    foreach required {kind} {
+        if {![dict exists $arc $required]} {
+            error "arc $name: -$required is missing"
+        }
+    }
+    switch -- [dict get $arc kind] {
+        delay {
+            foreach required {type related pin sense} {
+                if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
+            }
+        }
+        constraint {
+            foreach required {type related pin output criterion} {
+                if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
+            }
+            if {[dict get $arc criterion] ni {pushout}} {
+                error "arc $name: criterion [dict get $arc criterion] is not built"
+            }
+        }
+        capacitance {
+            if {![dict exists $arc pins]} { error "arc $name: -pins is missing" }
+        }
+        default { error "arc $name: unknown kind [dict get $arc kind]" }
+    }
+    dict set cell arcs $name $arc
+    dict lappend cell arc_order $name
+}
+
+# LOADING
+proc ::suture::recipe::load {path} {
+    variable cell
+    if {![file readable $path]} {
+        error "$path: cell recipe not found"
+    }
+    set cell {}
+    set interpreter [interp create -safe]
+    try {
+        foreach command {define_cell define_pg_pin define_pin define_ff define_arc} {
+            interp alias $interpreter $command {} ::suture::recipe::$command
+        }
+        interp alias $interpreter si {} ::suture::si_value
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$interpreter eval $text} message]} {
+            error "$path: $message"
+        }
+    } finally {
+        interp delete $interpreter
+    }
+    if {$cell eq {}} {
+        error "$path: no define_cell"
+    }
+    return $cell
+}
+
+proc ::suture::recipe::path {root cellname} {
+    return [file join $root cells $cellname.tcl]
+}
+
+# Jobs of one arc: a delay or capacitance arc is one deck, a constraint arc one deck per data edge.
+proc ::suture::recipe::jobs {cell} {
+    set jobs {}
+    foreach name [dict get $cell arc_order] {
+        set arc [dict get $cell arcs $name]
+        if {[dict get $arc kind] eq "constraint"} {
+            foreach edge {rise fall} {
+                lappend jobs ${name}_$edge
+            }
+        } else {
+            lappend jobs $name
+        }
+    }
+    return $jobs
+}
+
+proc ::suture::recipe::job_arc {cell job} {
+    if {[dict exists $cell arcs $job]} {
+        return [list $job {}]
+    }
+    if {[regexp {^(.*)_(rise|fall)$} $job -> name edge] && [dict exists $cell arcs $name]} {
+        return [list $name $edge]
+    }
+    error "[dict get $cell name]: no arc for job $job"
+}

@@ -1,0 +1,29 @@
+package require Tcl 8.6
+
+namespace eval ::suture {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# LOAD ORDER
+foreach part {
+    util.tcl
+    liberty/header.tcl
+    liberty/lookup.tcl
+    liberty/writer.tcl
+    spice/extract.tcl
+    spice/deck.tcl
+    spice/run.tcl
+    spice/logread.tcl
+    char/search.tcl
+    char/recipe.tcl
+    char/assemble.tcl
+    char/commands.tcl
+} {
+    set path [file join [file dirname [info script]] $part]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset part path
+
+package provide suture 0.1

@@ -1,0 +1,45 @@
+namespace eval ::suture {
+    namespace export si_value format_si read_dict_file write_dict_file fail
+}
+
+# ENGINEERING NUMBERS
+proc ::suture::si_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?([a-z]*)\s*$} $text -> number prefix unit]} {
+        error "not a number: \"$text\""
+    }
+    if {$prefix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scale [string tolower $prefix]]}]
+}
+
+proc ::suture::format_si {value} {
+    return [format %.6g $value]
+}
+
+# DICT FILES
+proc ::suture::read_dict_file {path} {
+    if {![file readable $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}]} {
+        error "$path: not a Tcl dict"
+    }
+    return $text
+}
+
+# Write through a temporary name so that a failed job never leaves a partial result behind.
+proc ::suture::write_dict_file {path data} {
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    dict for {key value} $data {
+        puts $channel [list $key $value]
+    }
+    close $channel
+    file rename -force $temporary $path
+}
