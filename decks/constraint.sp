@@ -1,0 +1,323 @@
+* suture constraint search @CELL@ @JOB@ @CORNER@
+@MODELS@
+.include "@NETLIST@"
+.temp @TEMPERATURE@
+.option @OPTIONS@
+
+.param vdd=@VDD@
+.param ramp_related=1e-11 ramp_constrained=1e-11 half=5e-9 offset=0 load=@LOAD@
+.param t1='ramp_related/2 + ramp_constrained + 10e-12'
+.param period='2*half'
+.param quarter='half/2'
+
+* CLOCK
+* Four active edges with their 50% points at t1 + k*period; each high phase lasts a half period.
+Vrelated related 0 pwl(0 @RELATED_LOW@
++ 't1-ramp_related/2' @RELATED_LOW@ 't1+ramp_related/2' @RELATED_HIGH@
++ 't1+half-ramp_related/2' @RELATED_HIGH@ 't1+half+ramp_related/2' @RELATED_LOW@
++ 't1+period-ramp_related/2' @RELATED_LOW@ 't1+period+ramp_related/2' @RELATED_HIGH@
++ 't1+period+half-ramp_related/2' @RELATED_HIGH@ 't1+period+half+ramp_related/2' @RELATED_LOW@
++ 't1+2*period-ramp_related/2' @RELATED_LOW@ 't1+2*period+ramp_related/2' @RELATED_HIGH@
++ 't1+2*period+half-ramp_related/2' @RELATED_HIGH@ 't1+2*period+half+ramp_related/2' @RELATED_LOW@
++ 't1+3*period-ramp_related/2' @RELATED_LOW@ 't1+3*period+ramp_related/2' @RELATED_HIGH@
++ 't1+3*period+half-ramp_related/2' @RELATED_HIGH@ 't1+3*period+half+ramp_related/2' @RELATED_LOW@)
+
+* DATA
+@DATA_SOURCE@
+
+* SIDE INPUTS AND SUPPLIES
+@SUPPLIES@
+@SIDE_SOURCES@
+
+* CELL AND LOAD
+@INSTANCE@
+Cload output 0 'load'
+
+.control
+set num_threads=1
+@INDEX_VECTORS@
+let vdd = @VDD@
+let limit = @PUSHOUT@
+let resolution = @RESOLUTION@
+let max_iterations = @MAX_ITERATIONS@
+let max_widenings = @MAX_WIDENINGS@
+let settle_band = @SETTLE_BAND@
+let settle_margin = @SETTLE_MARGIN@
+let settle_guess = @SETTLE_GUESS@
+let tstep = @TSTEP@
+let v_out = vdd*@OUTPUT_THRESHOLD@
+let direction = @OUTPUT_DIRECTION@
+let test_sign = @TEST_SIGN@
+let frame_previous = @FRAME_PREVIOUS@
+let ramp_factor = @RAMP_FACTOR@
+* Loop state lives in the const plot; each transient's measures live in its own plot and go
+* with destroy all, so ngspice holds one plot at a time.
+let verdict = 0
+let settle = 0
+let half_point = 0
+let trial = 0
+let low = 0
+let high = 0
+let i = 0
+while i < index_1_count
+  let slew_related = index_1[i]
+  let ramp_r = slew_related*ramp_factor
+  let slew_first = index_2[0]
+  let ramp_c = slew_first*ramp_factor
+
+  * SETTLING RUN
+  * One run per clock slew with a generous half period sizes the half periods of the row
+  * from how long the output takes to come within the settle band of its rail.
+  let half_probe = ramp_r + 2*ramp_c + settle_guess
+  alterparam ramp_related = $&ramp_r
+  alterparam ramp_constrained = $&ramp_c
+  alterparam half = $&half_probe
+  alterparam offset = $&half_probe
+  reset
+  let t1 = ramp_r/2 + ramp_c + 10e-12
+  let tstop_probe = t1 + 5*half_probe
+  let tstep_probe = tstep*4
+  tran $&tstep_probe $&tstop_probe
+  let probe_2 = t1 + 2*half_probe - ramp_r/2
+  let probe_3 = t1 + 4*half_probe - ramp_r/2
+  let band_low = vdd*settle_band
+  let band_high = vdd*(1 - settle_band)
+  let settled_2 = -1
+  let settled_3 = -1
+  if direction > 0
+    meas tran settled_2 when v(output)=$&band_high rise=1 from=$&probe_2
+    meas tran settled_3 when v(output)=$&band_low fall=1 from=$&probe_3
+  else
+    meas tran settled_2 when v(output)=$&band_low fall=1 from=$&probe_2
+    meas tran settled_3 when v(output)=$&band_high rise=1 from=$&probe_3
+  end
+  if settled_2 < 0
+    echo "suture error row $&i output never reached its rail after edge 2 of the settling run"
+    quit 1
+  end
+  if settled_3 < 0
+    echo "suture error row $&i output never reached its rail after edge 3 of the settling run"
+    quit 1
+  end
+  let settle = settled_2 - probe_2
+  if settled_3 - probe_3 > settle
+    let settle = settled_3 - probe_3
+  end
+  destroy all
+  setplot const
+
+  let j = 0
+  while j < index_2_count
+    let slew_constrained = index_2[j]
+    let ramp_c = slew_constrained*ramp_factor
+    let half_point = ramp_r + 2*ramp_c + settle*settle_margin
+    let half_point = ceil(half_point/10e-12)*10e-12
+    @HALF_OVERRIDE@
+    let t1 = ramp_r/2 + ramp_c + 10e-12
+    let t2 = t1 + 2*half_point
+    let t4 = t1 + 6*half_point
+    let t5 = t1 + 8*half_point
+    let before_2 = t2 - ramp_r/2
+    let before_4 = t4 - ramp_r/2
+    let hold_end = t5 - ramp_r/2 - tstep
+    let tstop = t5 - ramp_r/2
+    let frame_low = t1 + 2*half_point*frame_previous + half_point/2 + ramp_c
+    let frame_high = t5 - ramp_r/2 - ramp_c/2
+    let slew_related_ps = slew_related*1e12
+    let slew_constrained_ps = slew_constrained*1e12
+    let half_ps = half_point*1e12
+    let settle_ps = settle*1e12
+    echo "suture point $&i $&j slew_related_ps $&slew_related_ps slew_constrained_ps $&slew_constrained_ps half_ps $&half_ps settle_ps $&settle_ps"
+    alterparam ramp_related = $&ramp_r
+    alterparam ramp_constrained = $&ramp_c
+    alterparam half = $&half_point
+
+    * SEARCH
+    let low = -half_point
+    let high = half_point
+    let n = 0
+    let widenings = 0
+    let low_done = 0
+    let high_done = 0
+    let low_pass = 0
+    let high_pass = 0
+    let finished = 0
+    while finished = 0
+      let at_end = 1
+      if low_done = 0
+        let trial = low
+      else
+        if high_done = 0
+          let trial = high
+        else
+          let trial = (low + high)/2
+          let at_end = 0
+        end
+      end
+      if n >= max_iterations
+        echo "suture error point $&i $&j iteration cap of $&max_iterations reached"
+        quit 1
+      end
+
+      * FRAME CHECK
+      * The test data edge must stay clear of its neighbours; a widening that leaves the
+      * four-edge frame fails the job rather than simulate another sequence.
+      let t_test = t4 - trial*test_sign
+      if t_test < frame_low
+        echo "suture error point $&i $&j offset outside the four-edge frame"
+        quit 1
+      end
+      if t_test > frame_high
+        echo "suture error point $&i $&j offset outside the four-edge frame"
+        quit 1
+      end
+
+      alterparam offset = $&trial
+      reset
+      tran $&tstep $&tstop
+
+      * SETTLE CHECKS
+      let q_before_2 = -1
+      let q_before_4 = -1
+      meas tran q_before_2 find v(output) at=$&before_2
+      meas tran q_before_4 find v(output) at=$&before_4
+      let away_2 = q_before_2/vdd
+      let away_4 = q_before_4/vdd
+      if direction < 0
+        let away_2 = 1 - away_2
+        let away_4 = 1 - away_4
+      end
+      if abs(away_2) > settle_band
+        echo "suture error point $&i $&j output not settled before edge 2"
+        quit 1
+      end
+      if abs(away_4) > settle_band
+        echo "suture error point $&i $&j output not settled before edge 4"
+        quit 1
+      end
+
+      * REFERENCE
+      let t_reference = -1
+      if direction > 0
+        meas tran t_reference when v(output)=$&v_out rise=1 from=$&before_2
+      else
+        meas tran t_reference when v(output)=$&v_out fall=1 from=$&before_2
+      end
+      if t_reference < 0
+        echo "suture error point $&i $&j reference measure failed"
+        quit 1
+      end
+      let reference = t_reference - t2
+
+      * CAPTURE
+      * Capture figures start as sentinels, so a measure that fails leaves a failed capture.
+      let t_capture = -1
+      let t_rail = -1
+      let q_worst = vdd*(1 - direction)/2
+      let rail_high = vdd*0.9
+      let rail_low = vdd*0.1
+      if direction > 0
+        meas tran t_capture when v(output)=$&v_out rise=1 from=$&before_4
+        meas tran t_rail when v(output)=$&rail_high rise=1 from=$&before_4
+      else
+        meas tran t_capture when v(output)=$&v_out fall=1 from=$&before_4
+        meas tran t_rail when v(output)=$&rail_low fall=1 from=$&before_4
+      end
+      if t_rail > 0
+        if direction > 0
+          meas tran q_worst min v(output) from=$&t_rail to=$&hold_end
+        else
+          meas tran q_worst max v(output) from=$&t_rail to=$&hold_end
+        end
+      end
+      let excursion = q_worst/vdd
+      if direction > 0
+        let excursion = 1 - excursion
+      end
+      let capture = -1
+      if t_capture > 0
+        let capture = t_capture - t4
+      end
+
+      * VERDICT
+      let verdict = 1
+      if capture < 0
+        let verdict = 0
+      end
+      if capture > reference*limit
+        let verdict = 0
+      end
+      if excursion >= 0.5
+        let verdict = 0
+      end
+      let trial_ps = trial*1e12
+      let reference_ps = reference*1e12
+      let capture_ps = -1
+      if capture >= 0
+        let capture_ps = capture*1e12
+      end
+      echo "suture iteration $&i $&j $&n offset_ps $&trial_ps reference_ps $&reference_ps capture_ps $&capture_ps excursion $&excursion verdict $&verdict"
+      destroy all
+      setplot const
+      let n = n + 1
+
+      * BRACKET
+      if at_end = 1
+        if low_done = 0
+          let low_done = 1
+          let low_pass = verdict
+        else
+          let high_done = 1
+          let high_pass = verdict
+        end
+        if low_done = 1
+          if high_done = 1
+            if low_pass > high_pass
+              echo "suture error point $&i $&j the low end passes and the high end fails"
+              quit 1
+            end
+            if low_pass = high_pass
+              if widenings >= max_widenings
+                echo "suture error point $&i $&j no boundary after $&widenings widenings"
+                quit 1
+              end
+              let width = high - low
+              let widenings = widenings + 1
+              if high_pass = 1
+                let low = low - width
+                let low_done = 0
+              else
+                let high = high + width
+                let high_done = 0
+              end
+            end
+          end
+        end
+      else
+        if verdict = 1
+          let high = trial
+        else
+          let low = trial
+        end
+      end
+      if low_done = 1
+        if high_done = 1
+          if low_pass < high_pass
+            if high - low <= resolution
+              let finished = 1
+            end
+          end
+        end
+      end
+    end
+    let low_ps = low*1e12
+    let high_ps = high*1e12
+    echo "suture bracket $&i $&j low_ps $&low_ps high_ps $&high_ps iterations $&n widenings $&widenings"
+    let j = j + 1
+  end
+  let i = i + 1
+end
+echo "suture end"
+quit 0
+.endc
+.end

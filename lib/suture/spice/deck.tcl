@@ -1,0 +1,231 @@
+namespace eval ::suture::spice {
+    variable settings {
+        pushout 1.10
+        resolution 1e-12
+        max_iterations 24
+        max_widenings 4
+        settle_band 0.001
+        settle_margin 1.25
+        settle_guess 5e-9
+        tstep 2e-12
+        delay_tstep 1e-12
+        constraint_load 0.5e-15
+        options {reltol=1e-4 method=gear}
+    }
+}
+
+# TEMPLATES
+proc ::suture::spice::template_path {root name} {
+    set path [file join $root decks $name.sp]
+    if {![file readable $path]} {
+        error "$path: deck template not found"
+    }
+    return $path
+}
+
+proc ::suture::spice::fill_template {path map} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    dict for {key value} $map {
+        lappend pairs @$key@ $value
+    }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z_0-9]+@} $text left]} {
+        error "$path: placeholder $left is not filled"
+    }
+    return $text
+}
+
+proc ::suture::spice::spiceinit {} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+# NUMBERS
+# Times and capacitances go into decks as plain SI numbers with enough digits for 0.01 ps.
+proc ::suture::spice::number {value} {
+    return [format %.9g $value]
+}
+
+# A vector of one element reads as a scalar in ngspice and cannot be indexed, so every index
+# vector holds at least two elements and its length is passed separately.
+proc ::suture::spice::index_vectors {name values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "index $name is empty"
+    }
+    set padded $values
+    if {$count == 1} {
+        lappend padded [lindex $values 0]
+    }
+    set lines [list "let $name = unitvec([llength $padded])" "let ${name}_count = $count"]
+    set k 0
+    foreach value $padded {
+        lappend lines "let $name\[$k\] = [number $value]"
+        incr k
+    }
+    return [join $lines \n]
+}
+
+# CIRCUIT PIECES
+proc ::suture::spice::models_line {corner} {
+    return ".lib \"[dict get $corner models]\" [dict get $corner process]"
+}
+
+proc ::suture::spice::supplies {cell corner} {
+    set lines {}
+    dict for {pin type} [dict get $cell pg_pins] {
+        set node [string tolower $pin]
+        switch -- $type {
+            primary_power - nwell { set level [dict get $corner vdd] }
+            primary_ground - pwell { set level 0 }
+        }
+        lappend lines "V$node $node 0 $level"
+    }
+    return [join $lines \n]
+}
+
+# Pins are renamed to the roles of the deck: related, constrained, output; side inputs keep
+# their own names and get DC sources.
+proc ::suture::spice::instance {cell roles} {
+    set nodes {}
+    foreach port [dict get $cell ports] {
+        if {[dict exists $roles $port]} {
+            lappend nodes [dict get $roles $port]
+        } elseif {[dict exists $cell pg_pins $port]} {
+            lappend nodes [string tolower $port]
+        } elseif {[dict exists $cell pins $port]} {
+            lappend nodes [string tolower $port]
+        } else {
+            error "[dict get $cell name]: port $port is neither a pin nor a pg_pin"
+        }
+    }
+    return "Xcell [join $nodes] [dict get $cell name]"
+}
+
+proc ::suture::spice::side_sources {cell corner roles side} {
+    set lines {}
+    dict for {pin value} $side {
+        if {$value ni {0 1}} {
+            error "[dict get $cell name]: side input $pin must be 0 or 1"
+        }
+        set node [string tolower $pin]
+        lappend lines "Vside_$node $node 0 [expr {$value * [dict get $corner vdd]}]"
+    }
+    foreach pin [dict get $cell pin_order] {
+        set direction [dict get $cell pins $pin direction]
+        if {$direction eq "input" && ![dict exists $roles $pin] && ![dict exists $side $pin]} {
+            error "[dict get $cell name]: input $pin has no role and no side state"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::suture::spice::ramp_factor {header} {
+    return [::suture::liberty::full_ramp $header 1.0]
+}
+
+# CONSTRAINT DATA WAVEFORM
+# Non-test data edges sit a quarter period after each active edge. Setup moves the data to
+# its captured level at t4 - offset; hold moves it away from the captured level at t4 + offset.
+proc ::suture::spice::constraint_data {type edge vdd} {
+    set final [expr {$edge eq "rise" ? 1 : 0}]
+    switch -- $type {
+        setup_rising {
+            set levels [list [expr {1 - $final}] $final [expr {1 - $final}]]
+            set test_time {t1+3*period-offset}
+        }
+        hold_rising {
+            set levels [list $final [expr {1 - $final}] $final [expr {1 - $final}]]
+            set test_time {t1+3*period+offset}
+        }
+        default {
+            error "constraint type $type is not built"
+        }
+    }
+    set points [list 0 [expr {[lindex $levels 0] * $vdd}]]
+    set level [lindex $levels 0]
+    set times {}
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        lappend times "t1+[expr {$k - 1}]*period+quarter"
+    }
+    lappend times $test_time
+    foreach centre $times {
+        set next [expr {1 - $level}]
+        lappend points '$centre-ramp_constrained/2' [expr {$level * $vdd}] \
+            '$centre+ramp_constrained/2' [expr {$next * $vdd}]
+        set level $next
+    }
+    set text "Vconstrained constrained 0 pwl("
+    set line {}
+    foreach {time value} $points {
+        lappend line "$time $value"
+    }
+    return "$text[join $line "\n+ "])"
+}
+
+proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
+    variable settings
+    set options [dict merge $settings $args]
+    set header [dict get $corner header]
+    set vdd [dict get $corner vdd]
+    set type [dict get $arc type]
+    set final_rise [expr {$edge eq "rise"}]
+    switch -- $type {
+        setup_rising {
+            set direction [expr {$final_rise ? 1 : -1}]
+            set test_sign 1
+            set frame_previous 1
+        }
+        hold_rising {
+            set direction [expr {$final_rise ? -1 : 1}]
+            set test_sign -1
+            set frame_previous 2
+        }
+        default {
+            error "constraint type $type is not built"
+        }
+    }
+    set roles [dict create [dict get $arc related] related [dict get $arc pin] constrained \
+        [dict get $arc output] output]
+    set override {}
+    if {[dict exists $options half_period]} {
+        set override "let half_point = [number [dict get $options half_period]]"
+    }
+    set thresholds [dict get $header thresholds]
+    set output_threshold [expr {[dict get $thresholds [expr {$direction > 0 ? "output_rise" : "output_fall"}]] / 100.0}]
+    set map [dict create \
+        CELL [dict get $cell name] \
+        JOB [dict get $arc name]_$edge \
+        CORNER [dict get $corner name] \
+        MODELS [models_line $corner] \
+        NETLIST $netlist \
+        TEMPERATURE [dict get $corner temperature] \
+        OPTIONS [dict get $options options] \
+        VDD $vdd \
+        LOAD [number [dict get $options constraint_load]] \
+        RELATED_LOW 0 \
+        RELATED_HIGH $vdd \
+        DATA_SOURCE [constraint_data $type $edge $vdd] \
+        SUPPLIES [supplies $cell $corner] \
+        SIDE_SOURCES [side_sources $cell $corner $roles [dict get $arc side]] \
+        INSTANCE [instance $cell $roles] \
+        INDEX_VECTORS [join [list [index_vectors index_1 [dict get $options index_1]] \
+            [index_vectors index_2 [dict get $options index_2]]] \n] \
+        PUSHOUT [dict get $options pushout] \
+        RESOLUTION [number [dict get $options resolution]] \
+        MAX_ITERATIONS [dict get $options max_iterations] \
+        MAX_WIDENINGS [dict get $options max_widenings] \
+        SETTLE_BAND [dict get $options settle_band] \
+        SETTLE_MARGIN [dict get $options settle_margin] \
+        SETTLE_GUESS [number [dict get $options settle_guess]] \
+        TSTEP [number [dict get $options tstep]] \
+        OUTPUT_THRESHOLD $output_threshold \
+        OUTPUT_DIRECTION $direction \
+        TEST_SIGN $test_sign \
+        FRAME_PREVIOUS $frame_previous \
+        RAMP_FACTOR [number [ramp_factor $header]] \
+        HALF_OVERRIDE $override]
+    return [fill_template [template_path $root constraint] $map]
+}
