@@ -10,6 +10,7 @@ foreach part {
     liberty/header.tcl
     liberty/lookup.tcl
     liberty/writer.tcl
+    liberty/lef.tcl
     spice/extract.tcl
     spice/deck.tcl
     spice/run.tcl

@@ -1,0 +1,652 @@
+namespace eval ::suture::char {
+    variable delay_tables {cell_rise rise_transition cell_fall fall_transition}
+    variable header_complex {capacitive_load_unit technology library_features}
+    variable header_written {technology delay_model voltage_map default_operating_conditions operating_conditions}
+}
+
+# RESULT FILES
+proc ::suture::char::result_path {folder job} {
+    return [file join $folder $job result.tcl]
+}
+
+proc ::suture::char::require {result path args} {
+    foreach key $args {
+        if {![dict exists $result $key]} {
+            error "$path: no $key"
+        }
+    }
+}
+
+proc ::suture::char::expect {result path key expected} {
+    require $result $path $key
+    if {[dict get $result $key] ne $expected} {
+        error "$path: $key is \"[dict get $result $key]\", expected \"$expected\""
+    }
+}
+
+proc ::suture::char::load_result {folder cell corner job} {
+    set path [result_path $folder $job]
+    set result [::suture::read_dict_file $path]
+    expect $result $path cell [dict get $cell name]
+    expect $result $path corner [dict get $corner name]
+    expect $result $path job $job
+    return $result
+}
+
+# Every job of an arc must have its file: an arc is written whole or not at all.
+proc ::suture::char::arc_results {folder cell corner name} {
+    set single [dict create arcs [dict create $name [dict get $cell arcs $name]] arc_order [list $name]]
+    set finished {}
+    set missing {}
+    foreach job [::suture::recipe::jobs $single] {
+        if {[file exists [result_path $folder $job]]} {
+            lappend finished $job
+        } else {
+            lappend missing [result_path $folder $job]
+        }
+    }
+    if {[llength $missing] > 0} {
+        set detail "no result file [join $missing {, }]"
+        if {[llength $finished] > 0} {
+            append detail " (only job [join $finished {, }] has one)"
+        }
+        error "[dict get $cell name] arc $name: $detail"
+    }
+    set results {}
+    foreach job $finished {
+        dict set results $job [load_result $folder $cell $corner $job]
+    }
+    return $results
+}
+
+# UNITS
+proc ::suture::char::to_units {values unit} {
+    lmap value $values {expr {$value / $unit}}
+}
+
+proc ::suture::char::rows_to_units {rows unit} {
+    lmap row $rows {to_units $row $unit}
+}
+
+proc ::suture::char::header_unit {corner name} {
+    set units [dict get $corner header units]
+    if {![dict exists $units $name]} {
+        error "corner [dict get $corner name]: header has no $name unit"
+    }
+    return [dict get $units $name]
+}
+
+# TABLES
+proc ::suture::char::checked_table {path name index_1 index_2 rows} {
+    if {[catch {::suture::liberty::check_table $index_1 $index_2 $rows} message]} {
+        error "$path: $name: $message"
+    }
+}
+
+proc ::suture::char::template_name {prefix index_1 index_2} {
+    return ${prefix}_template_[llength $index_1]x[llength $index_2]
+}
+
+proc ::suture::char::placeholders {count} {
+    set values {}
+    for {set point 1} {$point <= $count} {incr point} {
+        lappend values $point
+    }
+    return $values
+}
+
+proc ::suture::char::table_group {type template index_1 index_2 rows} {
+    return [::suture::liberty::group $type [list [::suture::liberty::quoted $template]] \
+        [::suture::liberty::index index_1 $index_1] \
+        [::suture::liberty::index index_2 $index_2] \
+        [::suture::liberty::table_values $rows]]
+}
+
+# DELAY ARC
+proc ::suture::char::delay_timing {name arc result path corner} {
+    variable delay_tables
+    expect $result $path kind delay
+    expect $result $path arc $name
+    expect $result $path timing_type [dict get $arc type]
+    expect $result $path related_pin [dict get $arc related]
+    expect $result $path pin [dict get $arc pin]
+    expect $result $path timing_sense [dict get $arc sense]
+    require $result $path index_1 index_2 values
+    set index_1 [dict get $result index_1]
+    set index_2 [dict get $result index_2]
+    set time [header_unit $corner time]
+    set capacitance [header_unit $corner capacitance]
+    set template [template_name delay $index_1 $index_2]
+    set node [list timing {} \
+        [::suture::liberty::simple related_pin [::suture::liberty::quoted [dict get $arc related]]] \
+        [::suture::liberty::simple timing_type [::suture::liberty::quoted [dict get $arc type]]] \
+        [::suture::liberty::simple timing_sense [::suture::liberty::quoted [dict get $arc sense]]]]
+    foreach table $delay_tables {
+        if {![dict exists $result values $table]} {
+            error "$path: no $table table"
+        }
+        set rows [dict get $result values $table]
+        checked_table $path $table $index_1 $index_2 $rows
+        lappend node [table_group $table $template [to_units $index_1 $time] \
+            [to_units $index_2 $capacitance] [rows_to_units $rows $time]]
+    }
+    set definition [dict create variable_1 input_net_transition variable_2 total_output_net_capacitance \
+        index_1 [placeholders [llength $index_1]] index_2 [placeholders [llength $index_2]]]
+    return [dict create node [::suture::liberty::group {*}$node] templates [dict create $template $definition]]
+}
+
+# CONSTRAINT ARC
+# The rise_constraint comes from the job of the rising data edge and the fall_constraint from the
+# falling one; each result also names its edge, and the two must agree.
+proc ::suture::char::constraint_timing {name arc results corner folder} {
+    set time [header_unit $corner time]
+    set node [list timing {} \
+        [::suture::liberty::simple related_pin [::suture::liberty::quoted [dict get $arc related]]] \
+        [::suture::liberty::simple timing_type [::suture::liberty::quoted [dict get $arc type]]]]
+    set templates {}
+    foreach edge {rise fall} {
+        set job ${name}_$edge
+        set result [dict get $results $job]
+        set path [result_path $folder $job]
+        expect $result $path kind constraint
+        expect $result $path arc $name
+        expect $result $path timing_type [dict get $arc type]
+        expect $result $path related_pin [dict get $arc related]
+        expect $result $path pin [dict get $arc pin]
+        expect $result $path edge $edge
+        require $result $path index_1 index_2 values
+        set index_1 [dict get $result index_1]
+        set index_2 [dict get $result index_2]
+        set rows [dict get $result values]
+        checked_table $path values $index_1 $index_2 $rows
+        set template [template_name constraint $index_1 $index_2]
+        dict set templates $template [dict create \
+            variable_1 related_pin_transition variable_2 constrained_pin_transition \
+            index_1 [placeholders [llength $index_1]] index_2 [placeholders [llength $index_2]]]
+        lappend node [table_group ${edge}_constraint $template [to_units $index_1 $time] \
+            [to_units $index_2 $time] [rows_to_units $rows $time]]
+    }
+    return [dict create node [::suture::liberty::group {*}$node] templates $templates]
+}
+
+# CAPACITANCE ARC
+proc ::suture::char::pin_capacitances {name arc result path} {
+    expect $result $path kind capacitance
+    expect $result $path arc $name
+    require $result $path values
+    set capacitances {}
+    foreach pin [dict get $arc pins] {
+        foreach key {rise_capacitance fall_capacitance} {
+            if {![dict exists $result values $pin $key]} {
+                error "$path: no $key for pin $pin"
+            }
+            set value [dict get $result values $pin $key]
+            if {![::suture::liberty::is_number $value] || $value <= 0} {
+                error "$path: $key of pin $pin is \"$value\", not a positive number"
+            }
+            dict set capacitances $pin $key $value
+        }
+    }
+    return $capacitances
+}
+
+# PG PINS
+proc ::suture::char::pg_pin_of_type {cell type} {
+    set names {}
+    dict for {name pg_type} [dict get $cell pg_pins] {
+        if {$pg_type eq $type} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] > 1} {
+        error "[dict get $cell name]: more than one $type pg_pin ([join $names {, }])"
+    }
+    return [lindex $names 0]
+}
+
+proc ::suture::char::pg_pin_groups {cell} {
+    set bias [dict create primary_power [pg_pin_of_type $cell nwell] \
+        primary_ground [pg_pin_of_type $cell pwell]]
+    set groups {}
+    dict for {name pg_type} [dict get $cell pg_pins] {
+        set items [list [::suture::liberty::simple pg_type [::suture::liberty::quoted $pg_type]]]
+        if {$pg_type in {nwell pwell}} {
+            lappend items [::suture::liberty::simple physical_connection [::suture::liberty::quoted device_layer]]
+        }
+        if {[dict exists $bias $pg_type] && [dict get $bias $pg_type] ne {}} {
+            lappend items [::suture::liberty::simple related_bias_pin \
+                [::suture::liberty::quoted [dict get $bias $pg_type]]]
+        }
+        lappend items [::suture::liberty::simple voltage_name [::suture::liberty::quoted $name]]
+        lappend groups [::suture::liberty::group pg_pin [list [::suture::liberty::quoted $name]] {*}$items]
+    }
+    return $groups
+}
+
+# STORAGE
+proc ::suture::char::storage_group {cell} {
+    set storage [dict get $cell storage]
+    if {[dict size $storage] == 0} {
+        return {}
+    }
+    set names [lmap name [dict get $storage names] {::suture::liberty::quoted $name}]
+    set items {}
+    dict for {key value} $storage {
+        if {$key ni {kind names}} {
+            lappend items [::suture::liberty::simple $key [::suture::liberty::quoted $value]]
+        }
+    }
+    return [list [::suture::liberty::group [dict get $storage kind] $names {*}$items]]
+}
+
+# CELL
+proc ::suture::char::assemble_cell {cell corner results area} {
+    set cellname [dict get $cell name]
+    set power [pg_pin_of_type $cell primary_power]
+    set ground [pg_pin_of_type $cell primary_ground]
+    if {$power eq {} || $ground eq {}} {
+        error "$cellname: a primary_power and a primary_ground pg_pin are needed"
+    }
+    set capacitance_unit [header_unit $corner capacitance]
+
+    # Arcs
+    set timings {}
+    set capacitances {}
+    set templates {}
+    foreach name [dict get $cell arc_order] {
+        set arc [dict get $cell arcs $name]
+        set arc_files [arc_results $results $cell $corner $name]
+        switch -- [dict get $arc kind] {
+            delay {
+                set built [delay_timing $name $arc [dict get $arc_files $name] \
+                    [result_path $results $name] $corner]
+            }
+            constraint {
+                set built [constraint_timing $name $arc $arc_files $corner $results]
+            }
+            capacitance {
+                set measured [pin_capacitances $name $arc [dict get $arc_files $name] [result_path $results $name]]
+                set capacitances [dict merge $capacitances $measured]
+                continue
+            }
+        }
+        set pin [dict get $arc pin]
+        if {![dict exists $cell pins $pin]} {
+            error "$cellname arc $name: pin $pin is not a pin of the cell"
+        }
+        dict lappend timings $pin [dict get $built node]
+        set templates [dict merge $templates [dict get $built templates]]
+    }
+
+    # Pins
+    set pin_groups {}
+    foreach pin [dict get $cell pin_order] {
+        set definition [dict get $cell pins $pin]
+        set direction [dict get $definition direction]
+        set items [list [::suture::liberty::simple direction [::suture::liberty::quoted $direction]]]
+        if {[dict exists $definition clock]} {
+            lappend items [::suture::liberty::simple clock [::suture::liberty::quoted [dict get $definition clock]]]
+        }
+        if {$direction eq "input"} {
+            if {![dict exists $capacitances $pin]} {
+                error "$cellname: input pin $pin has no capacitance arc"
+            }
+            set rise [expr {[dict get $capacitances $pin rise_capacitance] / $capacitance_unit}]
+            set fall [expr {[dict get $capacitances $pin fall_capacitance] / $capacitance_unit}]
+            lappend items \
+                [::suture::liberty::simple capacitance [::suture::liberty::number [expr {($rise + $fall) / 2.0}]]] \
+                [::suture::liberty::simple rise_capacitance [::suture::liberty::number $rise]] \
+                [::suture::liberty::simple fall_capacitance [::suture::liberty::number $fall]]
+        }
+        if {[dict exists $definition function]} {
+            lappend items [::suture::liberty::simple function [::suture::liberty::quoted [dict get $definition function]]]
+        }
+        if {[dict exists $definition max_capacitance]} {
+            lappend items [::suture::liberty::simple max_capacitance \
+                [::suture::liberty::number [expr {[dict get $definition max_capacitance] / $capacitance_unit}]]]
+        }
+        lappend items \
+            [::suture::liberty::simple related_power_pin [::suture::liberty::quoted $power]] \
+            [::suture::liberty::simple related_ground_pin [::suture::liberty::quoted $ground]]
+        if {[dict exists $timings $pin]} {
+            lappend items {*}[dict get $timings $pin]
+        }
+        lappend pin_groups [::suture::liberty::group pin [list [::suture::liberty::quoted $pin]] {*}$items]
+    }
+
+    set items [list [::suture::liberty::simple area [::suture::liberty::number $area]]]
+    if {[dict get $cell footprint] ne {}} {
+        lappend items [::suture::liberty::simple cell_footprint [::suture::liberty::quoted [dict get $cell footprint]]]
+    }
+    lappend items {*}[storage_group $cell] {*}[pg_pin_groups $cell] {*}$pin_groups
+    set node [::suture::liberty::group cell [list [::suture::liberty::quoted $cellname]] {*}$items]
+    return [dict create text [::suture::liberty::emit $node] templates $templates]
+}
+
+# LIBRARY HEADER
+proc ::suture::char::operating_conditions_name {corner} {
+    set temperature [dict get $corner temperature]
+    if {$temperature != round($temperature)} {
+        error "corner [dict get $corner name]: temperature $temperature is not a whole number of degrees"
+    }
+    set temperature [expr {round($temperature)}]
+    if {$temperature < 0} {
+        set temperature [format n%02d [expr {-$temperature}]]
+    } else {
+        set temperature [format %03d $temperature]
+    }
+    return [dict get $corner process]_${temperature}C_[string map {. v} [format %.2f [dict get $corner vdd]]]
+}
+
+proc ::suture::char::header_items {corner} {
+    variable header_complex
+    variable header_written
+    set header [dict get $corner header]
+    set items [list \
+        [::suture::liberty::complex technology [list [::suture::liberty::quoted cmos]]] \
+        [::suture::liberty::simple delay_model [::suture::liberty::quoted table_lookup]]]
+    dict for {name text} [dict get $header attributes] {
+        if {$name eq "delay_model"} {
+            if {[string trim $text \"] ne "table_lookup"} {
+                error "[dict get $header path]: delay_model is $text, and we write table_lookup only"
+            }
+            continue
+        }
+        if {$name in $header_written} {
+            error "[dict get $header path]: header carries $name, which the library takes from the corner"
+        }
+        if {$name in $header_complex} {
+            lappend items [::suture::liberty::complex $name [list $text]]
+        } else {
+            lappend items [::suture::liberty::simple $name $text]
+        }
+    }
+    set vdd [::suture::liberty::number [dict get $corner vdd]]
+    foreach {supply voltage} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
+        lappend items [::suture::liberty::complex voltage_map [list [::suture::liberty::quoted $supply] $voltage]]
+    }
+    set conditions [operating_conditions_name $corner]
+    lappend items \
+        [::suture::liberty::simple default_operating_conditions [::suture::liberty::quoted $conditions]] \
+        [::suture::liberty::group operating_conditions [list [::suture::liberty::quoted $conditions]] \
+            [::suture::liberty::simple process 1] \
+            [::suture::liberty::simple voltage $vdd] \
+            [::suture::liberty::simple temperature [::suture::liberty::number [dict get $corner temperature]]] \
+            [::suture::liberty::simple tree_type [::suture::liberty::quoted balanced_tree]]]
+    return $items
+}
+
+proc ::suture::char::template_group {name definition} {
+    set items {}
+    foreach key {variable_1 variable_2} {
+        if {[dict exists $definition $key]} {
+            lappend items [::suture::liberty::simple $key [::suture::liberty::quoted [dict get $definition $key]]]
+        }
+    }
+    foreach key {index_1 index_2} {
+        if {[dict exists $definition $key]} {
+            lappend items [::suture::liberty::index $key [dict get $definition $key]]
+        }
+    }
+    return [::suture::liberty::group lu_table_template [list [::suture::liberty::quoted $name]] {*}$items]
+}
+
+# LIBRARY
+proc ::suture::char::library_text {libname corner celltexts templates comment} {
+    set items [header_items $corner]
+    foreach name [lsort [dict keys $templates]] {
+        lappend items [template_group $name [dict get $templates $name]]
+    }
+    foreach text $celltexts {
+        foreach {-> table template} [regexp -all -inline {\m(\w+) \("([^"]*)"\) \{} $text] {
+            if {[string match *_constraint $table] || $table in {cell_rise cell_fall rise_transition fall_transition}} {
+                if {![dict exists $templates $template]} {
+                    error "library $libname: a cell uses template $template, which is not among the templates given"
+                }
+            }
+        }
+        lappend items [::suture::liberty::raw \n$text]
+    }
+    set text [::suture::liberty::emit [::suture::liberty::group library [list [::suture::liberty::quoted $libname]] {*}$items]]
+    if {$comment ne {}} {
+        if {[string first */ $comment] >= 0 || [string first \n $comment] >= 0} {
+            error "library comment must be one line without */"
+        }
+        set text "/* $comment */\n$text"
+    }
+    return $text\n
+}
+
+proc ::suture::char::comment_option {arguments} {
+    if {[llength $arguments] == 0} {
+        return {}
+    }
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-comment"} {
+        return [lindex $arguments 1]
+    }
+    error "expected ?-comment TEXT?, got \"$arguments\""
+}
+
+proc ::suture::char::write_text {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::suture::char::write_library {path libname corner celltexts templates args} {
+    set comment [comment_option $args]
+    write_text $path [library_text $libname $corner $celltexts $templates $comment]
+    return $path
+}
+
+# LIBRARY SPLITTING
+# This reads only the layout that write_library writes: an optional one-line comment, the library
+# line, one statement per line at four spaces, groups closed by a line of their own. Anything else
+# fails, so merge_cells never guesses at a file from another writer.
+proc ::suture::char::brace_balance {line} {
+    set balance 0
+    set quoted 0
+    set escaped 0
+    foreach character [split $line {}] {
+        if {$escaped} {
+            set escaped 0
+        } elseif {$character eq "\\"} {
+            set escaped 1
+        } elseif {$character eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $character eq "\{"} {
+            incr balance
+        } elseif {!$quoted && $character eq "\}"} {
+            incr balance -1
+        }
+    }
+    return $balance
+}
+
+proc ::suture::char::split_library {text source} {
+    set lines [split $text \n]
+    set number 0
+    if {[regexp {^/\*.*\*/$} [lindex $lines 0]]} {
+        incr number
+    }
+    if {![regexp {^library \("([^"]+)"\) \{$} [lindex $lines $number] -> libname]} {
+        error "$source line [expr {$number + 1}]: expected library (\"NAME\") \{"
+    }
+    set library [dict create library $libname header {} templates {} template_text {} cells {}]
+    set value {(?:"[^"]*"|[^\s",;(){}]+)}
+    set simple_pattern [format {^(\w+) : (%s);$} $value]
+    set complex_pattern [format {^(\w+) \((%1$s(?:, %1$s)*)\);$} $value]
+    set closed 0
+    set count [llength $lines]
+    for {incr number} {$number < $count} {incr number} {
+        set line [lindex $lines $number]
+        set where "$source line [expr {$number + 1}]"
+        if {$line eq {}} {
+            continue
+        }
+        if {$line eq "\}"} {
+            set closed 1
+            break
+        }
+        if {![regexp {^    (\S.*)$} $line -> body]} {
+            error "$where: not in the layout write_library writes: $line"
+        }
+        if {[regexp $simple_pattern $body -> name content]} {
+            set key $name
+        } elseif {[regexp $complex_pattern $body -> name content]} {
+            set key $name
+            if {$name eq "voltage_map"} {
+                set key "$name ([lindex [split $content ,] 0])"
+            }
+        } elseif {[regexp {^(\w+) \(("[^"]*")\) \{$} $body -> type argument]} {
+            set group [list $body]
+            set depth 1
+            while {$depth > 0} {
+                incr number
+                if {$number >= $count} {
+                    error "$source: group $type ($argument) is not closed"
+                }
+                set inner [lindex $lines $number]
+                if {$inner ne {} && ![string match "    *" $inner]} {
+                    error "$source line [expr {$number + 1}]: not in the layout write_library writes: $inner"
+                }
+                incr depth [brace_balance $inner]
+                if {$depth < 0 || ($depth == 0 && $inner ne "    \}")} {
+                    error "$source line [expr {$number + 1}]: not in the layout write_library writes: $inner"
+                }
+                lappend group [string range $inner 4 end]
+            }
+            set content [join $group \n]
+            set name [string trim $argument \"]
+            switch -- $type {
+                lu_table_template {
+                    if {[dict exists $library templates $name]} {
+                        error "$where: template $name appears twice"
+                    }
+                    dict set library templates $name [template_definition $group $where]
+                    dict set library template_text $name $content
+                    continue
+                }
+                cell {
+                    if {[dict exists $library cells $name]} {
+                        error "$where: cell $name appears twice"
+                    }
+                    dict set library cells $name $content
+                    continue
+                }
+                default {
+                    set key "$type ($argument)"
+                }
+            }
+        } else {
+            error "$where: not in the layout write_library writes: $line"
+        }
+        if {[dict exists $library header $key]} {
+            error "$where: header attribute $key appears twice"
+        }
+        dict set library header $key $content
+    }
+    if {!$closed} {
+        error "$source: library group is not closed"
+    }
+    foreach line [lrange $lines [expr {$number + 1}] end] {
+        if {[string trim $line] ne {}} {
+            error "$source: text after the library group"
+        }
+    }
+    return $library
+}
+
+proc ::suture::char::template_definition {group where} {
+    set definition {}
+    foreach line [lrange $group 1 end-1] {
+        if {[regexp {^    (variable_[12]) : "(\w+)";$} $line -> key value]} {
+            dict set definition $key $value
+        } elseif {[regexp {^    (index_[12]) \("([^"]*)"\);$} $line -> key value]} {
+            dict set definition $key [lmap point [split $value ,] {string trim $point}]
+        } else {
+            error "$where: template line not in the layout write_library writes: [string trim $line]"
+        }
+    }
+    return $definition
+}
+
+proc ::suture::char::read_library_file {path} {
+    if {![file readable $path]} {
+        error "$path: Liberty file not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split_library $text $path]
+}
+
+# MERGE
+proc ::suture::char::compare_headers {first first_source second second_source} {
+    set a [dict get $first header]
+    set b [dict get $second header]
+    dict for {key value} $a {
+        if {![dict exists $b $key]} {
+            error "header attribute $key is in $first_source but not in $second_source"
+        }
+        if {[dict get $b $key] ne $value} {
+            error "header attribute $key differs: \"$value\" in $first_source, \"[dict get $b $key]\" in $second_source"
+        }
+    }
+    dict for {key value} $b {
+        if {![dict exists $a $key]} {
+            error "header attribute $key is in $second_source but not in $first_source"
+        }
+    }
+}
+
+proc ::suture::char::merge_cells {path libname corner cellfiles args} {
+    set comment [comment_option $args]
+    if {[llength $cellfiles] == 0} {
+        error "merge of $libname: no cell files"
+    }
+    set cells {}
+    set cell_source {}
+    set templates {}
+    set template_text {}
+    set template_source {}
+    set first_file {}
+    foreach file $cellfiles {
+        set library [read_library_file $file]
+        if {[dict size [dict get $library cells]] == 0} {
+            error "$file: no cell"
+        }
+        if {$first_file eq {}} {
+            set first $library
+            set first_file $file
+        } else {
+            compare_headers $first $first_file $library $file
+        }
+        dict for {name text} [dict get $library cells] {
+            if {[dict exists $cell_source $name]} {
+                error "cell $name appears in both [dict get $cell_source $name] and $file"
+            }
+            dict set cell_source $name $file
+            lappend cells $text
+        }
+        dict for {name text} [dict get $library template_text] {
+            if {[dict exists $template_text $name]} {
+                if {[dict get $template_text $name] ne $text} {
+                    error "template $name differs between [dict get $template_source $name] and $file"
+                }
+                continue
+            }
+            dict set template_text $name $text
+            dict set template_source $name $file
+            dict set templates $name [dict get $library templates $name]
+        }
+    }
+    set header_path [dict get $corner header path]
+    set reference [split_library [library_text $libname $corner {} {} {}] "the $libname header"]
+    compare_headers $reference "corner [dict get $corner name] (header from $header_path)" $first $first_file
+    write_text $path [library_text $libname $corner $cells $templates $comment]
+    return $path
+}
