@@ -17,6 +17,7 @@ foreach part {
     spice/logread.tcl
     char/search.tcl
     char/recipe.tcl
+    char/corner.tcl
     char/assemble.tcl
     char/commands.tcl
 } {

@@ -1,0 +1,2 @@
+define_corner garbled -process tt -models combined/sky130.lib.spice -vdd 1.80 -temperature 25 \
+    -kit sky130_fd_sc_hd -liberty header_garbled.lib

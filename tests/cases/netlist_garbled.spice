@@ -1,0 +1,8 @@
+* Garbled netlist for the reader tests: X2 has a parameter that is not a number.
+
+.subckt garbled A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u
++ l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=wide l=150000u
+.ends

@@ -1,0 +1,5 @@
+* dfxtp_1 with D and CLK exchanged on the subckt line; the port check must refuse it.
+
+.subckt sky130_fd_sc_hd__dfxtp_1 D CLK VGND VNB VPB VPWR Q
+X0 Q a_1059_315# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
