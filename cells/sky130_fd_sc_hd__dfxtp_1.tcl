@@ -15,9 +15,9 @@ define_pin Q -direction output -function IQ -max_load 162.058f
 define_ff IQ IQ_N -clocked_on CLK -next_state D
 
 # ARCS
-define_arc clk_q -kind delay -type rising_edge -related CLK -pin Q -sense non_unate
+define_arc clk_q -kind delay -type rising_edge -related CLK -pin Q -data D -sense non_unate
 define_arc setup_rising_D -kind constraint -type setup_rising -related CLK -pin D -output Q \
     -criterion pushout
 define_arc hold_rising_D -kind constraint -type hold_rising -related CLK -pin D -output Q \
     -criterion pushout
-define_arc pin_capacitance -kind capacitance -pins {CLK D}
+define_arc pin_capacitance -kind capacitance -pins {CLK D} -side {CLK 0 D 0}

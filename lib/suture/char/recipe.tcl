@@ -49,7 +49,7 @@ proc ::suture::recipe::define_arc {name args} {
     set arc [dict create side {}]
     foreach {option value} $args {
         switch -- $option {
-            -kind - -type - -related - -pin - -output - -criterion - -sense - -side - -pins {
+            -kind - -type - -related - -pin - -data - -output - -criterion - -sense - -side - -pins {
                 dict set arc [string range $option 1 end] $value
             }
             default { error "arc $name: unknown option $option" }
@@ -62,7 +62,7 @@ proc ::suture::recipe::define_arc {name args} {
     }
     switch -- [dict get $arc kind] {
         delay {
-            foreach required {type related pin sense} {
+            foreach required {type related pin data sense} {
                 if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
             }
         }

@@ -229,3 +229,138 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
         HALF_OVERRIDE $override]
     return [fill_template [template_path $root constraint] $map]
 }
+
+proc ::suture::spice::threshold {header name} {
+    return [expr {[dict get $header thresholds $name] / 100.0}]
+}
+
+proc ::suture::spice::check_input_thresholds {header} {
+    foreach name {input_rise input_fall} {
+        if {[dict get $header thresholds $name] != 50} {
+            error "[dict get $header path]: input threshold $name is not 50%; the decks centre their ramps on 50%"
+        }
+    }
+}
+
+# DELAY DECK
+proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
+    variable settings
+    set options [dict merge $settings {settle_guess 15e-9} $args]
+    set header [dict get $corner header]
+    check_input_thresholds $header
+    if {[dict get $arc type] ne "rising_edge"} {
+        error "delay type [dict get $arc type] is not built"
+    }
+    set roles [dict create [dict get $arc related] related [dict get $arc data] data \
+        [dict get $arc pin] output]
+    set override {}
+    if {[dict exists $options half_period]} {
+        set override "let half_point = [number [dict get $options half_period]]"
+    }
+    set map [dict create \
+        CELL [dict get $cell name] \
+        JOB [dict get $arc name] \
+        CORNER [dict get $corner name] \
+        MODELS [models_line $corner] \
+        NETLIST $netlist \
+        TEMPERATURE [dict get $corner temperature] \
+        OPTIONS [dict get $options options] \
+        VDD [dict get $corner vdd] \
+        SUPPLIES [supplies $cell $corner] \
+        SIDE_SOURCES [side_sources $cell $corner $roles [dict get $arc side]] \
+        INSTANCE [instance $cell $roles] \
+        INDEX_VECTORS [join [list [index_vectors index_1 [dict get $options index_1]] \
+            [index_vectors index_2 [dict get $options index_2]]] \n] \
+        SETTLE_BAND [dict get $options settle_band] \
+        SETTLE_MARGIN [dict get $options settle_margin] \
+        SETTLE_GUESS [number [dict get $options settle_guess]] \
+        TSTEP [number [dict get $options delay_tstep]] \
+        RAMP_FACTOR [number [ramp_factor $header]] \
+        DATA_SLEW [number [lindex [dict get $options index_1] 0]] \
+        SLEW_DERATE [dict get $header slew_derate] \
+        OUTPUT_RISE [threshold $header output_rise] \
+        OUTPUT_FALL [threshold $header output_fall] \
+        SLEW_LOWER_RISE [threshold $header slew_lower_rise] \
+        SLEW_UPPER_RISE [threshold $header slew_upper_rise] \
+        SLEW_LOWER_FALL [threshold $header slew_lower_fall] \
+        SLEW_UPPER_FALL [threshold $header slew_upper_fall] \
+        HALF_OVERRIDE $override]
+    return [fill_template [template_path $root delay] $map]
+}
+
+# CAPACITANCE DECK
+# The charge that the source delivers over a full edge and the settling after it, divided by
+# the swing, is the pin capacitance of that edge.
+proc ::suture::spice::capacitance_deck {root cell arc corner netlist args} {
+    variable settings
+    set options [dict merge $settings {capacitance_slew 5e-11 window 2e-9} $args]
+    set header [dict get $corner header]
+    set vdd [dict get $corner vdd]
+    set ramp [expr {[::suture::liberty::full_ramp $header [dict get $options capacitance_slew]]}]
+    set t_rise 1e-9
+    set t_fall [expr {$t_rise + $ramp + [dict get $options window]}]
+    set side [dict get $arc side]
+    set params {}
+    set sources {}
+    set runs {}
+    foreach pin [dict get $cell pin_order] {
+        if {[dict get $cell pins $pin direction] ne "input"} {
+            continue
+        }
+        if {![dict exists $side $pin]} {
+            error "[dict get $cell name]: input $pin has no side state for the capacitance deck"
+        }
+        set node [string tolower $pin]
+        set base [expr {[dict get $side $pin] * $vdd}]
+        if {$pin in [dict get $arc pins]} {
+            if {[dict get $side $pin] != 0} {
+                error "[dict get $cell name]: measured pin $pin must rest at 0"
+            }
+            lappend params "active_$node=0"
+            lappend sources "Vpin_$node $node 0 pwl(0 0 't_rise' 0 't_rise+ramp' 'vdd*active_$node' 't_fall' 'vdd*active_$node' 't_fall+ramp' 0)"
+        } else {
+            lappend sources "Vpin_$node $node 0 $base"
+        }
+    }
+    foreach pin [dict get $arc pins] {
+        if {![dict exists $cell pins $pin] || [dict get $cell pins $pin direction] ne "input"} {
+            error "[dict get $cell name]: $pin is not an input pin"
+        }
+        set node [string tolower $pin]
+        set lines {}
+        foreach other [dict get $arc pins] {
+            lappend lines "alterparam active_[string tolower $other] = [expr {$other eq $pin}]"
+        }
+        lappend lines reset "tran \$&tstep \$&tstop" \
+            "let charge_rise = -1" "let charge_fall = -1" \
+            "let rise_end = t_rise + window" \
+            "meas tran charge_rise integ i(vpin_$node) from=\$&t_rise to=\$&rise_end" \
+            "meas tran charge_fall integ i(vpin_$node) from=\$&t_fall to=\$&tstop" \
+            "let rise_ff = -charge_rise/vdd*1e15" \
+            "let fall_ff = charge_fall/vdd*1e15" \
+            "echo \"suture capacitance $pin rise_ff \$&rise_ff fall_ff \$&fall_ff\"" \
+            "destroy all" "setplot const"
+        lappend runs [join $lines \n]
+    }
+    set roles {}
+    set map [dict create \
+        CELL [dict get $cell name] \
+        JOB [dict get $arc name] \
+        CORNER [dict get $corner name] \
+        MODELS [models_line $corner] \
+        NETLIST $netlist \
+        TEMPERATURE [dict get $corner temperature] \
+        OPTIONS [dict get $options options] \
+        VDD $vdd \
+        RAMP [number $ramp] \
+        T_RISE [number $t_rise] \
+        T_FALL [number $t_fall] \
+        WINDOW [number [dict get $options window]] \
+        TSTEP [number [dict get $options tstep]] \
+        ACTIVE_PARAMS [expr {[llength $params] ? ".param [join $params]" : ""}] \
+        INPUT_SOURCES [join $sources \n] \
+        SUPPLIES [supplies $cell $corner] \
+        INSTANCE [instance $cell $roles] \
+        PIN_RUNS [join $runs \n]]
+    return [fill_template [template_path $root capacitance] $map]
+}

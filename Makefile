@@ -1,0 +1,78 @@
+CORNER ?= tt
+KIT := sky130_fd_sc_hd
+CELLS ?= $(KIT)__dfxtp_1
+SAMPLE ?= $(KIT)__dfxtp_1
+JOBS ?= $(shell nproc)
+SUTURE := bin/suture
+LIBRARY := $(shell $(SUTURE) library_name $(CORNER))
+
+MAKEFLAGS += -j$(JOBS)
+
+LIB_CORE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl lib/suture/char/recipe.tcl lib/suture/char/corner.tcl)
+SIM_CODE := $(wildcard lib/suture/spice/*.tcl lib/suture/char/search.tcl lib/suture/char/commands.tcl decks/*.sp) corners/$(CORNER).tcl
+ASSEMBLY_CODE := lib/suture/char/assemble.tcl $(wildcard lib/suture/liberty/*.tcl)
+
+jobs_of = $(shell $(SUTURE) jobs $(1))
+results_of = $(foreach job,$(call jobs_of,$(1)),build/char/$(CORNER)/$(1)/$(job)/result.tcl)
+
+.PHONY: all lib sample assemble netlist library test tcltest signoff pending clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: sample library
+
+# NETLISTS
+netlist: $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
+
+build/netlist/%.spice: cells/%.tcl lib/suture/spice/extract.tcl
+	$(SUTURE) extract $*
+
+# CHARACTERISATION
+# One rule per deck job; a job that fails leaves no result file.
+define cell_rules
+build/char/$(CORNER)/$(1)/%/result.tcl: build/netlist/$(1).spice cells/$(1).tcl $(SIM_CODE) $(LIB_CORE)
+	$(SUTURE) char_job $(1) $$* $(CORNER)
+
+build/lib/$(CORNER)/cells/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
+	$(SUTURE) assemble $(1) $(CORNER) $$@
+endef
+$(foreach cell,$(sort $(CELLS) $(SAMPLE)),$(eval $(call cell_rules,$(cell))))
+
+# The full characterisation; its per-cell output is committed under liberty/.
+lib: $(foreach cell,$(CELLS),build/lib/$(CORNER)/cells/$(cell).lib)
+	mkdir -p liberty/$(CORNER)
+	cp $^ liberty/$(CORNER)/
+	$(MAKE) library
+
+# The CI sample, characterised afresh for signoff's rebuilt check.
+sample: $(foreach cell,$(SAMPLE),build/lib/$(CORNER)/cells/$(cell).lib)
+	@echo "sample: $(SAMPLE)"
+
+# Liberty again from the results already in build/, with no simulation.
+assemble:
+	for cell in $(CELLS); do $(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/cells/$$cell.lib || exit 1; done
+	mkdir -p liberty/$(CORNER)
+	for cell in $(CELLS); do cp build/lib/$(CORNER)/cells/$$cell.lib liberty/$(CORNER)/ || exit 1; done
+	$(MAKE) library
+
+# The library that signoff judges, merged from the committed cells.
+library: build/lib/$(CORNER)/$(LIBRARY).lib
+
+build/lib/$(CORNER)/$(LIBRARY).lib: $(wildcard liberty/$(CORNER)/*.lib) $(ASSEMBLY_CODE)
+	$(SUTURE) merge $(CORNER) $@ $(wildcard liberty/$(CORNER)/*.lib)
+
+# TESTS AND SIGNOFF
+test:
+	tests/run
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: sample library
+	signoff run signoff/suture.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,217 @@
+namespace eval ::suture::char {
+    variable grids {
+        delay_points 7
+        delay_first_load 0.5e-15
+        constraint_slews {1e-11 5e-10 1.5e-9}
+    }
+}
+
+# GRIDS
+proc ::suture::char::geometric {first last count} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend values [format %.6g [expr {$first * pow($last / double($first), $k / double($count - 1))}]]
+    }
+    return $values
+}
+
+proc ::suture::char::delay_grid {cell arc} {
+    variable grids
+    set pin [dict get $arc pin]
+    if {![dict exists $cell pins $pin max_capacitance]} {
+        error "[dict get $cell name]: output $pin has no -max_load for its delay grid"
+    }
+    set last [dict get $cell pins $pin max_capacitance]
+    return [list index_1 [geometric 1e-11 1.5e-9 [dict get $grids delay_points]] \
+        index_2 [geometric [dict get $grids delay_first_load] $last [dict get $grids delay_points]]]
+}
+
+proc ::suture::char::constraint_grid {} {
+    variable grids
+    set slews [dict get $grids constraint_slews]
+    return [list index_1 $slews index_2 $slews]
+}
+
+# PATHS
+proc ::suture::char::netlist_path {root cellname} {
+    return [file join $root build netlist $cellname.spice]
+}
+
+proc ::suture::char::job_folder {root corner cellname job} {
+    return [file join $root build char $corner $cellname $job]
+}
+
+# ONE JOB
+# Simulates one deck and writes its result file. Any failure leaves no result file.
+proc ::suture::char::char_job {root cellname job cornername args} {
+    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    set corner [::suture::corner::load $root $cornername]
+    set netlist [netlist_path $root $cellname]
+    if {![file readable $netlist]} {
+        error "$netlist: extracted netlist not found; run make netlist first"
+    }
+    lassign [::suture::recipe::job_arc $cell $job] arcname edge
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
+    set folder [job_folder $root $cornername $cellname $job]
+    set resultfile [file join $folder result.tcl]
+    file delete -force $resultfile
+    set base [dict create cell $cellname arc $arcname job $job corner $cornername kind [dict get $arc kind]]
+    switch -- [dict get $arc kind] {
+        delay {
+            set grid [dict merge [delay_grid $cell $arc] $args]
+            set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
+            set log [::suture::spice::run_deck $folder $text]
+            set result [dict merge $base [delay_result $log $arc $grid]]
+        }
+        constraint {
+            set grid [dict merge [constraint_grid] $args]
+            set text [::suture::spice::constraint_deck $root $cell $arc $edge $corner $netlist {*}$grid]
+            set log [::suture::spice::run_deck $folder $text]
+            set result [dict merge $base [constraint_result $log $arc $edge $grid]]
+        }
+        capacitance {
+            set text [::suture::spice::capacitance_deck $root $cell $arc $corner $netlist {*}$args]
+            set log [::suture::spice::run_deck $folder $text]
+            set result [dict merge $base [capacitance_result $log $arc]]
+        }
+    }
+    ::suture::write_dict_file $resultfile $result
+    return $resultfile
+}
+
+# RESULTS
+proc ::suture::char::table_from_points {points count_1 count_2 field scale} {
+    set rows {}
+    for {set i 0} {$i < $count_1} {incr i} {
+        set row {}
+        for {set j 0} {$j < $count_2} {incr j} {
+            if {![dict exists $points [list $i $j]]} {
+                error "point $i $j is missing"
+            }
+            lappend row [format %.6g [expr {[dict get $points [list $i $j] $field] * $scale}]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::suture::char::delay_result {log arc grid} {
+    set data [::suture::spice::read_delay_log $log]
+    set points [dict get $data points]
+    set count_1 [llength [dict get $grid index_1]]
+    set count_2 [llength [dict get $grid index_2]]
+    if {[dict size $points] != $count_1 * $count_2} {
+        error "$log: [dict size $points] points for a $count_1 by $count_2 grid"
+    }
+    set values {}
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        dict set values $table [table_from_points $points $count_1 $count_2 ${table}_ps 1e-12]
+    }
+    set contamination {}
+    foreach edge {rise fall} {
+        dict set contamination $edge [table_from_points $points $count_1 $count_2 contamination_${edge}_ps 1e-12]
+    }
+    return [dict create timing_type [dict get $arc type] related_pin [dict get $arc related] \
+        pin [dict get $arc pin] timing_sense [dict get $arc sense] \
+        index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+        values $values contamination $contamination rows [dict get $data rows]]
+}
+
+proc ::suture::char::constraint_result {log arc edge grid} {
+    set logged [::suture::spice::read_constraint_log $log]
+    set count_1 [llength [dict get $grid index_1]]
+    set count_2 [llength [dict get $grid index_2]]
+    if {[dict size $logged] != $count_1 * $count_2} {
+        error "$log: [dict size $logged] points for a $count_1 by $count_2 grid"
+    }
+    set points {}
+    set summary {}
+    dict for {key point} $logged {
+        lassign $key i j
+        if {[catch {::suture::char::replay_search $point} search]} {
+            error "$log: point $i $j: $search"
+        }
+        dict set summary $key value_ps [dict get $search value]
+        lappend points [dict create i $i j $j value [format %.6g [expr {[dict get $search value] * 1e-12}]] \
+            bracket [list [expr {[dict get $search low] * 1e-12}] [expr {[dict get $search high] * 1e-12}]] \
+            iterations [dict get $search iterations] widenings [dict get $search widenings] \
+            half [expr {[dict get $point half_ps] * 1e-12}]]
+    }
+    return [dict create timing_type [dict get $arc type] related_pin [dict get $arc related] \
+        pin [dict get $arc pin] edge $edge \
+        index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+        values [table_from_points $summary $count_1 $count_2 value_ps 1e-12] points $points]
+}
+
+proc ::suture::char::capacitance_result {log arc} {
+    set pins [::suture::spice::read_capacitance_log $log]
+    set values {}
+    foreach pin [dict get $arc pins] {
+        if {![dict exists $pins $pin]} {
+            error "$log: no capacitance for pin $pin"
+        }
+        dict set values $pin [dict create \
+            rise_capacitance [format %.6g [expr {[dict get $pins $pin rise_ff] * 1e-15}]] \
+            fall_capacitance [format %.6g [expr {[dict get $pins $pin fall_ff] * 1e-15}]]]
+    }
+    return [dict create values $values]
+}
+
+# SHELL COMMANDS
+namespace eval ::suture::commands {
+    variable generated "Generated by suture-lib from ngspice runs of the Magic-extracted layout (make lib, make sample). Do not edit."
+}
+
+proc ::suture::commands::names {} {
+    set names {}
+    foreach command [info commands ::suture::commands::*] {
+        set name [namespace tail $command]
+        if {$name ne "names"} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc ::suture::commands::extract {root cellname} {
+    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    return [::suture::spice::extract_cell $cellname [::suture::char::netlist_path $root $cellname] \
+        -kit [dict get $cell kit]]
+}
+
+proc ::suture::commands::jobs {root cellname} {
+    return [::suture::recipe::jobs [::suture::recipe::load [::suture::recipe::path $root $cellname]]]
+}
+
+proc ::suture::commands::char_job {root cellname job corner} {
+    return [::suture::char::char_job $root $cellname $job $corner]
+}
+
+proc ::suture::commands::library_name {root corner} {
+    set loaded [::suture::corner::load $root $corner]
+    return suture_[dict get $loaded kit]__[::suture::char::operating_conditions_name $loaded]
+}
+
+proc ::suture::commands::assemble {root cellname corner outfile} {
+    variable generated
+    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    set loaded [::suture::corner::load $root $corner]
+    set area [::suture::liberty::lef_area [::suture::liberty::kit_lef [dict get $cell kit] $cellname] $cellname]
+    set assembled [::suture::char::assemble_cell $cell $loaded \
+        [file join $root build char $corner $cellname] $area]
+    file mkdir [file dirname $outfile]
+    ::suture::char::write_library $outfile [library_name $root $corner] $loaded \
+        [list [dict get $assembled text]] [dict get $assembled templates] -comment $generated
+    return $outfile
+}
+
+proc ::suture::commands::merge {root corner outfile args} {
+    variable generated
+    if {[llength $args] == 0} {
+        error "merge: no cell libraries given"
+    }
+    set loaded [::suture::corner::load $root $corner]
+    file mkdir [file dirname $outfile]
+    ::suture::char::merge_cells $outfile [library_name $root $corner] $loaded $args -comment $generated
+    return $outfile
+}

@@ -1,0 +1,245 @@
+namespace eval ::suture::spice {
+    # Lines that ngspice prints in batch runs of our decks and that carry no result.
+    variable chatter {
+        {^$}
+        {^\s*Reference value\s*:}
+        {^option SCALE: Scale is set to \S+ for instance and model parameters$}
+        {^Circuit: }
+        {^Reset re-loads circuit }
+        {^Doing analysis at TEMP = \S+ and TNOM = \S+$}
+        {^Using SPARSE \S+ as Direct Linear Solver$}
+        {^Initial Transient Solution$}
+        {^-+$}
+        {^-+\s+-+$}
+        {^Node\s+Voltage$}
+        {^No\. of Data Rows : \d+$}
+        {^Note: Compatibility modes selected: }
+        {^Note: No compatibility mode selected!$}
+        {^Note: Simulation executed from \.control section\s*$}
+        {^ngspice-\S+ done$}
+        {^\S+#branch\s+\S+$}
+        {^[a-z_0-9.:]+\s+[-+0-9.eE]+$}
+        {^[a-z_0-9]+\s+=\s+[-+0-9.eE]+(\s+at=\s+[-+0-9.eE]+)?$}
+    }
+}
+
+# LOG LINES
+proc ::suture::spice::read_lines {path} {
+    if {![file readable $path]} {
+        error "$path: log not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split [string map {\r \n} $text] \n] {
+        lappend lines [string trimright $line]
+    }
+    return $lines
+}
+
+proc ::suture::spice::is_chatter {line} {
+    variable chatter
+    foreach pattern $chatter {
+        if {[regexp -- $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc ::suture::spice::field_pairs {path number words} {
+    if {[llength $words] % 2} {
+        error "$path:$number: odd number of fields"
+    }
+    set fields {}
+    foreach {key value} $words {
+        if {![string is double -strict $value]} {
+            error "$path:$number: field $key is not a number: \"$value\""
+        }
+        dict set fields $key $value
+    }
+    return $fields
+}
+
+proc ::suture::spice::require_fields {path number fields names} {
+    foreach name $names {
+        if {![dict exists $fields $name]} {
+            error "$path:$number: field $name is missing"
+        }
+    }
+}
+
+# CONSTRAINT LOG
+# A failed measure is accepted only for the capture figures of a test edge, and only as a
+# pair of ngspice's two lines for it. Every other error, warning or unknown line fails.
+proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_rail q_worst}}} {
+    set points {}
+    set ended 0
+    set pending_failure {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {$pending_failure ne ""} {
+            if {![regexp {^\s*meas tran (\S+) .* failed!$} $line -> figure] || $figure ne $pending_failure} {
+                error "$path:$number: unexpected line after the failed measure of $pending_failure"
+            }
+            set pending_failure {}
+            continue
+        }
+        if {[regexp {^Error: measure\s+(\S+)\s+when\(WHEN\) : out of interval$} $line -> figure]} {
+            if {$figure ni $capture_figures} {
+                error "$path:$number: measure $figure failed, and it is not a capture figure"
+            }
+            set pending_failure $figure
+            continue
+        }
+        if {$ended} {
+            if {[is_chatter $line]} {
+                continue
+            }
+            error "$path:$number: line after the end of the search: $line"
+        }
+        if {[regexp {^suture error (.*)$} $line -> message]} {
+            error "$path:$number: deck stopped: $message"
+        }
+        if {[regexp {^suture point (\d+) (\d+) (.*)$} $line -> i j rest]} {
+            set fields [field_pairs $path $number $rest]
+            require_fields $path $number $fields {slew_related_ps slew_constrained_ps half_ps settle_ps}
+            if {[dict exists $points [list $i $j]]} {
+                error "$path:$number: point $i $j appears twice"
+            }
+            dict set points [list $i $j] [dict merge $fields {iterations {}}]
+            continue
+        }
+        if {[regexp {^suture iteration (\d+) (\d+) (\d+) (.*)$} $line -> i j n rest]} {
+            if {![dict exists $points [list $i $j]]} {
+                error "$path:$number: iteration before its point line"
+            }
+            set words $rest
+            if {[lindex $words end-1] ne "verdict" || [lindex $words end] ni {0 1}} {
+                error "$path:$number: iteration without a verdict of 0 or 1"
+            }
+            set fields [field_pairs $path $number $words]
+            require_fields $path $number $fields {offset_ps reference_ps capture_ps excursion verdict}
+            set iterations [dict get $points [list $i $j] iterations]
+            if {$n != [llength $iterations]} {
+                error "$path:$number: iteration $n out of order"
+            }
+            lappend iterations $fields
+            dict set points [list $i $j] iterations $iterations
+            continue
+        }
+        if {[regexp {^suture bracket (\d+) (\d+) (.*)$} $line -> i j rest]} {
+            if {![dict exists $points [list $i $j]]} {
+                error "$path:$number: bracket before its point line"
+            }
+            set fields [field_pairs $path $number $rest]
+            require_fields $path $number $fields {low_ps high_ps iterations widenings}
+            dict set points [list $i $j] bracket $fields
+            continue
+        }
+        if {$line eq "suture end"} {
+            set ended 1
+            continue
+        }
+        if {[regexp -nocase {error|warning|fatal|abort} $line]} {
+            error "$path:$number: ngspice reports: $line"
+        }
+        if {[is_chatter $line]} {
+            continue
+        }
+        error "$path:$number: unparsed line: $line"
+    }
+    if {$pending_failure ne ""} {
+        error "$path: log ends inside a failed measure"
+    }
+    if {!$ended} {
+        error "$path: log has no end line; the deck did not finish"
+    }
+    dict for {key point} $points {
+        if {![dict exists $point bracket]} {
+            error "$path: point $key has no bracket line"
+        }
+    }
+    return $points
+}
+
+# DELAY LOG
+proc ::suture::spice::read_delay_log {path} {
+    set rows {}
+    set points {}
+    set ended 0
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[regexp {^suture error (.*)$} $line -> message]} {
+            error "$path:$number: deck stopped: $message"
+        }
+        if {[regexp {^suture row (\d+) (.*)$} $line -> i rest]} {
+            set fields [field_pairs $path $number $rest]
+            require_fields $path $number $fields {slew_ps half_ps settle_ps}
+            dict set rows $i $fields
+            continue
+        }
+        if {[regexp {^suture delay (\d+) (\d+) (.*)$} $line -> i j rest]} {
+            set fields [field_pairs $path $number $rest]
+            require_fields $path $number $fields {slew_ps load_ff cell_rise_ps cell_fall_ps
+                rise_transition_ps fall_transition_ps contamination_rise_ps contamination_fall_ps}
+            if {[dict exists $points [list $i $j]]} {
+                error "$path:$number: point $i $j appears twice"
+            }
+            dict set points [list $i $j] $fields
+            continue
+        }
+        if {$line eq "suture end"} {
+            set ended 1
+            continue
+        }
+        if {[regexp -nocase {error|warning|fatal|abort|failed} $line]} {
+            error "$path:$number: ngspice reports: $line"
+        }
+        if {[is_chatter $line]} {
+            continue
+        }
+        error "$path:$number: unparsed line: $line"
+    }
+    if {!$ended} {
+        error "$path: log has no end line; the deck did not finish"
+    }
+    return [dict create rows $rows points $points]
+}
+
+# CAPACITANCE LOG
+proc ::suture::spice::read_capacitance_log {path} {
+    set pins {}
+    set ended 0
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[regexp {^suture error (.*)$} $line -> message]} {
+            error "$path:$number: deck stopped: $message"
+        }
+        if {[regexp {^suture capacitance (\S+) (.*)$} $line -> pin rest]} {
+            set fields [field_pairs $path $number $rest]
+            require_fields $path $number $fields {rise_ff fall_ff}
+            dict set pins $pin $fields
+            continue
+        }
+        if {$line eq "suture end"} {
+            set ended 1
+            continue
+        }
+        if {[regexp -nocase {error|warning|fatal|abort|failed} $line]} {
+            error "$path:$number: ngspice reports: $line"
+        }
+        if {[is_chatter $line]} {
+            continue
+        }
+        error "$path:$number: unparsed line: $line"
+    }
+    if {!$ended} {
+        error "$path: log has no end line; the deck did not finish"
+    }
+    return $pins
+}
