@@ -20,6 +20,7 @@ namespace eval ::suture::spice {
         {^\S+#branch\s+\S+$}
         {^[a-z_0-9.:]+\s+[-+0-9.eE]+$}
         {^[a-z_0-9]+\s+=\s+[-+0-9.eE]+(\s+at=\s+[-+0-9.eE]+)?$}
+        {^[a-z_0-9]+\s+=\s+[-+0-9.eE]+\s+from=\s+[-+0-9.eE]+\s+to=\s+[-+0-9.eE]+$}
     }
 }
 
