@@ -50,6 +50,10 @@ let direction = @OUTPUT_DIRECTION@
 let test_sign = @TEST_SIGN@
 let frame_previous = @FRAME_PREVIOUS@
 let ramp_factor = @RAMP_FACTOR@
+* A sweep simulates the given offsets at every point with the same capture and verdict, and
+* leaves out the bisection.
+let sweep = @SWEEP@
+@OFFSET_VECTORS@
 * Loop state lives in the const plot; each transient's measures live in its own plot and go
 * with destroy all, so ngspice holds one plot at a time.
 let verdict = 0
@@ -144,19 +148,23 @@ while i < index_1_count
     let finished = 0
     while finished = 0
       let at_end = 1
-      if low_done = 0
-        let trial = low
+      if sweep = 1
+        let trial = offsets[n]
       else
-        if high_done = 0
-          let trial = high
+        if low_done = 0
+          let trial = low
         else
-          let trial = (low + high)/2
-          let at_end = 0
+          if high_done = 0
+            let trial = high
+          else
+            let trial = (low + high)/2
+            let at_end = 0
+          end
         end
-      end
-      if n >= max_iterations
-        echo "suture error point $&i $&j iteration cap of $&max_iterations reached"
-        quit 1
+        if n >= max_iterations
+          echo "suture error point $&i $&j iteration cap of $&max_iterations reached"
+          quit 1
+        end
       end
 
       * FRAME CHECK
@@ -262,57 +270,67 @@ while i < index_1_count
       let n = n + 1
 
       * BRACKET
-      if at_end = 1
-        if low_done = 0
-          let low_done = 1
-          let low_pass = verdict
-        else
-          let high_done = 1
-          let high_pass = verdict
+      if sweep = 1
+        if n >= offsets_count
+          let finished = 1
         end
-        if low_done = 1
-          if high_done = 1
-            if low_pass > high_pass
-              echo "suture error point $&i $&j the low end passes and the high end fails"
-              quit 1
-            end
-            if low_pass = high_pass
-              if widenings >= max_widenings
-                echo "suture error point $&i $&j no boundary after $&widenings widenings"
+      else
+        if at_end = 1
+          if low_done = 0
+            let low_done = 1
+            let low_pass = verdict
+          else
+            let high_done = 1
+            let high_pass = verdict
+          end
+          if low_done = 1
+            if high_done = 1
+              if low_pass > high_pass
+                echo "suture error point $&i $&j the low end passes and the high end fails"
                 quit 1
               end
-              let width = high - low
-              let widenings = widenings + 1
-              if high_pass = 1
-                let low = low - width
-                let low_done = 0
-              else
-                let high = high + width
-                let high_done = 0
+              if low_pass = high_pass
+                if widenings >= max_widenings
+                  echo "suture error point $&i $&j no boundary after $&widenings widenings"
+                  quit 1
+                end
+                let width = high - low
+                let widenings = widenings + 1
+                if high_pass = 1
+                  let low = low - width
+                  let low_done = 0
+                else
+                  let high = high + width
+                  let high_done = 0
+                end
               end
             end
           end
-        end
-      else
-        if verdict = 1
-          let high = trial
         else
-          let low = trial
+          if verdict = 1
+            let high = trial
+          else
+            let low = trial
+          end
         end
-      end
-      if low_done = 1
-        if high_done = 1
-          if low_pass < high_pass
-            if high - low <= resolution
-              let finished = 1
+        if low_done = 1
+          if high_done = 1
+            if low_pass < high_pass
+              if high - low <= resolution
+                let finished = 1
+              end
             end
           end
         end
       end
     end
-    let low_ps = low*1e12
-    let high_ps = high*1e12
-    echo "suture bracket $&i $&j low_ps $&low_ps high_ps $&high_ps iterations $&n widenings $&widenings"
+    if sweep = 1
+      echo "suture sweep $&i $&j offsets $&n"
+    else
+      let low_ps = low*1e12
+      let high_ps = high*1e12
+      echo "suture bracket $&i $&j low_ps $&low_ps high_ps $&high_ps iterations $&n widenings $&widenings"
+    end
     let j = j + 1
   end
   let i = i + 1

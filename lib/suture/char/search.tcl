@@ -140,12 +140,13 @@ proc ::suture::char::replay_search {point {limits {}}} {
 
 # CROSSING
 # The written value is where the pushout ratio crosses its limit, interpolated between the
-# final passing and failing offsets. A failing end without a measured capture, or one that
+# final passing and failing offsets. Figures printed without a decimal point read as integers, so
+# the ratios are taken in floating point. A failing end without a measured capture, or one that
 # failed by its excursion, gives no ratio, and then the passing end is written.
 proc ::suture::char::crossing {pass fail limits} {
     set limit [dict get $limits pushout]
     set offset_pass [dict get $pass offset_ps]
-    set ratio_pass [expr {[dict get $pass capture_ps] / [dict get $pass reference_ps]}]
+    set ratio_pass [expr {double([dict get $pass capture_ps]) / [dict get $pass reference_ps]}]
     if {$fail eq {}} {
         return $offset_pass
     }
@@ -153,7 +154,7 @@ proc ::suture::char::crossing {pass fail limits} {
     if {$capture_fail < 0 || [dict get $fail excursion] >= [dict get $limits excursion]} {
         return $offset_pass
     }
-    set ratio_fail [expr {$capture_fail / [dict get $fail reference_ps]}]
+    set ratio_fail [expr {double($capture_fail) / [dict get $fail reference_ps]}]
     if {$ratio_fail <= $limit || $ratio_pass > $limit} {
         return $offset_pass
     }

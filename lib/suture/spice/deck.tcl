@@ -69,7 +69,11 @@ proc ::suture::spice::index_vectors {name values} {
 }
 
 # CIRCUIT PIECES
+# A corner without models is for decks of ideal and behavioural elements only.
 proc ::suture::spice::models_line {corner} {
+    if {[dict get $corner models] eq ""} {
+        return ""
+    }
     return ".lib \"[dict get $corner models]\" [dict get $corner process]"
 }
 
@@ -193,6 +197,12 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     if {[dict exists $options half_period]} {
         set override "let half_point = [number [dict get $options half_period]]"
     }
+    set sweep 0
+    set offset_vectors {}
+    if {[dict exists $options offsets]} {
+        set sweep 1
+        set offset_vectors [index_vectors offsets [dict get $options offsets]]
+    }
     set thresholds [dict get $header thresholds]
     set output_threshold [expr {[dict get $thresholds [expr {$direction > 0 ? "output_rise" : "output_fall"}]] / 100.0}]
     set map [dict create \
@@ -226,6 +236,8 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
         TEST_SIGN $test_sign \
         FRAME_PREVIOUS $frame_previous \
         RAMP_FACTOR [number [ramp_factor $header]] \
+        SWEEP $sweep \
+        OFFSET_VECTORS $offset_vectors \
         HALF_OVERRIDE $override]
     return [fill_template [template_path $root constraint] $map]
 }

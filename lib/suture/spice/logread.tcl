@@ -140,6 +140,19 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
             dict set points [list $i $j] bracket $fields
             continue
         }
+        if {[regexp {^suture sweep (\d+) (\d+) (.*)$} $line -> i j rest]} {
+            if {![dict exists $points [list $i $j]]} {
+                error "$path:$number: sweep line before its point line"
+            }
+            set fields [field_pairs $path $number $rest]
+            require_fields $path $number $fields {offsets}
+            set count [llength [dict get $points [list $i $j] iterations]]
+            if {[dict get $fields offsets] != $count} {
+                error "$path:$number: sweep of [dict get $fields offsets] offsets printed $count iterations"
+            }
+            dict set points [list $i $j] sweep $fields
+            continue
+        }
         if {$line eq "suture end"} {
             set ended 1
             continue
@@ -159,7 +172,7 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
         error "$path: log has no end line; the deck did not finish"
     }
     dict for {key point} $points {
-        if {![dict exists $point bracket]} {
+        if {![dict exists $point bracket] && ![dict exists $point sweep]} {
             error "$path: point $key has no bracket line"
         }
     }

@@ -1,0 +1,211 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require suture
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set work [file join [temporaryDirectory] deck]
+file delete -force $work
+file mkdir $work
+
+set cellname sky130_fd_sc_hd__dfxtp_1
+set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+set corner [::suture::corner::load $root tt]
+set netlist [::suture::char::netlist_path $root $cellname]
+
+proc arc_of {name} {
+    dict merge [dict get $::cell arcs $name] [list name $name]
+}
+
+# DECK READING
+# The tests evaluate the deck's own .param expressions, with the values that its .control
+# block would give them by alterparam.
+proc deck_params {text} {
+    set params {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(.*)$} $line -> rest]} {
+            foreach {- name value} [regexp -all -inline {(\w+)=('[^']*'|\S+)} $rest] {
+                dict set params $name [string trim $value ']
+            }
+        }
+    }
+    return $params
+}
+
+proc deck_let {text name} {
+    if {![regexp -line "^let $name = (\\S+)\$" $text -> value]} {
+        error "the deck has no let $name"
+    }
+    return $value
+}
+
+proc evaluate {expression values} {
+    set substituted [regsub -all {\m[A-Za-z_]\w*} $expression {[dict get $values &]}]
+    return [expr [subst $substituted]]
+}
+
+proc resolve {params overrides} {
+    set values {}
+    dict for {name expression} [dict merge $params $overrides] {
+        dict set values $name [evaluate $expression $values]
+    }
+    return $values
+}
+
+proc pwl_points {text source values} {
+    if {![regexp "\n$source \\S+ 0 pwl\\((\[^)\]*)\\)" $text -> body]} {
+        error "the deck has no PWL source $source"
+    }
+    set points {}
+    foreach token [regexp -all -inline {'[^']*'|[^\s+']+} [string map {\n+ " "} $body]] {
+        lappend points [evaluate [string trim $token '] $values]
+    }
+    return $points
+}
+
+proc increasing {points} {
+    set previous -1
+    foreach {time value} $points {
+        if {$time <= $previous} {
+            return 0
+        }
+        set previous $time
+    }
+    return 1
+}
+
+# Segments between PWL points, named by the rails at their ends: every cycle of the clock must
+# read low rise high fall.
+proc clock_cycles {points vdd} {
+    set names {}
+    foreach {time value} [lrange $points 0 end-2] {next_time next_value} [lrange $points 2 end] {
+        if {$value ni [list 0 $vdd] || $next_value ni [list 0 $vdd]} {
+            return "off the rails at $time"
+        }
+        lappend names [dict get [dict create 00 low 01 rise 11 high 10 fall] \
+            [expr {$value == $vdd}][expr {$next_value == $vdd}]]
+    }
+    return $names
+}
+
+# The shortest half period the deck can choose at a grid point, with no settling time at all.
+proc shortest_half {text slew_related slew_constrained} {
+    set factor [deck_let $text ramp_factor]
+    set half [expr {$slew_related * $factor + 2 * $slew_constrained * $factor}]
+    return [expr {ceil($half / 10e-12) * 10e-12}]
+}
+
+proc check_constraint_deck {arcname edge} {
+    set text [::suture::spice::constraint_deck $::root $::cell [arc_of $arcname] $edge $::corner \
+        $::netlist index_1 {1.5e-9} index_2 {1.5e-9}]
+    set params [deck_params $text]
+    set factor [deck_let $text ramp_factor]
+    set ramp [expr {1.5e-9 * $factor}]
+    set vdd [dict get $::corner vdd]
+    set half [shortest_half $text 1.5e-9 1.5e-9]
+    set probe [expr {3 * $ramp + [deck_let $text settle_guess]}]
+    set report {}
+    foreach {label half_value offset} [list settling $probe $probe low $half [expr {-$half}] \
+            centre $half 0 high $half $half] {
+        set values [resolve $params [list ramp_related $ramp ramp_constrained $ramp \
+            half $half_value offset $offset]]
+        set clock [pwl_points $text Vrelated $values]
+        set data [pwl_points $text Vconstrained $values]
+        lappend report $label [increasing $clock] [increasing $data] \
+            [string equal [clock_cycles $clock $vdd] [lrepeat 4 low rise high fall]]
+    }
+    return $report
+}
+
+# PWL TIMES AT THE LARGEST SLEWS
+test deck-1 {setup rise at (1.5 ns, 1.5 ns) keeps its PWL times in order and its clock on both rails} -body {
+    check_constraint_deck setup_rising_D rise
+} -result {settling 1 1 1 low 1 1 1 centre 1 1 1 high 1 1 1}
+
+test deck-2 {setup fall at (1.5 ns, 1.5 ns)} -body {
+    check_constraint_deck setup_rising_D fall
+} -result {settling 1 1 1 low 1 1 1 centre 1 1 1 high 1 1 1}
+
+test deck-3 {hold rise at (1.5 ns, 1.5 ns)} -body {
+    check_constraint_deck hold_rising_D rise
+} -result {settling 1 1 1 low 1 1 1 centre 1 1 1 high 1 1 1}
+
+test deck-4 {hold fall at (1.5 ns, 1.5 ns)} -body {
+    check_constraint_deck hold_rising_D fall
+} -result {settling 1 1 1 low 1 1 1 centre 1 1 1 high 1 1 1}
+
+test deck-5 {the delay deck at a 1.5 ns slew keeps its PWL times in order and its clock on both rails} -body {
+    set text [::suture::spice::delay_deck $root $cell [arc_of clk_q] $corner $netlist \
+        index_1 {1.5e-9} index_2 {1.62058e-13}]
+    set params [deck_params $text]
+    set ramp [expr {1.5e-9 * [deck_let $text ramp_factor]}]
+    set half [shortest_half $text 1.5e-9 1.5e-9]
+    set probe [expr {3 * $ramp + 15e-9}]
+    set report {}
+    foreach {label half_value} [list settling $probe search $half] {
+        set values [resolve $params [list ramp_related $ramp ramp_data $ramp half $half_value]]
+        set clock [pwl_points $text Vrelated $values]
+        lappend report $label [increasing $clock] [increasing [pwl_points $text Vdata $values]] \
+            [string equal [clock_cycles $clock [dict get $corner vdd]] [lrepeat 3 low rise high fall]]
+    }
+    set report
+} -result {settling 1 1 1 search 1 1 1}
+
+test deck-6 {the checks see a half period shorter than the clock ramp} -body {
+    set text [::suture::spice::delay_deck $root $cell [arc_of clk_q] $corner $netlist \
+        index_1 {1.5e-9} index_2 {1.62058e-13}]
+    set ramp [expr {1.5e-9 * [deck_let $text ramp_factor]}]
+    set values [resolve [deck_params $text] [list ramp_related $ramp ramp_data $ramp half 2e-9]]
+    increasing [pwl_points $text Vrelated $values]
+} -result 0
+
+# GENERATOR OPTIONS
+test deck-7 {a corner without models writes no .lib line} -body {
+    set bare [dict replace $corner models ""]
+    list [::suture::spice::models_line $bare] \
+        [regexp -line {^\.lib } [::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise \
+            $bare $netlist index_1 {1e-11} index_2 {1e-11}]] \
+        [string match {.lib "*/combined/sky130.lib.spice" tt} [::suture::spice::models_line $corner]]
+} -result {{} 0 1}
+
+test deck-8 {a half period option fixes the half period} -body {
+    set text [::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11} index_2 {1e-11} half_period 3e-9]
+    regexp -all -line {^\s*let half_point = 3e-09$} $text
+} -result 1
+
+test deck-9 {offsets make a sweep deck with one capture and one verdict} -body {
+    set text [::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11} index_2 {1e-11} offsets {2e-11 1e-11}]
+    list [deck_let $text sweep] [deck_let $text offsets_count] [deck_let $text {offsets\[1\]}] \
+        [regexp -all -line {^\s*\* CAPTURE$} $text] [regexp -all -line {^\s*\* VERDICT$} $text]
+} -result {1 2 1e-11 1 1}
+
+test deck-10 {a search deck is no sweep} -body {
+    set text [::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11} index_2 {1e-11}]
+    list [deck_let $text sweep] [regexp -line {^let offsets} $text]
+} -result {0 0}
+
+test deck-11 {an empty offset list fails} -body {
+    list [catch {::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11} index_2 {1e-11} offsets {}} message] $message
+} -result {1 {index offsets is empty}}
+
+# SETTLE CHECK
+# A 3 ns half period keeps the PWL of a 2.5 ns clock ramp in order, and Q at 162 fF needs far
+# longer than that to come within 0.1% of its rail.
+test deck-12 {the settle check fails a dfxtp_1 delay deck at a short half period} -body {
+    set text [::suture::spice::delay_deck $root $cell [arc_of clk_q] $corner $netlist \
+        index_1 {1.5e-9} index_2 {1.62058e-13} half_period 3e-9]
+    set code [catch {::suture::spice::run_deck [file join $work settle] $text} message]
+    set log [file join $work settle deck.log]
+    set channel [open $log r]
+    set logged [read $channel]
+    close $channel
+    list $code [string match "$log: ngspice failed: point 0 0 output not settled *" $message] \
+        [regexp {non-increasing PWL} $logged]
+} -result {1 1 0}
+
+cleanupTests

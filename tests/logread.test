@@ -1,0 +1,116 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require suture
+
+set here [file dirname [file normalize [info script]]]
+set logs [file join $here cases logs]
+
+proc read_case {name args} {
+    set path [file join $::logs $name]
+    list [catch {::suture::spice::read_constraint_log $path {*}$args} message] $message
+}
+
+proc names_file {name message pattern} {
+    string match "[file join $::logs $name]$pattern" $message
+}
+
+# A GOOD SEARCH
+# The point is the first one of a dfxtp_1 setup rise run; both failing ends print ngspice's
+# failed measure pair for t_capture and t_rail.
+test logread-1 {failed capture measures give fail verdicts and a good job} -body {
+    set points [::suture::spice::read_constraint_log [file join $logs setup_point.log]]
+    set point [dict get $points {0 0}]
+    set verdicts {}
+    set captures {}
+    foreach iteration [dict get $point iterations] {
+        lappend verdicts [dict get $iteration verdict]
+        lappend captures [dict get $iteration capture_ps]
+    }
+    list [dict keys $points] [dict get $point half_ps] $verdicts [lrange $captures 0 3] \
+        [dict get $point bracket]
+} -result {{{0 0}} 490 {0 1 0 1 1 0 1 1 0 0 1 1} {-1 271.126 -1 271.119} {low_ps 72.7344 high_ps 73.6914 iterations 12 widenings 0}}
+
+test logread-2 {a failed measure of a figure that is not named as a capture fails} -body {
+    lassign [read_case setup_point.log {t_rail q_worst}] code message
+    list $code [names_file setup_point.log $message ":*: measure t_capture failed, and it is not a capture figure"]
+} -result {1 1}
+
+# FAILED RUNS
+test logread-3 {a failed reference measure fails and names the file} -body {
+    lassign [read_case reference_failed.log] code message
+    list $code [names_file reference_failed.log $message ":*: measure t_reference failed, and it is not a capture figure"]
+} -result {1 1}
+
+test logread-4 {an unknown subckt fails} -body {
+    lassign [read_case unknown_subckt.log] code message
+    list $code [names_file unknown_subckt.log $message ":1: ngspice reports: Error: unknown subckt: xcell *"]
+} -result {1 1}
+
+test logread-5 {a capture measure on a misspelled node fails} -body {
+    lassign [read_case capture_node.log] code message
+    list $code [names_file capture_node.log $message ":*: ngspice reports: Error: measure  t_capture  when(WHEN) : no such vector as 'v(outptu)'"]
+} -result {1 1}
+
+test logread-6 {a point without its bracket line fails} -body {
+    lassign [read_case no_bracket.log] code message
+    list $code [names_file no_bracket.log $message ": point 0 0 has no bracket line"]
+} -result {1 1}
+
+test logread-7 {a log cut short fails} -body {
+    lassign [read_case no_end.log] code message
+    list $code [names_file no_end.log $message ": log has no end line; the deck did not finish"]
+} -result {1 1}
+
+test logread-8 {an unparsed line fails} -body {
+    lassign [read_case unparsed.log] code message
+    list $code [names_file unparsed.log $message ":3: unparsed line: Note: can't find the initialization file spinit."]
+} -result {1 1}
+
+test logread-9 {an ngspice warning fails} -body {
+    lassign [read_case warning.log] code message
+    list $code [names_file warning.log $message ":*: ngspice reports: Warning: command 'plot' is not available during batch simulation, ignored!"]
+} -result {1 1}
+
+test logread-10 {an error printed by the deck fails} -body {
+    lassign [read_case deck_error.log] code message
+    list $code [names_file deck_error.log $message ":*: deck stopped: point 0 0 output not settled before edge 4"]
+} -result {1 1}
+
+test logread-11 {a pass printed with an empty capture figure is rejected} -body {
+    lassign [read_case empty_capture.log] code message
+    list $code [names_file empty_capture.log $message ":*: odd number of fields"]
+} -result {1 1}
+
+test logread-12 {a missing log fails} -body {
+    lassign [read_case nolog.log] code message
+    list $code [names_file nolog.log $message ": log not found"]
+} -result {1 1}
+
+# SWEEP LOGS
+test logread-13 {a sweep log reads its offsets in order} -body {
+    set point [dict get [::suture::spice::read_constraint_log [file join $logs sweep.log]] {0 0}]
+    set offsets {}
+    foreach iteration [dict get $point iterations] {
+        lappend offsets [dict get $iteration offset_ps] [dict get $iteration verdict]
+    }
+    list $offsets [dict get $point sweep] [dict exists $point bracket]
+} -result {{2.5 1 1.5 0 30 1} {offsets 3} 0}
+
+test logread-14 {a sweep that lost an iteration fails} -body {
+    lassign [read_case sweep_short.log] code message
+    list $code [names_file sweep_short.log $message ":*: sweep of 3 offsets printed 2 iterations"]
+} -result {1 1}
+
+# CAPACITANCE LOGS
+test logread-15 {a capacitance log reads both pins} -body {
+    ::suture::spice::read_capacitance_log [file join $logs capacitance.log]
+} -result {CLK {rise_ff 2.03438 fall_ff 2.03692} D {rise_ff 1.82604 fall_ff 1.82947}}
+
+test logread-16 {a capacitance log cut short fails} -body {
+    set path [file join $logs capacitance_no_end.log]
+    list [catch {::suture::spice::read_capacitance_log $path} message] \
+        [names_file capacitance_no_end.log $message ": log has no end line; the deck did not finish"]
+} -result {1 1}
+
+cleanupTests
