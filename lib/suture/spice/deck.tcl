@@ -7,8 +7,8 @@ namespace eval ::suture::spice {
         settle_band 0.001
         settle_margin 1.25
         settle_guess 5e-9
-        tstep 2e-12
-        delay_tstep 1e-12
+        tstep 5e-12
+        delay_tstep 2e-12
         constraint_load 0.5e-15
         options {reltol=1e-4 method=gear}
     }
