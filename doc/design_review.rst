@@ -1,0 +1,170 @@
+Design review findings
+======================
+
+The plan had one design review round, and its findings are DR1 to DR14. Each row gives the
+case that failed, the fix we made or the reason there is none yet, and the test or run that
+covers it. Where the part comes with a later cell or issue, the row says so, and
+signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 24 26 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - hold bracket does not straddle at small slews
+     - serious
+     - sdfxtp_1 D hold fall at (10 ps, 10 ps) passed at -33.3 ps and -60 ps and failed from
+       -90 ps, so both ends of a bracket one clock ramp plus one data ramp wide passed and the
+       arc was lost.
+     - The first bracket spans the half period on both sides of the clock edge. When both ends
+       give the same verdict, the failing end moves outward by the bracket's width, at most
+       four times, and then the job fails with an error line (decks/constraint.sp, replayed by
+       ``replay_search`` in lib/suture/char/search.tcl).
+     - tests/search.test search-4 (a search that needs one widening succeeds) and search-5
+       (five widenings fail). The sdfxtp_1 D hold fall deck at (10 ps, 10 ps) comes with the
+       sdfxtp_1 recipe.
+   * - DR2
+     - no clock-to-Q at the test edge for eight tables
+     - serious
+     - edfxtp_1 DE setup fall and hold rise, dlclkp_1 GATE setup fall and hold rise and the four
+       dlxtp_1 D tables have no output edge at edge 2 or 4, so a pushout criterion can never
+       pass.
+     - Each constraint arc names its criterion in the cell recipe. Only pushout is built, and
+       the recipe reader refuses any other criterion with "criterion ... is not built". The
+       held, latch and gated-clock criteria come with edfxtp_1, dlxtp_1 and dlclkp_1.
+     - Later issues, with those cells: their eight decks at (10 ps, 10 ps), and a canned held
+       log just inside and just outside the 10% glitch limit. No test covers the refusal of
+       an unbuilt criterion yet.
+   * - DR3
+     - the netlist fault crashes ngspice
+     - serious
+     - special_nfet_01v8 at w = 0.36 um has no bin above l = 0.18 um, so the master
+       transmission-gate NMOS of dfxtp_1 at l = 0.30 um stops ngspice, and signoff counts a
+       crash as no catch.
+     - tests/faults/master_gate_length.patch doubles the channel as two series devices of
+       l = 0.15 um on one gate.
+     - The faults check of ``signoff run signoff/suture.toml``, where the master_gate_length
+       item must show rebuilt failing and not a build error.
+   * - DR4
+     - a failed measure reads as a pass, or fails every deck
+     - serious
+     - At the failing end Q never moves, ngspice prints "measure ... failed!" and leaves no
+       vector, and a verdict "fail if tq > limit" printed pass. A reader that fails on every
+       error line fails every constraint deck instead.
+     - Every capture figure starts as a sentinel before its ``meas``, and a pass needs a
+       capture at or above zero. The log reader accepts a failed measure only for t_capture,
+       t_rail and q_worst, and only as ngspice's pair of lines for it. The replay derives every
+       verdict again from the printed figures.
+     - tests/logread.test logread-1 (failed capture measures give fail verdicts and a good
+       job), logread-2 (a failed measure of another figure fails), logread-3 (a failed
+       reference measure fails), logread-5 (a misspelled node fails) and logread-11 (a pass
+       with an empty capture figure is rejected). tests/search.test search-3, search-8 and
+       search-9 (a printed verdict that its figures contradict is caught).
+   * - DR5
+     - one clock period cannot serve all slews and corners
+     - serious
+     - A 1.5 ns slew is a 2.5 ns ramp, the hold failing end at (1.5 ns, 1.5 ns) needs a 7.2 ns
+       period, and at 0.162 pF dfxtp_1's Q is still 38.6 mV from VDD 4 ns after the edge.
+     - A settling run per clock-slew row sizes the half period of each grid point from the two
+       ramps and the settling time. Each deck checks that the output has settled before edges
+       2 and 4, and stops with an error line if it has not.
+     - tests/deck.test deck-1 to deck-5 (setup, hold and delay decks at (1.5 ns, 1.5 ns) keep
+       their PWL times in order and their clock on both rails), deck-6 (a half period shorter
+       than the clock ramp is caught) and deck-12 (the settle check fails a dfxtp_1 delay deck
+       at a short half period).
+   * - DR6
+     - index refinement has no cap and splits on noise
+     - serious
+     - The kit's constraint tables bend by 2.9 to 33 ps between their three points, so every
+       table would split, and a 1 ps quantised value makes a 1.5 ps split decision random.
+     - The written value is the interpolated crossing of the criterion (``crossing`` in
+       lib/suture/char/search.tcl). Index refinement with its cap of two splits per interval
+       is not built yet.
+     - tests/search.test search-11 to search-13 (the crossing between the last passing and
+       failing offsets) and search-14 (the written value of a real point lies inside its final
+       bracket). The refinement planner test comes with index refinement in a later issue.
+   * - DR7
+     - CI does not fit 60 minutes on 2 cores
+     - serious
+     - With refined grids the six cells need about 163 CPU minutes of constraints and the whole
+       CI chain about 219, at least 110 minutes on 2 cores.
+     - ``make lib`` characterises every cell and its cell Liberty is committed under
+       liberty/tt/. CI merges the committed cells, characterises the make variable SAMPLE
+       afresh (dfxtp_1) and prints it, and signoff's rebuilt check compares the two.
+     - A timed .ci/run on a clean clone under ``taskset -c 0,1``, entered in doc/budget.md.
+       It is not yet measured.
+   * - DR8
+     - the full-bracket sweep is too slow for CI and release
+     - serious
+     - A 16 ps scan over the whole bracket costs 329 transients per point on average and 502 at
+       (1.5 ns, 1.5 ns), 15 to 83 CPU hours for a release sweep.
+     - A window on the table value, 17 coarse and 33 fine points, 52 transients. The sweep is
+       not built yet.
+     - Later issue, with the sweep: the log of one (1.5 ns, 1.5 ns) point counts 52 transients
+       or fewer, and a table value planted 20 ps off fails.
+   * - DR9
+     - transient time understated
+     - moderate
+     - A four-edge transient at a 5 ns period lasts 22.5 to 27 ns, 0.76 to 0.91 s at 33.6 ms per
+       ns, against the 0.2 to 0.5 s first planned.
+     - The period is set per clock-slew row, and the budget table is measured again from the
+       first full cell.
+     - doc/budget.md, with the job times of ``make sample`` and the time of one transient at
+       (1.5 ns, 1.5 ns) from reports/benchmark.md, 7.00 s for 80.6 ns.
+   * - DR10
+     - rebuilt tolerance below the bisection step
+     - moderate
+     - The final bracket is 0.5 to 1 ps wide and signoff's rebuilt allows 1% or 0.5 ps, so one
+       flipped verdict fails rebuilt for any value under 50 to 92 ps.
+     - The interpolated crossing of DR6, which keeps the written value continuous, so a rebuild
+       does not flip with a single verdict.
+     - The rebuilt check of ``signoff run signoff/suture.toml`` on the CI sample, and its
+       master_gate_length fault that must still fail it. A rebuild with reltol changed by 1% is
+       not yet run.
+   * - DR11
+     - hdll corners and header differ from hd
+     - moderate
+     - sky130_fd_sc_hdll ships only three corners, with ``slew_derate_from_library`` 0.75 and a
+       ``snps_predriver`` driver model, so with the hd header the hdll ramps would be 33% slow.
+     - The ramp comes from the header that each corner reads, and no predriver is written. The
+       ss and ff corners are the two that both kits ship. The hdll signoff configuration comes
+       with the hdll twins.
+     - tests/header.test header-4 (the hdll tt header reads derate 0.75 and a 1.875 ns ramp at
+       1.5 ns), ramp-1 (2.5 ns with the hd header) and ramp-2. tests/corner.test bad-2 (a
+       corner of kit nokit fails).
+   * - DR12
+     - near-zero constraints finer than the 1 ps stop
+     - moderate
+     - Kit entries such as sdfxtp_1 D setup fall at (1.5 ns, 10 ps), -2.7 ps, lie where
+       signoff's "disturbed 30% short" step is under 1 ps.
+     - The interpolated crossing of DR6. Should signoff's disturbance still fail at such an
+       entry, the row goes on signoff/pending as a 'tool:' row with its evidence, and the sweep
+       stands in.
+     - tests/behaviour.test behaviour-1 (on a behavioural flip-flop with a known boundary at
+       +2.0 ps the search lands within 0.2 ps), behaviour-2 and behaviour-3. tests/search.test
+       search-15 and search-16 (dfxtp_1 setup and hold pass 2 ps above the written value and
+       fail 2 ps below).
+   * - DR13
+     - ngspice keeps every plot of a ``.control`` loop
+     - moderate
+     - 100 transients of 27 ns held 283 MB, so a 500-transient deck would hold 1.4 GB and eight
+       jobs about 20 GB.
+     - ``destroy all`` after the figures of each transient are printed, in every deck
+       template.
+     - reports/benchmark.md, "Benchmark of the constraint deck": 80.6 MB peak for a deck of
+       100 transients, against 1 GB.
+   * - DR14
+     - timed paths through kit cells from plain netlists
+     - moderate
+     - A path with 45% of its delay in kit combinational cells from the plain netlist would
+       miss 10% by itself, about 16%.
+     - Timed paths use the six cells, and a kit combinational cell on a path is simulated from
+       its Magic-extracted layout. Timed paths are not built yet.
+     - Later issue, with timed paths: the report names the netlist view of every cell on each
+       path.

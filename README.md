@@ -1,0 +1,96 @@
+# suture-lib
+
+suture-lib characterises the sequential cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package, `suture` in lib/suture, driven by make and by the shell bin/suture. The `signoff` command judges the library it writes against fresh ngspice runs and against the kit's own tables.
+
+This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80 V):
+
+- CLK to Q delay and output transition over a 7 by 7 grid of clock slew and load,
+- D setup_rising and hold_rising over a 3 by 3 grid of clock and data slew, by 10% pushout of clock to Q,
+- the pin capacitance of CLK and D.
+
+## Design
+
+```
+kit layout $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag
+  -> Magic, capacitance-only extraction          build/netlist/CELL.spice
+cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
+  -> deck from decks/delay.sp, constraint.sp, capacitance.sp
+                                                 build/char/tt/CELL/JOB/deck.sp
+  -> ngspice -b, one process, one thread         build/char/tt/CELL/JOB/deck.log
+  -> log reader and search replay                build/char/tt/CELL/JOB/result.tcl
+  -> cell assembly                               build/lib/tt/cells/CELL.lib, committed as liberty/tt/CELL.lib
+  -> merge of the committed cells                build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib
+  -> signoff run signoff/suture.toml
+```
+
+- Every arrow is a make rule. One deck is one job in its own run folder. A job that fails leaves no result file, so nothing downstream of it is written.
+- From the kit's Liberty we read only the header: units, thresholds and `slew_derate_from_library`. Inputs are straight ramps sized from these values, so a 1.5 ns table slew is a 2.5 ns full-swing ramp with the hd header.
+- A constraint deck runs its whole bisection inside the ngspice `.control` block, so the models load once per table. Every figure a verdict uses starts as a sentinel, and the deck checks that the output has settled before each measured edge.
+- The log reader fails on any line it does not know. It derives every verdict again from the printed figures and replays the search. The written constraint is where the pushout crosses 1.10 times the reference clock to Q, interpolated between the last passing and failing offsets.
+- Cell assembly takes pins, functions and power pins from the recipe and the area from the kit LEF. The merged library carries the corner's header and an `operating_conditions` group, and its name carries the corner.
+
+## Set-up
+
+The tools in the table below must be on PATH, and `PDK_ROOT` must name the folder that holds sky130A. Then, from the repository root:
+
+```
+sudo apt-get install -y tcl make patch python3-venv
+python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 pytest==9.2.0
+```
+
+`bash .ci/run` does the same and then runs `make test`. CI runs it in a fresh clone with an empty HOME. `make clean` removes build/ with the venv in it, so the second command is needed again after it.
+
+| tool | use | version here |
+|---|---|---|
+| ngspice 45 | every deck | ngspice-45 |
+| Magic | extraction of the kit layout | 8.3.629 |
+| OpenSTA (`sta`) | reads the library in tests and in signoff | 3.1.0 |
+| Yosys | reads the library in tests and in signoff | 0.69 |
+| tclsh 8.6 with tcltest | the package and its tests | 8.6.16 |
+| Python with liberty-parser | tests only, as an independent Liberty reader | liberty-parser 0.0.29 |
+| `signoff` | judges the library | 1.6c |
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
+
+## Normal use
+
+| command | result |
+|---|---|
+| `make lib` | characterises every cell of `CELLS` at `CORNER`, copies the cell files to liberty/tt/ and merges the library; commit liberty/tt/ after it |
+| `make test` | runs tests/run, the test command of the project |
+| `make sample` | characterises the CI sample afresh into build/lib/tt/cells/; the sample is the make variable `SAMPLE` |
+| `make library` | merges the committed liberty/tt/*.lib into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib |
+| `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
+| `make pending` | prints signoff/pending |
+
+Make runs as many jobs as `nproc` reports; `JOBS=N` sets another count. `make assemble` writes the Liberty again from the results already in build/, with no simulation.
+
+tests/run runs six stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), the Python tests under tests/python, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. There are no Python tests yet, and tests/run says so rather than count an empty pytest run as a pass.
+
+## Open items
+
+signoff/pending is the one list of rows, cells, arcs, corners and faults of the specification that are not built yet, and of figures not met. CI prints it. signoff reads only the rows whose name is that of its configuration, `suture`, and refuses those rows unless they name one of its checks. Our own rows are therefore keyed `suture-lib:AREA:ITEM`.
+
+No accuracy gate may stand on the list. The pending stage of tests/run fails on a row whose check is `arcs` or `reference`, on a `goals` row of a `kit_median` figure, and on a `sweep` or `timed_paths` row whose item is anything but `unbuilt`.
+
+## Why extracted layouts
+
+We characterise the kit's layout as Magic extracts it, with capacitance only and with the diffusion areas and perimeters (`ad`, `as`, `pd`, `ps`) of every device. The kit's plain SPICE netlist carries none of these, so its junction capacitance is missing and its delays come out short. tests/netlist.test checks both facts, and that the two views hold the same devices on the same nets.
+
+The report "Plain and extracted netlists of dfxtp_1" (reports/netlist-comparison.md) gives the median error of dfxtp_1 CLK to Q against the kit's tt tables for each view, from our own run.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| lib/suture | the package: Liberty header, lookup and writer, extraction, decks, log reader, search replay, assembly |
+| bin/suture | the shell, `suture SCRIPT.tcl` or `suture COMMAND ARGS` |
+| cells | one recipe per cell |
+| corners | operating conditions and the kit Liberty each corner reads |
+| decks | ngspice deck templates |
+| liberty/tt | the committed cell Liberty, generated by `make lib` |
+| signoff | suture.toml, the locked suture.limits.toml, pending |
+| tests | tcltest suites, tests/run, cases/, fixtures/, faults/, python/ |
+| reports | committed reports, each naming the run that made it |
+| doc | design_review.rst, budget.md |
+| .ci/run | the CI script |
