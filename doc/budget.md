@@ -24,12 +24,12 @@ The plan set a budget for each stage of characterisation and CI. We measure it a
 ## Runs
 
 - The start deck loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted dfxtp_1, with the `.spiceinit` of a characterisation job, and runs one operating point. We ran it as `/usr/bin/time ngspice -b deck.sp` in build/budget/start.
-- `make sample` ran as `make -j8 sample`, with its output in build/sample.out. Job times are the mtime of deck.log less that of deck.sp in each job folder, and transient counts are the "Initial Transient Solution" lines of each deck.log.
+- `make sample` ran as `make -j8 sample`, with its output in build/sample.out. Its decks used a time step of 2 ps for constraints and 1 ps for delays. The decks have since moved to 5 ps and 2 ps, so these job times are to be measured again. Job times are the mtime of deck.log less that of deck.sp in each job folder, and transient counts are the "Initial Transient Solution" lines of each deck.log.
 - In that run the four constraint jobs (setup_rising and hold_rising of D, rise and fall) each completed eight of their nine points and stopped at (1.5 ns, 1.5 ns) with "output not settled before edge 2". The average per transient is the job time less one model load of 12 s, over the job's 124 transients, 3 of them settling runs.
 - The transient time of reports/benchmark.md is the difference between sweep decks of eleven offsets and of one offset at the same point, so the model load cancels.
 
 ## Consequences
 
-- A transient costs about eight times the top of the plan's range. The half period at a 1.5 ns clock slew grows to 9.77 ns with the settling time, so the transient runs for 80 ns rather than the 22.5 to 27 ns of the plan, and it ran at 87 ms per ns of transient against the 33.6 ms of the plan, on a loaded machine. The 3 to 7 CPU hours of `make lib` must be estimated again from a complete dfxtp_1 run before the other cells are added.
+- A transient costs about eight times the top of the plan's range. The half period at a 1.5 ns clock slew grows to 9.77 ns with the settling time, so the transient runs for 80 ns rather than the 22.5 to 27 ns of the plan, and it ran at 87 ms per ns of transient against the plan's 33.6 ms at a 5 ps step, on a loaded machine. reports/benchmark.md does not give the time step of its decks. The 3 to 7 CPU hours of `make lib` must be estimated again from a complete dfxtp_1 run before the other cells are added.
 - One sweep point of 52 transients at (1.5 ns, 1.5 ns) would take about 6 minutes at the measured 7.0 s per transient, not 30 s.
-- The CI sample is all of dfxtp_1. Its five jobs took 74 minutes of job time together in that run, with the last point of each constraint table missing. If a job runs as fast on two cores as it did here, the sample alone needs more than 37 minutes of the 60-minute CI budget before signoff starts. The CI timing row is filled from a timed run under `taskset -c 0,1`.
+- The CI sample is all of dfxtp_1. Its five jobs took 74 minutes of job time together in that run, with the last point of each constraint table missing. If a job runs as fast on two cores as it did here, at the 2 ps step of that run, the sample alone needs more than 37 minutes of the 60-minute CI budget before signoff starts. The CI timing row is filled from a timed run under `taskset -c 0,1`.
