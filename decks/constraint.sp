@@ -82,6 +82,11 @@ while i < index_1_count
   let tstop_probe = t1 + 5*half_probe
   let tstep_probe = tstep*4
   tran $&tstep_probe $&tstop_probe
+  let t_last = time[length(time) - 1]
+  if t_last < tstop_probe - tstep_probe
+    echo "suture error row $&i settling run stopped before its end"
+    quit 1
+  end
   let probe_2 = t1 + 2*half_probe - ramp_r/2
   let probe_3 = t1 + 4*half_probe - ramp_r/2
   let band_low = vdd*settle_band
@@ -183,6 +188,11 @@ while i < index_1_count
       alterparam offset = $&trial
       reset
       tran $&tstep $&tstop
+      let t_last = time[length(time) - 1]
+      if t_last < tstop - tstep
+        echo "suture error point $&i $&j transient stopped before its end"
+        quit 1
+      end
 
       * SETTLE CHECKS
       let q_before_2 = -1

@@ -344,6 +344,8 @@ proc ::suture::spice::capacitance_deck {root cell arc corner netlist args} {
             lappend lines "alterparam active_[string tolower $other] = [expr {$other eq $pin}]"
         }
         lappend lines reset "tran \$&tstep \$&tstop" \
+            "let t_last = time\[length(time) - 1\]" \
+            "if t_last < tstop - tstep" "echo \"suture error pin $pin transient stopped before its end\"" "quit 1" "end" \
             "let charge_rise = -1" "let charge_fall = -1" \
             "let rise_end = t_rise + window" \
             "meas tran charge_rise integ i(vpin_$node) from=\$&t_rise to=\$&rise_end" \

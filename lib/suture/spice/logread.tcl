@@ -2,7 +2,7 @@ namespace eval ::suture::spice {
     # Lines that ngspice prints in batch runs of our decks and that carry no result.
     variable chatter {
         {^$}
-        {^\s*Reference value\s*:}
+        {^(\s*Reference value\s*:\s*[-+0-9.eE]+)+\s*$}
         {^option SCALE: Scale is set to \S+ for instance and model parameters$}
         {^Circuit: }
         {^Reset re-loads circuit }
