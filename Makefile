@@ -76,3 +76,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# BENCHMARK
+# Not a test: peak memory of a 100-transient deck and the time of one transient at the largest
+# slews, written to reports/benchmark.md.
+.PHONY: bench
+
+bench: build/netlist/$(KIT)__dfxtp_1.spice
+	tclsh bench/run.tcl

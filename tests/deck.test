@@ -75,8 +75,8 @@ proc increasing {points} {
     return 1
 }
 
-# Segments between PWL points, named by the rails at their ends: every cycle of the clock must
-# read low rise high fall.
+# Segments between PWL points are named by the rails at their ends, and every cycle of the
+# clock must read low rise high fall.
 proc clock_cycles {points vdd} {
     set names {}
     foreach {time value} [lrange $points 0 end-2] {next_time next_value} [lrange $points 2 end] {

@@ -16,7 +16,7 @@ proc names_file {name message pattern} {
 }
 
 # A GOOD SEARCH
-# The point is the first one of a dfxtp_1 setup rise run; both failing ends print ngspice's
+# The point is the first one of a dfxtp_1 setup rise run. Both failing ends print ngspice's
 # failed measure pair for t_capture and t_rail.
 test logread-1 {failed capture measures give fail verdicts and a good job} -body {
     set points [::suture::spice::read_constraint_log [file join $logs setup_point.log]]

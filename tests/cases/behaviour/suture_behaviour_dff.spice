@@ -22,7 +22,7 @@ Bfall 0 fall_age I='(time > 0 ? 1m*(1 - v(d,vgnd)/v(vpwr,vgnd)) : 0) - (v(d,vgnd
 Bseparation separation 0 V='v(d,vgnd) > 0.5*v(vpwr,vgnd) ? v(rise_age) - v(clock_age) : v(fall_age) - v(clock_age)'
 
 * SAMPLES
-* Taken once per cycle while the clock age is inside its sample window; they hold otherwise.
+* Taken once per cycle while the clock age is inside its sample window, and held otherwise.
 Cdelay delay 0 1p
 Rdelay delay 0 1e12
 Bdelay 0 delay I='v(clock_age) > t_sample && v(clock_age) < t_sample + t_width ? g_track*(min(t0*(1 + k*max(0, 1/max(v(separation), 1e-9) - 1/window)), 1000) - v(delay)) : 0'

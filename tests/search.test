@@ -1,0 +1,173 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require suture
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set logs [file join $here cases logs]
+set work [file join [temporaryDirectory] search]
+file delete -force $work
+file mkdir $work
+
+proc logged_point {name} {
+    dict get [::suture::spice::read_constraint_log [file join $::logs $name]] {0 0}
+}
+
+proc replay_case {name} {
+    list [catch {::suture::char::replay_search [logged_point $name]} message] $message
+}
+
+proc iteration {offset reference capture {excursion 0.05}} {
+    dict create offset_ps $offset reference_ps $reference capture_ps $capture excursion $excursion
+}
+
+proc with_verdict {point n verdict} {
+    set iterations [dict get $point iterations]
+    lset iterations $n [dict replace [lindex $iterations $n] verdict $verdict]
+    dict set point iterations $iterations
+    return $point
+}
+
+# PUSHOUT LIMIT
+test search-1 {a capture at 1.0999 times the reference passes} -body {
+    ::suture::char::pushout_verdict [iteration 0 100 109.99] $::suture::char::search_limits
+} -result 1
+
+test search-2 {a capture at 1.1001 times the reference fails} -body {
+    ::suture::char::pushout_verdict [iteration 0 100 110.01] $::suture::char::search_limits
+} -result 0
+
+test search-3 {a failed capture measure fails} -body {
+    ::suture::char::pushout_verdict [iteration 0 100 -1 1] $::suture::char::search_limits
+} -result 0
+
+# BRACKET BOOKKEEPING
+test search-4 {a search that needs one widening succeeds} -body {
+    set search [replay_case search_widen_one.log]
+    list [lindex $search 0] [dict get [lindex $search 1] low] [dict get [lindex $search 1] high] \
+        [dict get [lindex $search 1] iterations] [dict get [lindex $search 1] widenings]
+} -result {0 799.12109375 800.078125 14 1}
+
+test search-5 {a search that needs five widenings fails} -body {
+    replay_case search_widen_five.log
+} -result {1 {no boundary after 4 widenings}}
+
+test search-6 {a search of 24 iterations succeeds} -body {
+    set search [replay_case search_cap_24.log]
+    list [lindex $search 0] [dict get [lindex $search 1] iterations] [dict get [lindex $search 1] widenings]
+} -result {0 24 4}
+
+test search-7 {a search of 25 iterations fails} -body {
+    replay_case search_cap_25.log
+} -result {1 {25 iterations, over the cap of 24}}
+
+test search-8 {a printed pass whose figures fail is caught} -body {
+    set point [with_verdict [logged_point setup_point.log] 0 1]
+    list [catch {::suture::char::replay_search $point} message] $message
+} -result {1 {iteration 0 prints verdict 1, its figures give 0}}
+
+test search-9 {a printed fail whose figures pass is caught} -body {
+    set point [with_verdict [logged_point setup_point.log] 1 0]
+    list [catch {::suture::char::replay_search $point} message] $message
+} -result {1 {iteration 1 prints verdict 0, its figures give 1}}
+
+test search-10 {an offset that is not the search's next one is caught} -body {
+    set point [logged_point setup_point.log]
+    set iterations [dict get $point iterations]
+    lset iterations 2 [dict replace [lindex $iterations 2] offset_ps 1]
+    dict set point iterations $iterations
+    list [catch {::suture::char::replay_search $point} message] $message
+} -result {1 {iteration 2 ran at 1 ps where the search gives 0.0 ps}}
+
+# CROSSING
+# Pass at 100 ps with ratio 1.05 and fail at 99.5 ps with ratio 1.20 against a 200 ps reference
+# give crossing = 100 + (99.5 - 100) * (1.10 - 1.05) / (1.20 - 1.05) = 100 - 0.5/3 = 99.8333 ps.
+test search-11 {the crossing matches the hand calculation} -body {
+    set value [::suture::char::crossing [iteration 100 200 210] [iteration 99.5 200 240] \
+        $::suture::char::search_limits]
+    expr {abs($value - (100 + (99.5 - 100) * (1.10 - 1.05) / (1.20 - 1.05))) < 1e-9}
+} -result 1
+
+# The same figures with the offsets in the other order give
+# crossing = 99.5 + (100 - 99.5) * (1.10 - 1.05) / (1.20 - 1.05) = 99.5 + 0.5/3 = 99.6667 ps.
+test search-12 {the crossing with the passing offset below the failing one} -body {
+    set value [::suture::char::crossing [iteration 99.5 200 210] [iteration 100 200 240] \
+        $::suture::char::search_limits]
+    expr {abs($value - (99.5 + (100 - 99.5) * (1.10 - 1.05) / (1.20 - 1.05))) < 1e-9}
+} -result 1
+
+test search-13 {a failing end without a capture gives the passing end} -body {
+    ::suture::char::crossing [iteration 100 200 210] [iteration 99.5 200 -1 1] \
+        $::suture::char::search_limits
+} -result 100
+
+test search-14 {the written value of a real point lies inside its final bracket} -body {
+    set search [::suture::char::replay_search [logged_point setup_point.log]]
+    set value [dict get $search value]
+    list [expr {$value > [dict get $search low] && $value < [dict get $search high]}] \
+        [format %.3f $value]
+} -result {1 73.402}
+
+# SECOND SIMULATION
+# The written value at (10 ps, 10 ps) is simulated again with the sweep mode of the deck, 2 ps
+# on either side of it. Larger offsets pass for setup and for hold.
+proc written_value {job} {
+    set cellname sky130_fd_sc_hd__dfxtp_1
+    set result [file join $::root build char tt $cellname $job result.tcl]
+    if {![file exists $result]} {
+        set scratch [file join $::work root]
+        file mkdir [file join $scratch build netlist]
+        foreach folder {cells corners decks} {
+            if {![file exists [file join $scratch $folder]]} {
+                file link -symbolic [file join $scratch $folder] [file join $::root $folder]
+            }
+        }
+        set netlist [file join $scratch build netlist $cellname.spice]
+        if {![file exists $netlist]} {
+            file link -symbolic $netlist [::suture::char::netlist_path $::root $cellname]
+        }
+        set result [::suture::char::char_job $scratch $cellname $job tt index_1 {1e-11} index_2 {1e-11}]
+    }
+    set data [::suture::read_dict_file $result]
+    if {[lindex [dict get $data index_1] 0] != 1e-11 || [lindex [dict get $data index_2] 0] != 1e-11} {
+        error "$result: the first grid point is not (10 ps, 10 ps)"
+    }
+    return [lindex [dict get $data values] 0 0]
+}
+
+proc second_simulation {job offsets} {
+    set cellname sky130_fd_sc_hd__dfxtp_1
+    set cell [::suture::recipe::load [::suture::recipe::path $::root $cellname]]
+    set corner [::suture::corner::load $::root tt]
+    lassign [::suture::recipe::job_arc $cell $job] arcname edge
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
+    set text [::suture::spice::constraint_deck $::root $cell $arc $edge $corner \
+        [::suture::char::netlist_path $::root $cellname] index_1 {1e-11} index_2 {1e-11} offsets $offsets]
+    set log [::suture::spice::run_deck [file join $::work $job] $text]
+    set point [dict get [::suture::spice::read_constraint_log $log] {0 0}]
+    set verdicts {}
+    foreach iteration [dict get $point iterations] offset $offsets {
+        if {abs([dict get $iteration offset_ps] - $offset * 1e12) > 1e-3} {
+            error "$log: ran at [dict get $iteration offset_ps] ps, asked for [expr {$offset * 1e12}] ps"
+        }
+        set verdict [::suture::char::pushout_verdict $iteration $::suture::char::search_limits]
+        if {$verdict != [dict get $iteration verdict]} {
+            error "$log: printed verdict [dict get $iteration verdict], its figures give $verdict"
+        }
+        lappend verdicts $verdict
+    }
+    return $verdicts
+}
+
+test search-15 {dfxtp_1 setup rise passes 2 ps above its written value and fails 2 ps below} -body {
+    set value [written_value setup_rising_D_rise]
+    second_simulation setup_rising_D_rise [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
+} -result {1 0}
+
+test search-16 {dfxtp_1 hold rise passes 2 ps above its written value and fails 2 ps below} -body {
+    set value [written_value hold_rising_D_rise]
+    second_simulation hold_rising_D_rise [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
+} -result {1 0}
+
+cleanupTests
