@@ -49,6 +49,7 @@ let v_out = vdd*@OUTPUT_THRESHOLD@
 let direction = @OUTPUT_DIRECTION@
 let test_sign = @TEST_SIGN@
 let frame_previous = @FRAME_PREVIOUS@
+let frame_clock = @FRAME_CLOCK@
 let ramp_factor = @RAMP_FACTOR@
 * A sweep simulates the given offsets at every point with the same capture and verdict, and
 * leaves out the bisection.
@@ -131,6 +132,12 @@ while i < index_1_count
     let hold_end = t5 - ramp_r/2 - tstep
     let tstop = t5 - ramp_r/2
     let frame_low = t1 + 2*half_point*frame_previous + half_point/2 + ramp_c
+    if frame_clock = 1
+      let frame_clock_low = t1 + 4*half_point + ramp_r/2 + ramp_c/2
+      if frame_clock_low > frame_low
+        let frame_low = frame_clock_low
+      end
+    end
     let frame_high = t5 - ramp_r/2 - ramp_c/2
     let slew_related_ps = slew_related*1e12
     let slew_constrained_ps = slew_constrained*1e12

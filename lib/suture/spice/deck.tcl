@@ -181,11 +181,13 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
             set direction [expr {$final_rise ? 1 : -1}]
             set test_sign 1
             set frame_previous 1
+            set frame_clock 1
         }
         hold_rising {
             set direction [expr {$final_rise ? -1 : 1}]
             set test_sign -1
             set frame_previous 2
+            set frame_clock 0
         }
         default {
             error "constraint type $type is not built"
@@ -235,6 +237,7 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
         OUTPUT_DIRECTION $direction \
         TEST_SIGN $test_sign \
         FRAME_PREVIOUS $frame_previous \
+        FRAME_CLOCK $frame_clock \
         RAMP_FACTOR [number [ramp_factor $header]] \
         SWEEP $sweep \
         OFFSET_VECTORS $offset_vectors \

@@ -33,8 +33,13 @@ proc ::suture::spice::read_lines {path} {
     set text [read $channel]
     close $channel
     set lines {}
-    foreach line [split [string map {\r \n} $text] \n] {
-        lappend lines [string trimright $line]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        # Progress lines end in carriage returns; each piece keeps the number of its file line.
+        foreach piece [split $line \r] {
+            lappend lines $number [string trimright $piece]
+        }
     }
     return $lines
 }
@@ -78,9 +83,7 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
     set points {}
     set ended 0
     set pending_failure {}
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
+    foreach {number line} [read_lines $path] {
         if {$pending_failure ne ""} {
             if {![regexp {^\s*meas tran (\S+) .* failed!$} $line -> figure] || $figure ne $pending_failure} {
                 error "$path:$number: unexpected line after the failed measure of $pending_failure"
@@ -184,9 +187,7 @@ proc ::suture::spice::read_delay_log {path} {
     set rows {}
     set points {}
     set ended 0
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
+    foreach {number line} [read_lines $path] {
         if {[regexp {^suture error (.*)$} $line -> message]} {
             error "$path:$number: deck stopped: $message"
         }
@@ -228,9 +229,7 @@ proc ::suture::spice::read_delay_log {path} {
 proc ::suture::spice::read_capacitance_log {path} {
     set pins {}
     set ended 0
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
+    foreach {number line} [read_lines $path] {
         if {[regexp {^suture error (.*)$} $line -> message]} {
             error "$path:$number: deck stopped: $message"
         }

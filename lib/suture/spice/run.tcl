@@ -33,7 +33,7 @@ proc ::suture::spice::run_deck {folder text} {
 
 proc ::suture::spice::last_error {log} {
     set reason "exit status not zero"
-    foreach line [read_lines $log] {
+    foreach {number line} [read_lines $log] {
         if {[regexp {^suture error (.*)$} $line -> message]} {
             set reason $message
         } elseif {[regexp {^(Error|Fatal).*} $line] && $reason eq "exit status not zero"} {
