@@ -50,7 +50,9 @@ signoff/pending lists it.
      - tests/faults/master_gate_length.patch doubles the channel as two series devices of
        l = 0.15 um on one gate.
      - The faults check of ``signoff run signoff/suture.toml``, where the master_gate_length
-       item must show rebuilt failing and not a build error.
+       item must show rebuilt failing and not a build error. tests/faults/master_gate_study.tcl
+       runs the setup tables of the patched dfxtp_1 for the required shift of more than 3 ps,
+       and its report is not written yet.
    * - DR4
      - a failed measure reads as a pass, or fails every deck
      - serious

@@ -77,7 +77,14 @@ No accuracy gate may stand on the list. The pending stage of tests/run fails on 
 
 We characterise the kit's layout as Magic extracts it, with capacitance only and with the diffusion areas and perimeters (`ad`, `as`, `pd`, `ps`) of every device. The kit's plain SPICE netlist carries none of these, so its junction capacitance is missing and its delays come out short. tests/netlist.test checks both facts, and that the two views hold the same devices on the same nets.
 
-The report "Plain and extracted netlists of dfxtp_1" (reports/netlist-comparison.md) gives the median error of dfxtp_1 CLK to Q against the kit's tt tables for each view, from our own run.
+Our own run over the 7 by 7 grid at tt, reported in "Netlist comparison for sky130_fd_sc_hd__dfxtp_1" (reports/netlist-comparison.md), gives these median errors of dfxtp_1 CLK to Q against the kit's tt tables:
+
+| netlist | cell_rise | cell_fall |
+|---|---|---|
+| plain | -28.5% | -37.9% |
+| extracted | +1.9% | +3.8% |
+
+The plain netlist misses the kit median by far more than signoff's bound, so it is not the delivered view.
 
 ## Layout
 
