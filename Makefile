@@ -77,6 +77,25 @@ pending:
 clean:
 	rm -rf build
 
+# NETLIST COMPARISON AND TABLE I
+# Reports only. The extracted clk_q result is reused when it exists, whatever its age, so
+# only the kit's plain netlist gets a run of its own here.
+COMPARE_CELL ?= $(KIT)__dfxtp_1
+COMPARE_FOLDER := build/compare/$(CORNER)/$(COMPARE_CELL)/plain
+COMPARE_PLAIN := $(COMPARE_FOLDER)/clk_q/result.tcl
+COMPARE_EXTRACTED := build/char/$(CORNER)/$(COMPARE_CELL)/clk_q/result.tcl
+
+.PHONY: compare table-i
+
+compare: $(COMPARE_PLAIN) | $(COMPARE_EXTRACTED)
+	$(SUTURE) compare_report $(COMPARE_CELL) $(CORNER) $(COMPARE_PLAIN) $(COMPARE_EXTRACTED) reports/netlist-comparison.md
+
+$(COMPARE_PLAIN): cells/$(COMPARE_CELL).tcl lib/suture/char/compare.tcl $(SIM_CODE) $(LIB_CORE)
+	$(SUTURE) compare_job $(COMPARE_CELL) clk_q $(CORNER) $(COMPARE_FOLDER)
+
+table-i: | $(COMPARE_EXTRACTED)
+	$(SUTURE) table_i_report $(COMPARE_CELL) $(CORNER) $(COMPARE_EXTRACTED) reports/clock-to-q-table-i.md
+
 # BENCHMARK
 # Not a test: peak memory of a 100-transient deck and the time of one transient at the largest
 # slews, written to reports/benchmark.md.

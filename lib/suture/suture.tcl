@@ -20,6 +20,7 @@ foreach part {
     char/corner.tcl
     char/assemble.tcl
     char/commands.tcl
+    char/compare.tcl
 } {
     set path [file join [file dirname [info script]] $part]
     if {[file exists $path]} {

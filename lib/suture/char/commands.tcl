@@ -43,16 +43,28 @@ proc ::suture::char::job_folder {root corner cellname job} {
 
 # ONE JOB
 # Simulates one deck and writes its result file. Any failure leaves no result file.
+# The keys netlist and folder run the job on another netlist in another run folder; only the
+# comparison reports use them.
 proc ::suture::char::char_job {root cellname job cornername args} {
     set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
     set corner [::suture::corner::load $root $cornername]
     set netlist [netlist_path $root $cellname]
+    set missing "extracted netlist not found; run make netlist first"
+    set folder [job_folder $root $cornername $cellname $job]
+    if {[dict exists $args netlist]} {
+        set netlist [file normalize [dict get $args netlist]]
+        set missing "netlist not found"
+        dict unset args netlist
+    }
+    if {[dict exists $args folder]} {
+        set folder [dict get $args folder]
+        dict unset args folder
+    }
     if {![file readable $netlist]} {
-        error "$netlist: extracted netlist not found; run make netlist first"
+        error "$netlist: $missing"
     }
     lassign [::suture::recipe::job_arc $cell $job] arcname edge
     set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
-    set folder [job_folder $root $cornername $cellname $job]
     set resultfile [file join $folder result.tcl]
     file delete -force $resultfile
     set base [dict create cell $cellname arc $arcname job $job corner $cornername kind [dict get $arc kind]]

@@ -1,0 +1,667 @@
+namespace eval ::suture::compare {
+    variable table_names {
+        cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint
+    }
+    variable variable_units {
+        input_net_transition time
+        related_pin_transition time
+        constrained_pin_transition time
+        total_output_net_capacitance capacitance
+    }
+    variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable grid_tolerance 1e-5
+}
+
+# KIT TABLE READER
+# Cell data of a kit Liberty, read for the comparison reports only. A first pass counts braces
+# to find the library's templates and the one cell; only those groups are parsed in full.
+proc ::suture::compare::kit_tables {libfile cellname pin related} {
+    variable table_names
+    set header [::suture::liberty::read_header $libfile]
+    set found [kit_groups $libfile $cellname]
+    set templates [dict get $found templates]
+    set cell [parse_group $libfile [dict get $found cell]]
+    set pins [child_groups $cell pin $pin]
+    if {[llength $pins] == 0} {
+        error "$libfile:[dict get $cell line]: cell $cellname has no pin $pin"
+    }
+    if {[llength $pins] > 1} {
+        error "$libfile:[dict get [lindex $pins 1] line]: cell $cellname has a second pin $pin"
+    }
+    set tables {}
+    foreach timing [child_groups [lindex $pins 0] timing] {
+        set where "$libfile:[dict get $timing line]"
+        if {[attribute $libfile $timing related_pin] ne $related} {
+            continue
+        }
+        set type [attribute $libfile $timing timing_type]
+        if {[dict exists $tables $type]} {
+            error "$where: pin $pin of $cellname has a second $type timing group related to $related"
+        }
+        set group_tables {}
+        foreach table [dict get $timing children] {
+            if {[dict get $table type] ni $table_names} {
+                continue
+            }
+            if {[dict exists $group_tables [dict get $table type]]} {
+                error "$libfile:[dict get $table line]: a second [dict get $table type] in timing group $type"
+            }
+            dict set group_tables [dict get $table type] \
+                [kit_table $libfile $header $templates $table]
+        }
+        if {[dict size $group_tables] == 0} {
+            error "$where: timing group $type of pin $pin has no table"
+        }
+        dict set tables $type $group_tables
+    }
+    if {[dict size $tables] == 0} {
+        error "$libfile:[dict get [lindex $pins 0] line]: pin $pin of $cellname has no timing group related to $related"
+    }
+    return $tables
+}
+
+proc ::suture::compare::kit_groups {libfile cellname} {
+    if {![file readable $libfile]} {
+        error "$libfile: Liberty file not found"
+    }
+    set channel [open $libfile r]
+    set templates {}
+    set cell {}
+    try {
+        set depth 0
+        set comment 0
+        set number 0
+        set capture {}
+        set kind {}
+        while {[gets $channel line] >= 0} {
+            incr number
+            if {$comment || [string first /* $line] >= 0} {
+                set line [::suture::liberty::strip_comments $line comment]
+            }
+            if {$capture ne {}} {
+                lappend capture $number $line
+            }
+            if {[string first "\{" $line] < 0 && [string first "\}" $line] < 0} {
+                continue
+            }
+            regsub -all {"(?:[^"\\]|\\.)*"} $line {} bare
+            if {[string first \" $bare] >= 0} {
+                error "$libfile:$number: a string with a brace runs past the end of its line"
+            }
+            if {$depth == 1 && $capture eq {}
+                    && [regexp {^\s*(cell|lu_table_template)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{} $line -> kind name]} {
+                if {$kind eq "lu_table_template" || $name eq $cellname} {
+                    if {$kind eq "cell" && $cell ne {}} {
+                        error "$libfile:$number: a second cell $cellname"
+                    }
+                    set capture [list $number $line]
+                    set captured $name
+                }
+            }
+            incr depth [regexp -all {\{} $bare]
+            incr depth -[regexp -all {\}} $bare]
+            if {$depth < 0} {
+                error "$libfile:$number: unbalanced \"\}\""
+            }
+            if {$capture ne {} && $depth == 1} {
+                if {$kind eq "cell"} {
+                    set cell $capture
+                } else {
+                    dict set templates $captured $capture
+                }
+                set capture {}
+            }
+        }
+        if {$depth > 0 || $capture ne {}} {
+            error "$libfile:$number: the file ends inside a group"
+        }
+    } finally {
+        close $channel
+    }
+    if {$cell eq {}} {
+        error "$libfile: no cell $cellname"
+    }
+    set parsed {}
+    dict for {name lines} $templates {
+        dict set parsed $name [parse_group $libfile $lines]
+    }
+    return [dict create templates $parsed cell $cell]
+}
+
+# GROUP PARSER
+# Lines are {number text ...} with comments already stripped; the result is one group as a
+# dict of type, argument, line, attributes {name value line} and child groups.
+proc ::suture::compare::parse_group {libfile lines} {
+    set stack {}
+    set top {}
+    set statement ""
+    set start 0
+    set pending ""
+    set pending_number 0
+    set logical {}
+    foreach {number text} $lines {
+        if {$pending_number} {
+            set text "$pending $text"
+            set number $pending_number
+        }
+        if {[regexp {^(.*)\\\s*$} $text -> before]} {
+            set pending $before
+            set pending_number $number
+            continue
+        }
+        set pending_number 0
+        lappend logical $number $text
+    }
+    if {$pending_number} {
+        error "$libfile:$pending_number: continuation at the end of the group"
+    }
+    foreach {number text} $logical {
+        foreach token [regexp -all -inline {"(?:[^"\\]|\\.)*"|[{};]|[^{};"]+} $text] {
+            if {$top ne {} && [llength $stack] == 0} {
+                if {[string trim $token] ne ""} {
+                    error "$libfile:$number: text after the end of the group: \"$token\""
+                }
+                continue
+            }
+            if {$token ni {; "\{" "\}"}} {
+                if {[string trim $statement] eq ""} {
+                    set start $number
+                }
+                append statement $token
+                continue
+            }
+            set text [string trim $statement]
+            set statement ""
+            switch -- $token {
+                ";" {
+                    if {[llength $stack] == 0} {
+                        error "$libfile:$start: \"$text\" outside a group"
+                    }
+                    set group [lindex $stack end]
+                    dict lappend group attributes [parse_statement $libfile $start $text]
+                    lset stack end $group
+                }
+                "\{" {
+                    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $text -> type argument]} {
+                        error "$libfile:$start: bad group \"$text\""
+                    }
+                    lappend stack [dict create type $type argument [unquote [string trim $argument]] \
+                        line $start attributes {} children {}]
+                }
+                "\}" {
+                    if {$text ne ""} {
+                        error "$libfile:$start: \"$text\" has no ending"
+                    }
+                    if {[llength $stack] == 0} {
+                        error "$libfile:$number: unbalanced \"\}\""
+                    }
+                    set group [lindex $stack end]
+                    set stack [lrange $stack 0 end-1]
+                    if {[llength $stack] == 0} {
+                        set top $group
+                    } else {
+                        set parent [lindex $stack end]
+                        dict lappend parent children $group
+                        lset stack end $parent
+                    }
+                }
+            }
+        }
+    }
+    if {[string trim $statement] ne "" || [llength $stack] > 0 || $top eq {}} {
+        error "$libfile:$start: the group has no ending"
+    }
+    return $top
+}
+
+# A simple attribute holds one word or one string; anything more is a missing semicolon.
+proc ::suture::compare::parse_statement {libfile number text} {
+    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*:\s*(.*)$} $text -> name value]} {
+        set value [string trim $value]
+        if {![regexp {^("(?:[^"\\]|\\.)*"|[^\s"]+)$} $value]} {
+            error "$libfile:$number: cannot read \"[regsub -all {\s+} $text { }]\""
+        }
+        return [list $name $value $number]
+    }
+    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $text -> name value]} {
+        return [list $name [string trim $value] $number]
+    }
+    error "$libfile:$number: cannot read \"$text\""
+}
+
+proc ::suture::compare::unquote {text} {
+    if {[regexp {^"(.*)"$} $text -> inner]} {
+        return $inner
+    }
+    return $text
+}
+
+proc ::suture::compare::child_groups {group type {argument *}} {
+    set found {}
+    foreach child [dict get $group children] {
+        if {[dict get $child type] eq $type
+                && ($argument eq "*" || [dict get $child argument] eq $argument)} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc ::suture::compare::attribute {libfile group name} {
+    set values {}
+    foreach entry [dict get $group attributes] {
+        if {[lindex $entry 0] eq $name} {
+            lappend values $entry
+        }
+    }
+    set where "$libfile:[dict get $group line]"
+    if {[llength $values] == 0} {
+        error "$where: [dict get $group type] group has no $name"
+    }
+    if {[llength $values] > 1} {
+        error "$libfile:[lindex $values 1 2]: a second $name"
+    }
+    return [unquote [lindex $values 0 1]]
+}
+
+proc ::suture::compare::has_attribute {group name} {
+    foreach entry [dict get $group attributes] {
+        if {[lindex $entry 0] eq $name} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# One string of numbers, or for values one string per row.
+proc ::suture::compare::number_strings {libfile number name text} {
+    set rest [string trim $text]
+    set rows {}
+    while {$rest ne ""} {
+        if {![regexp {^"([^"]*)"\s*(,\s*)?(.*)$} $rest -> inside comma rest]} {
+            error "$libfile:$number: $name is not a list of quoted numbers"
+        }
+        set row {}
+        foreach item [split $inside ,] {
+            set item [string trim $item]
+            if {![::suture::liberty::is_number $item]} {
+                error "$libfile:$number: $name holds \"$item\", not a number"
+            }
+            lappend row $item
+        }
+        lappend rows $row
+        if {($comma eq "") != ($rest eq "")} {
+            error "$libfile:$number: $name is not a list of quoted numbers"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$libfile:$number: $name is empty"
+    }
+    return $rows
+}
+
+proc ::suture::compare::kit_table {libfile header templates table} {
+    variable variable_units
+    set type [dict get $table type]
+    set where "$libfile:[dict get $table line]"
+    set name [dict get $table argument]
+    if {![dict exists $templates $name]} {
+        error "$where: $type uses template \"$name\", which the library does not define"
+    }
+    set template [dict get $templates $name]
+    set result [dict create line [dict get $table line]]
+    foreach axis {1 2} {
+        set variable [attribute $libfile $template variable_$axis]
+        if {![dict exists $variable_units $variable]} {
+            error "$libfile:[dict get $template line]: template $name has variable_$axis $variable, which the reader does not convert"
+        }
+        set scale [dict get $header units [dict get $variable_units $variable]]
+        set source [expr {[has_attribute $table index_$axis] ? $table : $template}]
+        lassign [attribute_entry $libfile $source index_$axis] - text number
+        set index [number_strings $libfile $number index_$axis $text]
+        if {[llength $index] != 1} {
+            error "$libfile:$number: index_$axis holds more than one string"
+        }
+        dict set result variable_$axis $variable
+        dict set result index_$axis [lmap value [lindex $index 0] {format %.6g [expr {$value * $scale}]}]
+    }
+    set scale [dict get $header units time]
+    lassign [attribute_entry $libfile $table values] - text number
+    set rows [number_strings $libfile $number values $text]
+    if {[catch {::suture::liberty::check_table [dict get $result index_1] [dict get $result index_2] $rows} message]} {
+        error "$libfile:$number: $type $message"
+    }
+    dict set result values [lmap row $rows {
+        lmap value $row {format %.7g [expr {$value * $scale}]}
+    }]
+    return $result
+}
+
+proc ::suture::compare::attribute_entry {libfile group name} {
+    foreach entry [dict get $group attributes] {
+        if {[lindex $entry 0] eq $name} {
+            return $entry
+        }
+    }
+    error "$libfile:[dict get $group line]: [dict get $group type] group has no $name"
+}
+
+# ERROR STATISTIC
+# Our value minus the kit's, over the kit's, in percent, at every point of two tables on
+# the same grid.
+proc ::suture::compare::relative_errors {ours kit} {
+    if {[llength $ours] != [llength $kit]} {
+        error "tables differ in rows: [llength $ours] against [llength $kit]"
+    }
+    set errors {}
+    foreach our_row $ours kit_row $kit {
+        if {[llength $our_row] != [llength $kit_row]} {
+            error "tables differ in columns: [llength $our_row] against [llength $kit_row]"
+        }
+        foreach our $our_row their $kit_row {
+            if {![::suture::liberty::is_number $our] || ![::suture::liberty::is_number $their]} {
+                error "not a number: \"$our\" against \"$their\""
+            }
+            if {$their == 0} {
+                error "the kit value is 0, so the relative error is undefined"
+            }
+            lappend errors [expr {($our - $their) / double($their) * 100.0}]
+        }
+    }
+    return $errors
+}
+
+proc ::suture::compare::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc ::suture::compare::summary {values} {
+    set sorted [lsort -real $values]
+    return [dict create median [median $values] min [lindex $sorted 0] max [lindex $sorted end] \
+        count [llength $values]]
+}
+
+proc ::suture::compare::check_grid {name ours kit} {
+    variable grid_tolerance
+    if {[llength $ours] != [llength $kit]} {
+        error "$name has [llength $ours] points, the kit table [llength $kit]"
+    }
+    foreach our $ours their $kit {
+        if {abs($our - $their) > $grid_tolerance * abs($their)} {
+            error "$name point $our differs from the kit's $their"
+        }
+    }
+}
+
+# PLAIN NETLIST
+# The kit's subckt is copied line for line, so the comparison runs exactly what the kit ships.
+proc ::suture::compare::plain_netlist {kit cellname ports outfile} {
+    set source [::suture::spice::kit_netlist $kit]
+    if {![file readable $source]} {
+        error "$source: kit netlist not found"
+    }
+    set channel [open $source r]
+    set copied {}
+    set inside 0
+    set ended 0
+    try {
+        while {[gets $channel line] >= 0} {
+            if {!$inside} {
+                if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && $name eq $cellname} {
+                    set inside 1
+                    lappend copied $line
+                }
+                continue
+            }
+            lappend copied $line
+            if {[regexp -nocase {^\.ends\M} $line]} {
+                set ended 1
+                break
+            }
+        }
+    } finally {
+        close $channel
+    }
+    if {!$inside} {
+        error "$source: no .subckt $cellname"
+    }
+    if {!$ended} {
+        error "$source: .subckt $cellname has no .ends"
+    }
+    file mkdir [file dirname $outfile]
+    set channel [open $outfile w]
+    puts $channel "* $cellname copied from the kit netlist [file tail $source]"
+    puts $channel [join $copied \n]
+    close $channel
+    set netlist [::suture::spice::read_netlist $outfile $cellname]
+    if {[dict get $netlist ports] ne $ports} {
+        error "$source: ports of $cellname are \"[dict get $netlist ports]\", the recipe has \"$ports\""
+    }
+    return $outfile
+}
+
+# REPORT PIECES
+proc ::suture::compare::delay_result {path cellname corner} {
+    set result [::suture::read_dict_file $path]
+    foreach {key value} [list cell $cellname corner $corner kind delay] {
+        if {![dict exists $result $key] || [dict get $result $key] ne $value} {
+            error "$path: not a $value result for $key"
+        }
+    }
+    return $result
+}
+
+proc ::suture::compare::percent {value} {
+    return [format %+.1f%% $value]
+}
+
+proc ::suture::compare::load_label {farads} {
+    set femto [expr {$farads * 1e15}]
+    if {$femto < 10} {
+        return [format %.2f $femto]
+    }
+    if {$femto < 100} {
+        return [format %.1f $femto]
+    }
+    return [format %.0f $femto]
+}
+
+# Date and operating point for the Run and Method sections.
+proc ::suture::compare::run_facts {root corner} {
+    set loaded [::suture::corner::load $root $corner]
+    set vdd [dict get $loaded vdd]
+    set band [dict get $::suture::spice::settings settle_band]
+    return [dict create date [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
+        vdd $vdd process [dict get $loaded process] band_mv [expr {$band * $vdd * 1e3}] band_percent [expr {$band * 100}] \
+        corner "[dict get $loaded name], [format %g [dict get $loaded temperature]] C and [format %.2f $vdd] V"]
+}
+
+proc ::suture::compare::write_text {outfile text} {
+    file mkdir [file dirname $outfile]
+    set temporary $outfile.partial
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $outfile
+}
+
+proc ::suture::compare::relative_path {root path} {
+    set root [file normalize $root]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return [file tail $path]
+}
+
+# NETLIST COMPARISON
+proc ::suture::compare::netlist_errors {root cellname corner results} {
+    variable delay_tables
+    set loaded [::suture::corner::load $root $corner]
+    set kit [dict get [kit_tables [dict get $loaded liberty] $cellname Q CLK] rising_edge]
+    set figures {}
+    dict for {view path} $results {
+        set result [delay_result $path $cellname $corner]
+        foreach axis {index_1 index_2} {
+            if {[catch {check_grid $axis [dict get $result $axis] [dict get $kit cell_fall $axis]} message]} {
+                error "$path: $message"
+            }
+        }
+        foreach table $delay_tables {
+            if {![dict exists $kit $table]} {
+                error "[dict get $loaded liberty]: $cellname Q has no $table table"
+            }
+            if {[catch {relative_errors [dict get $result values $table] [dict get $kit $table values]} errors]} {
+                error "$path: $table: $errors"
+            }
+            dict set figures $view $table [summary $errors]
+        }
+    }
+    return $figures
+}
+
+proc ::suture::compare::netlist_report {cellname figures run} {
+    variable delay_tables
+    set lines [list "# Netlist comparison for $cellname" ""]
+    lappend lines "We characterise the kit's layout as Magic extracts it, with capacitance only, and keep the kit's plain SPICE netlist as a second view. This note compares the CLK to Q tables of both views with the kit's own tt tables." ""
+    lappend lines "## Method" ""
+    lappend lines "- We run the clk_q delay deck (decks/delay.sp) over the full 7 by 7 grid of clock slew and load at [dict get $run corner], once per netlist." \
+        "- The plain view is the subckt $cellname, copied at run time from the kit's sky130_fd_sc_hd.spice. The extracted view is build/netlist/$cellname.spice from `bin/suture extract $cellname`." \
+        "- At each of the 49 points the error is our value minus the kit's, over the kit's, in percent. The kit tables are those of sky130_fd_sc_hd__tt_025C_1v80.lib, whose grid is ours point for point." ""
+    lappend lines "## Results" ""
+    lappend lines "| netlist | table | median | range |" "|---|---|---|---|"
+    dict for {view tables} $figures {
+        foreach table $delay_tables {
+            set summary [dict get $tables $table]
+            lappend lines "| $view | $table | [percent [dict get $summary median]] | [percent [dict get $summary min]] to [percent [dict get $summary max]] |"
+        }
+    }
+    lappend lines ""
+    set fall_plain [percent [dict get $figures plain cell_fall median]]
+    set fall_extracted [percent [dict get $figures extracted cell_fall median]]
+    set paragraph "The median error of the fall delay is $fall_plain from the plain netlist and $fall_extracted from the extracted layout."
+    set beyond {}
+    foreach table $delay_tables {
+        set median [dict get $figures extracted $table median]
+        if {abs($median) > 10.0} {
+            lappend beyond "$table ([percent $median])"
+        }
+    }
+    if {[llength $beyond] == 0} {
+        append paragraph " All four medians of the extracted view are within the 10% that signoff allows against the kit."
+    } else {
+        append paragraph " Of the extracted view, [join $beyond { and }] [expr {[llength $beyond] == 1 ? "has a median" : "have medians"}] beyond the 10% that signoff allows against the kit."
+    }
+    lappend lines $paragraph "" \
+        "The plain netlist gives its transistors no `ad`, `as`, `pd` or `ps`, so ngspice sees no junction capacitance on the internal nodes or on Q, and it has no wiring capacitance either. The extracted layout carries both, which is why we deliver the library from it." ""
+    lappend lines "## Run" ""
+    lappend lines "Made by `make compare` on [dict get $run date]. The plain run is [dict get $run plain], and the extracted figures come from [dict get $run extracted]." ""
+    return [join $lines \n]
+}
+
+# TABLE I
+proc ::suture::compare::table_i_rows {result slew_position} {
+    set rows {}
+    foreach {label table} {
+        Tccq-F {contamination fall}
+        Tccq-R {contamination rise}
+        Tpcq-F {values cell_fall}
+        Tpcq-R {values cell_rise}
+        Tfall {values fall_transition}
+        Trise {values rise_transition}
+    } {
+        set row [lindex [dict get $result {*}$table] $slew_position]
+        if {[llength $row] != [llength [dict get $result index_2]]} {
+            error "$label: [llength $row] values for [llength [dict get $result index_2]] loads"
+        }
+        lappend rows $label [lmap value $row {format %.2f [expr {$value * 1e12}]}]
+    }
+    return $rows
+}
+
+# The largest change of a row between neighbouring loads, with the same change of another row.
+proc ::suture::compare::largest_step {row other} {
+    set best {}
+    for {set k 1} {$k < [llength $row]} {incr k} {
+        set step [expr {[lindex $row $k] - [lindex $row $k-1]}]
+        if {$best eq {} || abs($step) > abs([lindex $best 1])} {
+            set best [list $k $step [expr {[lindex $other $k] - [lindex $other $k-1]}]]
+        }
+    }
+    if {$best eq {}} {
+        error "a row of one load has no step"
+    }
+    return $best
+}
+
+proc ::suture::compare::table_i_report {cellname result run} {
+    set loads [lmap load [dict get $result index_2] {load_label $load}]
+    set slews [dict get $result index_1]
+    set lines [list "# Clock-to-Q figures of $cellname laid out as Table I" ""]
+    lappend lines "We lay out the CLK to Q figures of $cellname at tt in the form of Table I of \"A Comparison on Different Layout Topologies for Volatile Dynamic Flip-Flops' Feedback Branch\" (section IV), one row per figure and one column per output load. The figures come from the clk_q delay deck run on the extracted layout." ""
+    lappend lines "| row | our figure |" "|---|---|" \
+        "| Tccq-F, Tccq-R | clock at 50% to Q first leaving its old rail by 0.1% of the swing, Q falling and rising |" \
+        "| Tpcq-F, Tpcq-R | cell_fall and cell_rise, clock at 50% to Q at 50% |" \
+        "| Tfall, Trise | fall_transition and rise_transition, Q from 20% to 80% divided by the slew derate |" ""
+    foreach position [list 0 end] {
+        set slew [lindex $slews $position]
+        lappend lines "## Clock slew [format %g [expr {$slew * 1e12}]] ps" ""
+        lappend lines "| load (fF) | [join $loads { | }] |" "|---|[string repeat ---| [llength $loads]]"
+        foreach {label row} [table_i_rows $result $position] {
+            lappend lines "| $label | [join $row { | }] |"
+        }
+        lappend lines "" "Values in picoseconds." ""
+    }
+    set rows [table_i_rows $result 0]
+    lassign [largest_step [dict get $rows Tccq-F] [dict get $rows Tpcq-F]] k step other
+    lappend lines "## Reading the tables" ""
+    lappend lines "At [format %g [expr {[lindex $slews 0] * 1e12}]] ps, the largest change of Tccq-F between neighbouring loads is [format %+.1f $step] ps, from [lindex $loads $k-1] fF to [lindex $loads $k] fF, where Tpcq-F changes by [format %+.1f $other] ps. The [format %g [dict get $run band_percent]]% band is [format %.2g [dict get $run band_mv]] mV at [format %.2f [dict get $run vdd]] V, so a disturbance of a few millivolts on Q ahead of its transition is enough to set Tccq." ""
+    lappend lines "## Method" ""
+    lappend lines "The paper simulates FreePDK45 flip-flops in Spectre with a 1 V clock of 0.1 ns edges and loads of 0.2 fF to 15.2 fF, while we simulate the kit's Magic-extracted $cellname in ngspice with the kit's [dict get $run process] models at [format %.2f [dict get $run vdd]] V, straight ramps and loads up to the cell's max_capacitance. The paper takes Tccq-F where Q first rises by 0.1% in the bump before it falls, and its transition times span the whole output swing. Our Tccq is taken in the direction of the transition and our transitions are Liberty slews, so the two tables compare in trend rather than in value." ""
+    lappend lines "## Run" ""
+    lappend lines "Made by `make table-i` on [dict get $run date] from [dict get $run result]." ""
+    return [join $lines \n]
+}
+
+# SHELL COMMANDS
+proc ::suture::commands::compare_job {root cellname job corner folder} {
+    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    set netlist [file normalize [file join $folder $cellname.spice]]
+    ::suture::compare::plain_netlist [dict get $cell kit] $cellname [dict get $cell ports] $netlist
+    return [::suture::char::char_job $root $cellname $job $corner \
+        netlist $netlist folder [file normalize [file join $folder $job]]]
+}
+
+proc ::suture::commands::compare_report {root cellname corner plain extracted outfile} {
+    set figures [::suture::compare::netlist_errors $root $cellname $corner \
+        [dict create plain $plain extracted $extracted]]
+    set run [dict merge [::suture::compare::run_facts $root $corner] [dict create \
+        plain [::suture::compare::relative_path $root $plain] \
+        extracted [::suture::compare::relative_path $root $extracted]]]
+    ::suture::compare::write_text $outfile [::suture::compare::netlist_report $cellname $figures $run]
+    set lines {}
+    dict for {view tables} $figures {
+        dict for {table summary} $tables {
+            lappend lines [format "%-9s %-15s median %s range %s to %s" $view $table \
+                {*}[lmap key {median min max} {::suture::compare::percent [dict get $summary $key]}]]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::suture::commands::table_i_report {root cellname corner result outfile} {
+    set loaded [::suture::compare::delay_result $result $cellname $corner]
+    set run [dict merge [::suture::compare::run_facts $root $corner] \
+        [dict create result [::suture::compare::relative_path $root $result]]]
+    ::suture::compare::write_text $outfile [::suture::compare::table_i_report $cellname $loaded $run]
+    return $outfile
+}
