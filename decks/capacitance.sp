@@ -24,6 +24,7 @@ let t_rise = @T_RISE@
 let t_fall = @T_FALL@
 let window = @WINDOW@
 let tstep = @TSTEP@
+let max_step = @MAX_STEP@
 let tstop = t_fall + window
 @PIN_RUNS@
 echo "suture end"

@@ -45,6 +45,7 @@ let settle_band = @SETTLE_BAND@
 let settle_margin = @SETTLE_MARGIN@
 let settle_guess = @SETTLE_GUESS@
 let tstep = @TSTEP@
+let max_step = @MAX_STEP@
 let v_out = vdd*@OUTPUT_THRESHOLD@
 let direction = @OUTPUT_DIRECTION@
 let test_sign = @TEST_SIGN@
@@ -194,7 +195,7 @@ while i < index_1_count
 
       alterparam offset = $&trial
       reset
-      tran $&tstep $&tstop
+      tran $&tstep $&tstop 0 $&max_step
       let t_last = time[length(time) - 1]
       if t_last < tstop - tstep
         echo "suture error point $&i $&j transient stopped before its end"

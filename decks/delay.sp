@@ -42,6 +42,7 @@ let settle_band = @SETTLE_BAND@
 let settle_margin = @SETTLE_MARGIN@
 let settle_guess = @SETTLE_GUESS@
 let tstep = @TSTEP@
+let max_step = @MAX_STEP@
 let ramp_factor = @RAMP_FACTOR@
 let ramp_d = @DATA_SLEW@*ramp_factor
 let derate = @SLEW_DERATE@
@@ -119,7 +120,7 @@ while i < index_1_count
     let load = index_2[j]
     alterparam load = $&load
     reset
-    tran $&tstep $&tstop
+    tran $&tstep $&tstop 0 $&max_step
     let t_last = time[length(time) - 1]
     if t_last < tstop - tstep
       echo "suture error point $&i $&j transient stopped before its end"

@@ -24,7 +24,7 @@ proc expected_capture {x} {
     if {$x >= $::window} {
         return $::t0
     }
-    expr {$::t0 * (1 + $::k * (1 / $x - 1 / $::window))}
+    expr {$::t0 * (1 + $::k * (1.0 / $x - 1.0 / $::window))}
 }
 
 proc behaviour_search {} {

@@ -1,3 +1,6 @@
+# A 20 ps step bound with ngspice's default trtol moved dfxtp_1 setup by 1.7 ps and small output
+# slews by 7%. With trtol=0.2 both stayed within 0.6 ps of runs at a 1 ps step, in a third of the
+# time, so we bound the step loosely and tighten the truncation error instead.
 namespace eval ::suture::spice {
     variable settings {
         pushout 1.10
@@ -8,9 +11,9 @@ namespace eval ::suture::spice {
         settle_margin 1.25
         settle_guess 5e-9
         tstep 5e-12
-        delay_tstep 2e-12
+        max_step 20e-12
         constraint_load 0.5e-15
-        options {reltol=1e-4 method=gear}
+        options {reltol=1e-4 method=gear trtol=0.2}
     }
 }
 
@@ -233,6 +236,7 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
         SETTLE_MARGIN [dict get $options settle_margin] \
         SETTLE_GUESS [number [dict get $options settle_guess]] \
         TSTEP [number [dict get $options tstep]] \
+        MAX_STEP [number [dict get $options max_step]] \
         OUTPUT_THRESHOLD $output_threshold \
         OUTPUT_DIRECTION $direction \
         TEST_SIGN $test_sign \
@@ -289,7 +293,8 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
         SETTLE_BAND [dict get $options settle_band] \
         SETTLE_MARGIN [dict get $options settle_margin] \
         SETTLE_GUESS [number [dict get $options settle_guess]] \
-        TSTEP [number [dict get $options delay_tstep]] \
+        TSTEP [number [dict get $options tstep]] \
+        MAX_STEP [number [dict get $options max_step]] \
         RAMP_FACTOR [number [ramp_factor $header]] \
         DATA_SLEW [number [lindex [dict get $options index_1] 0]] \
         SLEW_DERATE [dict get $header slew_derate] \
@@ -346,7 +351,7 @@ proc ::suture::spice::capacitance_deck {root cell arc corner netlist args} {
         foreach other [dict get $arc pins] {
             lappend lines "alterparam active_[string tolower $other] = [expr {$other eq $pin}]"
         }
-        lappend lines reset "tran \$&tstep \$&tstop" \
+        lappend lines reset "tran \$&tstep \$&tstop 0 \$&max_step" \
             "let t_last = time\[length(time) - 1\]" \
             "if t_last < tstop - tstep" "echo \"suture error pin $pin transient stopped before its end\"" "quit 1" "end" \
             "let charge_rise = -1" "let charge_fall = -1" \
@@ -374,6 +379,7 @@ proc ::suture::spice::capacitance_deck {root cell arc corner netlist args} {
         T_FALL [number $t_fall] \
         WINDOW [number [dict get $options window]] \
         TSTEP [number [dict get $options tstep]] \
+        MAX_STEP [number [dict get $options max_step]] \
         ACTIVE_PARAMS [expr {[llength $params] ? ".param [join $params]" : ""}] \
         INPUT_SOURCES [join $sources \n] \
         SUPPLIES [supplies $cell $corner] \
