@@ -2,7 +2,9 @@ CORNER ?= tt
 KIT := sky130_fd_sc_hd
 CELLS ?= $(KIT)__dfxtp_1
 SAMPLE ?= $(KIT)__dfxtp_1
-JOBS ?= $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for the tools it starts. Each deck is
+# one single-threaded ngspice anyway, so the job count takes the cores we may use.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 SUTURE := bin/suture
 LIBRARY := $(shell $(SUTURE) library_name $(CORNER))
 
@@ -15,7 +17,7 @@ ASSEMBLY_CODE := lib/suture/char/assemble.tcl $(wildcard lib/suture/liberty/*.tc
 jobs_of = $(shell $(SUTURE) jobs $(1))
 results_of = $(foreach job,$(call jobs_of,$(1)),build/char/$(CORNER)/$(1)/$(job)/result.tcl)
 
-.PHONY: all lib sample assemble netlist library test tcltest signoff pending clean
+.PHONY: all lib sample assemble netlist library test tcltest signoff pending clean fault-study
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -95,6 +97,10 @@ $(COMPARE_PLAIN): cells/$(COMPARE_CELL).tcl lib/suture/char/compare.tcl $(SIM_CO
 
 table-i: | $(COMPARE_EXTRACTED)
 	$(SUTURE) table_i_report $(COMPARE_CELL) $(CORNER) $(COMPARE_EXTRACTED) reports/clock-to-q-table-i.md
+
+# STUDIES
+fault-study: build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_rise/result.tcl build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_fall/result.tcl
+	tclsh tests/faults/master_gate_study.tcl
 
 # BENCHMARK
 # Not a test: peak memory of a 100-transient deck and the time of one transient at the largest
