@@ -3,6 +3,13 @@ namespace eval ::suture::recipe {
 }
 
 # RECIPE COMMANDS
+proc ::suture::recipe::require_cell {command} {
+    variable cell
+    if {$cell eq {}} {
+        error "$command before define_cell"
+    }
+}
+
 proc ::suture::recipe::define_cell {name args} {
     variable cell
     set options [dict merge {-kit sky130_fd_sc_hd -footprint {} -ports {}} $args]
@@ -13,6 +20,7 @@ proc ::suture::recipe::define_cell {name args} {
 
 proc ::suture::recipe::define_pg_pin {name type} {
     variable cell
+    require_cell define_pg_pin
     if {$type ni {primary_power primary_ground nwell pwell}} {
         error "pg_pin $name: unknown pg_type \"$type\""
     }
@@ -21,6 +29,7 @@ proc ::suture::recipe::define_pg_pin {name type} {
 
 proc ::suture::recipe::define_pin {name args} {
     variable cell
+    require_cell define_pin
     set pin [dict create direction {}]
     foreach {option value} $args {
         switch -- $option {
@@ -40,12 +49,14 @@ proc ::suture::recipe::define_pin {name args} {
 
 proc ::suture::recipe::define_ff {state inverted args} {
     variable cell
+    require_cell define_ff
     dict set cell storage [dict create kind ff names [list $state $inverted] {*}[string map {- {}} $args]]
 }
 
 # One arc is one or more deck jobs; a constraint arc is searched once for each data edge.
 proc ::suture::recipe::define_arc {name args} {
     variable cell
+    require_cell define_arc
     set arc [dict create side {}]
     foreach {option value} $args {
         switch -- $option {

@@ -1,0 +1,1 @@
+define_pin A -direction input

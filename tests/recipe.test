@@ -1,0 +1,42 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require suture
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases recipes]
+
+# DFXTP_1
+test recipe-1 {the dfxtp_1 recipe gives one deck job per delay arc and two per constraint arc} -body {
+    ::suture::recipe::jobs [::suture::recipe::load [::suture::recipe::path $root sky130_fd_sc_hd__dfxtp_1]]
+} -result {clk_q setup_rising_D_rise setup_rising_D_fall hold_rising_D_rise hold_rising_D_fall pin_capacitance}
+
+test recipe-2 {a job name maps back to its arc and data edge} -body {
+    set cell [::suture::recipe::load [::suture::recipe::path $root sky130_fd_sc_hd__dfxtp_1]]
+    list [::suture::recipe::job_arc $cell hold_rising_D_fall] [::suture::recipe::job_arc $cell clk_q]
+} -result {{hold_rising_D fall} {clk_q {}}}
+
+# BAD RECIPES
+test recipe-3 {a criterion that is not built is refused} -body {
+    ::suture::recipe::load [file join $cases held_criterion.tcl]
+} -returnCodes error -match glob -result {*held_criterion.tcl: arc setup_rising_D: criterion held is not built}
+
+test recipe-4 {an unknown option names the file} -body {
+    ::suture::recipe::load [file join $cases unknown_option.tcl]
+} -returnCodes error -match glob -result {*unknown_option.tcl: pin A: unknown option -slope}
+
+test recipe-5 {a recipe without define_cell fails} -body {
+    ::suture::recipe::load [file join $cases no_cell.tcl]
+} -returnCodes error -match glob -result {*no_cell.tcl: *}
+
+test recipe-6 {a missing recipe fails naming the file} -body {
+    ::suture::recipe::load [file join $cases sky130_fd_sc_hd__nocell.tcl]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nocell.tcl: cell recipe not found}
+
+test recipe-7 {a job that no arc has fails} -body {
+    set cell [::suture::recipe::load [::suture::recipe::path $root sky130_fd_sc_hd__dfxtp_1]]
+    ::suture::recipe::job_arc $cell removal_rising_RESET_B_rise
+} -returnCodes error -result {sky130_fd_sc_hd__dfxtp_1: no arc for job removal_rising_RESET_B_rise}
+
+cleanupTests
