@@ -1,9 +1,5 @@
 package require Tcl 8.6
 
-namespace eval ::suture {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-}
-
 # LOAD ORDER
 foreach part {
     util.tcl
@@ -22,11 +18,8 @@ foreach part {
     char/commands.tcl
     char/compare.tcl
 } {
-    set path [file join [file dirname [info script]] $part]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join [file dirname [info script]] $part]
 }
-unset part path
+unset part
 
 package provide suture 0.1

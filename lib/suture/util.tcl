@@ -1,6 +1,4 @@
-namespace eval ::suture {
-    namespace export si_value format_si read_dict_file write_dict_file fail
-}
+namespace eval ::suture {}
 
 # ENGINEERING NUMBERS
 proc ::suture::si_value {text} {
@@ -12,10 +10,6 @@ proc ::suture::si_value {text} {
         return [expr {double($number)}]
     }
     return [expr {$number * [dict get $scale [string tolower $prefix]]}]
-}
-
-proc ::suture::format_si {value} {
-    return [format %.6g $value]
 }
 
 # DICT FILES
