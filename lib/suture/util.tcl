@@ -37,3 +37,24 @@ proc ::suture::write_dict_file {path data} {
     close $channel
     file rename -force $temporary $path
 }
+
+# RECIPE FILES
+# Cell recipes and corners are Tcl files run in a safe interpreter that sees only the given
+# commands, each an alias of a command of ours.
+proc ::suture::source_recipe {path aliases} {
+    set interpreter [interp create -safe]
+    try {
+        dict for {name target} $aliases {
+            interp alias $interpreter $name {} $target
+        }
+        interp alias $interpreter si {} ::suture::si_value
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$interpreter eval $text} message]} {
+            error "$path: $message"
+        }
+    } finally {
+        interp delete $interpreter
+    }
+}

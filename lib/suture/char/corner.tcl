@@ -43,19 +43,7 @@ proc ::suture::corner::load {root name} {
         error "$path: corner file not found"
     }
     set corner {}
-    set interpreter [interp create -safe]
-    try {
-        interp alias $interpreter define_corner {} ::suture::corner::define_corner
-        interp alias $interpreter si {} ::suture::si_value
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interpreter eval $text} message]} {
-            error "$path: $message"
-        }
-    } finally {
-        interp delete $interpreter
-    }
+    ::suture::source_recipe $path {define_corner ::suture::corner::define_corner}
     if {$corner eq {}} {
         error "$path: no define_corner"
     }

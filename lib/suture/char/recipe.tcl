@@ -101,21 +101,11 @@ proc ::suture::recipe::load {path} {
         error "$path: cell recipe not found"
     }
     set cell {}
-    set interpreter [interp create -safe]
-    try {
-        foreach command {define_cell define_pg_pin define_pin define_ff define_arc} {
-            interp alias $interpreter $command {} ::suture::recipe::$command
-        }
-        interp alias $interpreter si {} ::suture::si_value
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interpreter eval $text} message]} {
-            error "$path: $message"
-        }
-    } finally {
-        interp delete $interpreter
+    set aliases {}
+    foreach command {define_cell define_pg_pin define_pin define_ff define_arc} {
+        dict set aliases $command ::suture::recipe::$command
     }
+    ::suture::source_recipe $path $aliases
     if {$cell eq {}} {
         error "$path: no define_cell"
     }

@@ -172,6 +172,37 @@ proc ::suture::spice::constraint_data {type edge vdd} {
     return "$text[join $line "\n+ "])"
 }
 
+# SHARED DECK FIELDS
+proc ::suture::spice::timing_map {cell arc job corner netlist options roles} {
+    set header [dict get $corner header]
+    check_input_thresholds $header
+    set override {}
+    if {[dict exists $options half_period]} {
+        set override "let half_point = [number [dict get $options half_period]]"
+    }
+    return [dict create \
+        CELL [dict get $cell name] \
+        JOB $job \
+        CORNER [dict get $corner name] \
+        MODELS [models_line $corner] \
+        NETLIST $netlist \
+        TEMPERATURE [dict get $corner temperature] \
+        OPTIONS [dict get $options options] \
+        VDD [dict get $corner vdd] \
+        SUPPLIES [supplies $cell $corner] \
+        SIDE_SOURCES [side_sources $cell $corner $roles [dict get $arc side]] \
+        INSTANCE [instance $cell $roles] \
+        INDEX_VECTORS [join [list [index_vectors index_1 [dict get $options index_1]] \
+            [index_vectors index_2 [dict get $options index_2]]] \n] \
+        SETTLE_BAND [dict get $options settle_band] \
+        SETTLE_MARGIN [dict get $options settle_margin] \
+        SETTLE_GUESS [number [dict get $options settle_guess]] \
+        TSTEP [number [dict get $options tstep]] \
+        MAX_STEP [number [dict get $options max_step]] \
+        RAMP_FACTOR [number [ramp_factor $header]] \
+        HALF_OVERRIDE $override]
+}
+
 proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     variable settings
     set options [dict merge $settings $args]
@@ -198,54 +229,29 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     }
     set roles [dict create [dict get $arc related] related [dict get $arc pin] constrained \
         [dict get $arc output] output]
-    set override {}
-    if {[dict exists $options half_period]} {
-        set override "let half_point = [number [dict get $options half_period]]"
-    }
     set sweep 0
     set offset_vectors {}
     if {[dict exists $options offsets]} {
         set sweep 1
         set offset_vectors [index_vectors offsets [dict get $options offsets]]
     }
-    set thresholds [dict get $header thresholds]
-    set output_threshold [expr {[dict get $thresholds [expr {$direction > 0 ? "output_rise" : "output_fall"}]] / 100.0}]
-    set map [dict create \
-        CELL [dict get $cell name] \
-        JOB [dict get $arc name]_$edge \
-        CORNER [dict get $corner name] \
-        MODELS [models_line $corner] \
-        NETLIST $netlist \
-        TEMPERATURE [dict get $corner temperature] \
-        OPTIONS [dict get $options options] \
-        VDD $vdd \
-        LOAD [number [dict get $options constraint_load]] \
-        RELATED_LOW 0 \
-        RELATED_HIGH $vdd \
-        DATA_SOURCE [constraint_data $type $edge $vdd] \
-        SUPPLIES [supplies $cell $corner] \
-        SIDE_SOURCES [side_sources $cell $corner $roles [dict get $arc side]] \
-        INSTANCE [instance $cell $roles] \
-        INDEX_VECTORS [join [list [index_vectors index_1 [dict get $options index_1]] \
-            [index_vectors index_2 [dict get $options index_2]]] \n] \
-        PUSHOUT [dict get $options pushout] \
-        RESOLUTION [number [dict get $options resolution]] \
-        MAX_ITERATIONS [dict get $options max_iterations] \
-        MAX_WIDENINGS [dict get $options max_widenings] \
-        SETTLE_BAND [dict get $options settle_band] \
-        SETTLE_MARGIN [dict get $options settle_margin] \
-        SETTLE_GUESS [number [dict get $options settle_guess]] \
-        TSTEP [number [dict get $options tstep]] \
-        MAX_STEP [number [dict get $options max_step]] \
-        OUTPUT_THRESHOLD $output_threshold \
-        OUTPUT_DIRECTION $direction \
-        TEST_SIGN $test_sign \
-        FRAME_PREVIOUS $frame_previous \
-        FRAME_CLOCK $frame_clock \
-        RAMP_FACTOR [number [ramp_factor $header]] \
-        SWEEP $sweep \
-        OFFSET_VECTORS $offset_vectors \
-        HALF_OVERRIDE $override]
+    set output_threshold [threshold $header [expr {$direction > 0 ? "output_rise" : "output_fall"}]]
+    set map [timing_map $cell $arc [dict get $arc name]_$edge $corner $netlist $options $roles]
+    dict set map LOAD [number [dict get $options constraint_load]]
+    dict set map RELATED_LOW 0
+    dict set map RELATED_HIGH $vdd
+    dict set map DATA_SOURCE [constraint_data $type $edge $vdd]
+    dict set map PUSHOUT [dict get $options pushout]
+    dict set map RESOLUTION [number [dict get $options resolution]]
+    dict set map MAX_ITERATIONS [dict get $options max_iterations]
+    dict set map MAX_WIDENINGS [dict get $options max_widenings]
+    dict set map OUTPUT_THRESHOLD $output_threshold
+    dict set map OUTPUT_DIRECTION $direction
+    dict set map TEST_SIGN $test_sign
+    dict set map FRAME_PREVIOUS $frame_previous
+    dict set map FRAME_CLOCK $frame_clock
+    dict set map SWEEP $sweep
+    dict set map OFFSET_VECTORS $offset_vectors
     return [fill_template [template_path $root constraint] $map]
 }
 
@@ -266,45 +272,20 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
     variable settings
     set options [dict merge $settings {settle_guess 15e-9} $args]
     set header [dict get $corner header]
-    check_input_thresholds $header
     if {[dict get $arc type] ne "rising_edge"} {
         error "delay type [dict get $arc type] is not built"
     }
     set roles [dict create [dict get $arc related] related [dict get $arc data] data \
         [dict get $arc pin] output]
-    set override {}
-    if {[dict exists $options half_period]} {
-        set override "let half_point = [number [dict get $options half_period]]"
-    }
-    set map [dict create \
-        CELL [dict get $cell name] \
-        JOB [dict get $arc name] \
-        CORNER [dict get $corner name] \
-        MODELS [models_line $corner] \
-        NETLIST $netlist \
-        TEMPERATURE [dict get $corner temperature] \
-        OPTIONS [dict get $options options] \
-        VDD [dict get $corner vdd] \
-        SUPPLIES [supplies $cell $corner] \
-        SIDE_SOURCES [side_sources $cell $corner $roles [dict get $arc side]] \
-        INSTANCE [instance $cell $roles] \
-        INDEX_VECTORS [join [list [index_vectors index_1 [dict get $options index_1]] \
-            [index_vectors index_2 [dict get $options index_2]]] \n] \
-        SETTLE_BAND [dict get $options settle_band] \
-        SETTLE_MARGIN [dict get $options settle_margin] \
-        SETTLE_GUESS [number [dict get $options settle_guess]] \
-        TSTEP [number [dict get $options tstep]] \
-        MAX_STEP [number [dict get $options max_step]] \
-        RAMP_FACTOR [number [ramp_factor $header]] \
-        DATA_SLEW [number [lindex [dict get $options index_1] 0]] \
-        SLEW_DERATE [dict get $header slew_derate] \
-        OUTPUT_RISE [threshold $header output_rise] \
-        OUTPUT_FALL [threshold $header output_fall] \
-        SLEW_LOWER_RISE [threshold $header slew_lower_rise] \
-        SLEW_UPPER_RISE [threshold $header slew_upper_rise] \
-        SLEW_LOWER_FALL [threshold $header slew_lower_fall] \
-        SLEW_UPPER_FALL [threshold $header slew_upper_fall] \
-        HALF_OVERRIDE $override]
+    set map [timing_map $cell $arc [dict get $arc name] $corner $netlist $options $roles]
+    dict set map DATA_SLEW [number [lindex [dict get $options index_1] 0]]
+    dict set map SLEW_DERATE [dict get $header slew_derate]
+    dict set map OUTPUT_RISE [threshold $header output_rise]
+    dict set map OUTPUT_FALL [threshold $header output_fall]
+    dict set map SLEW_LOWER_RISE [threshold $header slew_lower_rise]
+    dict set map SLEW_UPPER_RISE [threshold $header slew_upper_rise]
+    dict set map SLEW_LOWER_FALL [threshold $header slew_lower_fall]
+    dict set map SLEW_UPPER_FALL [threshold $header slew_upper_fall]
     return [fill_template [template_path $root delay] $map]
 }
 

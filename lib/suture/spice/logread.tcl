@@ -182,15 +182,37 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
     return $points
 }
 
+# OTHER LINES
+# A line that no reader pattern took: the deck's end or error line, ngspice chatter, or a failure.
+proc ::suture::spice::other_line {path number line endedVar} {
+    upvar 1 $endedVar ended
+    if {[regexp {^suture error (.*)$} $line -> message]} {
+        error "$path:$number: deck stopped: $message"
+    }
+    if {$line eq "suture end"} {
+        set ended 1
+        return
+    }
+    if {[regexp -nocase {error|warning|fatal|abort|failed} $line]} {
+        error "$path:$number: ngspice reports: $line"
+    }
+    if {![is_chatter $line]} {
+        error "$path:$number: unparsed line: $line"
+    }
+}
+
+proc ::suture::spice::require_end {path ended} {
+    if {!$ended} {
+        error "$path: log has no end line; the deck did not finish"
+    }
+}
+
 # DELAY LOG
 proc ::suture::spice::read_delay_log {path} {
     set rows {}
     set points {}
     set ended 0
     foreach {number line} [read_lines $path] {
-        if {[regexp {^suture error (.*)$} $line -> message]} {
-            error "$path:$number: deck stopped: $message"
-        }
         if {[regexp {^suture row (\d+) (.*)$} $line -> i rest]} {
             set fields [field_pairs $path $number $rest]
             require_fields $path $number $fields {slew_ps half_ps settle_ps}
@@ -207,21 +229,9 @@ proc ::suture::spice::read_delay_log {path} {
             dict set points [list $i $j] $fields
             continue
         }
-        if {$line eq "suture end"} {
-            set ended 1
-            continue
-        }
-        if {[regexp -nocase {error|warning|fatal|abort|failed} $line]} {
-            error "$path:$number: ngspice reports: $line"
-        }
-        if {[is_chatter $line]} {
-            continue
-        }
-        error "$path:$number: unparsed line: $line"
+        other_line $path $number $line ended
     }
-    if {!$ended} {
-        error "$path: log has no end line; the deck did not finish"
-    }
+    require_end $path $ended
     return [dict create rows $rows points $points]
 }
 
@@ -230,29 +240,14 @@ proc ::suture::spice::read_capacitance_log {path} {
     set pins {}
     set ended 0
     foreach {number line} [read_lines $path] {
-        if {[regexp {^suture error (.*)$} $line -> message]} {
-            error "$path:$number: deck stopped: $message"
-        }
         if {[regexp {^suture capacitance (\S+) (.*)$} $line -> pin rest]} {
             set fields [field_pairs $path $number $rest]
             require_fields $path $number $fields {rise_ff fall_ff}
             dict set pins $pin $fields
             continue
         }
-        if {$line eq "suture end"} {
-            set ended 1
-            continue
-        }
-        if {[regexp -nocase {error|warning|fatal|abort|failed} $line]} {
-            error "$path:$number: ngspice reports: $line"
-        }
-        if {[is_chatter $line]} {
-            continue
-        }
-        error "$path:$number: unparsed line: $line"
+        other_line $path $number $line ended
     }
-    if {!$ended} {
-        error "$path: log has no end line; the deck did not finish"
-    }
+    require_end $path $ended
     return $pins
 }
