@@ -40,7 +40,7 @@ At 10 ps, the largest change of Tccq-F between neighbouring loads is +97.2 ps, f
 
 ## Method
 
-The paper simulates FreePDK45 flip-flops in Spectre with a 1 V clock of 0.1 ns edges and loads of 0.2 fF to 15.2 fF, while we simulate the kit's Magic-extracted sky130_fd_sc_hd__dfxtp_1 in ngspice with the kit's tt models at 1.80 V, straight ramps and loads up to the cell's max_capacitance. The paper takes Tccq-F where Q first rises by 0.1% in the bump before it falls, and its transition times span the whole output swing. Our Tccq is taken in the direction of the transition and our transitions are Liberty slews, so the two tables compare in trend rather than in value.
+The paper simulates its own 45 nm flip-flops in a commercial simulator with a 1 V clock of 0.1 ns edges and loads of 0.2 fF to 15.2 fF, while we simulate the kit's Magic-extracted sky130_fd_sc_hd__dfxtp_1 in ngspice with the kit's tt models at 1.80 V, straight ramps and loads up to the cell's max_capacitance. The paper takes Tccq-F where Q first rises by 0.1% in the bump before it falls, and its transition times span the whole output swing. Our Tccq is taken in the direction of the transition and our transitions are Liberty slews, so the two tables compare in trend rather than in value.
 
 ## Run
 
