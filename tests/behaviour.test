@@ -92,4 +92,30 @@ test behaviour-4 {every capture follows the delay law within 0.1 ps} -body {
     list $checked $misses [expr {abs([dict get [lindex [dict get $point iterations] 0] reference_ps] - $t0) < 0.05}]
 } -result {9 {} 1}
 
+# CLOCK TO Q
+# With the data far from the clock, Q is a 20 ps linear ramp centred 100 ps after the clock's
+# 50% point. By hand: the 50% delay is 100 ps, the 20% to 80% slew is 0.6 * 20 = 12 ps, and Q
+# leaves its old rail by 0.1% of the swing at 100 - 10 + 0.001 * 20 = 90.02 ps.
+proc behaviour_delay {} {
+    set corner [dict replace [::suture::corner::load $::root tt] models ""]
+    set cell [::suture::recipe::load [file join $::cases suture_behaviour_dff.tcl]]
+    set arc [dict merge [dict get $cell arcs clk_q] {name clk_q}]
+    set text [::suture::spice::delay_deck $::root $cell $arc $corner \
+        [file join $::cases suture_behaviour_dff.spice] index_1 {1e-11} index_2 {1e-15}]
+    set log [::suture::spice::run_deck [file join $::work delay] $text]
+    return [dict get [::suture::spice::read_delay_log $log] points {0 0}]
+}
+
+test behaviour-5 {the delay deck measures delay, slew and contamination as the hand calculation gives} -body {
+    set point [behaviour_delay]
+    set misses {}
+    foreach {figure expected} {cell_rise_ps 100.0 cell_fall_ps 100.0 rise_transition_ps 12.0
+            fall_transition_ps 12.0 contamination_rise_ps 90.02 contamination_fall_ps 90.02} {
+        if {abs([dict get $point $figure] - $expected) > 0.1} {
+            lappend misses "$figure [dict get $point $figure] ps, by hand $expected ps"
+        }
+    }
+    set misses
+} -result {}
+
 cleanupTests

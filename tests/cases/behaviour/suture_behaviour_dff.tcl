@@ -15,3 +15,4 @@ define_ff IQ IQ_N -clocked_on CLK -next_state D
 # ARCS
 define_arc setup_rising_D -kind constraint -type setup_rising -related CLK -pin D -output Q \
     -criterion pushout
+define_arc clk_q -kind delay -type rising_edge -related CLK -pin Q -data D -sense non_unate
