@@ -12,7 +12,8 @@ file mkdir $work
 set cellname sky130_fd_sc_hd__dfxtp_1
 set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
 set corner [::suture::corner::load $root tt]
-set netlist [::suture::char::netlist_path $root $cellname]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set netlist [extracted_netlist $work $cellname]
 
 proc arc_of {name} {
     dict merge [dict get $::cell arcs $name] [list name $name]

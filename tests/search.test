@@ -111,24 +111,25 @@ test search-14 {the written value of a real point lies inside its final bracket}
 
 # SECOND SIMULATION
 # The written value at (10 ps, 10 ps) is simulated again with the sweep mode of the deck, 2 ps
-# on either side of it. Larger offsets pass for setup and for hold.
+# on either side of it. Larger offsets pass for setup and for hold. Both runs use a project
+# root of their own under the test folder.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc scratch_root {} {
+    set scratch [file join $::work root]
+    file mkdir $scratch
+    foreach folder {cells corners decks} {
+        if {![file exists [file join $scratch $folder]]} {
+            file link -symbolic [file join $scratch $folder] [file join $::root $folder]
+        }
+    }
+    extracted_netlist $scratch sky130_fd_sc_hd__dfxtp_1
+    return $scratch
+}
+
 proc written_value {job} {
     set cellname sky130_fd_sc_hd__dfxtp_1
-    set result [file join $::root build char tt $cellname $job result.tcl]
-    if {![file exists $result]} {
-        set scratch [file join $::work root]
-        file mkdir [file join $scratch build netlist]
-        foreach folder {cells corners decks} {
-            if {![file exists [file join $scratch $folder]]} {
-                file link -symbolic [file join $scratch $folder] [file join $::root $folder]
-            }
-        }
-        set netlist [file join $scratch build netlist $cellname.spice]
-        if {![file exists $netlist]} {
-            file link -symbolic $netlist [::suture::char::netlist_path $::root $cellname]
-        }
-        set result [::suture::char::char_job $scratch $cellname $job tt index_1 {1e-11} index_2 {1e-11}]
-    }
+    set result [::suture::char::char_job [scratch_root] $cellname $job tt index_1 {1e-11} index_2 {1e-11}]
     set data [::suture::read_dict_file $result]
     if {[lindex [dict get $data index_1] 0] != 1e-11 || [lindex [dict get $data index_2] 0] != 1e-11} {
         error "$result: the first grid point is not (10 ps, 10 ps)"
@@ -143,7 +144,7 @@ proc second_simulation {job offsets} {
     lassign [::suture::recipe::job_arc $cell $job] arcname edge
     set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
     set text [::suture::spice::constraint_deck $::root $cell $arc $edge $corner \
-        [::suture::char::netlist_path $::root $cellname] index_1 {1e-11} index_2 {1e-11} offsets $offsets]
+        [extracted_netlist [scratch_root] $cellname] index_1 {1e-11} index_2 {1e-11} offsets $offsets]
     set log [::suture::spice::run_deck [file join $::work $job] $text]
     set point [dict get [::suture::spice::read_constraint_log $log] {0 0}]
     set verdicts {}

@@ -36,6 +36,7 @@ lappend lines "Made by `make fault-study` on [clock format [clock seconds] -form
 lappend lines "| table | clock slew (ps) | data slew (ps) | clean (ps) | with the fault (ps) | shift (ps) |"
 lappend lines "|---|---|---|---|---|---|"
 set largest 0
+set smallest {}
 foreach job $jobs {
     set clean [::suture::read_dict_file [file join $root build char $corner $cell $job result.tcl]]
     set faulty [::suture::read_dict_file [file join $copy build char $corner $cell $job result.tcl]]
@@ -44,13 +45,17 @@ foreach job $jobs {
         foreach slew_constrained [dict get $clean index_2] value_clean $row_clean value_faulty $row_faulty {
             set shift [expr {($value_faulty - $value_clean) * 1e12}]
             set largest [expr {max($largest, abs($shift))}]
+            if {$smallest eq {} || abs($shift) < abs([lindex $smallest 0])} {
+                set smallest [list $shift $table [expr {$slew_related * 1e12}] [expr {$slew_constrained * 1e12}]]
+            }
             lappend lines [format "| %s | %.0f | %.0f | %.1f | %.1f | %+.1f |" $table \
                 [expr {$slew_related * 1e12}] [expr {$slew_constrained * 1e12}] \
                 [expr {$value_clean * 1e12}] [expr {$value_faulty * 1e12}] $shift]
         }
     }
 }
-lappend lines "" [format "The largest shift is %.1f ps." $largest]
+lappend lines "" [format "The largest shift is %.1f ps. The smallest is %+.1f ps, in %s at a clock slew of %.0f ps and a data slew of %.0f ps." \
+    $largest {*}$smallest]
 set channel [open [file join $root reports master-gate-fault.md] w]
 puts $channel [join $lines \n]
 close $channel
