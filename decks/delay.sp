@@ -155,7 +155,10 @@ while i < index_1_count
     meas tran t_rise when v(output)=$&v_rise rise=1 from=$&before_2
     meas tran t_rise_low when v(output)=$&v_rise_low rise=1 from=$&before_2
     meas tran t_rise_high when v(output)=$&v_rise_high rise=1 from=$&before_2
-    meas tran t_leave_low when v(output)=$&band_low rise=1 from=$&before_2
+    * Clock feedthrough can move Q against its transition first, so contamination is its first
+    * departure from the old rail in either direction, as the paper takes it.
+    let away_low = abs(v(output))
+    meas tran t_leave_low when away_low=$&band_low rise=1 from=$&before_2
 
     * FALL AT EDGE 3
     let t_fall = -1
@@ -165,7 +168,8 @@ while i < index_1_count
     meas tran t_fall when v(output)=$&v_fall fall=1 from=$&before_3
     meas tran t_fall_high when v(output)=$&v_fall_high fall=1 from=$&before_3
     meas tran t_fall_low when v(output)=$&v_fall_low fall=1 from=$&before_3
-    meas tran t_leave_high when v(output)=$&band_high fall=1 from=$&before_3
+    let away_high = abs(v(output) - vdd)
+    meas tran t_leave_high when away_high=$&band_low rise=1 from=$&before_3
 
     if t_rise < 0
       echo "suture error point $&i $&j no rising output at edge 2"
