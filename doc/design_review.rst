@@ -50,9 +50,9 @@ signoff/pending lists it.
      - tests/faults/master_gate_length.patch doubles the channel as two series devices of
        l = 0.15 um on one gate.
      - The faults check of ``signoff run signoff/suture.toml``, where the master_gate_length
-       item must show rebuilt failing and not a build error. tests/faults/master_gate_study.tcl
-       runs the setup tables of the patched dfxtp_1 for the required shift of more than 3 ps,
-       and its report is not written yet.
+       item shows rebuilt failing on six entries, not a build error. ``make fault-study``
+       (tests/faults/master_gate_study.tcl) runs the setup tables of the patched dfxtp_1, and
+       reports/master-gate-fault.md gives setup shifts of +3.0 to +39.2 ps.
    * - DR4
      - a failed measure reads as a pass, or fails every deck
      - serious
@@ -127,8 +127,8 @@ signoff/pending lists it.
      - The interpolated crossing of DR6, which keeps the written value continuous, so a rebuild
        does not flip with a single verdict.
      - The rebuilt check of ``signoff run signoff/suture.toml`` on the CI sample, and its
-       master_gate_length fault that must still fail it. A rebuild with reltol changed by 1% is
-       not yet run.
+       master_gate_length fault that must still fail it. reports/rebuilt-tolerance.md: a
+       rebuild with reltol changed by 1% passes rebuilt, its largest change 0.16 ps.
    * - DR11
      - hdll corners and header differ from hd
      - moderate
