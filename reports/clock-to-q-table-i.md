@@ -12,12 +12,12 @@ We lay out the CLK to Q figures of sky130_fd_sc_hd__dfxtp_1 at tt in the form of
 
 | load (fF) | 0.50 | 1.31 | 3.43 | 9.00 | 23.6 | 61.8 | 162 |
 |---|---|---|---|---|---|---|---|
-| Tccq-F | 157.10 | 159.84 | 165.94 | 176.85 | 274.02 | 275.34 | 277.37 |
-| Tccq-R | 246.54 | 247.86 | 250.08 | 253.08 | 256.07 | 258.56 | 261.40 |
-| Tpcq-F | 286.90 | 292.20 | 303.31 | 325.89 | 375.51 | 498.80 | 820.68 |
-| Tpcq-R | 271.98 | 279.20 | 296.33 | 338.69 | 447.41 | 729.62 | 1467.47 |
-| Tfall | 18.33 | 22.07 | 30.82 | 52.50 | 110.27 | 269.13 | 692.11 |
-| Trise | 25.64 | 33.21 | 53.85 | 110.85 | 263.34 | 664.10 | 1715.19 |
+| Tccq-F | 158.12 | 160.75 | 166.37 | 177.17 | 212.85 | 219.36 | 231.34 |
+| Tccq-R | 159.24 | 160.09 | 162.39 | 166.89 | 175.68 | 188.02 | 206.37 |
+| Tpcq-F | 287.14 | 292.45 | 303.60 | 326.21 | 375.86 | 499.19 | 821.03 |
+| Tpcq-R | 272.21 | 279.47 | 296.65 | 338.96 | 447.70 | 729.87 | 1467.70 |
+| Tfall | 18.39 | 22.09 | 30.89 | 52.58 | 110.37 | 269.35 | 692.39 |
+| Trise | 25.98 | 33.49 | 54.06 | 111.13 | 263.90 | 664.26 | 1715.25 |
 
 Values in picoseconds.
 
@@ -25,22 +25,22 @@ Values in picoseconds.
 
 | load (fF) | 0.50 | 1.31 | 3.43 | 9.00 | 23.6 | 61.8 | 162 |
 |---|---|---|---|---|---|---|---|
-| Tccq-F | 369.60 | 372.29 | 378.13 | 388.56 | 486.31 | 487.60 | 489.65 |
-| Tccq-R | 468.20 | 469.53 | 471.77 | 474.79 | 477.84 | 480.43 | 483.35 |
-| Tpcq-F | 499.20 | 504.50 | 515.61 | 538.20 | 587.83 | 711.11 | 1032.99 |
-| Tpcq-R | 494.06 | 501.30 | 518.44 | 560.78 | 669.48 | 951.72 | 1689.60 |
-| Tfall | 18.39 | 22.04 | 30.83 | 52.51 | 110.28 | 269.13 | 692.10 |
-| Trise | 25.83 | 33.34 | 53.94 | 110.87 | 263.34 | 664.10 | 1715.20 |
+| Tccq-F | 370.06 | 372.70 | 378.27 | 388.67 | 424.75 | 431.37 | 443.41 |
+| Tccq-R | 378.11 | 379.07 | 381.47 | 386.19 | 394.93 | 407.61 | 427.04 |
+| Tpcq-F | 499.25 | 504.56 | 515.70 | 538.32 | 587.99 | 711.32 | 1033.16 |
+| Tpcq-R | 494.17 | 501.42 | 518.61 | 560.95 | 669.69 | 951.85 | 1689.72 |
+| Tfall | 18.40 | 22.12 | 30.88 | 52.61 | 110.37 | 269.33 | 692.32 |
+| Trise | 26.16 | 33.59 | 54.19 | 111.11 | 263.73 | 664.31 | 1715.27 |
 
 Values in picoseconds.
 
 ## Reading the tables
 
-At 10 ps, the largest change of Tccq-F between neighbouring loads is +97.2 ps, from 9.00 fF to 23.6 fF, where Tpcq-F changes by +49.6 ps. The 0.1% band is 1.8 mV at 1.80 V, so a disturbance of a few millivolts on Q ahead of its transition is enough to set Tccq.
+At 10 ps, the largest change of Tccq-F between neighbouring loads is +35.7 ps, from 9.00 fF to 23.6 fF, where Tpcq-F changes by +49.7 ps. The 0.1% band is 1.8 mV at 1.80 V, so a disturbance of a few millivolts on Q ahead of its transition is enough to set Tccq.
 
 ## Method
 
-The paper simulates its own 45 nm flip-flops in a commercial simulator with a 1 V clock of 0.1 ns edges and loads of 0.2 fF to 15.2 fF, while we simulate the kit's Magic-extracted sky130_fd_sc_hd__dfxtp_1 in ngspice with the kit's tt models at 1.80 V, straight ramps and loads up to the cell's max_capacitance. The paper takes Tccq-F where Q first rises by 0.1% in the bump before it falls, and its transition times span the whole output swing. Our Tccq is taken in the direction of the transition and our transitions are Liberty slews, so the two tables compare in trend rather than in value.
+The paper simulates its own 45 nm flip-flops in a commercial simulator with a 1 V clock of 0.1 ns edges and loads of 0.2 fF to 15.2 fF, while we simulate the kit's Magic-extracted sky130_fd_sc_hd__dfxtp_1 in ngspice with the kit's tt models at 1.80 V, straight ramps and loads up to the cell's max_capacitance. Like the paper, we take Tccq where Q first leaves its old rail by 0.1% in either direction, which is the bump against the transition where there is one. The paper's transition times span the whole output swing and ours are Liberty slews, so the two tables compare in trend rather than in value.
 
 ## Run
 

@@ -12,16 +12,16 @@ We characterise the kit's layout as Magic extracts it, with capacitance only, an
 
 | netlist | table | median | range |
 |---|---|---|---|
-| plain | cell_rise | -28.5% | -45.1% to +4.1% |
-| plain | cell_fall | -37.9% | -49.5% to -16.6% |
-| plain | rise_transition | +5.1% | -36.7% to +14.4% |
-| plain | fall_transition | -15.2% | -35.9% to -4.7% |
+| plain | cell_rise | -28.4% | -45.2% to +4.1% |
+| plain | cell_fall | -37.8% | -49.6% to -16.6% |
+| plain | rise_transition | +5.4% | -36.4% to +14.4% |
+| plain | fall_transition | -15.1% | -36.4% to -4.6% |
 | extracted | cell_rise | +1.9% | -5.5% to +12.1% |
-| extracted | cell_fall | +3.8% | -2.1% to +8.2% |
-| extracted | rise_transition | +14.6% | +9.3% to +15.5% |
-| extracted | fall_transition | -1.5% | -5.6% to +8.3% |
+| extracted | cell_fall | +3.8% | -2.1% to +8.3% |
+| extracted | rise_transition | +14.6% | +10.8% to +15.7% |
+| extracted | fall_transition | -1.3% | -5.6% to +8.3% |
 
-The median error of the fall delay is -37.9% from the plain netlist and +3.8% from the extracted layout. Of the extracted view, rise_transition (+14.6%) has a median beyond the 10% that signoff allows against the kit.
+The median error of the fall delay is -37.8% from the plain netlist and +3.8% from the extracted layout. Of the extracted view, rise_transition (+14.6%) has a median beyond the 10% that signoff allows against the kit.
 
 The plain netlist gives its transistors no `ad`, `as`, `pd` or `ps`, so ngspice sees no junction capacitance on the internal nodes or on Q, and it has no wiring capacitance either. The extracted layout carries both, which is why we deliver the library from it.
 
