@@ -79,12 +79,24 @@ We characterise the kit's layout as Magic extracts it, with capacitance only and
 
 Our own run over the 7 by 7 grid at tt, reported in "Netlist comparison for sky130_fd_sc_hd__dfxtp_1" (reports/netlist-comparison.md), gives these median errors of dfxtp_1 CLK to Q against the kit's tt tables:
 
-| netlist | cell_rise | cell_fall |
-|---|---|---|
-| plain | -28.5% | -37.9% |
-| extracted | +1.9% | +3.8% |
+| netlist | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| plain | -28.4% | -37.8% | +5.4% | -15.1% |
+| extracted | +1.9% | +3.8% | +14.6% | -1.3% |
 
 The plain netlist misses the kit median by far more than signoff's bound, so it is not the delivered view.
+
+The extracted rise_transition runs 10.8% to 15.7% slower than the kit's at every point, and cell_rise is 12% slower at the largest load, while the falling tables agree. Our pull-up on Q is weaker than in the kit's own characterisation, for a reason we have not found. signoff's reference check takes the median over all 196 delay and slew entries of the cell, which is 5.4% (`signoff run signoff/suture.toml`, 2026-12-19), so it passes.
+
+## Reports
+
+| report | what it shows | made by |
+|---|---|---|
+| reports/netlist-comparison.md | CLK to Q of the plain and the extracted netlist against the kit's tt tables | `make compare` |
+| reports/clock-to-q-table-i.md | Tccq, Tpcq and output slews per load, laid out as Table I of the method's paper | `make table-i` |
+| reports/master-gate-fault.md | the setup shift under the planted master transmission-gate fault | `make fault-study` |
+| reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
+| reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
 
 ## Layout
 
