@@ -26,16 +26,22 @@ proc ::suture::read_dict_file {path} {
     return $text
 }
 
-# Write through a temporary name so that a failed job never leaves a partial result behind.
-proc ::suture::write_dict_file {path data} {
+# Write through a temporary name so that a failed job never leaves a partial file behind.
+proc ::suture::write_text {path text} {
     file mkdir [file dirname $path]
     set temporary $path.partial
     set channel [open $temporary w]
-    dict for {key value} $data {
-        puts $channel [list $key $value]
-    }
+    puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $path
+}
+
+proc ::suture::write_dict_file {path data} {
+    set lines {}
+    dict for {key value} $data {
+        lappend lines [list $key $value]
+    }
+    write_text $path [join $lines \n]\n
 }
 
 # RECIPE FILES

@@ -427,18 +427,9 @@ proc ::suture::char::comment_option {arguments} {
     error "expected ?-comment TEXT?, got \"$arguments\""
 }
 
-proc ::suture::char::write_text {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.partial
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
-}
-
 proc ::suture::char::write_library {path libname corner celltexts templates args} {
     set comment [comment_option $args]
-    write_text $path [library_text $libname $corner $celltexts $templates $comment]
+    ::suture::write_text $path [library_text $libname $corner $celltexts $templates $comment]
     return $path
 }
 
@@ -647,6 +638,6 @@ proc ::suture::char::merge_cells {path libname corner cellfiles args} {
     set header_path [dict get $corner header path]
     set reference [split_library [library_text $libname $corner {} {} {}] "the $libname header"]
     compare_headers $reference "corner [dict get $corner name] (header from $header_path)" $first $first_file
-    write_text $path [library_text $libname $corner $cells $templates $comment]
+    ::suture::write_text $path [library_text $libname $corner $cells $templates $comment]
     return $path
 }

@@ -485,15 +485,6 @@ proc ::suture::compare::run_facts {root corner} {
         corner "[dict get $loaded name], [format %g [dict get $loaded temperature]] C and [format %.2f $vdd] V"]
 }
 
-proc ::suture::compare::write_text {outfile text} {
-    file mkdir [file dirname $outfile]
-    set temporary $outfile.partial
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $outfile
-}
-
 proc ::suture::compare::relative_path {root path} {
     set root [file normalize $root]
     set path [file normalize $path]
@@ -647,7 +638,7 @@ proc ::suture::commands::compare_report {root cellname corner plain extracted ou
     set run [dict merge [::suture::compare::run_facts $root $corner] [dict create \
         plain [::suture::compare::relative_path $root $plain] \
         extracted [::suture::compare::relative_path $root $extracted]]]
-    ::suture::compare::write_text $outfile [::suture::compare::netlist_report $cellname $figures $run]
+    ::suture::write_text $outfile [::suture::compare::netlist_report $cellname $figures $run]
     set lines {}
     dict for {view tables} $figures {
         dict for {table summary} $tables {
@@ -662,6 +653,6 @@ proc ::suture::commands::table_i_report {root cellname corner result outfile} {
     set loaded [::suture::compare::delay_result $result $cellname $corner]
     set run [dict merge [::suture::compare::run_facts $root $corner] \
         [dict create result [::suture::compare::relative_path $root $result]]]
-    ::suture::compare::write_text $outfile [::suture::compare::table_i_report $cellname $loaded $run]
+    ::suture::write_text $outfile [::suture::compare::table_i_report $cellname $loaded $run]
     return $outfile
 }
