@@ -38,6 +38,15 @@ test search-2 {a capture at 1.1001 times the reference fails} -body {
     ::suture::char::pushout_verdict [iteration 0 100 110.01] $::suture::char::search_limits
 } -result 0
 
+# HOLDING THE CAPTURED VALUE
+test search-2a {an output that strays 49.99% of the swing back toward its old rail still passes} -body {
+    ::suture::char::pushout_verdict [iteration 0 100 105 0.4999] $::suture::char::search_limits
+} -result 1
+
+test search-2b {an output that strays 50.01% of the swing back toward its old rail fails} -body {
+    ::suture::char::pushout_verdict [iteration 0 100 105 0.5001] $::suture::char::search_limits
+} -result 0
+
 test search-3 {a failed capture measure fails} -body {
     ::suture::char::pushout_verdict [iteration 0 100 -1 1] $::suture::char::search_limits
 } -result 0
