@@ -94,7 +94,7 @@ test behaviour-4 {every capture follows the delay law within 0.1 ps} -body {
 
 # CLOCK TO Q
 # With the data far from the clock, Q is a 20 ps linear ramp centred 100 ps after the clock's
-# 50% point. By hand: the 50% delay is 100 ps, the 20% to 80% slew is 0.6 * 20 = 12 ps, and Q
+# 50% point. From the ramp alone, the 50% delay is 100 ps, the 20% to 80% slew is 0.6 * 20 = 12 ps, and Q
 # leaves its old rail by 0.1% of the swing at 100 - 10 + 0.001 * 20 = 90.02 ps.
 proc behaviour_delay {} {
     set corner [dict replace [::suture::corner::load $::root tt] models ""]
@@ -112,7 +112,7 @@ test behaviour-5 {the delay deck measures delay, slew and contamination as the h
     foreach {figure expected} {cell_rise_ps 100.0 cell_fall_ps 100.0 rise_transition_ps 12.0
             fall_transition_ps 12.0 contamination_rise_ps 90.02 contamination_fall_ps 90.02} {
         if {abs([dict get $point $figure] - $expected) > 0.1} {
-            lappend misses "$figure [dict get $point $figure] ps, by hand $expected ps"
+            lappend misses "$figure [dict get $point $figure] ps, calculated $expected ps"
         }
     }
     set misses
