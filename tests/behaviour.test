@@ -94,8 +94,8 @@ test behaviour-4 {every capture follows the delay law within 0.1 ps} -body {
 
 # CLOCK TO Q
 # With the data far from the clock, Q is a 20 ps linear ramp centred 100 ps after the clock's
-# 50% point. From the ramp alone, the 50% delay is 100 ps, the 20% to 80% slew is 0.6 * 20 = 12 ps, and Q
-# leaves its old rail by 0.1% of the swing at 100 - 10 + 0.001 * 20 = 90.02 ps.
+# 50% point. From the ramp alone, the 50% delay is 100 ps, the 20% to 80% slew is
+# 0.6 * 20 = 12 ps, and Q leaves its old rail by 0.1% of the swing at 100 - 10 + 0.02 = 90.02 ps.
 proc behaviour_delay {} {
     set corner [dict replace [::suture::corner::load $::root tt] models ""]
     set cell [::suture::recipe::load [file join $::cases suture_behaviour_dff.tcl]]
