@@ -25,7 +25,9 @@ signoff/pending lists it.
      - The first bracket spans the half period on both sides of the clock edge. When both ends
        give the same verdict, the failing end moves outward by the bracket's width, at most
        four times, and then the job fails with an error line (decks/constraint.sp, replayed by
-       ``replay_search`` in lib/suture/char/search.tcl).
+       ``replay_search`` in lib/suture/char/search.tcl). A widened end beyond the half period
+       would move the test data edge past a neighbouring edge, so the deck's frame check stops
+       the job there; on dfxtp_1 every boundary lies inside the first bracket.
      - tests/search.test search-4 (a search that needs one widening succeeds) and search-5
        (five widenings fail). The sdfxtp_1 D hold fall deck at (10 ps, 10 ps) comes with the
        sdfxtp_1 recipe.
@@ -100,7 +102,7 @@ signoff/pending lists it.
        liberty/tt/. CI merges the committed cells, characterises the make variable SAMPLE
        afresh (dfxtp_1) and prints it, and signoff's rebuilt check compares the two.
      - A timed .ci/run on a clean clone under ``taskset -c 0,1``, entered in doc/budget.md.
-       It is not yet measured.
+       CI run 2 there took 16 min 46 s with SIGNOFF PASS.
    * - DR8
      - the full-bracket sweep is too slow for CI and release
      - serious
@@ -118,7 +120,7 @@ signoff/pending lists it.
      - The period is set per clock-slew row, and the budget table is measured again from the
        first full cell.
      - doc/budget.md, with the job times of ``make sample`` and the time of one transient at
-       (1.5 ns, 1.5 ns) from reports/benchmark.md, 7.00 s for 80.6 ns.
+       (1.5 ns, 1.5 ns) from reports/benchmark.md, 1.50 s for 80.8 ns.
    * - DR10
      - rebuilt tolerance below the bisection step
      - moderate

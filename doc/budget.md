@@ -17,7 +17,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
 | six cells at tt, `make lib` | 3 to 7 CPU hours | not yet measured; dfxtp_1 alone takes 12 CPU minutes unrefined | sample run C |
 | one sweep point | 52 transients, about 30 s | not yet measured, the sweep is not built | |
-| CI, 2 cores | under 60 minutes, aim 40 | see CI run 2 below | `taskset -c 0,1 bash .ci/run` on a clean clone |
+| CI, 2 cores | under 60 minutes, aim 40 | 16 min 46 s: set-up 52 s, tcltest 91 s, sample 417 s, library 0.3 s, signoff 445 s | CI run 2 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC |
 
 ## Runs
@@ -25,6 +25,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - The start deck loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted dfxtp_1 with the `.spiceinit` of a characterisation job, and runs one operating point, under `/usr/bin/time ngspice -b deck.sp`.
 - Sample run C is `make sample` of 2026-12-19, whose decks started at 23:16:46 UTC, with the transient step bounded at 20 ps and trtol=0.2. Job times are the mtime of deck.log less that of deck.sp in each job folder, and transient counts are the iteration lines of each log.
 - CI run 1 is `taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true on a clean clone of 2026-12-19 23:26 UTC. It took 15 min 24 s. Its tcltest stage stopped after 10.8 s on three tests that read build/ of a clean clone, which we then changed to extract their own netlist, so its total is short by that stage.
+- CI run 2 is the same command on a clean clone of commit "README: all four tables of the netlist comparison, the rise transition gap, and the reports", started 2026-12-19 23:48 UTC, with a copy of the shared folder beside the clone so that signoff's lock check runs. Every stage passed and signoff ended in SIGNOFF PASS. The set-up figure is the total less the stages that tests/run timed.
 - Two earlier sample runs, at a fixed 2 ps and then 5 ps step with the default trtol, took 884 to 907 s and then 511 to 521 s per constraint job on 8 cores. The first stopped at (1.5 ns, 1.5 ns), where ngspice aborted a transient at 2 ps.
 
 ## Consequences
