@@ -12,14 +12,20 @@ proc ::suture::si_value {text} {
     return [expr {$number * [dict get $scale [string tolower $prefix]]}]
 }
 
-# DICT FILES
-proc ::suture::read_dict_file {path} {
+# WHOLE FILES
+proc ::suture::read_text {path what} {
     if {![file readable $path]} {
-        error "$path: file not found"
+        error "$path: $what not found"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# DICT FILES
+proc ::suture::read_dict_file {path} {
+    set text [read_text $path file]
     if {[catch {dict size $text}]} {
         error "$path: not a Tcl dict"
     }
@@ -54,10 +60,7 @@ proc ::suture::source_recipe {path aliases} {
             interp alias $interpreter $name {} $target
         }
         interp alias $interpreter si {} ::suture::si_value
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {$interpreter eval $text} message]} {
+        if {[catch {$interpreter eval [read_text $path recipe]} message]} {
             error "$path: $message"
         }
     } finally {

@@ -566,13 +566,7 @@ proc ::suture::char::template_definition {group where} {
 }
 
 proc ::suture::char::read_library_file {path} {
-    if {![file readable $path]} {
-        error "$path: Liberty file not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split_library $text $path]
+    return [split_library [::suture::read_text $path "Liberty file"] $path]
 }
 
 # MERGE

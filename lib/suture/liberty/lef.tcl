@@ -19,12 +19,7 @@ proc ::suture::liberty::kit_lef {kit cell} {
 # The product is taken on the decimal digits of SIZE, so 7.360 BY 2.720 gives 20.0192 and not a
 # binary neighbour of it.
 proc ::suture::liberty::lef_area {path cell} {
-    if {![file readable $path]} {
-        error "$path: LEF file not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::suture::read_text $path "LEF file"]
     set start [string first "\nMACRO $cell\n" "\n$text"]
     if {$start < 0} {
         error "$path: no MACRO $cell"

@@ -27,9 +27,7 @@ proc ::suture::spice::template_path {root name} {
 }
 
 proc ::suture::spice::fill_template {path map} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::suture::read_text $path "deck template"]
     set pairs {}
     dict for {key value} $map {
         lappend pairs @$key@ $value

@@ -26,12 +26,7 @@ namespace eval ::suture::spice {
 
 # LOG LINES
 proc ::suture::spice::read_lines {path} {
-    if {![file readable $path]} {
-        error "$path: log not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::suture::read_text $path log]
     set lines {}
     set number 0
     foreach line [split $text \n] {
