@@ -1,4 +1,15 @@
-namespace eval ::suture {}
+namespace eval ::suture {
+    variable pdk sky130A
+}
+
+# KIT PATHS
+proc ::suture::pdk_path {args} {
+    variable pdk
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return [file normalize [file join $::env(PDK_ROOT) $pdk {*}$args]]
+}
 
 # ENGINEERING NUMBERS
 proc ::suture::si_value {text} {

@@ -1,5 +1,4 @@
 namespace eval ::suture::corner {
-    variable pdk sky130A
     variable corner {}
 }
 
@@ -37,7 +36,6 @@ proc ::suture::corner::path {root name} {
 
 proc ::suture::corner::load {root name} {
     variable corner
-    variable pdk
     set path [path $root $name]
     if {![file readable $path]} {
         error "$path: corner file not found"
@@ -54,15 +52,14 @@ proc ::suture::corner::load {root name} {
     }
 
     # Kit files
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "$path: PDK_ROOT is not set"
+    if {[catch {::suture::pdk_path libs.ref [dict get $result kit]} kit_folder]} {
+        error "$path: $kit_folder"
     }
     set kit [dict get $result kit]
-    set kit_folder [file join $::env(PDK_ROOT) $pdk libs.ref $kit]
     if {![file isdirectory $kit_folder]} {
         error "$path: kit $kit is not installed, $kit_folder does not exist"
     }
-    set models [file join $::env(PDK_ROOT) $pdk libs.tech [dict get $result models]]
+    set models [::suture::pdk_path libs.tech [dict get $result models]]
     if {![file readable $models]} {
         error "$path: model file $models not found"
     }

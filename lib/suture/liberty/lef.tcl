@@ -3,10 +3,7 @@ namespace eval ::suture::liberty {}
 # KIT LEF
 # A per-cell LEF wins over the kit's combined LEF where the kit ships one.
 proc ::suture::liberty::kit_lef {kit cell} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so the LEF of $kit cannot be found"
-    }
-    set folder [file join $::env(PDK_ROOT) sky130A libs.ref $kit lef]
+    set folder [::suture::pdk_path libs.ref $kit lef]
     foreach candidate [list [file join $folder $cell.lef] [file join $folder $kit.lef]] {
         if {[file readable $candidate]} {
             return $candidate

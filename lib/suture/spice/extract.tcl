@@ -1,25 +1,15 @@
 namespace eval ::suture::spice {
-    variable pdk sky130A
     variable magic magic
     variable mosfet_keys {name drain gate source bulk model line}
 }
 
 # KIT PATHS
-proc ::suture::spice::pdk_path {args} {
-    variable pdk
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return [file normalize [file join $::env(PDK_ROOT) $pdk {*}$args]]
-}
-
 proc ::suture::spice::kit_netlist {kit} {
-    return [pdk_path libs.ref $kit spice $kit.spice]
+    return [::suture::pdk_path libs.ref $kit spice $kit.spice]
 }
 
 # EXTRACTION
 proc ::suture::spice::extract_cell {cell outfile args} {
-    variable pdk
     variable magic
     set options [dict create -kit sky130_fd_sc_hd]
     foreach {option value} $args {
@@ -30,8 +20,8 @@ proc ::suture::spice::extract_cell {cell outfile args} {
     }
     set kit [dict get $options -kit]
     set outfile [file normalize $outfile]
-    set layout [pdk_path libs.ref $kit mag $cell.mag]
-    set rcfile [pdk_path libs.tech magic $pdk.magicrc]
+    set layout [::suture::pdk_path libs.ref $kit mag $cell.mag]
+    set rcfile [::suture::pdk_path libs.tech magic $::suture::pdk.magicrc]
     set reference [kit_netlist $kit]
 
     # Remove the old netlist first, so that a failed run leaves none behind for make.
