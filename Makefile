@@ -10,6 +10,18 @@ LIBRARY := $(shell $(SUTURE) library_name $(CORNER))
 
 MAKEFLAGS += -j$(JOBS)
 
+# KIT AND TOOLS
+# Make stops here, before any rule, when the kit or a tool that the goals need is missing.
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib/$(KIT)__tt_025C_1v80.lib),)
+$(error the kit's Liberty is not under PDK_ROOT ("$(PDK_ROOT)"); PDK_ROOT must name the folder that holds sky130A)
+endif
+endif
+needs_tool = $(if $(filter $(1),$(MAKECMDGOALS)),$(if $(shell command -v $(2)),,$(error $(2) is not on PATH, and make $(1) needs it)))
+$(call needs_tool,synth,yosys)
+$(call needs_tool,sta-compare,sta)
+$(call needs_tool,bench-read,sta)
+
 LIB_CORE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl lib/suture/char/recipe.tcl lib/suture/char/corner.tcl)
 SIM_CODE := $(wildcard lib/suture/spice/*.tcl lib/suture/char/search.tcl lib/suture/char/commands.tcl decks/*.sp) corners/$(CORNER).tcl
 ASSEMBLY_CODE := lib/suture/char/assemble.tcl $(wildcard lib/suture/liberty/*.tcl)
@@ -92,7 +104,7 @@ COMPARE_EXTRACTED := build/char/$(CORNER)/$(COMPARE_CELL)/clk_q/result.tcl
 compare: $(COMPARE_PLAIN) | $(COMPARE_EXTRACTED)
 	$(SUTURE) compare_report $(COMPARE_CELL) $(CORNER) $(COMPARE_PLAIN) $(COMPARE_EXTRACTED) reports/netlist-comparison.md
 
-$(COMPARE_PLAIN): cells/$(COMPARE_CELL).tcl lib/suture/char/compare.tcl $(SIM_CODE) $(LIB_CORE)
+$(COMPARE_PLAIN): cells/$(COMPARE_CELL).tcl lib/suture/report/compare.tcl $(SIM_CODE) $(LIB_CORE)
 	$(SUTURE) compare_job $(COMPARE_CELL) clk_q $(CORNER) $(COMPARE_FOLDER)
 
 table-i: | $(COMPARE_EXTRACTED)
@@ -109,3 +121,52 @@ fault-study: build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_rise/result.tcl
 
 bench: build/netlist/$(KIT)__dfxtp_1.spice
 	tclsh bench/run.tcl
+
+# ROUND TRIP OF THE KIT LIBERTY
+# Every shipped sky130_fd_sc_hd file, read and written by our reader and writer, one job each.
+# The copies are test artefacts and are never delivered.
+KIT_LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib
+KIT_LIBERTY_FILES := $(sort $(wildcard $(KIT_LIBERTY_DIR)/*.lib))
+ROUNDTRIP_FILES := $(patsubst $(KIT_LIBERTY_DIR)/%,build/roundtrip/%,$(KIT_LIBERTY_FILES))
+LIBERTY_CODE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl) lib/suture/char/commands.tcl
+
+.PHONY: roundtrip bench-read
+
+roundtrip: $(ROUNDTRIP_FILES)
+	@echo "roundtrip: $(words $(ROUNDTRIP_FILES)) files in build/roundtrip"
+
+build/roundtrip/%.lib: $(KIT_LIBERTY_DIR)/%.lib $(LIBERTY_CODE)
+	$(SUTURE) roundtrip $< $@
+
+# Not a test: time and peak memory of our reader, OpenSTA's read_liberty and liberty-parser on
+# the tt file and one ccsnoise file, written to reports/liberty-read-benchmark.md.
+bench-read:
+	tclsh bench/read.tcl
+
+# STA OF THE ROUND TRIP
+# OpenSTA must print the same report_checks text for the kit's tt library and for our round-trip
+# copy of it, on the counter mapped to kit cells.
+KIT_TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib/$(KIT)__tt_025C_1v80.lib
+ROUNDTRIP_LIBERTY := build/roundtrip/$(KIT)__tt_025C_1v80.lib
+STA_INPUTS := build/synth/counter.v sta/report.tcl sta/counter.sdc
+RUN_STA := sta -no_init -no_splash -exit sta/report.tcl
+
+.PHONY: synth sta-compare
+
+synth: build/synth/counter.v
+
+# Yosys warnings are made errors, so the log holds none.
+build/synth/counter.v: synth/counter.v synth/map.tcl $(KIT_TT_LIBERTY)
+	mkdir -p build/synth
+	LIBERTY=$(KIT_TT_LIBERTY) NETLIST=$@ yosys -q -e '.+' -l build/synth/counter.log -c synth/map.tcl
+
+sta-compare: build/sta/original.rpt build/sta/roundtrip.rpt
+	cmp build/sta/original.rpt build/sta/roundtrip.rpt
+
+build/sta/original.rpt: $(KIT_TT_LIBERTY) $(STA_INPUTS)
+	mkdir -p build/sta
+	LIBERTY=$(KIT_TT_LIBERTY) NETLIST=build/synth/counter.v $(RUN_STA) > $@
+
+build/sta/roundtrip.rpt: $(ROUNDTRIP_LIBERTY) $(STA_INPUTS)
+	mkdir -p build/sta
+	LIBERTY=$(ROUNDTRIP_LIBERTY) NETLIST=build/synth/counter.v $(RUN_STA) > $@

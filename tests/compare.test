@@ -105,22 +105,23 @@ test case-2 {a value that is not a number fails with its line} -body {
     list [catch {::suture::compare::kit_tables $case_lib case_garbled_number Q CLK} message] $message
 } -match glob -result {1 {*kit_tables.lib:81: values holds "27O.0", not a number}}
 
-test case-3 {a missing semicolon fails with its line} -body {
-    list [catch {::suture::compare::kit_tables $case_lib case_garbled_semicolon Q CLK} message] $message
-} -match glob -result {1 {*kit_tables.lib:91: cannot read "related_pin : "CLK" timing_type : "rising_edge""}}
+test case-3 {a missing semicolon between two attributes on one line fails with its line} -body {
+    list [catch {::suture::compare::kit_tables [file join $cases kit_tables_semicolon.lib] case_garbled_semicolon Q CLK} message] $message
+} -match glob -result {1 {*kit_tables_semicolon.lib:37: attribute "related_pin" has a second value "timing_type", or a semicolon is missing}}
 
 test case-4 {a short row fails with its line} -body {
     list [catch {::suture::compare::kit_tables $case_lib case_garbled_row Q CLK} message] $message
-} -match glob -result {1 {*kit_tables.lib:105: cell_fall table row 1 has 2 values for 3 points of index_2}}
+} -match glob -result {1 {*kit_tables.lib:96: cell_fall table row 1 has 2 values for 3 points of index_2}}
 
 test case-5 {an unknown template fails with the table's line} -body {
     list [catch {::suture::compare::kit_tables $case_lib case_garbled_template Q CLK} message] $message
-} -match glob -result {1 {*kit_tables.lib:117: cell_fall uses template "del_9_9_9", which the library does not define}}
+} -match glob -result {1 {*kit_tables.lib:108: cell_fall uses template "del_9_9_9", which the library does not define}}
 
 test case-6 {a file that ends inside the cell fails} -body {
     set path [copy_case truncated "\n\}\n" "\n"]
-    list [catch {::suture::compare::kit_tables $path case_dff Q CLK} message] $message
-} -match glob -result {1 {*truncated.lib:*: the file ends inside a group}}
+    list [catch {::suture::compare::kit_tables $path case_dff Q CLK} message] \
+        [string match {*truncated.lib:1: group library ("kit_tables_tt_025C_1v80") has no closing "\}"} $message]
+} -result {1 1}
 
 test case-7 {a missing file fails with its name} -body {
     list [catch {::suture::compare::kit_tables [file join $cases nofile.lib] case_dff Q CLK} message] $message

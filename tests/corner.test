@@ -83,7 +83,7 @@ test bad-9 {a garbled kit header fails with the Liberty file and line} -setup {
     set env(PDK_ROOT) $pdk
 } -body {
     lassign [load_case garbled] code message
-    list $code [string match "*corners/garbled.tcl: */sky130_fd_sc_hd/lib/header_garbled.lib:3: cannot read *" $message]
+    list $code [string match "*corners/garbled.tcl: */sky130_fd_sc_hd/lib/header_garbled.lib:3: unexpected \"=\" after \"time_unit\"" $message]
 } -cleanup {
     set env(PDK_ROOT) $saved
 } -result {1 1}

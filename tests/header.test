@@ -97,7 +97,7 @@ test read-2 {a missing file fails with its name} -body {
 
 test read-3 {a garbled header fails with the file and line} -body {
     list [catch {::suture::liberty::read_header [file join $cases header_garbled.lib]} message] \
-        [string match "*header_garbled.lib:3: cannot read \"time_unit = \"1ns\"\"" $message]
+        [string match "*header_garbled.lib:3: unexpected \"=\" after \"time_unit\"" $message]
 } -result {1 1}
 
 test read-4 {a file that does not start with a library group fails} -body {
@@ -106,7 +106,7 @@ test read-4 {a file that does not start with a library group fails} -body {
     puts $channel "cell (\"inv\") \{\n    area : 1.0;\n\}"
     close $channel
     list [catch {::suture::liberty::read_header $path} message] \
-        [string match "*cell_first.lib:1: file does not start with a library group" $message]
+        [string match "*cell_first.lib:1: the file starts with cell, not a library group" $message]
 } -result {1 1}
 
 test read-5 {a missing attribute fails and names it} -body {
@@ -121,13 +121,13 @@ test read-6 {an attribute of a nested group does not count for the library} -bod
         [string match "*nested_only.lib: library * has no nom_process" $message]
 } -result {1 1}
 
-test read-7 {a library group that never ends fails} -body {
+test read-7 {a library group that never ends fails with the line it opened on} -body {
     set path [file join $work open.lib]
     set channel [open $path w]
     puts $channel "library (\"open\") \{\n    time_unit : \"1ns\";"
     close $channel
     list [catch {::suture::liberty::read_header $path} message] \
-        [string match "*open.lib:2: library group has no ending" $message]
+        [string match "*open.lib:1: group library (\"open\") has no closing \"\}\"" $message]
 } -result {1 1}
 
 # VALUES

@@ -3,9 +3,12 @@ package require Tcl 8.6
 # LOAD ORDER
 foreach part {
     util.tcl
+    liberty/function.tcl
+    liberty/reader.tcl
+    liberty/writer.tcl
+    liberty/library.tcl
     liberty/header.tcl
     liberty/lookup.tcl
-    liberty/writer.tcl
     liberty/lef.tcl
     spice/extract.tcl
     spice/deck.tcl
@@ -16,7 +19,7 @@ foreach part {
     char/corner.tcl
     char/assemble.tcl
     char/commands.tcl
-    char/compare.tcl
+    report/compare.tcl
 } {
     source [file join [file dirname [info script]] $part]
 }

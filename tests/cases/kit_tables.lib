@@ -85,15 +85,6 @@ library ("kit_tables_tt_025C_1v80") {
         }
     }
 
-    cell ("case_garbled_semicolon") {
-        pin ("Q") {
-            timing () {
-                related_pin : "CLK"
-                timing_type : "rising_edge";
-            }
-        }
-    }
-
     cell ("case_garbled_row") {
         pin ("Q") {
             timing () {

@@ -434,139 +434,77 @@ proc ::suture::char::write_library {path libname corner celltexts templates args
 }
 
 # LIBRARY SPLITTING
-# This reads only the layout that write_library writes: an optional one-line comment, the library
-# line, one statement per line at four spaces, groups closed by a line of their own. Anything else
-# fails, so merge_cells never guesses at a file from another writer.
-proc ::suture::char::brace_balance {line} {
-    set balance 0
-    set quoted 0
-    set escaped 0
-    foreach character [split $line {}] {
-        if {$escaped} {
-            set escaped 0
-        } elseif {$character eq "\\"} {
-            set escaped 1
-        } elseif {$character eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $character eq "\{"} {
-            incr balance
-        } elseif {!$quoted && $character eq "\}"} {
-            incr balance -1
+# A library read by the package's reader, as its header, its templates and its cells. Header
+# items are keyed by name, a voltage_map by its supply and a group by type and argument, and
+# each keeps its text as the writer writes it.
+proc ::suture::char::split_library {library source} {
+    set parts [dict create header {} templates {} template_text {} cells {}]
+    foreach item [lindex $library 3] {
+        lassign $item kind name arguments
+        set text [::suture::liberty::emit $item]
+        switch -- $kind {
+            simple {
+                set key $name
+                set content $arguments
+            }
+            complex {
+                set key $name
+                if {$name eq "voltage_map"} {
+                    set key "$name ([lindex $arguments 0])"
+                }
+                set content [join $arguments ", "]
+            }
+            group {
+                set argument [lindex $arguments 0]
+                set label [::suture::liberty::unquote $argument]
+                switch -- $name {
+                    lu_table_template {
+                        if {[dict exists $parts templates $label]} {
+                            error "$source: template $label appears twice"
+                        }
+                        dict set parts templates $label [template_definition $item $source]
+                        dict set parts template_text $label $text
+                        continue
+                    }
+                    cell {
+                        if {[dict exists $parts cells $label]} {
+                            error "$source: cell $label appears twice"
+                        }
+                        dict set parts cells $label $text
+                        continue
+                    }
+                }
+                set key "$name ($argument)"
+                set content $text
+            }
         }
+        if {[dict exists $parts header $key]} {
+            error "$source: header attribute $key appears twice"
+        }
+        dict set parts header $key $content
     }
-    return $balance
+    return $parts
 }
 
-proc ::suture::char::split_library {text source} {
-    set lines [split $text \n]
-    set number 0
-    if {[regexp {^/\*.*\*/$} [lindex $lines 0]]} {
-        incr number
-    }
-    if {![regexp {^library \("([^"]+)"\) \{$} [lindex $lines $number] -> libname]} {
-        error "$source line [expr {$number + 1}]: expected library (\"NAME\") \{"
-    }
-    set library [dict create library $libname header {} templates {} template_text {} cells {}]
-    set value {(?:"[^"]*"|[^\s",;(){}]+)}
-    set simple_pattern [format {^(\w+) : (%s);$} $value]
-    set complex_pattern [format {^(\w+) \((%1$s(?:, %1$s)*)\);$} $value]
-    set closed 0
-    set count [llength $lines]
-    for {incr number} {$number < $count} {incr number} {
-        set line [lindex $lines $number]
-        set where "$source line [expr {$number + 1}]"
-        if {$line eq {}} {
-            continue
-        }
-        if {$line eq "\}"} {
-            set closed 1
-            break
-        }
-        if {![regexp {^    (\S.*)$} $line -> body]} {
-            error "$where: not in the layout write_library writes: $line"
-        }
-        if {[regexp $simple_pattern $body -> name content]} {
-            set key $name
-        } elseif {[regexp $complex_pattern $body -> name content]} {
-            set key $name
-            if {$name eq "voltage_map"} {
-                set key "$name ([lindex [split $content ,] 0])"
-            }
-        } elseif {[regexp {^(\w+) \(("[^"]*")\) \{$} $body -> type argument]} {
-            set group [list $body]
-            set depth 1
-            while {$depth > 0} {
-                incr number
-                if {$number >= $count} {
-                    error "$source: group $type ($argument) is not closed"
-                }
-                set inner [lindex $lines $number]
-                if {$inner ne {} && ![string match "    *" $inner]} {
-                    error "$source line [expr {$number + 1}]: not in the layout write_library writes: $inner"
-                }
-                incr depth [brace_balance $inner]
-                if {$depth < 0 || ($depth == 0 && $inner ne "    \}")} {
-                    error "$source line [expr {$number + 1}]: not in the layout write_library writes: $inner"
-                }
-                lappend group [string range $inner 4 end]
-            }
-            set content [join $group \n]
-            set name [string trim $argument \"]
-            switch -- $type {
-                lu_table_template {
-                    if {[dict exists $library templates $name]} {
-                        error "$where: template $name appears twice"
-                    }
-                    dict set library templates $name [template_definition $group $where]
-                    dict set library template_text $name $content
-                    continue
-                }
-                cell {
-                    if {[dict exists $library cells $name]} {
-                        error "$where: cell $name appears twice"
-                    }
-                    dict set library cells $name $content
-                    continue
-                }
-                default {
-                    set key "$type ($argument)"
-                }
-            }
-        } else {
-            error "$where: not in the layout write_library writes: $line"
-        }
-        if {[dict exists $library header $key]} {
-            error "$where: header attribute $key appears twice"
-        }
-        dict set library header $key $content
-    }
-    if {!$closed} {
-        error "$source: library group is not closed"
-    }
-    foreach line [lrange $lines [expr {$number + 1}] end] {
-        if {[string trim $line] ne {}} {
-            error "$source: text after the library group"
-        }
-    }
-    return $library
-}
-
-proc ::suture::char::template_definition {group where} {
+proc ::suture::char::template_definition {group source} {
     set definition {}
-    foreach line [lrange $group 1 end-1] {
-        if {[regexp {^    (variable_[12]) : "(\w+)";$} $line -> key value]} {
-            dict set definition $key $value
-        } elseif {[regexp {^    (index_[12]) \("([^"]*)"\);$} $line -> key value]} {
-            dict set definition $key [lmap point [split $value ,] {string trim $point}]
+    foreach item [lindex $group 3] {
+        lassign $item kind name value
+        if {$kind eq "simple" && $name in {variable_1 variable_2}} {
+            dict set definition $name [::suture::liberty::unquote $value]
+        } elseif {$kind eq "complex" && $name in {index_1 index_2} && [llength $value] == 1} {
+            dict set definition $name [lmap point [split [::suture::liberty::unquote [lindex $value 0]] ,] {
+                string trim $point
+            }]
         } else {
-            error "$where: template line not in the layout write_library writes: [string trim $line]"
+            error "$source: template [::suture::liberty::unquote [lindex $group 2 0]] holds $name, which a template of ours never has"
         }
     }
     return $definition
 }
 
 proc ::suture::char::read_library_file {path} {
-    return [split_library [::suture::read_text $path "Liberty file"] $path]
+    return [split_library [::suture::liberty::read_tree $path] $path]
 }
 
 # MERGE
@@ -630,7 +568,8 @@ proc ::suture::char::merge_cells {path libname corner cellfiles args} {
         }
     }
     set header_path [dict get $corner header path]
-    set reference [split_library [library_text $libname $corner {} {} {}] "the $libname header"]
+    set reference [split_library [::suture::liberty::parse_tree [library_text $libname $corner {} {} {}] \
+        "the $libname header"] "the $libname header"]
     compare_headers $reference "corner [dict get $corner name] (header from $header_path)" $first $first_file
     ::suture::write_text $path [library_text $libname $corner $cells $templates $comment]
     return $path

@@ -227,3 +227,22 @@ proc ::suture::commands::merge {root corner outfile args} {
     ::suture::char::merge_cells $outfile [library_name $root $corner] $loaded $args -comment $generated
     return $outfile
 }
+
+# A shipped Liberty file read and written again, for the round-trip tests.
+proc ::suture::commands::roundtrip {root infile outfile} {
+    set name [file tail $infile]
+    puts "roundtrip: $name: reading [format %.1f [expr {[file size $infile] / 1e6}]] MB"
+    set start [clock milliseconds]
+    set tree [::suture::liberty::read_tree $infile]
+    set read [clock milliseconds]
+    ::suture::liberty::write_tree $tree $outfile
+    set done [clock milliseconds]
+    set cells 0
+    foreach item [lindex $tree 3] {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq "cell"} {
+            incr cells
+        }
+    }
+    return [format "roundtrip: %s: %d cells, read in %.1f s, written in %.1f s" $name $cells \
+        [expr {($read - $start) / 1e3}] [expr {($done - $read) / 1e3}]]
+}

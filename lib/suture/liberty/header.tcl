@@ -11,175 +11,23 @@ namespace eval ::suture::liberty {
     variable unit_prefixes {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6}
 }
 
-# HEADER READER
-# Reads the library group's attributes up to the first cell group, so the 13 MB tt file
-# costs a few hundred lines.
-proc ::suture::liberty::read_header {path} {
-    if {![file readable $path]} {
-        error "$path: Liberty file not found"
-    }
-    set channel [open $path r]
-    if {[string match *.gz $path]} {
-        zlib push gunzip $channel
-    }
-    set found [dict create]
-    set library ""
-    try {
-        set depth 0
-        set statement ""
-        set start 0
-        set ended 0
-        set comment 0
-        set number 0
-        set stopped 0
-        while {!$stopped && [gets $channel line] >= 0} {
-            incr number
-            set line [strip_comments $line comment]
-            while {[string index $line end] eq "\\"} {
-                if {[gets $channel more] < 0} {
-                    error "$path:$number: continuation at the end of the file"
-                }
-                incr number
-                set line "[string range $line 0 end-1] [strip_comments $more comment]"
-            }
-            foreach token [regexp -all -inline {"(?:[^"\\]|\\.)*"|[{};]|[^{};"]+} $line] {
-                set blank [expr {[string trim $token] eq ""}]
-                # A statement may end at the end of its line without a semicolon.
-                if {$ended && !$blank && $token ne "\{"} {
-                    header_attribute $path $start $depth [string trim $statement] found
-                    set statement ""
-                }
-                if {!$blank} {
-                    set ended 0
-                }
-                if {$token ni {; "\{" "\}"}} {
-                    if {[string trim $statement] eq ""} {
-                        set start $number
-                    }
-                    append statement $token
-                    continue
-                }
-                set text [string trim $statement]
-                set statement ""
-                switch -- $token {
-                    ";" {
-                        header_attribute $path $start $depth $text found
-                    }
-                    "\}" {
-                        if {$text ne ""} {
-                            error "$path:$start: \"$text\" has no ending"
-                        }
-                        if {$depth == 0} {
-                            error "$path:$number: unbalanced \"\}\""
-                        }
-                        incr depth -1
-                    }
-                    "\{" {
-                        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $text -> group argument]} {
-                            error "$path:$start: bad group \"$text\""
-                        }
-                        if {$depth == 0} {
-                            if {$library ne ""} {
-                                error "$path:$start: a second group after the library group"
-                            }
-                            if {$group ne "library"} {
-                                error "$path:$start: file does not start with a library group"
-                            }
-                            set library [string trim [string trim $argument] \"]
-                        } elseif {$depth == 1 && $group eq "cell"} {
-                            set stopped 1
-                            break
-                        }
-                        incr depth
-                    }
-                }
-            }
-            if {[string trim $statement] ne "" && [balanced $statement]} {
-                set ended 1
-            }
-        }
-        if {$ended} {
-            header_attribute $path $start $depth [string trim $statement] found
-        }
-        if {$library eq ""} {
-            error "$path: file does not start with a library group"
-        }
-        if {!$stopped && $depth > 0} {
-            error "$path:$number: library group has no ending"
-        }
-    } finally {
-        close $channel
-    }
-    return [header_values $path $library $found]
-}
-
+# HEADER
 # Only the library group's own attributes count, and only those in the list.
-proc ::suture::liberty::header_attribute {path number depth text variable} {
+proc ::suture::liberty::read_header {path} {
     variable header_attributes
-    upvar 1 $variable found
-    if {$text eq ""} {
-        return
-    }
-    if {$depth == 0} {
-        error "$path:$number: file does not start with a library group"
-    }
-    if {$depth > 1} {
-        return
-    }
-    lassign [parse_attribute $path $number $text] name value
-    if {$name in $header_attributes} {
-        dict set found $name [list $value $number]
-    }
-}
-
-proc ::suture::liberty::strip_comments {line variable} {
-    upvar 1 $variable comment
-    set kept ""
-    while {$line ne ""} {
-        if {$comment} {
-            set end [string first */ $line]
-            if {$end < 0} {
-                return $kept
-            }
-            set line [string range $line $end+2 end]
-            set comment 0
+    set library [read_tree $path -header -lines]
+    set found [dict create]
+    foreach item [lindex $library 3] {
+        lassign $item kind name value
+        if {$kind ni {simple complex} || $name ni $header_attributes || [dict exists $found $name]} {
             continue
         }
-        set begin [string first /* $line]
-        if {$begin < 0} {
-            return "$kept$line"
+        if {$kind eq "complex"} {
+            set value [join $value ", "]
         }
-        # A comment marker inside a string is text.
-        set before [string range $line 0 $begin-1]
-        if {[regexp -all {"} $before] % 2 == 1} {
-            set close [string first \" $line $begin]
-            if {$close < 0} {
-                return "$kept$line"
-            }
-            append kept [string range $line 0 $close]
-            set line [string range $line $close+1 end]
-            continue
-        }
-        append kept "$before "
-        set line [string range $line $begin+2 end]
-        set comment 1
+        dict set found $name [list $value [lindex $item end]]
     }
-    return $kept
-}
-
-proc ::suture::liberty::balanced {text} {
-    regsub -all {"(?:[^"\\]|\\.)*"} $text {} bare
-    return [expr {[regexp -all {\(} $bare] == [regexp -all {\)} $bare]}]
-}
-
-proc ::suture::liberty::parse_attribute {path number text} {
-    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*:\s*(.*)$} $text -> name value]} {
-        return [list $name [string trim $value]]
-    }
-    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $text -> name value]} {
-        return [list $name [string trim $value]]
-    }
-    error "$path:$number: cannot read \"$text\""
+    return [header_values $path [unquote [lindex $library 2 0]] $found]
 }
 
 # HEADER VALUES

@@ -113,3 +113,12 @@ proc ::suture::liberty::emit {node {depth 0}} {
         }
     }
 }
+
+# LIBRARY FILES
+proc ::suture::liberty::write_tree {library path} {
+    if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
+        error "$path: not written, the tree is not a library group"
+    }
+    ::suture::write_text $path [emit $library]\n
+    return $path
+}

@@ -13,24 +13,34 @@ namespace eval ::suture::compare {
 }
 
 # KIT TABLE READER
-# Cell data of a kit Liberty, read for the comparison reports only. A first pass counts braces
-# to find the library's templates and the one cell; only those groups are parsed in full.
+# Cell data of a kit Liberty, read for the comparison reports only, by the package's reader
+# with the line of every group and attribute. A library is read once per process.
 proc ::suture::compare::kit_tables {libfile cellname pin related} {
     variable table_names
     set header [::suture::liberty::read_header $libfile]
-    set found [kit_groups $libfile $cellname]
-    set templates [dict get $found templates]
-    set cell [parse_group $libfile [dict get $found cell]]
+    set library [kit_library $libfile]
+    set templates [dict create]
+    foreach template [child_groups $library lu_table_template] {
+        dict set templates [group_name $template] $template
+    }
+    set cells [child_groups $library cell $cellname]
+    if {[llength $cells] == 0} {
+        error "$libfile: no cell $cellname"
+    }
+    if {[llength $cells] > 1} {
+        error "$libfile:[line_of [lindex $cells 1]]: a second cell $cellname"
+    }
+    set cell [lindex $cells 0]
     set pins [child_groups $cell pin $pin]
     if {[llength $pins] == 0} {
-        error "$libfile:[dict get $cell line]: cell $cellname has no pin $pin"
+        error "$libfile:[line_of $cell]: cell $cellname has no pin $pin"
     }
     if {[llength $pins] > 1} {
-        error "$libfile:[dict get [lindex $pins 1] line]: cell $cellname has a second pin $pin"
+        error "$libfile:[line_of [lindex $pins 1]]: cell $cellname has a second pin $pin"
     }
     set tables {}
     foreach timing [child_groups [lindex $pins 0] timing] {
-        set where "$libfile:[dict get $timing line]"
+        set where "$libfile:[line_of $timing]"
         if {[attribute $libfile $timing related_pin] ne $related} {
             continue
         }
@@ -39,15 +49,15 @@ proc ::suture::compare::kit_tables {libfile cellname pin related} {
             error "$where: pin $pin of $cellname has a second $type timing group related to $related"
         }
         set group_tables {}
-        foreach table [dict get $timing children] {
-            if {[dict get $table type] ni $table_names} {
+        foreach table [lindex $timing 3] {
+            lassign $table kind table_type
+            if {$kind ne "group" || $table_type ni $table_names} {
                 continue
             }
-            if {[dict exists $group_tables [dict get $table type]]} {
-                error "$libfile:[dict get $table line]: a second [dict get $table type] in timing group $type"
+            if {[dict exists $group_tables $table_type]} {
+                error "$libfile:[line_of $table]: a second $table_type in timing group $type"
             }
-            dict set group_tables [dict get $table type] \
-                [kit_table $libfile $header $templates $table]
+            dict set group_tables $table_type [kit_table $libfile $header $templates $table]
         }
         if {[dict size $group_tables] == 0} {
             error "$where: timing group $type of pin $pin has no table"
@@ -55,218 +65,68 @@ proc ::suture::compare::kit_tables {libfile cellname pin related} {
         dict set tables $type $group_tables
     }
     if {[dict size $tables] == 0} {
-        error "$libfile:[dict get [lindex $pins 0] line]: pin $pin of $cellname has no timing group related to $related"
+        error "$libfile:[line_of [lindex $pins 0]]: pin $pin of $cellname has no timing group related to $related"
     }
     return $tables
 }
 
-proc ::suture::compare::kit_groups {libfile cellname} {
-    if {![file readable $libfile]} {
-        error "$libfile: Liberty file not found"
+proc ::suture::compare::kit_library {libfile} {
+    variable kit_libraries
+    set key [list [file normalize $libfile] [file mtime $libfile] [file size $libfile]]
+    if {![info exists kit_libraries($key)]} {
+        set kit_libraries($key) [::suture::liberty::read_tree $libfile -lines]
     }
-    set channel [open $libfile r]
-    set templates {}
-    set cell {}
-    try {
-        set depth 0
-        set comment 0
-        set number 0
-        set capture {}
-        set kind {}
-        while {[gets $channel line] >= 0} {
-            incr number
-            if {$comment || [string first /* $line] >= 0} {
-                set line [::suture::liberty::strip_comments $line comment]
-            }
-            if {$capture ne {}} {
-                lappend capture $number $line
-            }
-            if {[string first "\{" $line] < 0 && [string first "\}" $line] < 0} {
-                continue
-            }
-            regsub -all {"(?:[^"\\]|\\.)*"} $line {} bare
-            if {[string first \" $bare] >= 0} {
-                error "$libfile:$number: a string with a brace runs past the end of its line"
-            }
-            if {$depth == 1 && $capture eq {}
-                    && [regexp {^\s*(cell|lu_table_template)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{} $line -> kind name]} {
-                if {$kind eq "lu_table_template" || $name eq $cellname} {
-                    if {$kind eq "cell" && $cell ne {}} {
-                        error "$libfile:$number: a second cell $cellname"
-                    }
-                    set capture [list $number $line]
-                    set captured $name
-                }
-            }
-            incr depth [regexp -all {\{} $bare]
-            incr depth -[regexp -all {\}} $bare]
-            if {$depth < 0} {
-                error "$libfile:$number: unbalanced \"\}\""
-            }
-            if {$capture ne {} && $depth == 1} {
-                if {$kind eq "cell"} {
-                    set cell $capture
-                } else {
-                    dict set templates $captured $capture
-                }
-                set capture {}
-            }
-        }
-        if {$depth > 0 || $capture ne {}} {
-            error "$libfile:$number: the file ends inside a group"
-        }
-    } finally {
-        close $channel
-    }
-    if {$cell eq {}} {
-        error "$libfile: no cell $cellname"
-    }
-    set parsed {}
-    dict for {name lines} $templates {
-        dict set parsed $name [parse_group $libfile $lines]
-    }
-    return [dict create templates $parsed cell $cell]
+    return $kit_libraries($key)
 }
 
-# GROUP PARSER
-# Lines are {number text ...} with comments already stripped; the result is one group as a
-# dict of type, argument, line, attributes {name value line} and child groups.
-proc ::suture::compare::parse_group {libfile lines} {
-    set stack {}
-    set top {}
-    set statement ""
-    set start 0
-    set pending ""
-    set pending_number 0
-    set logical {}
-    foreach {number text} $lines {
-        if {$pending_number} {
-            set text "$pending $text"
-            set number $pending_number
-        }
-        if {[regexp {^(.*)\\\s*$} $text -> before]} {
-            set pending $before
-            set pending_number $number
-            continue
-        }
-        set pending_number 0
-        lappend logical $number $text
-    }
-    if {$pending_number} {
-        error "$libfile:$pending_number: continuation at the end of the group"
-    }
-    foreach {number text} $logical {
-        foreach token [regexp -all -inline {"(?:[^"\\]|\\.)*"|[{};]|[^{};"]+} $text] {
-            if {$top ne {} && [llength $stack] == 0} {
-                if {[string trim $token] ne ""} {
-                    error "$libfile:$number: text after the end of the group: \"$token\""
-                }
-                continue
-            }
-            if {$token ni {; "\{" "\}"}} {
-                if {[string trim $statement] eq ""} {
-                    set start $number
-                }
-                append statement $token
-                continue
-            }
-            set text [string trim $statement]
-            set statement ""
-            switch -- $token {
-                ";" {
-                    if {[llength $stack] == 0} {
-                        error "$libfile:$start: \"$text\" outside a group"
-                    }
-                    set group [lindex $stack end]
-                    dict lappend group attributes [parse_statement $libfile $start $text]
-                    lset stack end $group
-                }
-                "\{" {
-                    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $text -> type argument]} {
-                        error "$libfile:$start: bad group \"$text\""
-                    }
-                    lappend stack [dict create type $type argument [unquote [string trim $argument]] \
-                        line $start attributes {} children {}]
-                }
-                "\}" {
-                    if {$text ne ""} {
-                        error "$libfile:$start: \"$text\" has no ending"
-                    }
-                    if {[llength $stack] == 0} {
-                        error "$libfile:$number: unbalanced \"\}\""
-                    }
-                    set group [lindex $stack end]
-                    set stack [lrange $stack 0 end-1]
-                    if {[llength $stack] == 0} {
-                        set top $group
-                    } else {
-                        set parent [lindex $stack end]
-                        dict lappend parent children $group
-                        lset stack end $parent
-                    }
-                }
-            }
-        }
-    }
-    if {[string trim $statement] ne "" || [llength $stack] > 0 || $top eq {}} {
-        error "$libfile:$start: the group has no ending"
-    }
-    return $top
+# GROUPS WITH LINES
+# Nodes as read with -lines, each ending with its line.
+proc ::suture::compare::line_of {node} {
+    return [lindex $node end]
 }
 
-# A simple attribute holds one word or one string; anything more is a missing semicolon.
-proc ::suture::compare::parse_statement {libfile number text} {
-    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*:\s*(.*)$} $text -> name value]} {
-        set value [string trim $value]
-        if {![regexp {^("(?:[^"\\]|\\.)*"|[^\s"]+)$} $value]} {
-            error "$libfile:$number: cannot read \"[regsub -all {\s+} $text { }]\""
-        }
-        return [list $name $value $number]
-    }
-    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $text -> name value]} {
-        return [list $name [string trim $value] $number]
-    }
-    error "$libfile:$number: cannot read \"$text\""
+proc ::suture::compare::group_name {group} {
+    return [::suture::liberty::unquote [lindex $group 2 0]]
 }
 
-proc ::suture::compare::unquote {text} {
-    if {[regexp {^"(.*)"$} $text -> inner]} {
-        return $inner
-    }
-    return $text
-}
-
-proc ::suture::compare::child_groups {group type {argument *}} {
+proc ::suture::compare::child_groups {group type {name *}} {
     set found {}
-    foreach child [dict get $group children] {
-        if {[dict get $child type] eq $type
-                && ($argument eq "*" || [dict get $child argument] eq $argument)} {
-            lappend found $child
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type
+                && ($name eq "*" || [group_name $item] eq $name)} {
+            lappend found $item
         }
     }
     return $found
 }
 
-proc ::suture::compare::attribute {libfile group name} {
-    set values {}
-    foreach entry [dict get $group attributes] {
-        if {[lindex $entry 0] eq $name} {
-            lappend values $entry
+proc ::suture::compare::attribute_entry {libfile group name} {
+    set found {}
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
+            lappend found $item
         }
     }
-    set where "$libfile:[dict get $group line]"
-    if {[llength $values] == 0} {
-        error "$where: [dict get $group type] group has no $name"
+    if {[llength $found] == 0} {
+        error "$libfile:[line_of $group]: [lindex $group 1] group has no $name"
     }
-    if {[llength $values] > 1} {
-        error "$libfile:[lindex $values 1 2]: a second $name"
+    if {[llength $found] > 1} {
+        error "$libfile:[line_of [lindex $found 1]]: a second $name"
     }
-    return [unquote [lindex $values 0 1]]
+    return [lindex $found 0]
+}
+
+proc ::suture::compare::attribute {libfile group name} {
+    set entry [attribute_entry $libfile $group $name]
+    if {[lindex $entry 0] ne "simple"} {
+        error "$libfile:[line_of $entry]: $name is not a simple attribute"
+    }
+    return [::suture::liberty::unquote [lindex $entry 2]]
 }
 
 proc ::suture::compare::has_attribute {group name} {
-    foreach entry [dict get $group attributes] {
-        if {[lindex $entry 0] eq $name} {
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
             return 1
         }
     }
@@ -274,11 +134,10 @@ proc ::suture::compare::has_attribute {group name} {
 }
 
 # One string of numbers, or for values one string per row.
-proc ::suture::compare::number_strings {libfile number name text} {
-    set rest [string trim $text]
+proc ::suture::compare::number_strings {libfile number name arguments} {
     set rows {}
-    while {$rest ne ""} {
-        if {![regexp {^"([^"]*)"\s*(,\s*)?(.*)$} $rest -> inside comma rest]} {
+    foreach argument $arguments {
+        if {![regexp {^"([^"]*)"$} $argument -> inside]} {
             error "$libfile:$number: $name is not a list of quoted numbers"
         }
         set row {}
@@ -290,9 +149,6 @@ proc ::suture::compare::number_strings {libfile number name text} {
             lappend row $item
         }
         lappend rows $row
-        if {($comma eq "") != ($rest eq "")} {
-            error "$libfile:$number: $name is not a list of quoted numbers"
-        }
     }
     if {[llength $rows] == 0} {
         error "$libfile:$number: $name is empty"
@@ -302,32 +158,33 @@ proc ::suture::compare::number_strings {libfile number name text} {
 
 proc ::suture::compare::kit_table {libfile header templates table} {
     variable variable_units
-    set type [dict get $table type]
-    set where "$libfile:[dict get $table line]"
-    set name [dict get $table argument]
+    set type [lindex $table 1]
+    set where "$libfile:[line_of $table]"
+    set name [group_name $table]
     if {![dict exists $templates $name]} {
         error "$where: $type uses template \"$name\", which the library does not define"
     }
     set template [dict get $templates $name]
-    set result [dict create line [dict get $table line]]
+    set result [dict create line [line_of $table]]
     foreach axis {1 2} {
         set variable [attribute $libfile $template variable_$axis]
         if {![dict exists $variable_units $variable]} {
-            error "$libfile:[dict get $template line]: template $name has variable_$axis $variable, which the reader does not convert"
+            error "$libfile:[line_of $template]: template $name has variable_$axis $variable, which the reader does not convert"
         }
         set scale [dict get $header units [dict get $variable_units $variable]]
         set source [expr {[has_attribute $table index_$axis] ? $table : $template}]
-        lassign [attribute_entry $libfile $source index_$axis] - text number
-        set index [number_strings $libfile $number index_$axis $text]
+        set entry [attribute_entry $libfile $source index_$axis]
+        set index [number_strings $libfile [line_of $entry] index_$axis [lindex $entry 2]]
         if {[llength $index] != 1} {
-            error "$libfile:$number: index_$axis holds more than one string"
+            error "$libfile:[line_of $entry]: index_$axis holds more than one string"
         }
         dict set result variable_$axis $variable
         dict set result index_$axis [lmap value [lindex $index 0] {format %.6g [expr {$value * $scale}]}]
     }
     set scale [dict get $header units time]
-    lassign [attribute_entry $libfile $table values] - text number
-    set rows [number_strings $libfile $number values $text]
+    set entry [attribute_entry $libfile $table values]
+    set number [line_of $entry]
+    set rows [number_strings $libfile $number values [lindex $entry 2]]
     if {[catch {::suture::liberty::check_table [dict get $result index_1] [dict get $result index_2] $rows} message]} {
         error "$libfile:$number: $type $message"
     }
@@ -335,15 +192,6 @@ proc ::suture::compare::kit_table {libfile header templates table} {
         lmap value $row {format %.7g [expr {$value * $scale}]}
     }]
     return $result
-}
-
-proc ::suture::compare::attribute_entry {libfile group name} {
-    foreach entry [dict get $group attributes] {
-        if {[lindex $entry 0] eq $name} {
-            return $entry
-        }
-    }
-    error "$libfile:[dict get $group line]: [dict get $group type] group has no $name"
 }
 
 # ERROR STATISTIC

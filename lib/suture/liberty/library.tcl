@@ -1,0 +1,288 @@
+namespace eval ::suture::liberty {
+    variable libraries
+    array set libraries {}
+}
+
+# An object is {LIBRARY PATH}, the name a library was loaded under and the index path of a group
+# in its tree, so that [lindex $tree {*}$PATH] is the group. A group keeps its items at index 3.
+
+# LOADED LIBRARIES
+proc ::suture::liberty::read_library {path args} {
+    variable libraries
+    set name ""
+    set options {}
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -- $option {
+            -name {
+                if {[llength $args] == 0} {
+                    error "read_library: -name needs a value"
+                }
+                set args [lassign $args name]
+            }
+            -header { lappend options -header }
+            default { error "read_library: unknown option \"$option\"" }
+        }
+    }
+    set tree [read_tree $path {*}$options]
+    if {$name eq ""} {
+        set name [unquote [lindex $tree 2 0]]
+    }
+    if {[info exists libraries($name)]} {
+        error "read_library: library $name is loaded already; remove_library it first or give -name"
+    }
+    set libraries($name) $tree
+    return $name
+}
+
+proc ::suture::liberty::write_library {library path} {
+    return [write_tree [library_tree $library] $path]
+}
+
+proc ::suture::liberty::remove_library {library} {
+    variable libraries
+    library_tree $library
+    unset libraries($library)
+}
+
+proc ::suture::liberty::get_libraries {{pattern *}} {
+    variable libraries
+    return [lsort [array names libraries $pattern]]
+}
+
+proc ::suture::liberty::library_tree {library} {
+    variable libraries
+    if {![info exists libraries($library)]} {
+        error "no library $library is loaded"
+    }
+    return $libraries($library)
+}
+
+# OBJECTS
+proc ::suture::liberty::get_library {library} {
+    library_tree $library
+    return [list $library {}]
+}
+
+proc ::suture::liberty::object_node {object} {
+    if {[llength $object] != 2} {
+        error "not a Liberty object: \"$object\""
+    }
+    lassign $object library path
+    set node [lindex [library_tree $library] {*}$path]
+    if {[lindex $node 0] ne "group"} {
+        error "not a Liberty object: \"$object\""
+    }
+    return $node
+}
+
+proc ::suture::liberty::unquote {text} {
+    if {[string index $text 0] eq "\"" && [string index $text end] eq "\"" && [string length $text] > 1} {
+        return [string range $text 1 end-1]
+    }
+    return $text
+}
+
+# Child groups of one type whose first argument matches the pattern.
+proc ::suture::liberty::get_groups {object type {pattern *}} {
+    lassign $object library path
+    set found {}
+    set index 0
+    foreach item [lindex [object_node $object] 3] {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type
+            && [string match $pattern [unquote [lindex $item 2 0]]]} {
+            lappend found [list $library [concat $path 3 $index]]
+        }
+        incr index
+    }
+    return $found
+}
+
+proc ::suture::liberty::get_arguments {object} {
+    return [lmap argument [lindex [object_node $object] 2] { unquote $argument }]
+}
+
+proc ::suture::liberty::get_object_type {object} {
+    return [lindex [object_node $object] 1]
+}
+
+# The name the library was loaded under, then the first argument of each group, or TYPE[N] for
+# a group without one, joined along the path.
+proc ::suture::liberty::get_object_name {object} {
+    lassign $object library path
+    set tree [library_tree $library]
+    set names {}
+    for {set depth 0} {$depth <= [llength $path]} {incr depth 2} {
+        set node [lindex $tree {*}[lrange $path 0 [expr {$depth - 1}]]]
+        set arguments [lindex $node 2]
+        if {$depth == 0} {
+            lappend names $library
+        } elseif {[llength $arguments] > 0} {
+            lappend names [unquote [lindex $arguments 0]]
+        } else {
+            lappend names [lindex $node 1]\[[lindex $path [expr {$depth - 1}]]\]
+        }
+    }
+    return [join $names /]
+}
+
+# ATTRIBUTES
+# A simple attribute gives its value without quotes, a complex one the list of its arguments.
+proc ::suture::liberty::get_attribute {object name} {
+    foreach item [lindex [object_node $object] 3] {
+        if {[lindex $item 1] ne $name} {
+            continue
+        }
+        switch -- [lindex $item 0] {
+            simple { return [unquote [lindex $item 2]] }
+            complex { return [lmap argument [lindex $item 2] { unquote $argument }] }
+        }
+    }
+    error "[get_object_name $object] has no attribute $name"
+}
+
+proc ::suture::liberty::has_attribute {object name} {
+    foreach item [lindex [object_node $object] 3] {
+        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Replaces the value of a simple attribute, kept quoted if it was, or adds the attribute at
+# the end of the group, quoted unless it is a number. A function string must parse.
+proc ::suture::liberty::set_attribute {object name value} {
+    variable libraries
+    variable function_attributes
+    lassign $object library path
+    set node [object_node $object]
+    if {![regexp {^[A-Za-z_][\w.]*$} $name]} {
+        error "set_attribute: \"$name\" is not an attribute name"
+    }
+    if {[string first \" $value] >= 0 || [string first \n $value] >= 0} {
+        error "set_attribute: $name: a value may hold no quote and no line break"
+    }
+    if {$name in $function_attributes} {
+        if {[catch {parse_function $value} message]} {
+            error "set_attribute: [get_object_name $object]: $name: $message"
+        }
+    }
+    set index 0
+    foreach item [lindex $node 3] {
+        if {[lindex $item 1] eq $name} {
+            if {[lindex $item 0] ne "simple"} {
+                error "set_attribute: $name of [get_object_name $object] is not a simple attribute"
+            }
+            if {[string index [lindex $item 2] 0] eq "\""} {
+                set value "\"$value\""
+            }
+            lset libraries($library) {*}$path 3 $index 2 $value
+            return $value
+        }
+        incr index
+    }
+    if {![string is double -strict $value]} {
+        set value "\"$value\""
+    }
+    lset libraries($library) {*}$path 3 end+1 [list simple $name $value]
+    return $value
+}
+
+# CELLS, PINS AND ARCS
+proc ::suture::liberty::get_cells {library {pattern *}} {
+    return [get_groups [get_library $library] cell $pattern]
+}
+
+# Pins of a cell, internal pins included; -direction keeps one direction.
+proc ::suture::liberty::get_pins {cell args} {
+    set pattern *
+    set direction ""
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -glob -- $option {
+            -direction {
+                if {[llength $args] == 0} {
+                    error "get_pins: -direction needs a value"
+                }
+                set args [lassign $args direction]
+            }
+            -* { error "get_pins: unknown option \"$option\"" }
+            default { set pattern $option }
+        }
+    }
+    set pins {}
+    foreach pin [get_groups $cell pin $pattern] {
+        if {$direction eq "" || ([has_attribute $pin direction]
+                && [get_attribute $pin direction] eq $direction)} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+proc ::suture::liberty::get_pg_pins {cell {pattern *}} {
+    return [get_groups $cell pg_pin $pattern]
+}
+
+# Timing groups of a pin, by timing_type, related_pin, timing_sense and when. A group without a
+# timing_type is combinational, as Liberty defines it.
+proc ::suture::liberty::get_timing_arcs {pin args} {
+    set filters {}
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -- $option {
+            -type { set key timing_type }
+            -related_pin { set key related_pin }
+            -sense { set key timing_sense }
+            -when { set key when }
+            default { error "get_timing_arcs: unknown option \"$option\"" }
+        }
+        if {[llength $args] == 0} {
+            error "get_timing_arcs: $option needs a value"
+        }
+        set args [lassign $args value]
+        dict set filters $key $value
+    }
+    set arcs {}
+    foreach arc [get_groups $pin timing] {
+        set keep 1
+        dict for {key value} $filters {
+            if {[has_attribute $arc $key]} {
+                set actual [get_attribute $arc $key]
+            } elseif {$key eq "timing_type"} {
+                set actual combinational
+            } else {
+                set actual ""
+            }
+            if {$key eq "related_pin"} {
+                set match [expr {$value in [split $actual " "]}]
+            } else {
+                set match [expr {$actual eq $value}]
+            }
+            if {!$match} {
+                set keep 0
+                break
+            }
+        }
+        if {$keep} {
+            lappend arcs $arc
+        }
+    }
+    return $arcs
+}
+
+# The parsed form of a function string attribute.
+proc ::suture::liberty::get_function {object name} {
+    return [parse_function [get_attribute $object $name]]
+}
+
+# SCRIPT COMMANDS
+namespace eval ::suture::liberty {
+    namespace export read_library write_library remove_library get_libraries get_library \
+        get_cells get_pins get_pg_pins get_timing_arcs get_groups get_attribute has_attribute \
+        set_attribute get_arguments get_object_name get_object_type get_function
+}
+namespace eval ::suture::shell {
+    namespace import ::suture::liberty::*
+}

@@ -1,0 +1,78 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "report.tcl: $message"
+    exit 1
+}
+
+# Runs one command with its report text captured, and fails on an error or a warning.
+proc checked {label args} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $args} message]
+    set text [sta::redirect_string_end]
+    puts -nonewline $text
+    if {$failed} {
+        fail "$label: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(Warning|Error)} $line]} {
+            fail "$label: $line"
+        }
+    }
+}
+
+# INPUTS
+if {![info exists ::env(LIBERTY)] || $::env(LIBERTY) eq ""} {
+    fail "LIBERTY must name the Liberty file to read"
+}
+set liberty $::env(LIBERTY)
+set netlist [file join $root build synth counter.v]
+if {[info exists ::env(NETLIST)] && $::env(NETLIST) ne ""} {
+    set netlist $::env(NETLIST)
+}
+set constraints [file join $root sta counter.sdc]
+foreach file [list $liberty $netlist $constraints] {
+    if {![file readable $file]} {
+        fail "cannot read $file"
+    }
+}
+
+# DESIGN
+checked "read_liberty $liberty" read_liberty $liberty
+checked "read_verilog $netlist" read_verilog $netlist
+checked "link_design counter" link_design -no_black_boxes counter
+checked "read_sdc $constraints" read_sdc $constraints
+
+# Every endpoint must be timed, so an empty check_setup report is the only pass.
+sta::redirect_string_begin
+set failed [catch {check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -loops} message]
+set text [sta::redirect_string_end]
+if {$failed} {
+    fail "check_setup: $message"
+}
+if {[string trim $text] ne ""} {
+    puts -nonewline $text
+    fail "check_setup reports unconstrained or untimed points"
+}
+
+# PATHS
+# The worst path to every endpoint is printed, so the text carries the tables of every cell in
+# the netlist and not only those of the worst path.
+foreach delay {max min} {
+    sta::redirect_string_begin
+    set failed [catch {
+        report_checks -path_delay $delay -sort_by_slack -group_path_count 1000 -endpoint_path_count 1 \
+            -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6
+    } message]
+    set text [sta::redirect_string_end]
+    puts -nonewline $text
+    if {$failed} {
+        fail "report_checks -path_delay $delay: $message"
+    }
+    if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
+        fail "report_checks -path_delay $delay gives no constrained path"
+    }
+    if {[string match "*unconstrained*" $text]} {
+        fail "report_checks -path_delay $delay reports an unconstrained path"
+    }
+}

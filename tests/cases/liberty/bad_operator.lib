@@ -1,0 +1,8 @@
+library ("bad") {
+    cell ("a") {
+        pin ("Y") {
+            direction : "output";
+            function : "A % B";
+        }
+    }
+}

@@ -1,0 +1,8 @@
+library ("bad") {
+    time_unit : "1ns";
+    cell ("a") {
+        area : 1.0;
+        pin ("A") {
+            direction : "input";
+        }
+}

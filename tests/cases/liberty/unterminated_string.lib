@@ -1,0 +1,7 @@
+library ("bad") {
+    time_unit : "1ns";
+    cell ("a") {
+        cell_footprint : "a;
+        area : 1.0;
+    }
+}
