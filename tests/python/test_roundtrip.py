@@ -1,0 +1,137 @@
+import contextlib
+import multiprocessing
+import os
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+import liberty_compare
+
+KIT_FOLDER = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+ROUNDTRIP = Path(__file__).resolve().parents[2] / "build" / "roundtrip"
+
+
+def kit_folder():
+    pdk_root = os.environ.get("PDK_ROOT")
+    return Path(pdk_root) / KIT_FOLDER if pdk_root else None
+
+
+def kit_files():
+    folder = kit_folder()
+    return sorted(folder.glob("*.lib")) if folder and folder.is_dir() else []
+
+
+KIT_FILES = {path.name: path for path in kit_files()}
+NO_KIT = "no kit Liberty"
+
+
+def counted(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def missing_kit():
+    folder = kit_folder()
+    if folder is None:
+        return "PDK_ROOT is not set, and it must name the folder that holds sky130A"
+    return f"no .lib files in {folder}, and PDK_ROOT must name the folder that holds sky130A"
+
+
+def announce(config, line):
+    capture = config.pluginmanager.getplugin("capturemanager")
+    with capture.global_and_fixture_disabled() if capture else contextlib.nullcontext():
+        print(f"\n{line}", flush=True)
+
+
+# COMPARISON POOL
+# One comparison takes 20 s on a 13 MB file and 110 s on a ccsnoise file, with a peak of 0.65 GB,
+# so the module runs them all in a pool of one process per usable core and every test waits for its
+# own file. The largest files go first to shorten the run.
+@pytest.fixture(scope="module")
+def comparisons(request):
+    names = sorted({item.callspec.params["name"] for item in request.session.items
+                    if getattr(item, "module", None) is request.module} & KIT_FILES.keys(),
+                   key=lambda name: KIT_FILES[name].stat().st_size, reverse=True)
+    if not names:
+        yield {}
+        return
+
+    workers = min(len(os.sched_getaffinity(0)), len(names))
+    start = time.monotonic()
+    announce(request.config, f"round trip: comparing {counted(len(names), 'kit Liberty file')} with the "
+                             f"copies in build/roundtrip, {counted(workers, 'worker')}")
+    # Spawned workers take sys.path from this process, which holds tests/python.
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
+        futures = {name: pool.submit(liberty_compare.check, str(KIT_FILES[name]), str(ROUNDTRIP / name))
+                   for name in names}
+        try:
+            yield futures
+        finally:
+            for future in futures.values():
+                future.cancel()
+    finished = sum(1 for future in futures.values() if future.done() and not future.cancelled())
+    announce(request.config, f"round trip: {finished} of {len(names)} comparisons finished, "
+                             f"{time.monotonic() - start:.0f} s")
+
+
+@pytest.mark.parametrize("name", list(KIT_FILES) or [NO_KIT])
+def test_roundtrip_copy_equals_kit_file(name, comparisons):
+    if name == NO_KIT:
+        pytest.fail(missing_kit(), pytrace=False)
+    status, lines = comparisons[name].result()
+    if status == 2:
+        pytest.fail(f"{name}: comparison could not run\n" + "\n".join(lines), pytrace=False)
+    if status != 0:
+        pytest.fail(f"{name}: build/roundtrip/{name} differs from the kit file\n" + "\n".join(lines),
+                    pytrace=False)
+
+
+# TOKENS
+# liberty-parser keeps a group's attributes apart from its child groups, so it cannot see an
+# attribute moved past a group. This test reads both files as plain tokens, with neither our
+# reader nor liberty-parser: the writer changes only white space, comments and line
+# continuations, so every other token must come back in the same order.
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|\\\r?\n|[{}();:,]|[^\s{}();:,"\\]+|\S', re.S)
+
+
+def tokens(path):
+    with open(path, encoding="latin-1") as stream:
+        text = stream.read()
+    return [token for token in TOKEN.findall(text) if not token.startswith(("/*", "\\"))]
+
+
+def first_difference(original, copy):
+    for index, (ours, theirs) in enumerate(zip(original, copy)):
+        if ours != theirs:
+            return index
+    return min(len(original), len(copy))
+
+
+@pytest.mark.parametrize("name", list(KIT_FILES) or [NO_KIT])
+def test_roundtrip_copy_keeps_every_token(name):
+    if name == NO_KIT:
+        pytest.fail(missing_kit(), pytrace=False)
+    copy = ROUNDTRIP / name
+    if not copy.is_file():
+        pytest.fail(f"{name}: build/roundtrip/{name} not found; run make roundtrip", pytrace=False)
+    original = tokens(KIT_FILES[name])
+    written = tokens(copy)
+    if original != written:
+        index = first_difference(original, written)
+        pytest.fail(f"{name}: token {index} of {len(original)} differs: "
+                    f"{original[index:index + 8]} in the kit file, {written[index:index + 8]} in the copy",
+                    pytrace=False)
+
+
+def test_tokens_see_an_attribute_moved_past_a_group(tmp_path):
+    original = tmp_path / "original.lib"
+    moved = tmp_path / "moved.lib"
+    original.write_text('library (a) {\n  /* x */ area : 1;\n  pin (A) {\n    direction : input;\n  }\n}\n')
+    moved.write_text('library(a){\n  pin(A){ direction:input; }\n  area : 1;\n}\n')
+    respaced = tmp_path / "respaced.lib"
+    respaced.write_text('library(a){ area:1; pin (A) \\\n { direction : input ; } }')
+    assert tokens(original) == tokens(respaced)
+    assert tokens(original) != tokens(moved)
+    assert first_difference(tokens(original), tokens(moved)) == 5

@@ -8,6 +8,8 @@ This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80
 - D setup_rising and hold_rising over a 3 by 3 grid of clock and data slew, by 10% pushout of clock to Q,
 - the pin capacitance of CLK and D.
 
+It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds the copy equal to the original, and OpenSTA prints the same timing report with either.
+
 ## Design
 
 ```
@@ -29,6 +31,29 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 - The log reader fails on any line it does not know. It derives every verdict again from the printed figures and replays the search. The written constraint is where the pushout crosses 1.10 times the reference clock to Q, interpolated between the last passing and failing offsets.
 - Cell assembly takes pins, functions and power pins from the recipe and the area from the kit LEF. The merged library carries the corner's header and an `operating_conditions` group, and its name carries the corner.
 
+## Liberty core
+
+One reader and one writer serve the whole package: the kit header of each corner, the kit tables of the comparison reports, the merge of our cell files and the round trip of the kit files all go through them.
+
+- A library is a tree of nodes, each a Tcl list: `{group TYPE ARGUMENTS ITEMS}`, `{simple NAME VALUE}` and `{complex NAME VALUES LAYOUT}`. Items stay in file order, and every value keeps the text it was read with, quotes included, so an unedited value is written back exactly. `define`, `library_features` and `voltage_map` are complex attributes like any other. Comments are dropped.
+- The reader cuts the strings out of the file at their quotes and lets Tcl's list parser read the rest, in which each group body becomes one braced element, and then walks the lists once. This reads the 13 MB tt file in about 1.5 s. Anything this whole-file reader does not expect sends the file to a line reader, which takes comments holding quotes, attributes without a semicolon at the end of a line, a group's `{` on the next line and several statements on a line, and which names the file, the line and the token of any error. Reading with `-lines` gives every node its line, which the comparison reports use in their messages.
+- Every `function`, `next_state`, `clocked_on`, `enable`, `data_in`, `clear`, `preset`, `when` and `state_function` is parsed as it is read, with Liberty's operators and precedence (inversion, then XOR, then AND, then OR). A string that does not parse stops the read with the file, line and cell. The parsed form (`parse_function`, `evaluate_function`) serves later side-state enumeration; an unedited string is never rewritten.
+- A failed read loads nothing.
+
+The commands, in ::suture::liberty and in scripts run by `bin/suture SCRIPT.tcl`:
+
+| command | result |
+|---|---|
+| `read_library FILE ?-name NAME?` | loads a library under its own name or NAME, and returns the name |
+| `write_library NAME FILE` | writes it through a temporary file |
+| `get_cells NAME ?PATTERN?`, `get_pins CELL ?PATTERN? ?-direction DIR?`, `get_pg_pins CELL` | objects, internal pins included |
+| `get_timing_arcs PIN ?-type T? ?-related_pin P? ?-sense S? ?-when W?` | timing groups; a group without `timing_type` is combinational |
+| `get_groups OBJECT TYPE ?PATTERN?` | child groups of any type: `ff`, `latch`, `statetable`, `leakage_power`, `operating_conditions`, `lu_table_template`, tables |
+| `get_attribute OBJECT NAME`, `set_attribute OBJECT NAME VALUE` | a value without its quotes; an edit keeps the old value's quoting, and a function string must parse |
+| `get_object_name`, `get_object_type`, `get_arguments`, `get_function` | names, group type, group arguments, parsed function |
+
+`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser: the same groups in the same order, the same attribute names, and equal values, numbers compared as numbers. `make sta-compare` maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys and runs sta/report.tcl (report_checks, max and min, six digits) with the original and with the copy, and the two reports must be byte for byte the same.
+
 ## Set-up
 
 The tools in the table below must be on PATH, and `PDK_ROOT` must name the folder that holds sky130A. Then, from the repository root:
@@ -44,8 +69,8 @@ python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 
 |---|---|---|
 | ngspice 45 | every deck | ngspice-45 |
 | Magic | extraction of the kit layout | 8.3.629 |
-| OpenSTA (`sta`) | reads the library in tests and in signoff | 3.1.0 |
-| Yosys | reads the library in tests and in signoff | 0.69 |
+| OpenSTA (`sta`) | reads the library in tests and in signoff, times the counter of the round-trip check | 3.1.0 |
+| Yosys | reads the library in tests and in signoff, maps the counter of the round-trip check | 0.69 |
 | tclsh 8.6 with tcltest | the package and its tests | 8.6.16 |
 | Python with liberty-parser | tests only, as an independent Liberty reader | liberty-parser 0.0.29 |
 | `signoff` | judges the library | 1.6c |
@@ -62,10 +87,13 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `make library` | merges the committed liberty/tt/*.lib into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
 | `make pending` | prints signoff/pending |
+| `make roundtrip` | reads and writes every kit Liberty file of sky130_fd_sc_hd into build/roundtrip/ |
+| `make sta-compare` | `make synth`, then the OpenSTA report with the kit's tt file and with its round-trip copy, compared with `cmp` |
+| `make bench-read` | times our reader, OpenSTA's read_liberty and liberty-parser, and writes reports/liberty-read-benchmark.md |
 
 Make runs as many jobs as `nproc` reports; `JOBS=N` sets another count. `make assemble` writes the Liberty again from the results already in build/, with no simulation.
 
-tests/run runs six stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), the Python tests under tests/python, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. There are no Python tests yet, and tests/run says so rather than count an empty pytest run as a pass.
+tests/run runs nine stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), `make roundtrip`, the Python tests under tests/python, `make sta-compare`, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. pytest's exit for an empty collection fails the Python stage.
 
 ## Open items
 
@@ -97,16 +125,20 @@ The extracted rise_transition runs 10.8% to 15.7% slower than the kit's at every
 | reports/master-gate-fault.md | the setup shift under the planted master transmission-gate fault | `make fault-study` |
 | reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
 | reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
+| reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| lib/suture | the package: Liberty header, lookup and writer, extraction, decks, log reader, search replay, assembly |
+| lib/suture | the package: Liberty reader, writer, function strings, queries, header and lookup (liberty/), extraction, decks and log reader (spice/), search replay and assembly (char/), comparison reports (report/) |
 | bin/suture | the shell, `suture SCRIPT.tcl` or `suture COMMAND ARGS` |
 | cells | one recipe per cell |
 | corners | operating conditions and the kit Liberty each corner reads |
 | decks | ngspice deck templates |
+| synth | the counter and the Yosys script that maps it onto kit cells |
+| sta | the OpenSTA script and SDC of the round-trip comparison |
+| bench | benchmarks, not tests: deck memory and transient time, Liberty reading |
 | liberty/tt | the committed cell Liberty, generated by `make lib` |
 | signoff | suture.toml, the locked suture.limits.toml, pending |
 | tests | tcltest suites, tests/run, cases/, fixtures/, faults/, python/ |
