@@ -83,19 +83,37 @@ proc ::suture::liberty::unquote {text} {
     return $text
 }
 
-# Child groups of one type whose first argument matches the pattern.
-proc ::suture::liberty::get_groups {object type {pattern *}} {
-    lassign $object library path
+# NODES
+# The item indices of the child groups of one type whose first argument matches the pattern.
+proc ::suture::liberty::node_groups {node type {pattern *}} {
     set found {}
     set index 0
-    foreach item [lindex [object_node $object] 3] {
+    foreach item [lindex $node 3] {
         if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type
             && [string match $pattern [unquote [lindex $item 2 0]]]} {
-            lappend found [list $library [concat $path 3 $index]]
+            lappend found $index
         }
         incr index
     }
     return $found
+}
+
+# The simple and complex attributes of one name, in file order.
+proc ::suture::liberty::node_attributes {node name} {
+    set found {}
+    foreach item [lindex $node 3] {
+        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+proc ::suture::liberty::get_groups {object type {pattern *}} {
+    lassign $object library path
+    return [lmap index [node_groups [object_node $object] $type $pattern] {
+        list $library [concat $path 3 $index]
+    }]
 }
 
 proc ::suture::liberty::get_arguments {object} {
@@ -129,25 +147,19 @@ proc ::suture::liberty::get_object_name {object} {
 # ATTRIBUTES
 # A simple attribute gives its value without quotes, a complex one the list of its arguments.
 proc ::suture::liberty::get_attribute {object name} {
-    foreach item [lindex [object_node $object] 3] {
-        if {[lindex $item 1] ne $name} {
-            continue
-        }
-        switch -- [lindex $item 0] {
-            simple { return [unquote [lindex $item 2]] }
-            complex { return [lmap argument [lindex $item 2] { unquote $argument }] }
-        }
+    set found [node_attributes [object_node $object] $name]
+    if {[llength $found] == 0} {
+        error "[get_object_name $object] has no attribute $name"
     }
-    error "[get_object_name $object] has no attribute $name"
+    lassign [lindex $found 0] kind - value
+    if {$kind eq "simple"} {
+        return [unquote $value]
+    }
+    return [lmap argument $value { unquote $argument }]
 }
 
 proc ::suture::liberty::has_attribute {object name} {
-    foreach item [lindex [object_node $object] 3] {
-        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
-            return 1
-        }
-    }
-    return 0
+    return [expr {[llength [node_attributes [object_node $object] $name]] > 0}]
 }
 
 # Replaces the value of a simple attribute, kept quoted if it was, or adds the attribute at

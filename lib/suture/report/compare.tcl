@@ -90,23 +90,11 @@ proc ::suture::compare::group_name {group} {
 }
 
 proc ::suture::compare::child_groups {group type {name *}} {
-    set found {}
-    foreach item [lindex $group 3] {
-        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $type
-                && ($name eq "*" || [group_name $item] eq $name)} {
-            lappend found $item
-        }
-    }
-    return $found
+    return [lmap index [::suture::liberty::node_groups $group $type $name] {lindex $group 3 $index}]
 }
 
 proc ::suture::compare::attribute_entry {libfile group name} {
-    set found {}
-    foreach item [lindex $group 3] {
-        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
-            lappend found $item
-        }
-    }
+    set found [::suture::liberty::node_attributes $group $name]
     if {[llength $found] == 0} {
         error "$libfile:[line_of $group]: [lindex $group 1] group has no $name"
     }
@@ -125,12 +113,7 @@ proc ::suture::compare::attribute {libfile group name} {
 }
 
 proc ::suture::compare::has_attribute {group name} {
-    foreach item [lindex $group 3] {
-        if {[lindex $item 0] in {simple complex} && [lindex $item 1] eq $name} {
-            return 1
-        }
-    }
-    return 0
+    return [expr {[llength [::suture::liberty::node_attributes $group $name]] > 0}]
 }
 
 # One string of numbers, or for values one string per row.
