@@ -52,7 +52,8 @@ def announce(config, line):
 @pytest.fixture(scope="module")
 def comparisons(request):
     names = sorted({item.callspec.params["name"] for item in request.session.items
-                    if getattr(item, "module", None) is request.module} & KIT_FILES.keys(),
+                    if getattr(item, "module", None) is request.module
+                    and "comparisons" in getattr(item, "fixturenames", ())} & KIT_FILES.keys(),
                    key=lambda name: KIT_FILES[name].stat().st_size, reverse=True)
     if not names:
         yield {}
