@@ -17,7 +17,11 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
 | six cells at tt, `make lib` | 3 to 7 CPU hours | not yet measured; dfxtp_1 alone takes 12 CPU minutes unrefined | sample run C |
 | one sweep point | 52 transients, about 30 s | not yet measured, the sweep is not built | |
-| CI, 2 cores | under 60 minutes, aim 40 | 16 min 46 s: set-up 52 s, tcltest 91 s, sample 417 s, library 0.3 s, signoff 445 s | CI run 2 |
+| read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
+| `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores | CI run 4 |
+| Python tests, 18 liberty-parser comparisons and 18 token checks of the round trip with 29 smaller tests | | 373 s wall on 2 cores | CI run 4 |
+| `make sta-compare` | | 1.7 s wall | CI run 4 |
+| CI, 2 cores | under 60 minutes, aim 40 | 16 min 33 s: set-up 29 s, tcltest 67 s, roundtrip 24 s, Python 373 s, sta 1.7 s, sample 230 s, library 0.6 s, signoff 269 s | CI run 4 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC |
 
 ## Runs
@@ -26,10 +30,13 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - Sample run C is `make sample` of 2026-12-19, whose decks started at 23:16:46 UTC, with the transient step bounded at 20 ps and trtol=0.2. Job times are the mtime of deck.log less that of deck.sp in each job folder, and transient counts are the iteration lines of each log.
 - CI run 1 is `taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true on a clean clone of 2026-12-19 23:26 UTC. It took 15 min 24 s. Its tcltest stage stopped after 10.8 s on three tests that read build/ of a clean clone, which we then changed to extract their own netlist, so its total is short by that stage.
 - CI run 2 is the same command on a clean clone of commit "README: all four tables of the netlist comparison, the rise transition gap, and the reports", started 2026-12-19 23:48 UTC, with a copy of the shared folder beside the clone so that signoff's lock check runs. Every stage passed and signoff ended in SIGNOFF PASS. The set-up figure is the total less the stages that tests/run timed.
+- CI run 3 is the same command on a clean clone of commit "make bench-read: our reader against OpenSTA and liberty-parser; the 2 times OpenSTA goal is missed and listed", started 2026-12-20 07:59 UTC. Its Python stage failed in 84 s, because the round-trip module's comparison pool took a test that does not use it, and every other stage passed. It took 14 min 28 s.
+- CI run 4 is the same command on a clean clone of commit "Round-trip comparisons: the pool takes only the tests that use it", started 2026-12-20 08:17 UTC. Every stage passed and signoff ended in SIGNOFF PASS. The set-up figure is the total less the stages that tests/run timed. The tcltest, sample and signoff stages took 37 to 81% longer in run 2, and sample and signoff took 330 s and 297 s in run 3, so these stage times vary from run to run on this machine by more than the code between the runs explains.
 - Two earlier sample runs, at a fixed 2 ps and then 5 ps step with the default trtol, took 884 to 907 s and then 511 to 521 s per constraint job on 8 cores. The first stopped at (1.5 ns, 1.5 ns), where ngspice aborted a transient at 2 ps.
 
 ## Consequences
 
 - A constraint transient costs about twice the top of the plan's range, because the half period at a 1.5 ns clock slew grows to 9.78 ns with the settling time, and the transient at that point runs for 80.8 ns rather than the 22.5 to 27 ns of the plan. Bounding the step loosely and tightening trtol brought it from 5 to 7 s down to 1.5 s.
 - All of dfxtp_1 takes 7 minutes on 2 cores, and signoff's fault check builds it once more, so the sample costs about 15 minutes of CI. A second cell in the sample would cost about as much again.
+- The Liberty round trip adds about 6.6 minutes to CI on 2 cores, of which liberty-parser's 18 comparisons take most. Our own reading and writing of the 18 files takes 24 s.
 - One sweep point of 52 transients at (1.5 ns, 1.5 ns) would take about 80 s at 1.5 s per transient, not 30 s.
