@@ -12,14 +12,17 @@ MAKEFLAGS += -j$(JOBS)
 
 # KIT AND TOOLS
 # Make stops here, before any rule, when the kit or a tool that the goals need is missing.
+KIT_LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib
+KIT_TT_LIBERTY := $(KIT_LIBERTY_DIR)/$(KIT)__tt_025C_1v80.lib
 ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
-ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib/$(KIT)__tt_025C_1v80.lib),)
+ifeq ($(wildcard $(KIT_TT_LIBERTY)),)
 $(error the kit's Liberty is not under PDK_ROOT ("$(PDK_ROOT)"); PDK_ROOT must name the folder that holds sky130A)
 endif
 endif
 needs_tool = $(if $(filter $(1),$(MAKECMDGOALS)),$(if $(shell command -v $(2)),,$(error $(2) is not on PATH, and make $(1) needs it)))
 $(call needs_tool,synth,yosys)
 $(call needs_tool,sta-compare,sta)
+$(call needs_tool,sta-compare,yosys)
 $(call needs_tool,bench-read,sta)
 
 LIB_CORE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl lib/suture/char/recipe.tcl lib/suture/char/corner.tcl)
@@ -125,7 +128,6 @@ bench: build/netlist/$(KIT)__dfxtp_1.spice
 # ROUND TRIP OF THE KIT LIBERTY
 # Every shipped sky130_fd_sc_hd file, read and written by our reader and writer, one job each.
 # The copies are test artefacts and are never delivered.
-KIT_LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib
 KIT_LIBERTY_FILES := $(sort $(wildcard $(KIT_LIBERTY_DIR)/*.lib))
 ROUNDTRIP_FILES := $(patsubst $(KIT_LIBERTY_DIR)/%,build/roundtrip/%,$(KIT_LIBERTY_FILES))
 LIBERTY_CODE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl) lib/suture/char/commands.tcl
@@ -146,7 +148,6 @@ bench-read:
 # STA OF THE ROUND TRIP
 # OpenSTA must print the same report_checks text for the kit's tt library and for our round-trip
 # copy of it, on the counter mapped to kit cells.
-KIT_TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib/$(KIT)__tt_025C_1v80.lib
 ROUNDTRIP_LIBERTY := build/roundtrip/$(KIT)__tt_025C_1v80.lib
 STA_INPUTS := build/synth/counter.v sta/report.tcl sta/counter.sdc
 RUN_STA := sta -no_init -no_splash -exit sta/report.tcl

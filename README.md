@@ -8,7 +8,7 @@ This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80
 - D setup_rising and hold_rising over a 3 by 3 grid of clock and data slew, by 10% pushout of clock to Q,
 - the pin capacitance of CLK and D.
 
-It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds the copy equal to the original, and OpenSTA prints the same timing report with either.
+It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and its copy (`bash .ci/run`, CI run 4 of doc/budget.md).
 
 ## Design
 
@@ -36,7 +36,7 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 One reader and one writer serve the whole package: the kit header of each corner, the kit tables of the comparison reports, the merge of our cell files and the round trip of the kit files all go through them.
 
 - A library is a tree of nodes, each a Tcl list: `{group TYPE ARGUMENTS ITEMS}`, `{simple NAME VALUE}` and `{complex NAME VALUES LAYOUT}`. Items stay in file order, and every value keeps the text it was read with, quotes included, so an unedited value is written back exactly. `define`, `library_features` and `voltage_map` are complex attributes like any other. Comments are dropped.
-- The reader cuts the strings out of the file at their quotes and lets Tcl's list parser read the rest, in which each group body becomes one braced element, and then walks the lists once. This reads the 13 MB tt file in about 1.5 s. Anything this whole-file reader does not expect sends the file to a line reader, which takes comments holding quotes, attributes without a semicolon at the end of a line, a group's `{` on the next line and several statements on a line, and which names the file, the line and the token of any error. Reading with `-lines` gives every node its line, which the comparison reports use in their messages.
+- The reader cuts the strings out of the file at their quotes and lets Tcl's list parser read the rest, in which each group body becomes one braced element, and then walks the lists once. It reads the 13 MB tt file in 1.44 s, 2.67 times OpenSTA's time, so it misses the goal of 2 times, which signoff/pending lists (`make bench-read` of 2026-12-20 07:50 UTC, reports/liberty-read-benchmark.md). Anything this whole-file reader does not expect sends the file to a line reader, which takes comments holding quotes, attributes without a semicolon at the end of a line, a group's `{` on the next line and several statements on a line, and which names the file, the line and the token of any error. Reading with `-lines` gives every node its line, which the comparison reports use in their messages.
 - Every `function`, `next_state`, `clocked_on`, `enable`, `data_in`, `clear`, `preset`, `when` and `state_function` is parsed as it is read, with Liberty's operators and precedence (inversion, then XOR, then AND, then OR). A string that does not parse stops the read with the file, line and cell. The parsed form (`parse_function`, `evaluate_function`) serves later side-state enumeration; an unedited string is never rewritten.
 - A failed read loads nothing.
 
@@ -52,7 +52,7 @@ The commands, in ::suture::liberty and in scripts run by `bin/suture SCRIPT.tcl`
 | `get_attribute OBJECT NAME`, `set_attribute OBJECT NAME VALUE` | a value without its quotes; an edit keeps the old value's quoting, and a function string must parse |
 | `get_object_name`, `get_object_type`, `get_arguments`, `get_function` | names, group type, group arguments, parsed function |
 
-`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser: the same groups in the same order, the same attribute names, and equal values, numbers compared as numbers. `make sta-compare` maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys and runs sta/report.tcl (report_checks, max and min, six digits) with the original and with the copy, and the two reports must be byte for byte the same.
+`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser: the same groups in the same order, the same attribute names, and equal values, numbers compared as numbers. liberty-parser keeps a group's attributes apart from its child groups, so the same test also reads both files as plain tokens, with neither reader, and finds every token in the same order. `make sta-compare` maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys and runs sta/report.tcl (report_checks, max and min, six digits) with the original and with the copy, and the two reports must be byte for byte the same.
 
 ## Set-up
 
