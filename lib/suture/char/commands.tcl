@@ -237,12 +237,7 @@ proc ::suture::commands::roundtrip {root infile outfile} {
     set read [clock milliseconds]
     ::suture::liberty::write_tree $tree $outfile
     set done [clock milliseconds]
-    set cells 0
-    foreach item [lindex $tree 3] {
-        if {[lindex $item 0] eq "group" && [lindex $item 1] eq "cell"} {
-            incr cells
-        }
-    }
+    set cells [llength [::suture::liberty::node_groups $tree cell]]
     return [format "roundtrip: %s: %d cells, read in %.1f s, written in %.1f s" $name $cells \
         [expr {($read - $start) / 1e3}] [expr {($done - $read) / 1e3}]]
 }

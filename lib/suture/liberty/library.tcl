@@ -167,9 +167,10 @@ proc ::suture::liberty::has_attribute {object name} {
 proc ::suture::liberty::set_attribute {object name value} {
     variable libraries
     variable function_attributes
+    variable name_pattern
     lassign $object library path
     set node [object_node $object]
-    if {![regexp {^[A-Za-z_][\w.]*$} $name]} {
+    if {![regexp $name_pattern $name]} {
         error "set_attribute: \"$name\" is not an attribute name"
     }
     if {[string first \" $value] >= 0 || [string first \n $value] >= 0} {
