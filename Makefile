@@ -145,6 +145,51 @@ build/roundtrip/%.lib: $(KIT_LIBERTY_DIR)/%.lib $(LIBERTY_CODE)
 bench-read:
 	tclsh bench/read.tcl
 
+# EDIT ROUND TRIPS
+# Each edit of the kit's tt file is undone by its inverse, and the result must equal the kit file.
+# The files are test artefacts under build/edit and are never delivered.
+KIT_TT_NAME := $(KIT)__tt_025C_1v80
+EDIT_PREFIX := nokit__
+EDIT_LIBRARY := nokit__tt_025C_1v80
+# OpenSTA reads voltage_map as volts whatever voltage_unit says, so its copy keeps the voltage unit.
+EDIT_UNITS := -time 1ps -capacitance 1ff -current 1uA -resistance 1ohm -power 1pW
+EDIT_UNITS_ALL := $(EDIT_UNITS) -voltage 1mV
+KIT_UNITS := -time 1ns -capacitance 1pf -current 1mA -resistance 1kohm -power 1nW -voltage 1V
+EDIT_SPLIT := build/edit/split/$(KIT_TT_NAME)
+EDIT_MERGED := build/edit/merged/$(KIT_TT_NAME).lib
+EDIT_SCALED := build/edit/scaled/$(KIT_TT_NAME)_ps.lib
+EDIT_SCALED_ALL := build/edit/scaled/$(KIT_TT_NAME)_ps_mv.lib
+EDIT_UNSCALED := build/edit/scaled/$(KIT_TT_NAME).lib
+EDIT_RENAMED := build/edit/renamed/$(EDIT_LIBRARY).lib
+EDIT_UNRENAMED := build/edit/renamed/$(KIT_TT_NAME).lib
+
+.PHONY: edit-roundtrip
+
+edit-roundtrip: $(EDIT_MERGED) $(EDIT_UNSCALED) $(EDIT_UNRENAMED) $(EDIT_SCALED)
+	@echo "edit-roundtrip: subset and merge, scale_units and rename written to build/edit"
+
+$(EDIT_SPLIT)/cells.list: $(KIT_TT_LIBERTY) $(LIBERTY_CODE)
+	rm -rf $(EDIT_SPLIT)
+	$(SUTURE) split_library $< $(EDIT_SPLIT)
+
+$(EDIT_MERGED): $(EDIT_SPLIT)/cells.list
+	$(SUTURE) merge_library $@ $$(cat $<)
+
+$(EDIT_SCALED): $(KIT_TT_LIBERTY) $(LIBERTY_CODE)
+	$(SUTURE) scale_units $< $@ $(EDIT_UNITS)
+
+$(EDIT_SCALED_ALL): $(KIT_TT_LIBERTY) $(LIBERTY_CODE)
+	$(SUTURE) scale_units $< $@ $(EDIT_UNITS_ALL)
+
+$(EDIT_UNSCALED): $(EDIT_SCALED_ALL)
+	$(SUTURE) scale_units $< $@ $(KIT_UNITS)
+
+$(EDIT_RENAMED): $(KIT_TT_LIBERTY) $(LIBERTY_CODE)
+	$(SUTURE) rename $< $@ -prefix $(KIT)__ $(EDIT_PREFIX) -library $(EDIT_LIBRARY)
+
+$(EDIT_UNRENAMED): $(EDIT_RENAMED)
+	$(SUTURE) rename $< $@ -prefix $(EDIT_PREFIX) $(KIT)__ -library $(KIT_TT_NAME)
+
 # STA OF THE ROUND TRIP
 # OpenSTA must print the same report_checks text for the kit's tt library and for our round-trip
 # copy of it, on the counter mapped to kit cells.
@@ -161,8 +206,13 @@ build/synth/counter.v: synth/counter.v synth/map.tcl $(KIT_TT_LIBERTY)
 	mkdir -p build/synth
 	LIBERTY=$(KIT_TT_LIBERTY) NETLIST=$@ yosys -q -e '.+' -l build/synth/counter.log -c synth/map.tcl
 
-sta-compare: build/sta/original.rpt build/sta/roundtrip.rpt
+# The scaled library is read in ps and ff and reported in the kit's units. OpenSTA keeps table values
+# as 32-bit floats, so its numbers may round one unit apart in the last place. The renamed library
+# times a netlist and constraints renamed the same way, and its report is renamed back.
+sta-compare: build/sta/original.rpt build/sta/roundtrip.rpt build/sta/scaled.rpt build/sta/renamed.rpt
 	cmp build/sta/original.rpt build/sta/roundtrip.rpt
+	$(SUTURE) compare_sta build/sta/original.rpt build/sta/scaled.rpt
+	cmp build/sta/original.rpt build/sta/renamed.rpt
 
 build/sta/original.rpt: $(KIT_TT_LIBERTY) $(STA_INPUTS)
 	mkdir -p build/sta
@@ -171,3 +221,20 @@ build/sta/original.rpt: $(KIT_TT_LIBERTY) $(STA_INPUTS)
 build/sta/roundtrip.rpt: $(ROUNDTRIP_LIBERTY) $(STA_INPUTS)
 	mkdir -p build/sta
 	LIBERTY=$(ROUNDTRIP_LIBERTY) NETLIST=build/synth/counter.v $(RUN_STA) > $@
+
+build/sta/scaled.rpt: $(EDIT_SCALED) $(STA_INPUTS)
+	mkdir -p build/sta
+	LIBERTY=$(EDIT_SCALED) NETLIST=build/synth/counter.v $(RUN_STA) > $@
+
+build/sta/counter_renamed.v: build/synth/counter.v
+	mkdir -p build/sta
+	sed 's/\<$(KIT)__/$(EDIT_PREFIX)/g' $< > $@
+
+build/sta/counter_renamed.sdc: sta/counter.sdc
+	mkdir -p build/sta
+	sed 's/\<$(KIT)__/$(EDIT_PREFIX)/g' $< > $@
+
+build/sta/renamed.rpt: $(EDIT_RENAMED) build/sta/counter_renamed.v build/sta/counter_renamed.sdc $(STA_INPUTS)
+	LIBERTY=$(EDIT_RENAMED) NETLIST=build/sta/counter_renamed.v CONSTRAINTS=build/sta/counter_renamed.sdc \
+		$(RUN_STA) > $@.raw
+	sed 's/\<$(EDIT_PREFIX)/$(KIT)__/g' $@.raw > $@

@@ -31,6 +31,9 @@ if {[info exists ::env(NETLIST)] && $::env(NETLIST) ne ""} {
     set netlist $::env(NETLIST)
 }
 set constraints [file join $root sta counter.sdc]
+if {[info exists ::env(CONSTRAINTS)] && $::env(CONSTRAINTS) ne ""} {
+    set constraints $::env(CONSTRAINTS)
+}
 foreach file [list $liberty $netlist $constraints] {
     if {![file readable $file]} {
         fail "cannot read $file"
@@ -39,6 +42,9 @@ foreach file [list $liberty $netlist $constraints] {
 
 # DESIGN
 checked "read_liberty $liberty" read_liberty $liberty
+# Commands and reports take the kit's units whatever the library's own, so a library in other
+# units gives the same text.
+checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
 checked "read_verilog $netlist" read_verilog $netlist
 checked "link_design counter" link_design -no_black_boxes counter
 checked "read_sdc $constraints" read_sdc $constraints
@@ -76,3 +82,7 @@ foreach delay {max min} {
         fail "report_checks -path_delay $delay reports an unconstrained path"
     }
 }
+
+# POWER
+# Internal power and leakage come from the library's energy and power units.
+checked "report_power" report_power -digits 6

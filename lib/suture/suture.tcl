@@ -7,6 +7,8 @@ foreach part {
     liberty/reader.tcl
     liberty/writer.tcl
     liberty/library.tcl
+    liberty/edit.tcl
+    liberty/units.tcl
     liberty/header.tcl
     liberty/lookup.tcl
     liberty/lef.tcl
@@ -20,6 +22,7 @@ foreach part {
     char/assemble.tcl
     char/commands.tcl
     report/compare.tcl
+    report/sta.tcl
 } {
     source [file join [file dirname [info script]] $part]
 }

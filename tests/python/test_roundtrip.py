@@ -27,6 +27,23 @@ def kit_files():
 KIT_FILES = {path.name: path for path in kit_files()}
 NO_KIT = "no kit Liberty"
 
+# Each edit round trip of `make edit-roundtrip` undoes its edit, so its output must equal the kit's
+# tt file.
+KIT_TT = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+EDITS = {
+    "subset and merge": Path("merged", KIT_TT),
+    "scale_units": Path("scaled", KIT_TT),
+    "rename": Path("renamed", KIT_TT),
+}
+EDIT = ROUNDTRIP.parent / "edit"
+
+
+# The original and the copy of each comparison, by test parameter.
+def comparison_files(key):
+    if key in EDITS:
+        return KIT_FILES.get(KIT_TT), EDIT / EDITS[key]
+    return KIT_FILES.get(key), ROUNDTRIP / key
+
 
 def counted(count, noun):
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
@@ -51,21 +68,23 @@ def announce(config, line):
 # own file. The largest files go first to shorten the run.
 @pytest.fixture(scope="module")
 def comparisons(request):
-    names = sorted({item.callspec.params["name"] for item in request.session.items
-                    if getattr(item, "module", None) is request.module
-                    and "comparisons" in getattr(item, "fixturenames", ())} & KIT_FILES.keys(),
-                   key=lambda name: KIT_FILES[name].stat().st_size, reverse=True)
+    keys = {item.callspec.params.get("name", item.callspec.params.get("edit"))
+            for item in request.session.items
+            if getattr(item, "module", None) is request.module
+            and "comparisons" in getattr(item, "fixturenames", ())}
+    names = sorted((key for key in keys if comparison_files(key)[0] is not None),
+                   key=lambda key: comparison_files(key)[0].stat().st_size, reverse=True)
     if not names:
         yield {}
         return
 
     workers = min(len(os.sched_getaffinity(0)), len(names))
     start = time.monotonic()
-    announce(request.config, f"round trip: comparing {counted(len(names), 'kit Liberty file')} with the "
-                             f"copies in build/roundtrip, {counted(workers, 'worker')}")
+    announce(request.config, f"round trip: comparing {counted(len(names), 'file')} in build/roundtrip and "
+                             f"build/edit with the kit's Liberty files, {counted(workers, 'worker')}")
     # Spawned workers take sys.path from this process, which holds tests/python.
     with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
-        futures = {name: pool.submit(liberty_compare.check, str(KIT_FILES[name]), str(ROUNDTRIP / name))
+        futures = {name: pool.submit(liberty_compare.check, *map(str, comparison_files(name)))
                    for name in names}
         try:
             yield futures
@@ -136,3 +155,28 @@ def test_tokens_see_an_attribute_moved_past_a_group(tmp_path):
     assert tokens(original) == tokens(respaced)
     assert tokens(original) != tokens(moved)
     assert first_difference(tokens(original), tokens(moved)) == 5
+
+
+# EDIT ROUND TRIPS
+@pytest.mark.parametrize("edit", list(EDITS))
+def test_edit_roundtrip_equals_kit_file(edit, comparisons):
+    if KIT_TT not in KIT_FILES:
+        pytest.fail(missing_kit(), pytrace=False)
+    status, lines = comparisons[edit].result()
+    if status == 2:
+        pytest.fail(f"{edit}: comparison could not run\n" + "\n".join(lines), pytrace=False)
+    if status != 0:
+        pytest.fail(f"{edit}: build/edit/{EDITS[edit]} differs from the kit file\n" + "\n".join(lines),
+                    pytrace=False)
+
+
+# Subset and merge, and rename, write exactly what the writer writes for the kit file itself.
+@pytest.mark.parametrize("edit", ["subset and merge", "rename"])
+def test_edit_roundtrip_writes_the_roundtrip_text(edit):
+    copy = EDIT / EDITS[edit]
+    plain = ROUNDTRIP / KIT_TT
+    for path in (copy, plain):
+        if not path.is_file():
+            pytest.fail(f"{path} not found; run make roundtrip edit-roundtrip", pytrace=False)
+    if copy.read_bytes() != plain.read_bytes():
+        pytest.fail(f"{edit}: build/edit/{EDITS[edit]} is not the text of build/roundtrip/{KIT_TT}", pytrace=False)

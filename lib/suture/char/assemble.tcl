@@ -433,144 +433,42 @@ proc ::suture::char::write_library {path libname corner celltexts templates args
     return $path
 }
 
-# LIBRARY SPLITTING
-# A library read by the package's reader, as its header, its templates and its cells. Header
-# items are keyed by name, a voltage_map by its supply and a group by type and argument, and
-# each keeps its text as the writer writes it.
-proc ::suture::char::split_library {library source} {
-    set parts [dict create header {} templates {} template_text {} cells {}]
-    foreach item [lindex $library 3] {
-        lassign $item kind name arguments
-        set text [::suture::liberty::emit $item]
-        switch -- $kind {
-            simple {
-                set key $name
-                set content $arguments
-            }
-            complex {
-                set key $name
-                if {$name eq "voltage_map"} {
-                    set key "$name ([lindex $arguments 0])"
-                }
-                set content [join $arguments ", "]
-            }
-            group {
-                set argument [lindex $arguments 0]
-                set label [::suture::liberty::unquote $argument]
-                switch -- $name {
-                    lu_table_template {
-                        if {[dict exists $parts templates $label]} {
-                            error "$source: template $label appears twice"
-                        }
-                        dict set parts templates $label [template_definition $item $source]
-                        dict set parts template_text $label $text
-                        continue
-                    }
-                    cell {
-                        if {[dict exists $parts cells $label]} {
-                            error "$source: cell $label appears twice"
-                        }
-                        dict set parts cells $label $text
-                        continue
-                    }
-                }
-                set key "$name ($argument)"
-                set content $text
-            }
-        }
-        if {[dict exists $parts header $key]} {
-            error "$source: header attribute $key appears twice"
-        }
-        dict set parts header $key $content
-    }
-    return $parts
-}
-
-proc ::suture::char::template_definition {group source} {
-    set definition {}
-    foreach item [lindex $group 3] {
-        lassign $item kind name value
-        if {$kind eq "simple" && $name in {variable_1 variable_2}} {
-            dict set definition $name [::suture::liberty::unquote $value]
-        } elseif {$kind eq "complex" && $name in {index_1 index_2} && [llength $value] == 1} {
-            dict set definition $name [lmap point [split [::suture::liberty::unquote [lindex $value 0]] ,] {
-                string trim $point
-            }]
-        } else {
-            error "$source: template [::suture::liberty::unquote [lindex $group 2 0]] holds $name, which a template of ours never has"
-        }
-    }
-    return $definition
-}
-
-proc ::suture::char::read_library_file {path} {
-    return [split_library [::suture::liberty::read_tree $path] $path]
-}
-
 # MERGE
-proc ::suture::char::compare_headers {first first_source second second_source} {
-    set a [dict get $first header]
-    set b [dict get $second header]
-    dict for {key value} $a {
-        if {![dict exists $b $key]} {
-            error "header attribute $key is in $first_source but not in $second_source"
-        }
-        if {[dict get $b $key] ne $value} {
-            error "header attribute $key differs: \"$value\" in $first_source, \"[dict get $b $key]\" in $second_source"
-        }
-    }
-    dict for {key value} $b {
-        if {![dict exists $a $key]} {
-            error "header attribute $key is in $second_source but not in $first_source"
-        }
-    }
-}
-
+# Per-cell files join through merge_library, and the merged header must be the corner's: the
+# same attributes, and every group the corner writes.
 proc ::suture::char::merge_cells {path libname corner cellfiles args} {
     set comment [comment_option $args]
     if {[llength $cellfiles] == 0} {
         error "merge of $libname: no cell files"
     }
-    set cells {}
-    set cell_source {}
-    set templates {}
-    set template_text {}
-    set template_source {}
-    set first_file {}
-    foreach file $cellfiles {
-        set library [read_library_file $file]
-        if {[dict size [dict get $library cells]] == 0} {
-            error "$file: no cell"
-        }
-        if {$first_file eq {}} {
-            set first $library
-            set first_file $file
-        } else {
-            compare_headers $first $first_file $library $file
-        }
-        dict for {name text} [dict get $library cells] {
-            if {[dict exists $cell_source $name]} {
-                error "cell $name appears in both [dict get $cell_source $name] and $file"
+    set loaded {}
+    try {
+        foreach file $cellfiles {
+            lappend loaded [::suture::liberty::read_library $file -name $file]
+            if {[llength [::suture::liberty::get_cells $file]] == 0} {
+                error "$file: no cell"
             }
-            dict set cell_source $name $file
-            lappend cells $text
         }
-        dict for {name text} [dict get $library template_text] {
-            if {[dict exists $template_text $name]} {
-                if {[dict get $template_text $name] ne $text} {
-                    error "template $name differs between [dict get $template_source $name] and $file"
-                }
-                continue
-            }
-            dict set template_text $name $text
-            dict set template_source $name $file
-            dict set templates $name [dict get $library templates $name]
+        set merged [::suture::liberty::merge_library -name $libname {*}$loaded]
+        lappend loaded $merged
+        ::suture::liberty::rename_library $merged $libname
+        set tree [::suture::liberty::library_tree $libname]
+    } finally {
+        foreach library $loaded {
+            catch {::suture::liberty::remove_library $library}
         }
     }
+
     set header_path [dict get $corner header path]
-    set reference [split_library [::suture::liberty::parse_tree [library_text $libname $corner {} {} {}] \
-        "the $libname header"] "the $libname header"]
-    compare_headers $reference "corner [dict get $corner name] (header from $header_path)" $first $first_file
-    ::suture::write_text $path [library_text $libname $corner $cells $templates $comment]
+    set source "corner [dict get $corner name] (header from $header_path)"
+    set reference [::suture::liberty::parse_tree [library_text $libname $corner {} {} {}] "the $libname header"]
+    set first [lindex $cellfiles 0]
+    set merged_groups [::suture::liberty::compare_headers $reference $source $tree $first]
+    foreach key [dict keys [lindex [::suture::liberty::header_entries $reference $source] 1]] {
+        if {$key ni $merged_groups} {
+            error "header group $key is in $source but not in $first"
+        }
+    }
+    ::suture::liberty::write_tree $tree $path -comment $comment
     return $path
 }

@@ -241,3 +241,143 @@ proc ::suture::commands::roundtrip {root infile outfile} {
     return [format "roundtrip: %s: %d cells, read in %.1f s, written in %.1f s" $name $cells \
         [expr {($read - $start) / 1e3}] [expr {($done - $read) / 1e3}]]
 }
+
+# LIBERTY EDITS
+# Each command reads its files, edits them with the core's commands and writes one file.
+namespace eval ::suture::edit {}
+
+# Runs the body of a command and removes every library it loaded, whether it failed or not.
+proc ::suture::edit::isolated {body} {
+    set before [::suture::liberty::get_libraries]
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        foreach library [::suture::liberty::get_libraries] {
+            if {$library ni $before} {
+                ::suture::liberty::remove_library $library
+            }
+        }
+    }
+}
+
+proc ::suture::edit::load {command path} {
+    if {![file isfile $path]} {
+        error "$command: $path: Liberty file not found"
+    }
+    puts "$command: reading $path ([format %.1f [expr {[file size $path] / 1e6}]] MB)"
+    flush stdout
+    return [::suture::liberty::read_library $path -name $path]
+}
+
+proc ::suture::edit::finish {command library outfile start} {
+    file mkdir [file dirname $outfile]
+    ::suture::liberty::write_library $library $outfile
+    set cells [llength [::suture::liberty::get_cells $library]]
+    return [format "%s: %d cells written to %s, %.1f s" $command $cells $outfile \
+        [expr {([clock milliseconds] - $start) / 1e3}]]
+}
+
+proc ::suture::commands::subset_library {root infile outfile args} {
+    ::suture::edit::isolated {
+        set start [clock milliseconds]
+        set library [::suture::edit::load subset_library $infile]
+        set subset [::suture::liberty::subset_library $library -cells $args]
+        return [::suture::edit::finish subset_library $subset $outfile $start]
+    }
+}
+
+# One file a cell, named after the cell, and cells.list with their paths in library order.
+proc ::suture::commands::split_library {root infile folder} {
+    ::suture::edit::isolated {
+        set start [clock milliseconds]
+        set library [::suture::edit::load split_library $infile]
+        file mkdir $folder
+        set paths {}
+        foreach cell [::suture::liberty::get_cells $library] {
+            set name [::suture::liberty::get_arguments $cell]
+            set path [file join $folder $name.lib]
+            if {$path in $paths} {
+                error "split_library: $infile: cell $name appears twice"
+            }
+            set subset [::suture::liberty::subset_library $library -cells [list $name] -name $path]
+            ::suture::liberty::write_library $subset $path
+            ::suture::liberty::remove_library $subset
+            lappend paths $path
+        }
+        ::suture::write_text [file join $folder cells.list] [join $paths \n]\n
+        return [format "split_library: %d cells written to %s, %.1f s" [llength $paths] $folder \
+            [expr {([clock milliseconds] - $start) / 1e3}]]
+    }
+}
+
+proc ::suture::commands::merge_library {root outfile args} {
+    ::suture::edit::isolated {
+        set start [clock milliseconds]
+        if {[llength $args] == 0} {
+            error "merge_library: no Liberty file given"
+        }
+        puts "merge_library: reading [llength $args] files"
+        flush stdout
+        set inputs {}
+        foreach path $args {
+            if {![file isfile $path]} {
+                error "merge_library: $path: Liberty file not found"
+            }
+            lappend inputs [::suture::liberty::read_library $path -name $path]
+        }
+        set merged [::suture::liberty::merge_library -name $outfile {*}$inputs]
+        return [::suture::edit::finish merge_library $merged $outfile $start]
+    }
+}
+
+proc ::suture::commands::scale_units {root infile outfile args} {
+    ::suture::edit::isolated {
+        set start [clock milliseconds]
+        set library [::suture::edit::load scale_units $infile]
+        ::suture::liberty::scale_units $library {*}$args
+        return [::suture::edit::finish scale_units $library $outfile $start]
+    }
+}
+
+# Edits in the order given: -cell OLD NEW, -prefix OLD NEW, -library NAME.
+proc ::suture::commands::rename {root infile outfile args} {
+    ::suture::edit::isolated {
+        set start [clock milliseconds]
+        if {[llength $args] == 0} {
+            error "rename: no edit given; expected -cell OLD NEW, -prefix OLD NEW or -library NAME"
+        }
+        set library [::suture::edit::load rename $infile]
+        while {[llength $args] > 0} {
+            set args [lassign $args option]
+            switch -- $option {
+                -cell - -prefix {
+                    if {[llength $args] < 2} {
+                        error "rename: $option needs OLD and NEW"
+                    }
+                    set args [lassign $args old new]
+                    set flag [expr {$option eq "-prefix" ? "-prefix" : ""}]
+                    set renamed [::suture::liberty::rename_cell $library {*}$flag $old $new]
+                    puts "rename: [llength $renamed] cells renamed by $option $old $new"
+                }
+                -library {
+                    if {[llength $args] < 1} {
+                        error "rename: -library needs a name"
+                    }
+                    set args [lassign $args name]
+                    set library [::suture::liberty::rename_library $library $name]
+                }
+                default {
+                    error "rename: unknown option \"$option\"; expected -cell, -prefix or -library"
+                }
+            }
+        }
+        return [::suture::edit::finish rename $library $outfile $start]
+    }
+}
+
+# Two OpenSTA reports of one design, equal but for one unit in the last place of a number.
+proc ::suture::commands::compare_sta {root first second} {
+    lassign [::suture::report::compare_sta_reports [::suture::read_text $first report] $first \
+        [::suture::read_text $second report] $second] numbers close
+    return "compare_sta: $first and $second agree: $numbers numbers, $close of them one unit apart in the last place"
+}

@@ -35,8 +35,8 @@ proc ::suture::liberty::read_library {path args} {
     return $name
 }
 
-proc ::suture::liberty::write_library {library path} {
-    return [write_tree [library_tree $library] $path]
+proc ::suture::liberty::write_library {library path args} {
+    return [write_tree [library_tree $library] $path {*}$args]
 }
 
 proc ::suture::liberty::remove_library {library} {

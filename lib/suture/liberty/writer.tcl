@@ -115,10 +115,22 @@ proc ::suture::liberty::emit {node {depth 0}} {
 }
 
 # LIBRARY FILES
-proc ::suture::liberty::write_tree {library path} {
+proc ::suture::liberty::write_tree {library path args} {
     if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
         error "$path: not written, the tree is not a library group"
     }
-    ::suture::write_text $path [emit $library]\n
+    set text [emit $library]\n
+    if {[llength $args] == 2 && [lindex $args 0] eq "-comment"} {
+        set comment [lindex $args 1]
+        if {[string first */ $comment] >= 0 || [string first \n $comment] >= 0} {
+            error "$path: not written, a comment must be one line without */"
+        }
+        if {$comment ne ""} {
+            set text "/* $comment */\n$text"
+        }
+    } elseif {[llength $args] > 0} {
+        error "write_tree: expected ?-comment TEXT?, got \"$args\""
+    }
+    ::suture::write_text $path $text
     return $path
 }

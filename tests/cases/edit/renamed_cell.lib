@@ -1,0 +1,143 @@
+library ("small_tt_025C_1v80") {
+    define (def_sim_opt, library, string);
+    define (sim_opt, timing, string);
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1.0000000000, "pf");
+    library_features ("report_delay_calculation");
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+    voltage_map ("VPWR", 1.8000000000);
+    voltage_map ("VGND", 0.0000000000);
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("del_1_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }
+    lu_table_template ("vio_2_2_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }
+    cell ("small_inv_2") {
+        area : 3.7536000000;
+        leakage_power () {
+            value : 0.0015;
+            when : "!A";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0023;
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            timing () {
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.05");
+                    values ("0.020, 0.250", \
+                        "0.090, 0.480");
+                }
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                when : "1";
+            }
+        }
+    }
+    cell ("small_dfxtp_1") {
+        area : 20.019200000;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            clock : "true";
+            direction : "input";
+        }
+        pin ("D") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_2_2_1") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.05, 0.24", \
+                        "-0.04, 0.11");
+                }
+                sim_opt : "runlvl=5 accurate=1";
+                timing_type : "setup_rising";
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+        }
+    }
+    cell ("small_dlxtp_1") {
+        latch ("IQ", "IQ_N") {
+            data_in : "D";
+            enable : "GATE";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+        }
+    }
+    cell ("small_dlclkp_1") {
+        clock_gating_integrated_cell : "latch_posedge";
+        pin ("GCLK") {
+            clock_gate_out_pin : "true";
+            direction : "output";
+            state_function : "(CLK*M0)";
+        }
+        pin ("M0") {
+            direction : "internal";
+            internal_node : "M0";
+        }
+        statetable ("CLK GATE", "M0") {
+            table : "L L : - : L,L H : - : H,H - : - : N";
+        }
+    }
+    cell ("small_dfrtp_1") {
+        ff ("IQ", "IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+            preset : "0";
+        }
+    }
+}

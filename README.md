@@ -33,7 +33,7 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 
 ## Liberty core
 
-One reader and one writer serve the whole package: the kit header of each corner, the kit tables of the comparison reports, the merge of our cell files and the round trip of the kit files all go through them.
+One reader and one writer serve the whole package: the kit header of each corner, the kit tables of the comparison reports, the edit commands, the merge of our cell files and the round trip of the kit files all go through them.
 
 - A library is a tree of nodes, each a Tcl list: `{group TYPE ARGUMENTS ITEMS}`, `{simple NAME VALUE}` and `{complex NAME VALUES LAYOUT}`. Items stay in file order, and every value keeps the text it was read with, quotes included, so an unedited value is written back exactly. `define`, `library_features` and `voltage_map` are complex attributes like any other. Comments are dropped.
 - The reader cuts the strings out of the file at their quotes and lets Tcl's list parser read the rest, in which each group body becomes one braced element, and then walks the lists once. It reads the 13 MB tt file in 1.44 s, 2.67 times OpenSTA's time, so it misses the goal of 2 times, which signoff/pending lists (`make bench-read` of 2026-12-20 07:50 UTC, reports/liberty-read-benchmark.md). Anything this whole-file reader does not expect sends the file to a line reader, which takes comments holding quotes, attributes without a semicolon at the end of a line, a group's `{` on the next line and several statements on a line, and which names the file, the line and the token of any error. Reading with `-lines` gives every node its line, which the comparison reports use in their messages.
@@ -52,7 +52,27 @@ The commands, in ::suture::liberty and in scripts run by `bin/suture SCRIPT.tcl`
 | `get_attribute OBJECT NAME`, `set_attribute OBJECT NAME VALUE` | a value without its quotes; an edit keeps the old value's quoting, and a function string must parse |
 | `get_object_name`, `get_object_type`, `get_arguments`, `get_function` | names, group type, group arguments, parsed function |
 
-`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser: the same groups in the same order, the same attribute names, and equal values, numbers compared as numbers. liberty-parser keeps a group's attributes apart from its child groups, so the same test also reads both files as plain tokens, with neither reader, and finds every token in the same order. `make sta-compare` maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys and runs sta/report.tcl (report_checks, max and min, six digits) with the original and with the copy, and the two reports must be byte for byte the same.
+### Edits
+
+| command | result |
+|---|---|
+| `subset_library NAME -cells LIST ?-name NEW?` | a new library with the whole header and only the listed cells, in library order |
+| `merge_library ?-name NEW? NAME...` | a new library with the cells of every input, which may each appear once |
+| `scale_units NAME ?-time U? ?-capacitance U? ?-voltage U? ?-current U? ?-resistance U? ?-power U?` | the library with every unit-bearing value in the new units |
+| `rename_cell NAME OLD NEW`, `rename_cell NAME -prefix OLD NEW` | one cell, or every cell whose name begins with OLD, renamed along with every reference to it |
+| `rename_library NAME NEW` | the library group and its entry among the loaded libraries renamed |
+
+- A new library is loaded under `-name`, or under the input's name with `_subset` or `_merged` added. An unknown cell, a name that is taken and a library that is not loaded are errors.
+- merge_library keeps the first input's header and order. Every header attribute must be in every input with the same value, numbers compared as numbers, and an error names the attribute and both inputs. A header group that is in several inputs (a template, `operating_conditions`) must be the same in each. One that only some inputs carry is placed after the last group of its type.
+- scale_units takes the units Liberty allows for each unit attribute, and a `capacitive_load_unit` whose ratio to the old one is a power of ten. A unit the library does not carry is an error. Every factor is a power of ten, so each number is moved by its decimal point, exactly, and ns to ps and back gives the same numbers. Which attribute, table type and template variable carries which unit is one table at the top of liberty/units.tcl. Internal power is in capacitance times voltage squared, as OpenSTA reads it. A number that the table does not cover stops the command with the group path, so nothing is left unscaled in silence.
+- rename_cell renames the `cell` group, `scaled_cell` groups and `single_bit_degenerate`. `cell_footprint` names a footprint class and not a cell, so it stays.
+- `make library` joins the committed cell files with merge_library, and the merged header must then match the corner's header attribute by attribute and hold each group the corner writes.
+
+`bin/suture` gives the same edits on files: `subset_library IN OUT CELL...`, `split_library IN FOLDER` (one file a cell, through subset_library, with cells.list), `merge_library OUT IN...`, `scale_units IN OUT OPTIONS` and `rename IN OUT` with `-cell OLD NEW`, `-prefix OLD NEW` and `-library NAME` in any number and order.
+
+`make edit-roundtrip` undoes each edit on the kit's tt file into build/edit/. The file is split into its 428 cells and merged back, renamed to the made-up prefix `nokit__` and back, and scaled to ps, ff, mV, uA, ohm and pW and back. tests/python/test_roundtrip.py compares each result with the kit file through liberty-parser, and the merged and renamed files must also be byte for byte our writer's round-trip copy.
+
+`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser: the same groups in the same order, the same attribute names, and equal values, numbers compared as numbers. liberty-parser keeps a group's attributes apart from its child groups, so the same test also reads both files as plain tokens, with neither reader, and finds every token in the same order. `make sta-compare` maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys and runs sta/report.tcl (report_checks, max and min, six digits) with the original and with the copy, and the two reports must be byte for byte the same. The same report is made with the library scaled to ps, ff, uA, ohm and pW, and with the renamed library on a netlist and constraints renamed the same way (its report renamed back). The renamed report must be byte for byte the original's. OpenSTA keeps table values as 32-bit floats, so a value read in ps can round one unit apart in the sixth decimal from the same value read in ns. The scaled report must therefore have the same words, with every number within one unit in its last printed place (`bin/suture compare_sta`). The script sets the command units to the kit's, so the scaled library is reported in ns, and it ends with report_power, which takes internal power and leakage from the library's energy and power units. The voltage unit is left out of this copy, because OpenSTA reads `voltage_map` as volts whatever `voltage_unit` says, and its switching power then comes out a million times too large. The voltage rescale is checked by the round trip and by tests/units.test only.
 
 ## Set-up
 
@@ -88,12 +108,13 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
 | `make pending` | prints signoff/pending |
 | `make roundtrip` | reads and writes every kit Liberty file of sky130_fd_sc_hd into build/roundtrip/ |
-| `make sta-compare` | `make synth`, then the OpenSTA report with the kit's tt file and with its round-trip copy, compared with `cmp` |
+| `make edit-roundtrip` | subset and merge, rename and scale_units of the kit's tt file, each undone, into build/edit/ |
+| `make sta-compare` | `make synth`, then the OpenSTA report with the kit's tt file, its round-trip copy, its scaled copy and its renamed copy, compared with `cmp` |
 | `make bench-read` | times our reader, OpenSTA's read_liberty and liberty-parser, and writes reports/liberty-read-benchmark.md |
 
 Make runs as many jobs as `nproc` reports; `JOBS=N` sets another count. `make assemble` writes the Liberty again from the results already in build/, with no simulation.
 
-tests/run runs nine stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), `make roundtrip`, the Python tests under tests/python, `make sta-compare`, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. pytest's exit for an empty collection fails the Python stage.
+tests/run runs ten stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), `make roundtrip`, `make edit-roundtrip`, the Python tests under tests/python, `make sta-compare`, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. pytest's exit for an empty collection fails the Python stage.
 
 ## Open items
 
@@ -131,13 +152,13 @@ The extracted rise_transition runs 10.8% to 15.7% slower than the kit's at every
 
 | folder | contents |
 |---|---|
-| lib/suture | the package: Liberty reader, writer, function strings, queries, header and lookup (liberty/), extraction, decks and log reader (spice/), search replay and assembly (char/), comparison reports (report/) |
+| lib/suture | the package: Liberty reader, writer, function strings, queries, edits, unit scaling, header and lookup (liberty/), extraction, decks and log reader (spice/), search replay and assembly (char/), comparison reports (report/) |
 | bin/suture | the shell, `suture SCRIPT.tcl` or `suture COMMAND ARGS` |
 | cells | one recipe per cell |
 | corners | operating conditions and the kit Liberty each corner reads |
 | decks | ngspice deck templates |
 | synth | the counter and the Yosys script that maps it onto kit cells |
-| sta | the OpenSTA script and SDC of the round-trip comparison |
+| sta | the OpenSTA script and SDC of the round-trip and edit comparisons |
 | bench | benchmarks, not tests: deck memory and transient time, Liberty reading |
 | liberty/tt | the committed cell Liberty, generated by `make lib` |
 | signoff | suture.toml, the locked suture.limits.toml, pending |
