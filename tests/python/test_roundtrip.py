@@ -96,16 +96,19 @@ def comparisons(request):
                              f"{time.monotonic() - start:.0f} s")
 
 
+def expect_equal(comparisons, key, copy):
+    status, lines = comparisons[key].result()
+    if status == 2:
+        pytest.fail(f"{key}: comparison could not run\n" + "\n".join(lines), pytrace=False)
+    if status != 0:
+        pytest.fail(f"{key}: {copy} differs from the kit file\n" + "\n".join(lines), pytrace=False)
+
+
 @pytest.mark.parametrize("name", list(KIT_FILES) or [NO_KIT])
 def test_roundtrip_copy_equals_kit_file(name, comparisons):
     if name == NO_KIT:
         pytest.fail(missing_kit(), pytrace=False)
-    status, lines = comparisons[name].result()
-    if status == 2:
-        pytest.fail(f"{name}: comparison could not run\n" + "\n".join(lines), pytrace=False)
-    if status != 0:
-        pytest.fail(f"{name}: build/roundtrip/{name} differs from the kit file\n" + "\n".join(lines),
-                    pytrace=False)
+    expect_equal(comparisons, name, f"build/roundtrip/{name}")
 
 
 # TOKENS
@@ -162,12 +165,7 @@ def test_tokens_see_an_attribute_moved_past_a_group(tmp_path):
 def test_edit_roundtrip_equals_kit_file(edit, comparisons):
     if KIT_TT not in KIT_FILES:
         pytest.fail(missing_kit(), pytrace=False)
-    status, lines = comparisons[edit].result()
-    if status == 2:
-        pytest.fail(f"{edit}: comparison could not run\n" + "\n".join(lines), pytrace=False)
-    if status != 0:
-        pytest.fail(f"{edit}: build/edit/{EDITS[edit]} differs from the kit file\n" + "\n".join(lines),
-                    pytrace=False)
+    expect_equal(comparisons, edit, f"build/edit/{EDITS[edit]}")
 
 
 # Subset and merge, and rename, write exactly what the writer writes for the kit file itself.

@@ -1,7 +1,7 @@
 namespace eval ::suture::liberty {
     # Header attributes that may repeat, keyed by name and this many leading arguments.
     variable keyed_attributes {define 2 voltage_map 1}
-    # Places outside the cell group that name a cell: group type and argument, or attribute.
+    # Groups (by their first argument) and attributes other than a cell's own group that name a cell
     variable cell_reference_groups {scaled_cell}
     variable cell_reference_attributes {single_bit_degenerate}
 }

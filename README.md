@@ -8,7 +8,7 @@ This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80
 - D setup_rising and hold_rising over a 3 by 3 grid of clock and data slew, by 10% pushout of clock to Q,
 - the pin capacitance of CLK and D.
 
-It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and its copy (`bash .ci/run`, CI run 4 of doc/budget.md).
+It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and its copy (`bash .ci/run`, CI run 4 of doc/budget.md). Its edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison.
 
 ## Design
 
@@ -21,7 +21,7 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
   -> ngspice -b, one process, one thread         build/char/tt/CELL/JOB/deck.log
   -> log reader and search replay                build/char/tt/CELL/JOB/result.tcl
   -> cell assembly                               build/lib/tt/cells/CELL.lib, committed as liberty/tt/CELL.lib
-  -> merge of the committed cells                build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib
+  -> merge_library of the committed cells        build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib
   -> signoff run signoff/suture.toml
 ```
 
@@ -114,7 +114,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 Make runs as many jobs as `nproc` reports; `JOBS=N` sets another count. `make assemble` writes the Liberty again from the results already in build/, with no simulation.
 
-tests/run runs ten stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), `make roundtrip`, `make edit-roundtrip`, the Python tests under tests/python, `make sta-compare`, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. pytest's exit for an empty collection fails the Python stage.
+tests/run runs nine stages in order, each with a banner and its wall time: the tcltest suites (`tclsh tests/all.tcl`), `make roundtrip`, `make edit-roundtrip`, the Python tests under tests/python, `make sta-compare`, `make sample`, `make library`, the whole `signoff run signoff/suture.toml`, and the pending list. The signoff stage passes on `SIGNOFF PASS` or `SIGNOFF OPEN`. The run ends with a line `N passed, N failed` and exits non-zero on any failure. pytest's exit for an empty collection fails the Python stage.
 
 ## Open items
 
