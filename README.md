@@ -8,7 +8,7 @@ This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80
 - D setup_rising and hold_rising over a 3 by 3 grid of clock and data slew, by 10% pushout of clock to Q,
 - the pin capacitance of CLK and D.
 
-It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and its copy (`bash .ci/run`, CI run 4 of doc/budget.md). Its edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison.
+It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost: liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and its copy (`bash .ci/run`, CI run 4 of doc/budget.md). Its edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison (CI run 6).
 
 ## Design
 
