@@ -298,4 +298,19 @@ test command-5 {a garbled input fails with its file and line} -setup clear -body
         [file join $::work none.lib] a
 } -returnCodes error -match glob -result {*truncated.lib:6:*}
 
+# COMMENT LINE
+test comment-1 {a written file may begin with one comment line} -setup clear -body {
+    load small.lib
+    set path [file join $::work commented.lib]
+    write_library small $path -comment "Generated; do not edit."
+    lindex [split [read_text $path] \n] 0
+} -result {/* Generated; do not edit. */}
+
+test comment-2 {a comment with */ or a line break is not written} -setup clear -body {
+    load small.lib
+    set path [file join $::work uncommented.lib]
+    list [catch {write_library small $path -comment "a */ b"} first] $first \
+        [catch {write_library small $path -comment "a\nb"} second] [file exists $path]
+} -match glob -result {1 {*/uncommented.lib: not written, a comment must be one line without \*/} 1 0}
+
 cleanupTests

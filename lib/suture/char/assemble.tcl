@@ -408,12 +408,10 @@ proc ::suture::char::library_text {libname corner celltexts templates comment} {
         lappend items [::suture::liberty::raw \n$text]
     }
     set text [::suture::liberty::emit [::suture::liberty::group library [list [::suture::liberty::quoted $libname]] {*}$items]]
-    if {$comment ne {}} {
-        if {[string first */ $comment] >= 0 || [string first \n $comment] >= 0} {
-            error "library comment must be one line without */"
-        }
-        set text "/* $comment */\n$text"
+    if {[catch {::suture::liberty::comment_line $comment} line]} {
+        error "library $libname: $line"
     }
+    set text $line$text
     return $text\n
 }
 

@@ -119,18 +119,26 @@ proc ::suture::liberty::write_tree {library path args} {
     if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
         error "$path: not written, the tree is not a library group"
     }
-    set text [emit $library]\n
+    set comment ""
     if {[llength $args] == 2 && [lindex $args 0] eq "-comment"} {
         set comment [lindex $args 1]
-        if {[string first */ $comment] >= 0 || [string first \n $comment] >= 0} {
-            error "$path: not written, a comment must be one line without */"
-        }
-        if {$comment ne ""} {
-            set text "/* $comment */\n$text"
-        }
     } elseif {[llength $args] > 0} {
         error "write_tree: expected ?-comment TEXT?, got \"$args\""
     }
-    ::suture::write_text $path $text
+    if {[catch {comment_line $comment} line]} {
+        error "$path: not written, $line"
+    }
+    ::suture::write_text $path $line[emit $library]\n
     return $path
+}
+
+# The one comment a written file may begin with
+proc ::suture::liberty::comment_line {comment} {
+    if {$comment eq ""} {
+        return ""
+    }
+    if {[string first */ $comment] >= 0 || [string first \n $comment] >= 0} {
+        error "a comment must be one line without */"
+    }
+    return "/* $comment */\n"
 }
