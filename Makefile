@@ -41,7 +41,9 @@ all: sample library
 # NETLISTS
 netlist: $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-build/netlist/%.spice: cells/%.tcl lib/suture/spice/extract.tcl
+NETLIST_CODE := lib/suture/spice/extract.tcl lib/suture/spice/cdl.tcl lib/suture/util.tcl
+
+build/netlist/%.spice: cells/%.tcl $(NETLIST_CODE)
 	$(SUTURE) extract $*
 
 # CHARACTERISATION
@@ -95,20 +97,36 @@ clean:
 	rm -rf build
 
 # NETLIST COMPARISON AND TABLE I
-# Reports only. The extracted clk_q result is reused when it exists, whatever its age, so
-# only the kit's plain netlist gets a run of its own here.
+# Reports only. Each view has its own netlist path and run folder, and make compare empties the
+# folders first, so that the report's three rows come from one run.
 COMPARE_CELL ?= $(KIT)__dfxtp_1
-COMPARE_FOLDER := build/compare/$(CORNER)/$(COMPARE_CELL)/plain
-COMPARE_PLAIN := $(COMPARE_FOLDER)/clk_q/result.tcl
+COMPARE_ROOT := build/compare/$(CORNER)/$(COMPARE_CELL)
+COMPARE_VIEWS := plain nostress extracted
+compare_netlist = $(if $(filter extracted,$(1)),build/netlist/$(COMPARE_CELL).spice,build/compare/netlist/$(1)/$(COMPARE_CELL).spice)
+compare_result = $(COMPARE_ROOT)/$(1)/clk_q/result.tcl
 COMPARE_EXTRACTED := build/char/$(CORNER)/$(COMPARE_CELL)/clk_q/result.tcl
 
-.PHONY: compare table-i
+.PHONY: compare compare-report table-i
 
-compare: $(COMPARE_PLAIN) | $(COMPARE_EXTRACTED)
-	$(SUTURE) compare_report $(COMPARE_CELL) $(CORNER) $(COMPARE_PLAIN) $(COMPARE_EXTRACTED) reports/netlist-comparison.md
+compare:
+	rm -rf $(COMPARE_ROOT)
+	$(MAKE) compare-report
 
-$(COMPARE_PLAIN): cells/$(COMPARE_CELL).tcl lib/suture/report/compare.tcl $(SIM_CODE) $(LIB_CORE)
-	$(SUTURE) compare_job $(COMPARE_CELL) clk_q $(CORNER) $(COMPARE_FOLDER)
+compare-report: $(foreach view,$(COMPARE_VIEWS),$(call compare_result,$(view)))
+	$(SUTURE) compare_report $(COMPARE_CELL) $(CORNER) reports/netlist-comparison.md \
+		$(foreach view,$(COMPARE_VIEWS),$(view) $(call compare_netlist,$(view)) $(call compare_result,$(view)))
+
+build/compare/netlist/plain/%.spice: cells/%.tcl lib/suture/report/compare.tcl
+	$(SUTURE) plain_netlist $* $@
+
+build/compare/netlist/nostress/%.spice: cells/%.tcl $(NETLIST_CODE)
+	$(SUTURE) extract $* -stress none -output $@
+
+define compare_rules
+$(call compare_result,$(1)): $(call compare_netlist,$(1)) cells/$(COMPARE_CELL).tcl $(SIM_CODE) $(LIB_CORE)
+	$(SUTURE) compare_job $(COMPARE_CELL) clk_q $(CORNER) $$< $(COMPARE_ROOT)/$(1)
+endef
+$(foreach view,$(COMPARE_VIEWS),$(eval $(call compare_rules,$(view))))
 
 table-i: | $(COMPARE_EXTRACTED)
 	$(SUTURE) table_i_report $(COMPARE_CELL) $(CORNER) $(COMPARE_EXTRACTED) reports/clock-to-q-table-i.md

@@ -83,6 +83,8 @@ while i < index_1_count
   let t1 = ramp_r/2 + ramp_c + 10e-12
   let tstop_probe = t1 + 5*half_probe
   let tstep_probe = tstep*4
+  let stop_ps = tstop_probe*1e12
+  echo "suture transient stop_ps $&stop_ps"
   tran $&tstep_probe $&tstop_probe
   let t_last = time[length(time) - 1]
   if t_last < tstop_probe - tstep_probe
@@ -195,6 +197,8 @@ while i < index_1_count
 
       alterparam offset = $&trial
       reset
+      let stop_ps = tstop*1e12
+      echo "suture transient stop_ps $&stop_ps"
       tran $&tstep $&tstop 0 $&max_step
       let t_last = time[length(time) - 1]
       if t_last < tstop - tstep

@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The plan had one design review round, and its findings are DR1 to DR14. Each row gives the
-case that failed, the fix we made or the reason there is none yet, and the test or run that
-covers it. Where the part comes with a later cell or issue, the row says so, and
-signoff/pending lists it.
+The plan had three design review rounds. This table holds the findings of the first, DR1 to
+DR14, and of the third, on the stress parameters of the kit's CDL, DR20 to DR23. The second
+round's DR15 to DR19 concern index refinement, the seeded search and the sweep, and they come
+with those parts (signoff/pending). Each row gives the case that failed, the fix we made or the
+reason there is none yet, and the test or run that covers it. Where the part comes with a later
+cell or issue, the row says so, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +56,9 @@ signoff/pending lists it.
      - The faults check of ``signoff run signoff/suture.toml``, where the master_gate_length
        item shows rebuilt failing on six entries, not a build error. ``make fault-study``
        (tests/faults/master_gate_study.tcl) runs the setup tables of the patched dfxtp_1, and
-       reports/master-gate-fault.md gives setup shifts of +3.0 to +39.2 ps.
+       reports/master-gate-fault.md gives setup shifts of +1.2 to +37.3 ps on the netlist
+       with stress values. One fall_constraint entry moves by 3 ps or less, which
+       signoff/pending lists.
    * - DR4
      - a failed measure reads as a pass, or fails every deck
      - serious
@@ -120,7 +124,8 @@ signoff/pending lists it.
      - The period is set per clock-slew row, and the budget table is measured again from the
        first full cell.
      - doc/budget.md, with the job times of ``make sample`` and the time of one transient at
-       (1.5 ns, 1.5 ns) from reports/benchmark.md, 1.50 s for 80.8 ns.
+       (1.5 ns, 1.5 ns) from reports/benchmark.md, 0.94 s for 81.1 ns on the netlist with
+       stress values.
    * - DR10
      - rebuilt tolerance below the bisection step
      - moderate
@@ -130,7 +135,7 @@ signoff/pending lists it.
        does not flip with a single verdict.
      - The rebuilt check of ``signoff run signoff/suture.toml`` on the CI sample, and its
        master_gate_length fault that must still fail it. reports/rebuilt-tolerance.md: a
-       rebuild with reltol changed by 1% passes rebuilt, its largest change 0.16 ps.
+       rebuild with reltol changed by 1% passes rebuilt, its largest change 0.30 ps.
    * - DR11
      - hdll corners and header differ from hd
      - moderate
@@ -161,7 +166,7 @@ signoff/pending lists it.
        jobs about 20 GB.
      - ``destroy all`` after the figures of each transient are printed, in every deck
        template.
-     - reports/benchmark.md, "Benchmark of the constraint deck": 80.6 MB peak for a deck of
+     - reports/benchmark.md, "Benchmark of the constraint deck": 81.0 MB peak for a deck of
        100 transients, against 1 GB.
    * - DR14
      - timed paths through kit cells from plain netlists
@@ -172,3 +177,50 @@ signoff/pending lists it.
        its Magic-extracted layout. Timed paths are not built yet.
      - Later issue, with timed paths: the report names the netlist view of every cell on each
        path.
+   * - DR20
+     - committed Liberty goes stale when the netlist changes
+     - severe
+     - With the stress values, dfxtp_1 rise_transition and cell_rise at 122.5 ps and 162 fF
+       drop by 12.7% and 11.3%, so CI's fresh sample would fail rebuilt against the committed
+       file and the faults check would lose its catch.
+     - The netlist change lands together with a fresh ``make lib`` of dfxtp_1 and the
+       regenerated liberty/tt file. There is no sample view yet.
+     - The clean-clone ``.ci/run`` of the landing, ending in SIGNOFF PASS with the
+       master_gate_length fault caught by rebuilt (doc/budget.md).
+   * - DR21
+     - the project's netlist reader cannot read the CDL
+     - severe
+     - ``read_netlist`` stops on ``topography=normal`` in the kit's CDL, the hdll CDL lies
+       beside sky130A, and stress added at write time would trip extraction's check that the
+       written devices equal the raw ones.
+     - A CDL reader of its own (spice/cdl.tcl) that reads sa, sb, sd and m as numbers and keeps
+       every other parameter as text, one CDL path per kit, and the stress values added to the
+       raw netlist before the checks read it.
+     - tests/netlist.test cdl-1 (two sets of sa fail naming the cell), cdl-2 (no subcircuit of
+       the cell), cdl-3 (missing CDL file, by its path), cdl-5 and cdl-6 (text parameters kept),
+       cdl-9 (one path per kit), cdl-11 (a unit suffix fails), extract-11 (every device carries
+       sa=0.265 sb=0.265 sd=0.28) and extract-4 (device count, W and L against the kit's plain
+       netlist after parallel devices are merged). tests/stress.test stress-1, a second
+       simulation of one nfet_01v8 and one pfet_01v8_hvt with and without the values.
+   * - DR22
+     - hdll cells from GDS come out in another port order
+     - moderate
+     - Magic extracts hdll dfrtp_4 from GDS as ``VGND VPWR RESET_B VPB VNB CLK D Q`` against
+       the CDL's ``CLK D RESET_B VGND VNB VPB VPWR Q``, and the port check reads a kit SPICE
+       netlist that hdll does not ship.
+     - Comes with the hdll twins of the next release: the ``.subckt`` line rewritten in the
+       CDL's port order, ports checked against the CDL, and the special_nfet_01v8 difference
+       reported. signoff/pending lists it.
+     - Next release: the extracted hdll dfrtp_4 has the CDL's port order, and a copy with two
+       ports swapped fails the check.
+   * - DR23
+     - a comparison view without a producer, and reports from the old netlist
+     - moderate
+     - Once build/netlist carries stress, ``make compare`` would report it as the extracted view,
+       and the reports of the old netlist would stand unmarked.
+     - Each view has its own path and make rule (build/compare/netlist/plain and nostress, and
+       the delivered build/netlist), ``make compare`` runs all three in one run, and the
+       reports are made again on the stress netlist.
+     - reports/netlist-comparison.md with three rows from one run, and the master-gate study of
+       reports/master-gate-fault.md run again on the stress netlist. tests/compare.test
+       report-1 to report-4.

@@ -207,6 +207,58 @@ test job-1 {a job on a netlist that does not exist fails naming it and writes no
         [string match "*nofile.spice: netlist not found" $message] [file exists $folder]
 } -result {1 1 0}
 
+# NETLIST REPORT
+proc summaries {medians} {
+    set figures [dict create]
+    foreach {view list} $medians {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} median $list {
+            dict set figures $view $table [dict create median $median min [expr {$median - 1.0}] \
+                max [expr {$median + 1.0}] count 49]
+        }
+    }
+    return $figures
+}
+
+proc report_run {} {
+    set run [dict create date 2026-01-01 time 00:00 corner "tt, 25 C and 1.80 V" netlists {} results {}]
+    foreach view {plain nostress extracted} {
+        dict set run netlists $view net/$view.spice
+        dict set run results $view res/$view/result.tcl
+    }
+    return $run
+}
+
+test report-1 {the netlist report gives four rows for each of the three views, labelled} -body {
+    set text [::suture::compare::netlist_report case_dff \
+        [summaries {plain {-28.0 -37.0 5.0 -15.0} nostress {2.0 4.0 14.6 -1.0} extracted {-1.0 3.0 1.0 -2.0}}] \
+        [report_run]]
+    list [regexp -all -line {^\| plain \| } $text] \
+        [regexp -all -line {^\| extracted without stress \| } $text] \
+        [regexp -all -line {^\| extracted with stress \| } $text] \
+        [string match "*from +14.6% to +1.0%*" $text] \
+        [string match "*Of the extracted view without stress, rise_transition (+14.6%) has a median beyond*" $text] \
+        [string match "*All four medians of the extracted view with stress are within*" $text] \
+        [string match "*| extracted with stress | net/extracted.spice | res/extracted/result.tcl |*" $text]
+} -result {5 5 5 1 1 1 1}
+
+test report-2 {a median just past 10% is named, one just inside is not} -body {
+    set text [::suture::compare::netlist_report case_dff \
+        [summaries {plain {0 0 0 0} nostress {0 0 0 0} extracted {10.05 -9.95 0 0}}] [report_run]]
+    list [string match "*Of the extracted view with stress, cell_rise (+10.1%) has a median beyond*" $text] \
+        [string match "*cell_fall (-9.9%)*beyond*" $text]
+} -result {1 0}
+
+test report-3 {a view without figures fails} -body {
+    ::suture::compare::netlist_report case_dff \
+        [summaries {plain {0 0 0 0} extracted {0 0 0 0}}] [report_run]
+} -returnCodes error -result {netlist comparison: no figures for the view nostress}
+
+test report-4 {the report command takes each view once, by its name} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    list [catch {::suture::commands::compare_report $root case_dff tt out.md plain a b} first] $first \
+        [catch {::suture::commands::compare_report $root case_dff tt out.md plain a b plain a b stress a b} second] $second
+} -result {1 {compare_report: expected VIEW NETLIST RESULT for each of plain nostress extracted} 1 {compare_report: view plain given twice}}
+
 # TABLE I
 test table-1 {Table I rows take contamination, delay and transition in that order, in picoseconds} -body {
     set result [::suture::read_dict_file [file join $cases assemble tt sky130_fd_sc_hd__dfxtp_1 clk_q result.tcl]]

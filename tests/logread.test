@@ -113,4 +113,79 @@ test logread-16 {a capacitance log cut short fails} -body {
         [names_file capacitance_no_end.log $message ": log has no end line; the deck did not finish"]
 } -result {1 1}
 
+# LAST STEP OF A TRANSIENT
+# Variants of setup_point.log with ngspice's failure of a last step after iteration 0.
+set work [file join [temporaryDirectory] logread]
+file mkdir $work
+
+proc abort_lines {stop at {after {tran simulation(s) aborted}}} {
+    set lines {}
+    if {$stop ne ""} {
+        lappend lines "suture transient stop_ps $stop"
+    }
+    lappend lines " Reference value :  4.00368e-08\r Reference value :  6.10786e-08\rdoAnalyses: TRAN:  Timestep too small; time = $at, timestep = 2.5e-23: trouble with node \"vvpwr#branch\"" "" ""
+    if {$after ne ""} {
+        lappend lines $after
+    }
+    return [join $lines \n]
+}
+
+proc step_case {name text {reader read_constraint_log}} {
+    set source [::suture::read_text [file join $::logs setup_point.log] log]
+    set marker "suture iteration 0 0 0 "
+    set place [string first $marker $source]
+    set place [string first \n $source $place]
+    set path [file join $::work $name.log]
+    ::suture::write_text $path "[string range $source 0 $place]$text\n[string range $source $place+1 end]"
+    list [catch {::suture::spice::$reader $path} message] [string map [list $path LOG] $message]
+}
+
+test laststep-1 {a failed last step at the printed stop time reads as the same points} -body {
+    lassign [step_case at_stop [abort_lines 81080 8.108e-08]] code points
+    list $code [expr {$points eq [::suture::spice::read_constraint_log [file join $logs setup_point.log]]}]
+} -result {0 1}
+
+test laststep-2 {within half a printed unit of the stop time is accepted, just past it fails} -body {
+    list [lindex [step_case inside [abort_lines 81084.9 8.108e-08]] 0] \
+        [step_case past [abort_lines 81085.1 8.108e-08]]
+} -result {0 {1 {LOG:101: timestep failure at 8.108e-08 s, before the stop time 8.10851e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}}
+
+test laststep-3 {a failure after the stop time fails too, so a later stop in the log is no cover} -body {
+    lindex [step_case later [abort_lines 81060 8.108e-08]] 0
+} -result 1
+
+test laststep-4 {a failure with no stop time printed before it fails} -body {
+    lindex [step_case no_stop [abort_lines "" 8.108e-08]] 1
+} -match glob -result {LOG:*: timestep failure with no stop time printed before it: *}
+
+test laststep-5 {a failure not followed by ngspice's aborted line fails} -body {
+    lindex [step_case no_abort_line [abort_lines 81080 8.108e-08 "q_before_2          =  4.962677e-09"]] 1
+} -match glob -result {LOG:*: unexpected line after the failed last step: q_before_2 *}
+
+test laststep-6 {a garbled failure time fails} -body {
+    lindex [step_case garbled [abort_lines 81080 8.1o8e-08]] 1
+} -match glob -result {LOG:*: unreadable timestep failure: *}
+
+test laststep-7 {a stop line without its figure fails} -body {
+    lindex [step_case no_figure "suture transient stop 81080"] 1
+} -match glob -result {LOG:*: field stop_ps is missing}
+
+test laststep-8 {a delay log takes the same rule} -body {
+    set path [file join $work delay.log]
+    ::suture::write_text $path [join [list \
+        "suture row 0 slew_ps 10 half_ps 4870 settle_ps 1861.86" \
+        [abort_lines 81080 8.108e-08] \
+        "suture delay 0 0 slew_ps 10 load_ff 0.5 cell_rise_ps 1 cell_fall_ps 1 rise_transition_ps 1 fall_transition_ps 1 contamination_rise_ps 1 contamination_fall_ps 1" \
+        [abort_lines 81080 8.100e-08] \
+        "suture end" ""] \n]
+    list [catch {::suture::spice::read_delay_log $path} message] [string map [list $path LOG] $message]
+} -result {1 {LOG:13: timestep failure at 8.1e-08 s, before the stop time 8.108e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.100e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}
+
+test laststep-9 {a log that ends on a failed last step fails} -body {
+    set path [file join $work ends.log]
+    ::suture::write_text $path "suture transient stop_ps 81080\ndoAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node \"vvpwr#branch\"\n"
+    list [catch {::suture::spice::read_delay_log $path} message] [string map [list $path LOG] $message]
+} -result {1 {LOG: log ends after a failed last step, without ngspice's aborted line}}
+
+file delete -force $work
 cleanupTests

@@ -158,6 +158,118 @@ test extract-10 {ports in another order than the kit's fail and name both files}
         [string match "*netlist_port_order.spice: ports of $cell are \"D CLK *\", the kit netlist *sky130_fd_sc_hd.spice has \"CLK D *\"" $message]
 } -result {1 1}
 
+test extract-11 {every extracted device carries the stress values of the kit's CDL} -body {
+    set channel [open [file join $work dfxtp_1.spice] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set devices [lsearch -all -inline -regexp $lines {^X}]
+    set stressed [lsearch -all -inline -regexp $devices { sa=0\.265 sb=0\.265 sd=0\.28$}]
+    set values [lsort -unique [lmap device [dict get [view extracted] devices] {
+        list [dict get $device sa] [dict get $device sb] [dict get $device sd]
+    }]]
+    list [llength $devices] [llength $stressed] $values \
+        [string match "* sa, sb and sd of every device from the kit's CDL: sa=0.265 sb=0.265 sd=0.28 (sky130_fd_sc_hd.cdl, .SUBCKT $cell)" [lindex $lines 1]]
+} -result {24 24 {{0.265 0.265 0.28}} 1}
+
+test extract-12 {the view without stress holds the same devices and no stress values} -body {
+    set path [::suture::spice::extract_cell $cell [file join $work dfxtp_1_nostress.spice] -stress none]
+    set plain [dict get [::suture::spice::read_netlist $path $cell] devices]
+    set stripped [lmap device [dict get [view extracted] devices] {
+        dict remove $device sa sb sd
+    }]
+    set carrying [lmap device $plain {
+        if {![dict exists $device sa] && ![dict exists $device sb] && ![dict exists $device sd]} continue
+        dict get $device name
+    }]
+    list [llength $plain] $carrying [expr {$plain eq $stripped}]
+} -result {24 {} 1}
+
+test extract-13 {a stress option other than cdl or none fails} -body {
+    list [catch {::suture::spice::extract_cell $cell [file join $work bad_option.spice] -stress kit} message] \
+        $message
+} -result {1 {extract_cell: -stress is cdl or none, not "kit"}}
+
+test extract-14 {the shell command keeps the view without stress off the delivered netlist's path} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    list [catch {::suture::commands::extract $root $cell -stress none} first] $first \
+        [catch {::suture::commands::extract $root $cell -output} second] $second \
+        [catch {::suture::commands::extract $root $cell -view none} third] $third
+} -result {1 {extract: the view without stress needs its own -output, not the delivered netlist's path} 1 {extract: options come in pairs, got "-output"} 1 {extract: unknown option -view}}
+
+# CDL
+test cdl-1 {a cell whose CDL devices carry two sets of stress values stops the extraction} -body {
+    set out [file join $work two_sets.spice]
+    list [catch {::suture::spice::extract_cell $cell $out -cdl [file join $cases cdl two_sets.cdl]} message] \
+        [string match "*two_sets.cdl: the devices of $cell carry 2 sets of sa, sb and sd: sa=0.265, sb=0.265, sd=0.28 on 2 (MN0 first); sa=0.3, sb=0.265, sd=0.28 on 1 (MP0 first)*" $message] \
+        [file exists $out]
+} -result {1 1 0}
+
+test cdl-2 {a CDL without the cell stops the extraction and names the cell} -body {
+    list [catch {::suture::spice::extract_cell $cell [file join $work no_cell.spice] \
+        -cdl [file join $cases cdl no_cell.cdl]} message] \
+        [string match "*no_cell.cdl: no .SUBCKT $cell in the CDL netlist" $message]
+} -result {1 1}
+
+test cdl-3 {a missing CDL file stops the extraction and names its path} -body {
+    list [catch {::suture::spice::extract_cell $cell [file join $work no_file.spice] \
+        -cdl [file join $cases cdl nofile.cdl]} message] \
+        [string match "*/cdl/nofile.cdl: CDL netlist not found" $message]
+} -result {1 1}
+
+test cdl-4 {a device without sd is a second set} -body {
+    list [catch {::suture::spice::cdl_stress [file join $cases cdl no_sd.cdl] $cell} message] \
+        [string match "*no_sd.cdl: the devices of $cell carry 2 sets*sa=0.265, sb=0.265, no sd on 1 (MP0 first)*" $message]
+} -result {1 1}
+
+test cdl-5 {text parameters are kept, and the four numbers are read in any case and across lines} -body {
+    set netlist [::suture::spice::read_cdl [file join $cases cdl one_set.cdl] $cell]
+    set devices [dict get $netlist devices]
+    list [dict get $netlist ports] [llength $devices] \
+        [dict get [lindex $devices 1] other topography] [dict get [lindex $devices 1] other corner] \
+        [lindex [dict get [lindex $devices 1] numbers m] 1] \
+        [lindex [dict get [lindex $devices 2] numbers sa] 0] \
+        [::suture::spice::cdl_stress [file join $cases cdl one_set.cdl] $cell]
+} -result {{CLK D VGND VNB VPB VPWR Q} 3 normal {$odd} 2.0 0.2650 {sa 0.265 sb 0.265 sd 0.28}}
+
+test cdl-6 {an extraction from a CDL with text parameters writes its stress values} -body {
+    set path [::suture::spice::extract_cell $cell [file join $work one_set.spice] \
+        -cdl [file join $cases cdl one_set.cdl]]
+    lsort -unique [lmap device [dict get [::suture::spice::read_netlist $path $cell] devices] {
+        list [dict get $device sa] [dict get $device sb] [dict get $device sd]
+    }]
+} -result {{0.265 0.265 0.28}}
+
+test cdl-7 {an sa that is not a number fails with the file and line} -body {
+    list [catch {::suture::spice::read_cdl [file join $cases cdl bad_sa.cdl] $cell} message] \
+        [string match "*bad_sa.cdl:5: parameter sa of MP0 is not a number: \"wide\"" $message]
+} -result {1 1}
+
+test cdl-8 {a subcircuit instance and a missing .ENDS fail} -body {
+    list [catch {::suture::spice::read_cdl [file join $cases cdl instance.cdl] $cell} first] \
+        [string match "*instance.cdl:5: unsupported line \"XI0 *\" in .SUBCKT $cell*" $first] \
+        [catch {::suture::spice::read_cdl [file join $cases cdl no_ends.cdl] $cell} second] \
+        [string match "*no_ends.cdl:3: .SUBCKT $cell has no .ENDS" $second]
+} -result {1 1 1 1}
+
+test cdl-9 {each kit has its own CDL path, and an unknown kit fails} -body {
+    list [::suture::spice::kit_cdl sky130_fd_sc_hd] [::suture::spice::kit_cdl sky130_fd_sc_hdll] \
+        [catch {::suture::spice::kit_cdl nokit} message] $message
+} -result [list [file join [file normalize $::env(PDK_ROOT)] sky130A libs.ref sky130_fd_sc_hd cdl sky130_fd_sc_hd.cdl] \
+    [file join [file normalize $::env(PDK_ROOT)] sky130_fd_sc_hdll cdl sky130_fd_sc_hdll.cdl] \
+    1 {no CDL netlist is known for kit nokit}]
+
+test cdl-10 {each of the six cells carries one set of stress values in the kit's CDL} -body {
+    set cdl [::suture::spice::kit_cdl sky130_fd_sc_hd]
+    lsort -unique [lmap name {dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_1} {
+        ::suture::spice::cdl_stress $cdl sky130_fd_sc_hd__$name
+    }]
+} -result {{sa 0.265 sb 0.265 sd 0.28}}
+
+test cdl-11 {a stress value with a unit suffix fails, because it is copied as text into a micron netlist} -body {
+    list [catch {::suture::spice::cdl_stress [file join $cases cdl suffix.cdl] $cell} message] \
+        [string match "*suffix.cdl:4: sa of MN0 in $cell is \"0.265u\", not a plain number in microns" $message]
+} -result {1 1}
+
 # READER
 test read-1 {the kit's micron suffix reads in the netlist's own scale} -body {
     set device [find_device [dict get [view kit] devices] X9]

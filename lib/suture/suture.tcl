@@ -12,6 +12,7 @@ foreach part {
     liberty/header.tcl
     liberty/lookup.tcl
     liberty/lef.tcl
+    spice/cdl.tcl
     spice/extract.tcl
     spice/deck.tcl
     spice/run.tcl

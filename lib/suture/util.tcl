@@ -5,10 +5,15 @@ namespace eval ::suture {
 # KIT PATHS
 proc ::suture::pdk_path {args} {
     variable pdk
+    return [kit_root_path $pdk {*}$args]
+}
+
+# Some kits lie beside sky130A rather than under its libs.ref.
+proc ::suture::kit_root_path {args} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
-    return [file normalize [file join $::env(PDK_ROOT) $pdk {*}$args]]
+    return [file normalize [file join $::env(PDK_ROOT) {*}$args]]
 }
 
 # ENGINEERING NUMBERS

@@ -11,7 +11,8 @@ set jobs {setup_rising_D_rise setup_rising_D_fall}
 # COPY AND PATCH
 file delete -force $copy
 file mkdir $copy
-set files [split [string trim [exec git -C $root ls-files]] \n]
+# Tracked files and new ones not yet committed, so that the study runs on the tree as it stands
+set files [split [string trim [exec git -C $root ls-files --cached --others --exclude-standard]] \n]
 foreach file $files {
     file mkdir [file join $copy [file dirname $file]]
     file copy [file join $root $file] [file join $copy $file]
@@ -31,12 +32,15 @@ foreach job $jobs {
 # REPORT
 set lines {}
 lappend lines "# Setup shift under the master transmission-gate fault" ""
-lappend lines "We ran dfxtp_1 D setup_rising with the fault of tests/faults/master_gate_length.patch applied to a copy of the project, and compared each table entry with the clean result. The patch doubles the channel length of the master transmission-gate NMOS as two series devices of l = 0.15 um. The fault is caught by signoff's rebuilt check only if setup moves by more than 3 ps." ""
+lappend lines "We ran dfxtp_1 D setup_rising with the fault of tests/faults/master_gate_length.patch applied to a copy of the project, and compared each table entry with the clean result. The patch doubles the channel length of the master transmission-gate NMOS as two series devices of l = 0.15 um. signoff's rebuilt check catches the fault once any entry moves by more than 1% or 0.5 ps. We ask for more than 3 ps at every entry, so that the catch does not rest on a single table." ""
 lappend lines "Made by `make fault-study` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], from the results in build/char/$corner/$cell and build/fault-study." ""
 lappend lines "| table | clock slew (ps) | data slew (ps) | clean (ps) | with the fault (ps) | shift (ps) |"
 lappend lines "|---|---|---|---|---|---|"
 set largest 0
 set smallest {}
+set table_smallest [dict create]
+set within 0
+set count 0
 foreach job $jobs {
     set clean [::suture::read_dict_file [file join $root build char $corner $cell $job result.tcl]]
     set faulty [::suture::read_dict_file [file join $copy build char $corner $cell $job result.tcl]]
@@ -45,6 +49,13 @@ foreach job $jobs {
         foreach slew_constrained [dict get $clean index_2] value_clean $row_clean value_faulty $row_faulty {
             set shift [expr {($value_faulty - $value_clean) * 1e12}]
             set largest [expr {max($largest, abs($shift))}]
+            incr count
+            if {abs($shift) <= 3.0} {
+                incr within
+            }
+            if {![dict exists $table_smallest $table] || abs($shift) < abs([dict get $table_smallest $table])} {
+                dict set table_smallest $table $shift
+            }
             if {$smallest eq {} || abs($shift) < abs([lindex $smallest 0])} {
                 set smallest [list $shift $table [expr {$slew_related * 1e12}] [expr {$slew_constrained * 1e12}]]
             }
@@ -56,6 +67,8 @@ foreach job $jobs {
 }
 lappend lines "" [format "The largest shift is %.1f ps. The smallest is %+.1f ps, in %s at a clock slew of %.0f ps and a data slew of %.0f ps." \
     $largest {*}$smallest]
+set per_table [lmap {table shift} $table_smallest {format "%+.1f ps in %s" $shift $table}]
+lappend lines "" "The smallest shift of each table is [join $per_table { and }]. [expr {$within == 0 ? "Every one of the $count entries moves by more than 3 ps." : "$within of the $count entries [expr {$within == 1 ? "moves" : "move"}] by 3 ps or less."}]"
 set channel [open [file join $root reports master-gate-fault.md] w]
 puts $channel [join $lines \n]
 close $channel

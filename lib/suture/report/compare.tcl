@@ -9,6 +9,11 @@ namespace eval ::suture::compare {
         total_output_net_capacitance capacitance
     }
     variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable views {
+        plain {label "plain" source "the subckt copied from the kit's sky130_fd_sc_hd.spice by `bin/suture plain_netlist`"}
+        nostress {label "extracted without stress" phrase "the extracted view without stress" source "from `bin/suture extract CELL -stress none`"}
+        extracted {label "extracted with stress" phrase "the extracted view with stress" source "the delivered netlist, from `bin/suture extract CELL`"}
+    }
     variable grid_tolerance 1e-5
 }
 
@@ -311,7 +316,8 @@ proc ::suture::compare::run_facts {root corner} {
     set loaded [::suture::corner::load $root $corner]
     set vdd [dict get $loaded vdd]
     set band [dict get $::suture::spice::settings settle_band]
-    return [dict create date [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
+    set now [clock seconds]
+    return [dict create date [clock format $now -format %Y-%m-%d -gmt 1] time [clock format $now -format %H:%M -gmt 1] \
         vdd $vdd process [dict get $loaded process] band_mv [expr {$band * $vdd * 1e3}] band_percent [expr {$band * 100}] \
         corner "[dict get $loaded name], [format %g [dict get $loaded temperature]] C and [format %.2f $vdd] V"]
 }
@@ -353,40 +359,59 @@ proc ::suture::compare::netlist_errors {root cellname corner results} {
 
 proc ::suture::compare::netlist_report {cellname figures run} {
     variable delay_tables
+    variable views
+    foreach view [dict keys $views] {
+        if {![dict exists $figures $view]} {
+            error "netlist comparison: no figures for the view $view"
+        }
+    }
     set lines [list "# Netlist comparison for $cellname" ""]
-    lappend lines "We characterise the kit's layout as Magic extracts it, with capacitance only, and keep the kit's plain SPICE netlist as a second view. This note compares the CLK to Q tables of both views with the kit's own tt tables." ""
+    lappend lines "We characterise the kit's layout as Magic extracts it, with capacitance only, and give every device the sa, sb and sd of the cell's subcircuit in the kit's CDL. Two more views are kept for comparison: the same extraction without the stress values, and the kit's plain SPICE netlist. This note compares the CLK to Q tables of the three views with the kit's own tt tables." ""
     lappend lines "## Method" ""
-    lappend lines "- We run the clk_q delay deck (decks/delay.sp) over the full 7 by 7 grid of clock slew and load at [dict get $run corner], once per netlist." \
-        "- The plain view is the subckt $cellname, copied at run time from the kit's sky130_fd_sc_hd.spice. The extracted view is build/netlist/$cellname.spice from `bin/suture extract $cellname`." \
-        "- At each of the 49 points the error is our value minus the kit's, over the kit's, in percent. The kit tables are those of sky130_fd_sc_hd__tt_025C_1v80.lib, whose grid is ours point for point." ""
+    lappend lines "- We run the clk_q delay deck (decks/delay.sp) over the full 7 by 7 grid of clock slew and load at [dict get $run corner], once per view, all three in one run of `make compare`."
+    dict for {view entry} $views {
+        lappend lines "- [string totitle [dict get $entry label] 0 0]: [dict get $run netlists $view], [string map [list CELL $cellname] [dict get $entry source]]."
+    }
+    lappend lines "- At each of the 49 points the error is our value minus the kit's, over the kit's, in percent. The kit tables are those of sky130_fd_sc_hd__tt_025C_1v80.lib, whose grid is ours point for point." ""
     lappend lines "## Results" ""
     lappend lines "| netlist | table | median | range |" "|---|---|---|---|"
-    dict for {view tables} $figures {
+    dict for {view entry} $views {
         foreach table $delay_tables {
-            set summary [dict get $tables $table]
-            lappend lines "| $view | $table | [percent [dict get $summary median]] | [percent [dict get $summary min]] to [percent [dict get $summary max]] |"
+            set summary [dict get $figures $view $table]
+            lappend lines "| [dict get $entry label] | $table | [percent [dict get $summary median]] | [percent [dict get $summary min]] to [percent [dict get $summary max]] |"
         }
     }
     lappend lines ""
     set fall_plain [percent [dict get $figures plain cell_fall median]]
     set fall_extracted [percent [dict get $figures extracted cell_fall median]]
-    set paragraph "The median error of the fall delay is $fall_plain from the plain netlist and $fall_extracted from the extracted layout."
-    set beyond {}
-    foreach table $delay_tables {
-        set median [dict get $figures extracted $table median]
-        if {abs($median) > 10.0} {
-            lappend beyond "$table ([percent $median])"
+    set rise_nostress [percent [dict get $figures nostress rise_transition median]]
+    set rise_extracted [percent [dict get $figures extracted rise_transition median]]
+    lappend lines "The median error of the fall delay is $fall_plain from the plain netlist and $fall_extracted from the extracted layout with stress. The stress values move the median rise_transition error from $rise_nostress to $rise_extracted." ""
+    set verdicts {}
+    foreach view {nostress extracted} {
+        set beyond {}
+        foreach table $delay_tables {
+            set median [dict get $figures $view $table median]
+            if {abs($median) > 10.0} {
+                lappend beyond "$table ([percent $median])"
+            }
+        }
+        set phrase [dict get $views $view phrase]
+        if {[llength $beyond] == 0} {
+            lappend verdicts "All four medians of $phrase are within the 10% that signoff allows against the kit."
+        } else {
+            lappend verdicts "Of $phrase, [join $beyond { and }] [expr {[llength $beyond] == 1 ? "has a median" : "have medians"}] beyond the 10% that signoff allows against the kit."
         }
     }
-    if {[llength $beyond] == 0} {
-        append paragraph " All four medians of the extracted view are within the 10% that signoff allows against the kit."
-    } else {
-        append paragraph " Of the extracted view, [join $beyond { and }] [expr {[llength $beyond] == 1 ? "has a median" : "have medians"}] beyond the 10% that signoff allows against the kit."
-    }
-    lappend lines $paragraph "" \
-        "The plain netlist gives its transistors no `ad`, `as`, `pd` or `ps`, so ngspice sees no junction capacitance on the internal nodes or on Q, and it has no wiring capacitance either. The extracted layout carries both, which is why we deliver the library from it." ""
+    lappend lines [join $verdicts] "" \
+        "The plain netlist gives its transistors no `ad`, `as`, `pd` or `ps`, so ngspice sees no junction capacitance on the internal nodes or on Q, and it has no wiring capacitance either. The extracted layout carries both. Magic writes no `sa` or `sb`, and the BSIM4 stress terms of the hvt pfet and nfet models act only when they are given, so without them the pull-up is weaker and the pull-down stronger than in the kit's own characterisation. The delivered view is the extraction with the CDL's stress values." ""
     lappend lines "## Run" ""
-    lappend lines "Made by `make compare` on [dict get $run date]. The plain run is [dict get $run plain], and the extracted figures come from [dict get $run extracted]." ""
+    lappend lines "Made by `make compare` on [dict get $run date] at [dict get $run time] UTC, one run of the three views:" ""
+    lappend lines "| view | netlist | result |" "|---|---|---|"
+    dict for {view entry} $views {
+        lappend lines "| [dict get $entry label] | [dict get $run netlists $view] | [dict get $run results $view] |"
+    }
+    lappend lines ""
     return [join $lines \n]
 }
 
@@ -429,7 +454,7 @@ proc ::suture::compare::table_i_report {cellname result run} {
     set loads [lmap load [dict get $result index_2] {load_label $load}]
     set slews [dict get $result index_1]
     set lines [list "# Clock-to-Q figures of $cellname laid out as Table I" ""]
-    lappend lines "We lay out the CLK to Q figures of $cellname at tt in the form of Table I of \"A Comparison on Different Layout Topologies for Volatile Dynamic Flip-Flops' Feedback Branch\" (section IV), one row per figure and one column per output load. The figures come from the clk_q delay deck run on the extracted layout." ""
+    lappend lines "We lay out the CLK to Q figures of $cellname at tt in the form of Table I of \"A Comparison on Different Layout Topologies for Volatile Dynamic Flip-Flops' Feedback Branch\" (section IV), one row per figure and one column per output load. The figures come from the clk_q delay deck run on the extracted layout, each device with the sa, sb and sd of the kit's CDL." ""
     lappend lines "| row | our figure |" "|---|---|" \
         "| Tccq-F, Tccq-R | clock at 50% to Q first leaving its old rail by 0.1% of the swing, Q falling and rising |" \
         "| Tpcq-F, Tpcq-R | cell_fall and cell_rise, clock at 50% to Q at 50% |" \
@@ -455,20 +480,38 @@ proc ::suture::compare::table_i_report {cellname result run} {
 }
 
 # SHELL COMMANDS
-proc ::suture::commands::compare_job {root cellname job corner folder} {
+proc ::suture::commands::plain_netlist {root cellname outfile} {
     set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
-    set netlist [file normalize [file join $folder $cellname.spice]]
-    ::suture::compare::plain_netlist [dict get $cell kit] $cellname [dict get $cell ports] $netlist
-    return [::suture::char::char_job $root $cellname $job $corner \
-        netlist $netlist folder [file normalize [file join $folder $job]]]
+    return [::suture::compare::plain_netlist [dict get $cell kit] $cellname [dict get $cell ports] \
+        [file normalize $outfile]]
 }
 
-proc ::suture::commands::compare_report {root cellname corner plain extracted outfile} {
-    set figures [::suture::compare::netlist_errors $root $cellname $corner \
-        [dict create plain $plain extracted $extracted]]
-    set run [dict merge [::suture::compare::run_facts $root $corner] [dict create \
-        plain [::suture::compare::relative_path $root $plain] \
-        extracted [::suture::compare::relative_path $root $extracted]]]
+proc ::suture::commands::compare_job {root cellname job corner netlist folder} {
+    return [::suture::char::char_job $root $cellname $job $corner \
+        netlist [file normalize $netlist] folder [file normalize [file join $folder $job]]]
+}
+
+# Arguments after the output file: VIEW NETLIST RESULT for each of the three views.
+proc ::suture::commands::compare_report {root cellname corner outfile args} {
+    set views [dict keys $::suture::compare::views]
+    if {[llength $args] != 3 * [llength $views]} {
+        error "compare_report: expected VIEW NETLIST RESULT for each of $views"
+    }
+    set results [dict create]
+    set netlists [dict create]
+    foreach {view netlist result} $args {
+        if {$view ni $views} {
+            error "compare_report: unknown view \"$view\", expected one of $views"
+        }
+        if {[dict exists $results $view]} {
+            error "compare_report: view $view given twice"
+        }
+        dict set results $view $result
+        dict set netlists $view [::suture::compare::relative_path $root $netlist]
+    }
+    set figures [::suture::compare::netlist_errors $root $cellname $corner $results]
+    set run [dict merge [::suture::compare::run_facts $root $corner] [dict create netlists $netlists \
+        results [dict map {view path} $results {::suture::compare::relative_path $root $path}]]]
     ::suture::write_text $outfile [::suture::compare::netlist_report $cellname $figures $run]
     set lines {}
     dict for {view tables} $figures {

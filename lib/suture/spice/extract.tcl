@@ -11,9 +11,12 @@ proc ::suture::spice::kit_netlist {kit} {
 # EXTRACTION
 proc ::suture::spice::extract_cell {cell outfile args} {
     variable magic
-    set options [dict create -kit sky130_fd_sc_hd]
+    set options [dict create -kit sky130_fd_sc_hd -stress cdl -cdl {}]
+    if {[llength $args] % 2} {
+        error "extract_cell: options come in pairs, got \"$args\""
+    }
     foreach {option value} $args {
-        if {$option ni {-kit}} {
+        if {$option ni {-kit -stress -cdl}} {
             error "extract_cell: unknown option $option"
         }
         dict set options $option $value
@@ -34,6 +37,22 @@ proc ::suture::spice::extract_cell {cell outfile args} {
     }
     if {![file readable $reference]} {
         error "$reference: kit netlist not found, so the port order of $cell cannot be checked"
+    }
+    # The stress values are read before Magic runs, so that a CDL fault stops the extraction early.
+    switch -- [dict get $options -stress] {
+        cdl {
+            set cdl [dict get $options -cdl]
+            if {$cdl eq {}} {
+                set cdl [::suture::spice::kit_cdl $kit]
+            }
+            set stress [cdl_stress $cdl $cell]
+        }
+        none {
+            set stress {}
+        }
+        default {
+            error "extract_cell: -stress is cdl or none, not \"[dict get $options -stress]\""
+        }
     }
 
     set run $outfile.run
@@ -76,6 +95,14 @@ proc ::suture::spice::extract_cell {cell outfile args} {
     }
     if {![file exists $raw]} {
         error "$raw: Magic wrote no netlist for $cell, see $log"
+    }
+
+    # STRESS
+    # Magic writes no sa, sb or sd. They go into the raw netlist, so the checks read what is published.
+    if {$stress ne {}} {
+        add_stress $raw $cell $stress [file tail $cdl]
+    } else {
+        add_comment $raw "no sa, sb or sd: the extracted comparison view without stress"
     }
 
     # Checks before the netlist is published
@@ -161,9 +188,22 @@ proc ::suture::spice::read_netlist {file cell} {
     if {![file readable $file]} {
         error "$file: netlist not found"
     }
+    set state [scan_lines $file [dict create file $file cell $cell found 0 done 0 \
+        ports {} devices {} capacitors {} names {}] netlist_line]
+    if {![dict get $state found]} {
+        error "$file: no .subckt $cell"
+    }
+    if {![dict get $state done]} {
+        error "$file:[dict get $state found]: .subckt $cell has no .ends"
+    }
+    return [dict create path $file cell $cell ports [dict get $state ports] \
+        devices [dict get $state devices] capacitors [dict get $state capacitors]]
+}
+
+# Logical lines of a netlist, continuations joined, each handed with the reader state to
+# LINE_PROC, which returns the state; the scan stops once the state is done.
+proc ::suture::spice::scan_lines {file state line_proc} {
     set channel [open $file r]
-    set state [dict create file $file cell $cell found 0 done 0 \
-        ports {} devices {} capacitors {} names {}]
     try {
         set pending {}
         set number 0
@@ -177,27 +217,30 @@ proc ::suture::spice::read_netlist {file cell} {
                 continue
             }
             if {$pending ne {}} {
-                set state [netlist_line $state {*}$pending]
+                set state [$line_proc $state {*}$pending]
                 if {[dict get $state done]} {
-                    break
+                    return $state
                 }
             }
             set pending [list $number $text]
         }
-        if {$pending ne {} && ![dict get $state done]} {
-            set state [netlist_line $state {*}$pending]
+        if {$pending ne {}} {
+            set state [$line_proc $state {*}$pending]
         }
     } finally {
         close $channel
     }
-    if {![dict get $state found]} {
-        error "$file: no .subckt $cell"
+    return $state
+}
+
+# Tokens of one logical line with "key = value" closed up, none for a blank or comment line.
+proc ::suture::spice::line_tokens {text} {
+    set text [string trim $text]
+    if {$text eq "" || [string index $text 0] eq "*"} {
+        return {}
     }
-    if {![dict get $state done]} {
-        error "$file:[dict get $state found]: .subckt $cell has no .ends"
-    }
-    return [dict create path $file cell $cell ports [dict get $state ports] \
-        devices [dict get $state devices] capacitors [dict get $state capacitors]]
+    regsub -all {\s*=\s*} $text = text
+    return [regexp -all -inline {\S+} $text]
 }
 
 # One logical line, continuations joined; returns the updated reader state.
@@ -206,12 +249,11 @@ proc ::suture::spice::netlist_line {state number text} {
     set file [dict get $state file]
     set cell [dict get $state cell]
     set where "$file:$number"
-    set text [string trim $text]
-    if {$text eq "" || [string index $text 0] eq "*"} {
+    set tokens [line_tokens $text]
+    if {[llength $tokens] == 0} {
         return $state
     }
-    regsub -all {\s*=\s*} $text = text
-    set tokens [regexp -all -inline {\S+} $text]
+    set text [join $tokens]
     set first [string tolower [lindex $tokens 0]]
 
     if {![dict get $state found]} {

@@ -71,6 +71,60 @@ proc ::suture::spice::require_fields {path number fields names} {
     }
 }
 
+# LAST STEP OF A TRANSIENT
+# ngspice can fail the last step of a transient at its stop time, after every point that a deck
+# measures, when the step before lands a hair short of the stop time. Each deck prints the stop
+# time before every transient, and the failure is accepted within the rounding of its printed
+# time of that stop, followed by ngspice's "aborted" line, and nowhere else. The deck itself
+# checks that the data reach the stop time less one step.
+proc ::suture::spice::last_step {path number line stateVar} {
+    upvar 1 $stateVar state
+    if {![info exists state]} {
+        set state [dict create stop {} aborted 0]
+    }
+    if {[dict get $state aborted]} {
+        if {$line eq ""} {
+            return 1
+        }
+        if {$line eq "tran simulation(s) aborted"} {
+            dict set state aborted 0
+            dict set state stop {}
+            return 1
+        }
+        error "$path:$number: unexpected line after the failed last step: $line"
+    }
+    if {[regexp {^suture transient (.*)$} $line -> rest]} {
+        set fields [field_pairs $path $number $rest]
+        require_fields $path $number $fields {stop_ps}
+        dict set state stop [expr {[dict get $fields stop_ps] * 1e-12}]
+        return 1
+    }
+    if {![regexp {^doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = (\S+): trouble with node "[^"]+"$} $line -> at step]} {
+        return 0
+    }
+    if {![string is double -strict $at] || $at <= 0.0 || ![string is double -strict $step]} {
+        error "$path:$number: unreadable timestep failure: $line"
+    }
+    set stop [dict get $state stop]
+    if {$stop eq {}} {
+        error "$path:$number: timestep failure with no stop time printed before it: $line"
+    }
+    # ngspice prints the time to four digits
+    set digits [string length [string map {. {}} [lindex [split [string trimleft $at -+] eE] 0]]]
+    set unit [expr {10.0 ** (floor(log10($at)) - $digits + 1)}]
+    if {abs($at - $stop) > $unit / 2.0 * 1.000001} {
+        error "$path:$number: timestep failure at [format %.6g $at] s, before the stop time [format %.6g $stop] s: $line"
+    }
+    dict set state aborted 1
+    return 1
+}
+
+proc ::suture::spice::require_last_step {path state} {
+    if {[info exists state] && [dict exists $state aborted] && [dict get $state aborted]} {
+        error "$path: log ends after a failed last step, without ngspice's aborted line"
+    }
+}
+
 # CONSTRAINT LOG
 # A failed measure is accepted only for the capture figures of a test edge, and only as a
 # pair of ngspice's two lines for it. Every other error, warning or unknown line fails.
@@ -78,7 +132,11 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
     set points {}
     set ended 0
     set pending_failure {}
+    set steps [dict create stop {} aborted 0]
     foreach {number line} [read_lines $path] {
+        if {[last_step $path $number $line steps]} {
+            continue
+        }
         if {$pending_failure ne ""} {
             if {![regexp {^\s*meas tran (\S+) .* failed!$} $line -> figure] || $figure ne $pending_failure} {
                 error "$path:$number: unexpected line after the failed measure of $pending_failure"
@@ -166,6 +224,7 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
     if {$pending_failure ne ""} {
         error "$path: log ends inside a failed measure"
     }
+    require_last_step $path $steps
     if {!$ended} {
         error "$path: log has no end line; the deck did not finish"
     }
@@ -207,7 +266,11 @@ proc ::suture::spice::read_delay_log {path} {
     set rows {}
     set points {}
     set ended 0
+    set steps [dict create stop {} aborted 0]
     foreach {number line} [read_lines $path] {
+        if {[last_step $path $number $line steps]} {
+            continue
+        }
         if {[regexp {^suture row (\d+) (.*)$} $line -> i rest]} {
             set fields [field_pairs $path $number $rest]
             require_fields $path $number $fields {slew_ps half_ps settle_ps}
@@ -226,6 +289,7 @@ proc ::suture::spice::read_delay_log {path} {
         }
         other_line $path $number $line ended
     }
+    require_last_step $path $steps
     require_end $path $ended
     return [dict create rows $rows points $points]
 }

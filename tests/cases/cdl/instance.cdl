@@ -1,0 +1,6 @@
+* The cell instantiates a subcircuit, which the CDL reader does not take.
+
+.SUBCKT sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+MN0 Q S1 VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+XI0 D S1 VGND VNB VPB VPWR / sky130_fd_sc_hd__inv_1
+.ENDS

@@ -1,0 +1,5 @@
+* A CDL without sky130_fd_sc_hd__dfxtp_1.
+
+.SUBCKT sky130_fd_sc_hd__dfxtp_2 CLK D VGND VNB VPB VPWR Q
+MN0 Q S1 VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+.ENDS

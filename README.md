@@ -14,7 +14,8 @@ It also reads and writes every Liberty file that the kit ships for sky130_fd_sc_
 
 ```
 kit layout $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag
-  -> Magic, capacitance-only extraction          build/netlist/CELL.spice
+  -> Magic, capacitance-only extraction
+  -> sa, sb and sd of the cell in the kit's CDL  build/netlist/CELL.spice
 cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
   -> deck from decks/delay.sp, constraint.sp, capacitance.sp
                                                  build/char/tt/CELL/JOB/deck.sp
@@ -28,6 +29,7 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 - Every arrow is a make rule. One deck is one job in its own run folder. A job that fails leaves no result file, so nothing downstream of it is written.
 - From the kit's Liberty we read only the header: units, thresholds and `slew_derate_from_library`. Inputs are straight ramps sized from these values, so a 1.5 ns table slew is a 2.5 ns full-swing ramp with the hd header.
 - A constraint deck runs its whole bisection inside the ngspice `.control` block, so the models load once per table. Every figure a verdict uses starts as a sentinel, and the deck checks that the output has settled before each measured edge.
+- ngspice can fail the last step of a transient with "Timestep too small" at its stop time, after every point that the deck measures. On dfxtp_1 with the planted master-gate fault this happened in 31 transients of one `make sample`, and in none of the clean cell's `make lib` run beside it. The step before lands a hair short of the stop time, and where it does depends on the stop time itself (the failing transients moved, but did not go away, when we rounded the stop time to 10 ps). Each delay and constraint deck therefore prints the stop time before every transient, and the log reader accepts the failure only at that time, within the four digits that ngspice prints, and only when ngspice's "aborted" line follows. The deck still checks that the data reach the stop time less one step.
 - The log reader fails on any line it does not know. It derives every verdict again from the printed figures and replays the search. The written constraint is where the pushout crosses 1.10 times the reference clock to Q, interpolated between the last passing and failing offsets.
 - Cell assembly takes pins, functions and power pins from the recipe and the area from the kit LEF. The merged library carries the corner's header and an `operating_conditions` group, and its name carries the corner.
 
@@ -120,28 +122,29 @@ tests/run runs nine stages in order, each with a banner and its wall time: the t
 
 signoff/pending is the one list of rows, cells, arcs, corners and faults of the specification that are not built yet, and of figures not met. CI prints it. signoff reads only the rows whose name is that of its configuration, `suture`, and refuses those rows unless they name one of its checks. Our own rows are therefore keyed `suture-lib:AREA:ITEM`.
 
-No accuracy gate may stand on the list. The pending stage of tests/run fails on a row whose check is `arcs` or `reference`, on a `goals` row of a `kit_median` figure, and on a `sweep` or `timed_paths` row whose item is anything but `unbuilt`.
+A test whose figure stands on the list as a miss carries the tcltest constraint `listedMiss`, so the tcltest stage counts it as skipped and its row says why; `tclsh tests/all.tcl -constraints listedMiss` runs it. No accuracy gate may stand on the list. The pending stage of tests/run fails on a row whose check is `arcs` or `reference`, on a `goals` row of a `kit_median` figure, and on a `sweep` or `timed_paths` row whose item is anything but `unbuilt`.
 
 ## Why extracted layouts
 
 We characterise the kit's layout as Magic extracts it, with capacitance only and with the diffusion areas and perimeters (`ad`, `as`, `pd`, `ps`) of every device. The kit's plain SPICE netlist carries none of these, so its junction capacitance is missing and its delays come out short. tests/netlist.test checks both facts, and that the two views hold the same devices on the same nets.
 
-Our own run over the 7 by 7 grid at tt, reported in "Netlist comparison for sky130_fd_sc_hd__dfxtp_1" (reports/netlist-comparison.md), gives these median errors of dfxtp_1 CLK to Q against the kit's tt tables:
+Magic writes no stress parameters, and the BSIM4 stress terms of the hvt pfet and nfet models act only when `sa` and `sb` are given. The netlist step therefore reads the cell's subcircuit in the kit's CDL (spice/cdl.tcl), takes the one set of `sa`, `sb` and `sd` that all its devices carry (`sa=0.265 sb=0.265 sd=0.28` for all six of our cells), and adds it to every extracted device before the netlist checks read the file. A cell with no CDL subcircuit, or whose CDL devices carry more than one set, stops the extraction with its name, because a per-device match would be needed and is not built. The kit's CDL lies under sky130A's libs.ref for sky130_fd_sc_hd and beside sky130A for sky130_fd_sc_hdll, so each kit has a path of its own.
+
+`make compare` runs the clk_q deck over the 7 by 7 grid at tt on three views, each from its own path and make rule, and writes "Netlist comparison for sky130_fd_sc_hd__dfxtp_1" (reports/netlist-comparison.md). The median errors against the kit's tt tables from its run of 2026-12-20 12:33 UTC:
 
 | netlist | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
 | plain | -28.4% | -37.8% | +5.4% | -15.1% |
-| extracted | +1.9% | +3.8% | +14.6% | -1.3% |
+| extracted without stress | +1.9% | +3.8% | +14.6% | -1.3% |
+| extracted with stress (delivered) | -1.0% | +3.4% | +1.1% | +1.5% |
 
-The plain netlist misses the kit median by far more than signoff's bound, so it is not the delivered view.
-
-The extracted rise_transition runs 10.8% to 15.7% slower than the kit's at every point, and cell_rise is 12% slower at the largest load, while the falling tables agree. Our pull-up on Q is weaker than in the kit's own characterisation, for a reason we have not found. signoff's reference check takes the median over all 196 delay and slew entries of the cell, which is 5.4% (`signoff run signoff/suture.toml`, 2026-12-19), so it passes.
+The plain netlist misses the kit median by far more than signoff's bound, so it is not the delivered view. Without stress, rise_transition ran 10.8% to 15.7% slow at every point and cell_rise 12% slow at the largest load, because the pull-up on Q was weaker than in the kit's own characterisation. With the CDL's values every one of the 196 delay and slew entries lies within -2.2% to +5.2% of the kit. signoff's reference check was re-run on this netlist (`signoff run signoff/suture.toml` of 2026-12-20 12:29 UTC, which ended in SIGNOFF PASS). The per-table medians of its reference file (build/signoff/suture/models/reference.tt.csv, from its own_ps and kit_ps columns) are the same: cell_rise -1.0%, cell_fall +3.4%, rise_transition +1.1% and fall_transition +1.5%. Its figure, the median of the absolute errors over all 196, is 1.7%, against 5.4% from the netlist without stress. The constraint tables, which signoff reports but does not judge, lie 16.1% from the kit's at the median.
 
 ## Reports
 
 | report | what it shows | made by |
 |---|---|---|
-| reports/netlist-comparison.md | CLK to Q of the plain and the extracted netlist against the kit's tt tables | `make compare` |
+| reports/netlist-comparison.md | CLK to Q of the plain netlist and of the extraction without and with stress against the kit's tt tables | `make compare` |
 | reports/clock-to-q-table-i.md | Tccq, Tpcq and output slews per load, laid out as Table I of the method's paper | `make table-i` |
 | reports/master-gate-fault.md | the setup shift under the planted master transmission-gate fault | `make fault-study` |
 | reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
@@ -152,7 +155,7 @@ The extracted rise_transition runs 10.8% to 15.7% slower than the kit's at every
 
 | folder | contents |
 |---|---|
-| lib/suture | the package: Liberty reader, writer, function strings, queries, edits, unit scaling, header and lookup (liberty/), extraction, decks and log reader (spice/), search replay and assembly (char/), comparison reports (report/) |
+| lib/suture | the package: Liberty reader, writer, function strings, queries, edits, unit scaling, header and lookup (liberty/), extraction, CDL reader, decks and log reader (spice/), search replay and assembly (char/), comparison reports (report/) |
 | bin/suture | the shell, `suture SCRIPT.tcl` or `suture COMMAND ARGS` |
 | cells | one recipe per cell |
 | corners | operating conditions and the kit Liberty each corner reads |

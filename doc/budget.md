@@ -7,7 +7,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | item | budget | measured | run |
 |---|---|---|---|
 | ngspice start with the combined models | 7.9 s | 11.7 s wall, 11.0 s user | start deck, 2026-12-19 22:44 UTC |
-| one four-edge constraint transient | 0.3 to 0.9 s | 1.50 s at (1.5 ns, 1.5 ns) for 80.8 ns of transient, 18.5 ms per ns | `make bench`, 2026-12-19 23:39 UTC (reports/benchmark.md) |
+| one four-edge constraint transient | 0.3 to 0.9 s | 0.94 s at (1.5 ns, 1.5 ns) for 81.1 ns of transient, 11.7 ms per ns, on the netlist with stress values; 1.50 s for 80.8 ns in the run of 2026-12-19 23:39 UTC, under a load of 3.9 | `make bench`, 2026-12-20 12:32 UTC (reports/benchmark.md) |
 | one constraint point | 8 to 14 transients | 12 to 17, median 16, no widening, over the 36 points of dfxtp_1 | sample run C |
 | one constraint table | 9 to 81 points | 9, since index refinement is not built | the first 3 by 3 grid |
 | one constraint job, 3 by 3 | | 152 to 166 s wall, 147 transients with the 3 settling runs | sample run C |
@@ -26,7 +26,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores | under 60 minutes, aim 40 | 16 min 33 s: set-up 29 s, tcltest 67 s, roundtrip 24 s, Python 373 s, sta 1.7 s, sample 230 s, library 0.6 s, signoff 269 s | CI run 4 |
 | CI, 2 cores, with the edit round trips | under 60 minutes, aim 40 | 23 min 9 s: set-up 37 s, tcltest 81 s, roundtrip 29 s, edit 14 s, Python 572 s, sta 3.3 s, sample 338 s, library 0.7 s, signoff 314 s | CI run 5 |
 | CI, 2 cores, with the edit round trips | under 60 minutes, aim 40 | 21 min 53 s: set-up 36 s, tcltest 102 s, roundtrip 31 s, edit 15 s, Python 516 s, sta 3.1 s, sample 297 s, library 0.7 s, signoff 311 s | CI run 6 |
-| ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC |
+| ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
 

@@ -1,6 +1,6 @@
 # Clock-to-Q figures of sky130_fd_sc_hd__dfxtp_1 laid out as Table I
 
-We lay out the CLK to Q figures of sky130_fd_sc_hd__dfxtp_1 at tt in the form of Table I of "A Comparison on Different Layout Topologies for Volatile Dynamic Flip-Flops' Feedback Branch" (section IV), one row per figure and one column per output load. The figures come from the clk_q delay deck run on the extracted layout.
+We lay out the CLK to Q figures of sky130_fd_sc_hd__dfxtp_1 at tt in the form of Table I of "A Comparison on Different Layout Topologies for Volatile Dynamic Flip-Flops' Feedback Branch" (section IV), one row per figure and one column per output load. The figures come from the clk_q delay deck run on the extracted layout, each device with the sa, sb and sd of the kit's CDL.
 
 | row | our figure |
 |---|---|
@@ -12,12 +12,12 @@ We lay out the CLK to Q figures of sky130_fd_sc_hd__dfxtp_1 at tt in the form of
 
 | load (fF) | 0.50 | 1.31 | 3.43 | 9.00 | 23.6 | 61.8 | 162 |
 |---|---|---|---|---|---|---|---|
-| Tccq-F | 158.12 | 160.75 | 166.37 | 177.17 | 212.85 | 219.36 | 231.34 |
-| Tccq-R | 159.24 | 160.09 | 162.39 | 166.89 | 175.68 | 188.02 | 206.37 |
-| Tpcq-F | 287.14 | 292.45 | 303.60 | 326.21 | 375.86 | 499.19 | 821.03 |
-| Tpcq-R | 272.21 | 279.47 | 296.65 | 338.96 | 447.70 | 729.87 | 1467.70 |
-| Tfall | 18.39 | 22.09 | 30.89 | 52.58 | 110.37 | 269.35 | 692.39 |
-| Trise | 25.98 | 33.49 | 54.06 | 111.13 | 263.90 | 664.26 | 1715.25 |
+| Tccq-F | 151.95 | 154.38 | 159.78 | 171.02 | 203.08 | 209.61 | 220.93 |
+| Tccq-R | 155.40 | 156.35 | 158.50 | 163.24 | 171.80 | 183.93 | 201.55 |
+| Tpcq-F | 275.28 | 280.49 | 291.65 | 314.78 | 366.83 | 497.80 | 840.06 |
+| Tpcq-R | 263.21 | 269.77 | 284.96 | 321.71 | 415.65 | 659.26 | 1296.33 |
+| Tfall | 17.78 | 21.61 | 30.85 | 53.93 | 115.95 | 285.68 | 735.18 |
+| Trise | 24.28 | 30.64 | 48.23 | 97.54 | 230.73 | 579.96 | 1497.03 |
 
 Values in picoseconds.
 
@@ -25,18 +25,18 @@ Values in picoseconds.
 
 | load (fF) | 0.50 | 1.31 | 3.43 | 9.00 | 23.6 | 61.8 | 162 |
 |---|---|---|---|---|---|---|---|
-| Tccq-F | 370.06 | 372.70 | 378.27 | 388.67 | 424.75 | 431.37 | 443.41 |
-| Tccq-R | 378.11 | 379.07 | 381.47 | 386.19 | 394.93 | 407.61 | 427.04 |
-| Tpcq-F | 499.25 | 504.56 | 515.70 | 538.32 | 587.99 | 711.32 | 1033.16 |
-| Tpcq-R | 494.17 | 501.42 | 518.61 | 560.95 | 669.69 | 951.85 | 1689.72 |
-| Tfall | 18.40 | 22.12 | 30.88 | 52.61 | 110.37 | 269.33 | 692.32 |
-| Trise | 26.16 | 33.59 | 54.19 | 111.11 | 263.73 | 664.31 | 1715.27 |
+| Tccq-F | 405.00 | 407.64 | 413.00 | 424.46 | 457.08 | 463.69 | 475.05 |
+| Tccq-R | 416.10 | 417.12 | 419.52 | 424.10 | 433.03 | 445.55 | 464.33 |
+| Tpcq-F | 529.49 | 534.74 | 545.91 | 569.03 | 621.06 | 752.05 | 1094.34 |
+| Tpcq-R | 527.30 | 533.94 | 549.15 | 585.82 | 679.77 | 923.40 | 1560.53 |
+| Tfall | 17.79 | 21.64 | 30.87 | 53.92 | 115.96 | 285.68 | 735.14 |
+| Trise | 24.56 | 30.89 | 48.35 | 97.56 | 230.72 | 579.91 | 1497.04 |
 
 Values in picoseconds.
 
 ## Reading the tables
 
-At 10 ps, the largest change of Tccq-F between neighbouring loads is +35.7 ps, from 9.00 fF to 23.6 fF, where Tpcq-F changes by +49.7 ps. The 0.1% band is 1.8 mV at 1.80 V, so a disturbance of a few millivolts on Q ahead of its transition is enough to set Tccq.
+At 10 ps, the largest change of Tccq-F between neighbouring loads is +32.1 ps, from 9.00 fF to 23.6 fF, where Tpcq-F changes by +52.1 ps. The 0.1% band is 1.8 mV at 1.80 V, so a disturbance of a few millivolts on Q ahead of its transition is enough to set Tccq.
 
 ## Method
 
@@ -44,4 +44,4 @@ The paper simulates its own 45 nm flip-flops in a commercial simulator with a 1 
 
 ## Run
 
-Made by `make table-i` on 2026-12-19 from build/char/tt/sky130_fd_sc_hd__dfxtp_1/clk_q/result.tcl.
+Made by `make table-i` on 2026-12-20 from build/char/tt/sky130_fd_sc_hd__dfxtp_1/clk_q/result.tcl.

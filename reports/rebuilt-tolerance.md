@@ -4,13 +4,14 @@ signoff's rebuilt check lets a committed Liberty figure differ from the rebuilt 
 
 ## Run
 
-On 2026-12-19 we copied the project at commit "Share the safe-interpreter loader, the log reader's line handling and the timing deck fields" into build/dr10, changed `reltol=1e-4` to `reltol=1.01e-4` in the deck options of lib/suture/spice/deck.tcl, and ran `make sample` and then `signoff run signoff/suture.toml --only rebuilt` in the copy.
+On 2026-12-20 we copied the project with the stress values of the kit's CDL on the extracted netlist (its tracked files and the new ones of that change) into build/dr10, changed `reltol=1e-4` to `reltol=1.01e-4` in the deck options of lib/suture/spice/deck.tcl, and ran `make sample` and then `signoff run signoff/suture.toml --only rebuilt` in the copy. The committed file it was judged against is liberty/tt/sky130_fd_sc_hd__dfxtp_1.lib of the same change.
 
 ## Result
 
 | figure | value |
 |---|---|
-| signoff rebuilt | PASS, 0 entries differ from liberty/tt/sky130_fd_sc_hd__dfxtp_1.lib |
-| largest difference of any table entry | 0.160 ps, rise_transition at 263.9 ps |
+| signoff rebuilt | PASS, no entry outside the bound against liberty/tt/sky130_fd_sc_hd__dfxtp_1.lib |
+| largest difference of any table entry | 0.30 ps, rise_transition at 230.7 ps |
+| largest difference of a pin capacitance | 0.09 aF, D rise_capacitance at 1.829 fF |
 
-The same check fails under the master transmission-gate fault, whose setup moves by 3.0 to 39.2 ps (reports/master-gate-fault.md and the faults check of signoff).
+The same check fails under the master transmission-gate fault, whose setup moves by 1.2 to 37.3 ps (reports/master-gate-fault.md and the faults check of signoff).
