@@ -148,7 +148,7 @@ test laststep-1 {a failed last step at the printed stop time reads as the same p
 test laststep-2 {within half a printed unit of the stop time is accepted, just past it fails} -body {
     list [lindex [step_case inside [abort_lines 81084.9 8.108e-08]] 0] \
         [step_case past [abort_lines 81085.1 8.108e-08]]
-} -result {0 {1 {LOG:101: timestep failure at 8.108e-08 s, before the stop time 8.10851e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}}
+} -result {0 {1 {LOG:101: timestep failure at 8.108e-08 s, not at the stop time 8.10851e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}}
 
 test laststep-3 {a failure after the stop time fails too, so a later stop in the log is no cover} -body {
     lindex [step_case later [abort_lines 81060 8.108e-08]] 0
@@ -179,7 +179,7 @@ test laststep-8 {a delay log takes the same rule} -body {
         [abort_lines 81080 8.100e-08] \
         "suture end" ""] \n]
     list [catch {::suture::spice::read_delay_log $path} message] [string map [list $path LOG] $message]
-} -result {1 {LOG:13: timestep failure at 8.1e-08 s, before the stop time 8.108e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.100e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}
+} -result {1 {LOG:13: timestep failure at 8.1e-08 s, not at the stop time 8.108e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.100e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}
 
 test laststep-9 {a log that ends on a failed last step fails} -body {
     set path [file join $work ends.log]

@@ -79,9 +79,6 @@ proc ::suture::spice::require_fields {path number fields names} {
 # checks that the data reach the stop time less one step.
 proc ::suture::spice::last_step {path number line stateVar} {
     upvar 1 $stateVar state
-    if {![info exists state]} {
-        set state [dict create stop {} aborted 0]
-    }
     if {[dict get $state aborted]} {
         if {$line eq ""} {
             return 1
@@ -109,18 +106,18 @@ proc ::suture::spice::last_step {path number line stateVar} {
     if {$stop eq {}} {
         error "$path:$number: timestep failure with no stop time printed before it: $line"
     }
-    # ngspice prints the time to four digits
+    # Half a unit of the last printed digit, with room for the float error of the product
     set digits [string length [string map {. {}} [lindex [split [string trimleft $at -+] eE] 0]]]
     set unit [expr {10.0 ** (floor(log10($at)) - $digits + 1)}]
     if {abs($at - $stop) > $unit / 2.0 * 1.000001} {
-        error "$path:$number: timestep failure at [format %.6g $at] s, before the stop time [format %.6g $stop] s: $line"
+        error "$path:$number: timestep failure at [format %.6g $at] s, not at the stop time [format %.6g $stop] s: $line"
     }
     dict set state aborted 1
     return 1
 }
 
 proc ::suture::spice::require_last_step {path state} {
-    if {[info exists state] && [dict exists $state aborted] && [dict get $state aborted]} {
+    if {[dict get $state aborted]} {
         error "$path: log ends after a failed last step, without ngspice's aborted line"
     }
 }
