@@ -26,6 +26,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores | under 60 minutes, aim 40 | 16 min 33 s: set-up 29 s, tcltest 67 s, roundtrip 24 s, Python 373 s, sta 1.7 s, sample 230 s, library 0.6 s, signoff 269 s | CI run 4 |
 | CI, 2 cores, with the edit round trips | under 60 minutes, aim 40 | 23 min 9 s: set-up 37 s, tcltest 81 s, roundtrip 29 s, edit 14 s, Python 572 s, sta 3.3 s, sample 338 s, library 0.7 s, signoff 314 s | CI run 5 |
 | CI, 2 cores, with the edit round trips | under 60 minutes, aim 40 | 21 min 53 s: set-up 36 s, tcltest 102 s, roundtrip 31 s, edit 15 s, Python 516 s, sta 3.1 s, sample 297 s, library 0.7 s, signoff 311 s | CI run 6 |
+| CI, 2 cores, with the CDL's stress values on the netlist | under 60 minutes, aim 40 | 16 min 15 s: set-up 26 s, tcltest 78 s, roundtrip 24 s, edit 11 s, Python 343 s, sta 2.1 s, sample 226 s, library 0.6 s, signoff 264 s, of which the faults take 256 s | CI run 7 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
@@ -38,6 +39,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 4 is the same command on a clean clone of commit "Round-trip comparisons: the pool takes only the tests that use it", started 2026-12-20 08:17 UTC. Every stage passed and signoff ended in SIGNOFF PASS. The set-up figure is the total less the stages that tests/run timed. The tcltest, sample and signoff stages took 37 to 81% longer in run 2, and sample and signoff took 330 s and 297 s in run 3, so these stage times vary from run to run on this machine by more than the code between the runs explains.
 - CI run 5 is the same command on a clean clone of commit "Liberty edits: subset_library, merge_library, scale_units, rename_cell and rename_library, each with a round trip of the kit's tt file; make library merges through merge_library", started 2026-12-20 10:18 UTC. Every stage passed and signoff ended in SIGNOFF PASS. The total is the time from the clone to the last line of the log. Other work ran on the machine's other cores during its Python stage, and the 21 comparisons took 560 s against 18 in about 360 s in run 4, more than the three added comparisons of the 13 MB tt file explain.
 - CI run 6 is the same command on a clean clone of commit "Edit round trips: one failure helper in the round-trip module, the case folder's README, CI run 5 in the budget", started 2026-12-20 10:47 UTC, with nothing else running on the machine. Every stage passed and signoff ended in SIGNOFF PASS. Its Python stage took 516 s, so the edit comparisons add about 2 to 3 minutes to it, not the 30 s that their CPU time alone suggests. We have not found why.
+- CI run 7 is the same command on a clean clone of commit "Last-step rule: one state made by its caller, and the message says a failure is not at the stop time, before or after it", started 2026-12-20 12:38 UTC, with nothing else running on the machine. Every stage passed and signoff ended in SIGNOFF PASS, with the master_gate_length fault caught by rebuilt on 6 entries. The total is the time from the clone to the last line of the log. Its Python stage took 343 s against 516 s in run 6 with the same tests, which again shows how much these stage times vary on this machine.
 - Two earlier sample runs, at a fixed 2 ps and then 5 ps step with the default trtol, took 884 to 907 s and then 511 to 521 s per constraint job on 8 cores. The first stopped at (1.5 ns, 1.5 ns), where ngspice aborted a transient at 2 ps.
 
 ## Consequences
