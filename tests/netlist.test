@@ -194,7 +194,7 @@ test extract-14 {the shell command keeps the view without stress off the deliver
     list [catch {::suture::commands::extract $root $cell -stress none} first] $first \
         [catch {::suture::commands::extract $root $cell -output} second] $second \
         [catch {::suture::commands::extract $root $cell -view none} third] $third
-} -result {1 {extract: the view without stress needs its own -output, not the delivered netlist's path} 1 {extract: options come in pairs, got "-output"} 1 {extract: unknown option -view}}
+} -result {1 {extract: the view without stress needs its own -output, not the delivered netlist's path} 1 {extract: -output needs a value} 1 {extract: unknown option "-view"; expected -stress, -output}}
 
 # CDL
 test cdl-1 {a cell whose CDL devices carry two sets of stress values stops the extraction} -body {

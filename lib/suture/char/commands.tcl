@@ -189,22 +189,18 @@ proc ::suture::commands::names {} {
 # comparison view without them.
 proc ::suture::commands::extract {root cellname args} {
     set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
-    set options [dict create -stress cdl -output [::suture::char::netlist_path $root $cellname]]
-    if {[llength $args] % 2} {
-        error "extract: options come in pairs, got \"$args\""
+    set delivered [::suture::char::netlist_path $root $cellname]
+    lassign [::suture::liberty::edit_options extract $args {stress output}] given rest
+    if {[llength $rest] > 0} {
+        error "extract: unexpected arguments \"$rest\""
     }
-    foreach {option value} $args {
-        if {$option ni {-stress -output}} {
-            error "extract: unknown option $option"
-        }
-        dict set options $option $value
-    }
-    if {[dict get $options -stress] ne "cdl"
-        && [file normalize [dict get $options -output]] eq [file normalize [::suture::char::netlist_path $root $cellname]]} {
+    set options [dict merge [dict create stress cdl output $delivered] $given]
+    if {[dict get $options stress] ne "cdl"
+        && [file normalize [dict get $options output]] eq [file normalize $delivered]} {
         error "extract: the view without stress needs its own -output, not the delivered netlist's path"
     }
-    return [::suture::spice::extract_cell $cellname [dict get $options -output] \
-        -kit [dict get $cell kit] -stress [dict get $options -stress]]
+    return [::suture::spice::extract_cell $cellname [dict get $options output] \
+        -kit [dict get $cell kit] -stress [dict get $options stress]]
 }
 
 proc ::suture::commands::jobs {root cellname} {

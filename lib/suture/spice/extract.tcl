@@ -11,17 +11,12 @@ proc ::suture::spice::kit_netlist {kit} {
 # EXTRACTION
 proc ::suture::spice::extract_cell {cell outfile args} {
     variable magic
-    set options [dict create -kit sky130_fd_sc_hd -stress cdl -cdl {}]
-    if {[llength $args] % 2} {
-        error "extract_cell: options come in pairs, got \"$args\""
+    lassign [::suture::liberty::edit_options extract_cell $args {kit stress cdl}] given rest
+    if {[llength $rest] > 0} {
+        error "extract_cell: unexpected arguments \"$rest\""
     }
-    foreach {option value} $args {
-        if {$option ni {-kit -stress -cdl}} {
-            error "extract_cell: unknown option $option"
-        }
-        dict set options $option $value
-    }
-    set kit [dict get $options -kit]
+    set options [dict merge [dict create kit sky130_fd_sc_hd stress cdl cdl {}] $given]
+    set kit [dict get $options kit]
     set outfile [file normalize $outfile]
     set layout [::suture::pdk_path libs.ref $kit mag $cell.mag]
     set rcfile [::suture::pdk_path libs.tech magic $::suture::pdk.magicrc]
@@ -39,9 +34,9 @@ proc ::suture::spice::extract_cell {cell outfile args} {
         error "$reference: kit netlist not found, so the port order of $cell cannot be checked"
     }
     # The stress values are read before Magic runs, so that a CDL fault stops the extraction early.
-    switch -- [dict get $options -stress] {
+    switch -- [dict get $options stress] {
         cdl {
-            set cdl [dict get $options -cdl]
+            set cdl [dict get $options cdl]
             if {$cdl eq {}} {
                 set cdl [::suture::spice::kit_cdl $kit]
             }
@@ -51,7 +46,7 @@ proc ::suture::spice::extract_cell {cell outfile args} {
             set stress {}
         }
         default {
-            error "extract_cell: -stress is cdl or none, not \"[dict get $options -stress]\""
+            error "extract_cell: -stress is cdl or none, not \"[dict get $options stress]\""
         }
     }
 
