@@ -40,6 +40,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 5 is the same command on a clean clone of commit "Liberty edits: subset_library, merge_library, scale_units, rename_cell and rename_library, each with a round trip of the kit's tt file; make library merges through merge_library", started 2026-12-20 10:18 UTC. Every stage passed and signoff ended in SIGNOFF PASS. The total is the time from the clone to the last line of the log. Other work ran on the machine's other cores during its Python stage, and the 21 comparisons took 560 s against 18 in about 360 s in run 4, more than the three added comparisons of the 13 MB tt file explain.
 - CI run 6 is the same command on a clean clone of commit "Edit round trips: one failure helper in the round-trip module, the case folder's README, CI run 5 in the budget", started 2026-12-20 10:47 UTC, with nothing else running on the machine. Every stage passed and signoff ended in SIGNOFF PASS. Its Python stage took 516 s, so the edit comparisons add about 2 to 3 minutes to it, not the 30 s that their CPU time alone suggests. We have not found why.
 - CI run 7 is the same command on a clean clone of commit "Last-step rule: one state made by its caller, and the message says a failure is not at the stop time, before or after it", started 2026-12-20 12:38 UTC, with nothing else running on the machine. Every stage passed and signoff ended in SIGNOFF PASS, with the master_gate_length fault caught by rebuilt on 6 entries. The total is the time from the clone to the last line of the log. Its Python stage took 343 s against 516 s in run 6 with the same tests, which again shows how much these stage times vary on this machine.
+- CI run 8 is the same command on a clean clone of commit "Extraction options through the package's one option reader, edit_options, instead of two loops of their own", started 2026-12-20 13:01 UTC. Every stage passed and signoff ended in SIGNOFF PASS, with both faults caught. It took about 16 minutes, with stage times within 15% of run 7's.
 - Two earlier sample runs, at a fixed 2 ps and then 5 ps step with the default trtol, took 884 to 907 s and then 511 to 521 s per constraint job on 8 cores. The first stopped at (1.5 ns, 1.5 ns), where ngspice aborted a transient at 2 ps.
 
 ## Consequences
