@@ -68,7 +68,7 @@ test bad-7 {a corner file that defines another corner fails} -body {
 
 test bad-8 {a corner file runs in a safe interpreter} -body {
     lassign [load_case unsafe] code message
-    list $code [string match "*corners/unsafe.tcl: invalid command name \"exec\"" $message]
+    list $code [string match "*corners/unsafe.tcl:1: invalid command name \"exec\"" $message]
 } -result {1 1}
 
 # The garbled header has to sit in a kit tree, so the test builds a small one under build/.

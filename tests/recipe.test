@@ -18,21 +18,25 @@ test recipe-2 {a job name maps back to its arc and data edge} -body {
 } -result {{hold_rising_D fall} {clk_q {}}}
 
 # BAD RECIPES
-test recipe-3 {a criterion that is not built is refused} -body {
+test recipe-3 {a criterion that is not built is refused, naming the file and the line} -body {
     ::suture::recipe::load [file join $cases held_criterion.tcl]
-} -returnCodes error -match glob -result {*held_criterion.tcl: arc setup_rising_D: criterion held is not built}
+} -returnCodes error -match glob -result {*held_criterion.tcl:5: arc setup_rising_D: criterion held is not built}
 
-test recipe-4 {an unknown option names the file} -body {
+test recipe-4 {an unknown option names the file and the line} -body {
     ::suture::recipe::load [file join $cases unknown_option.tcl]
-} -returnCodes error -match glob -result {*unknown_option.tcl: pin A: unknown option -slope}
+} -returnCodes error -match glob -result {*unknown_option.tcl:2: pin A: unknown option -slope}
 
 test recipe-5 {a recipe without define_cell fails} -body {
     ::suture::recipe::load [file join $cases no_cell.tcl]
-} -returnCodes error -match glob -result {*no_cell.tcl: *}
+} -returnCodes error -match glob -result {*no_cell.tcl:1: define_pin before define_cell}
 
 test recipe-6 {a missing recipe fails naming the file} -body {
     ::suture::recipe::load [file join $cases sky130_fd_sc_hd__nocell.tcl]
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__nocell.tcl: cell recipe not found}
+
+test recipe-8 {an unclosed brace names the file and the line where it opens, once} -body {
+    ::suture::recipe::load [file join $cases unclosed_brace.tcl]
+} -returnCodes error -match glob -result {*unclosed_brace.tcl:5: missing close-brace}
 
 test recipe-7 {a job that no arc has fails} -body {
     set cell [::suture::recipe::load [::suture::recipe::path $root sky130_fd_sc_hd__dfxtp_1]]

@@ -68,18 +68,32 @@ proc ::suture::write_dict_file {path data} {
 
 # RECIPE FILES
 # Cell recipes and corners are Tcl files run in a safe interpreter that sees only the given
-# commands, each an alias of a command of ours.
+# commands, each an alias of a command of ours. The text runs under eval inside that interpreter,
+# because only there does the error trace carry the line of the failing command.
 proc ::suture::source_recipe {path aliases} {
+    set text [read_text $path recipe]
     set interpreter [interp create -safe]
     try {
         dict for {name target} $aliases {
             interp alias $interpreter $name {} $target
         }
         interp alias $interpreter si {} ::suture::si_value
-        if {[catch {$interpreter eval [read_text $path recipe]} message]} {
-            error "$path: $message"
+        if {[$interpreter eval [list ::catch [list ::eval $text] ::message ::options]]} {
+            set message [$interpreter eval {set ::message}]
+            set trace [dict get [$interpreter eval {set ::options}] -errorinfo]
+            error "$path[recipe_line $trace]: $message"
         }
     } finally {
         interp delete $interpreter
     }
+}
+
+# The outermost eval frame of the trace holds the line of the top-level command, which is also
+# where an unclosed brace or quote begins.
+proc ::suture::recipe_line {trace} {
+    set lines [regexp -all -inline {\("eval" body line (\d+)\)} $trace]
+    if {[llength $lines] == 0} {
+        return ""
+    }
+    return :[lindex $lines end]
 }
