@@ -6,33 +6,79 @@ SAMPLE ?= $(KIT)__dfxtp_1
 # one single-threaded ngspice anyway, so the job count takes the cores we may use.
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 SUTURE := bin/suture
-LIBRARY := $(shell $(SUTURE) library_name $(CORNER))
 
 MAKEFLAGS += -j$(JOBS)
 
-# KIT AND TOOLS
-# Make stops here, before any rule, when the kit or a tool that the goals need is missing.
+# KIT, CORNER AND TOOLS
+# Make stops here, before its first rule, when a goal needs the kit, the corner or a tool that
+# is missing. Every goal but clean and pending needs the kit and the corner.
+GOALS := $(or $(MAKECMDGOALS),all)
+KIT_FREE_GOALS := clean pending
 KIT_LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lib
 KIT_TT_LIBERTY := $(KIT_LIBERTY_DIR)/$(KIT)__tt_025C_1v80.lib
-ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+CHAR_TOOLS := ngspice magic
+CHECK_TOOLS := $(CHAR_TOOLS) sta yosys signoff
+tools.all := $(CHAR_TOOLS)
+tools.lib := $(CHAR_TOOLS)
+tools.sample := $(CHAR_TOOLS)
+tools.netlist := magic
+tools.compare := $(CHAR_TOOLS)
+tools.table-i := $(CHAR_TOOLS)
+tools.fault-study := $(CHAR_TOOLS) patch git
+tools.bench := $(CHAR_TOOLS)
+tools.signoff := $(CHECK_TOOLS)
+tools.test := $(CHECK_TOOLS) patch
+tools.synth := yosys
+tools.sta-compare := sta yosys
+tools.bench-read := sta
+
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(GOALS)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 ifeq ($(wildcard $(KIT_TT_LIBERTY)),)
-$(error the kit's Liberty is not under PDK_ROOT ("$(PDK_ROOT)"); PDK_ROOT must name the folder that holds sky130A)
+$(error $(KIT_TT_LIBERTY) not found; PDK_ROOT must name the folder that holds sky130A)
+endif
+ifeq ($(wildcard corners/$(CORNER).tcl),)
+$(error corner $(CORNER): corners/$(CORNER).tcl not found; the corners are: $(basename $(notdir $(wildcard corners/*.tcl))))
 endif
 endif
-needs_tool = $(if $(filter $(1),$(MAKECMDGOALS)),$(if $(shell command -v $(2)),,$(error $(2) is not on PATH, and make $(1) needs it)))
-$(call needs_tool,synth,yosys)
-$(call needs_tool,sta-compare,sta)
-$(call needs_tool,sta-compare,yosys)
-$(call needs_tool,bench-read,sta)
+$(foreach goal,$(GOALS),$(foreach tool,tclsh $(tools.$(goal)),$(if $(shell command -v $(tool)),,$(error make $(goal) needs $(tool), which is not on PATH))))
+
+# A query of the package at parse time; its failure stops make with the package's own message.
+suture_query = $(strip $(eval suture_output := $(shell $(SUTURE) $(1) 2>&1))$(if $(filter 0,$(.SHELLSTATUS)),$(suture_output),$(error $(suture_output))))
+
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(GOALS)),)
+LIBRARY := $(call suture_query,library_name $(CORNER))
+JOB_PLAN := $(call suture_query,jobs $(sort $(CELLS) $(SAMPLE)))
+endif
 
 LIB_CORE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl lib/suture/char/recipe.tcl lib/suture/char/corner.tcl)
 SIM_CODE := $(wildcard lib/suture/spice/*.tcl lib/suture/char/search.tcl lib/suture/char/commands.tcl decks/*.sp) corners/$(CORNER).tcl
 ASSEMBLY_CODE := lib/suture/char/assemble.tcl $(wildcard lib/suture/liberty/*.tcl)
 
-jobs_of = $(shell $(SUTURE) jobs $(1))
-results_of = $(foreach job,$(call jobs_of,$(1)),build/char/$(CORNER)/$(1)/$(job)/result.tcl)
+# Result files of the given cells, longest job first.
+results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char/$(CORNER)/$(job)/result.tcl)
+cell_libs = $(foreach cell,$(1),build/lib/$(CORNER)/cells/$(cell).lib)
 
-.PHONY: all lib sample assemble netlist library test tcltest signoff pending clean fault-study
+# PROGRESS
+# Runs target $(1) in a sub-make after a dry run has counted its deck jobs, so that each job can
+# print "job N of M" from the count in its progress folder.
+define counted
+@folder=build/progress/$(1); rm -rf $$folder; mkdir -p $$folder; \
+$(MAKE) -n --no-print-directory $(1) > $$folder/plan || exit 1; \
+total=$$(grep -cE ' (char|compare)_job ' $$folder/plan); echo $$total > $$folder/total; \
+echo "make $(1): $$total characterisation jobs, $(JOBS) at a time"; \
+start=$$(date +%s); \
+$(MAKE) --no-print-directory $(1) PROGRESS=$$folder || exit 1; \
+echo "make $(1): $$total jobs done in $$(( $$(date +%s) - start )) s"
+endef
+
+ifneq ($(PROGRESS),)
+export SUTURE_PROGRESS := $(PROGRESS)
+endif
+
+.PHONY: all lib lib-cells sample sample-cells assemble netlist library test tcltest signoff pending clean fault-study
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -58,14 +104,21 @@ endef
 $(foreach cell,$(sort $(CELLS) $(SAMPLE)),$(eval $(call cell_rules,$(cell))))
 
 # The full characterisation; its per-cell output is committed under liberty/.
-lib: $(foreach cell,$(CELLS),build/lib/$(CORNER)/cells/$(cell).lib)
+lib:
+	$(call counted,lib-cells)
 	mkdir -p liberty/$(CORNER)
-	cp $^ liberty/$(CORNER)/
-	$(MAKE) library
+	cp $(call cell_libs,$(CELLS)) liberty/$(CORNER)/
+	$(MAKE) --no-print-directory library
+
+# The job results come first, in the plan's order, so that make starts the longest jobs first.
+lib-cells: $(call results_of,$(CELLS)) $(call cell_libs,$(CELLS))
 
 # The CI sample, characterised afresh for signoff's rebuilt check.
-sample: $(foreach cell,$(SAMPLE),build/lib/$(CORNER)/cells/$(cell).lib)
+sample:
+	$(call counted,sample-cells)
 	@echo "sample: $(SAMPLE)"
+
+sample-cells: $(call results_of,$(SAMPLE)) $(call cell_libs,$(SAMPLE))
 
 # Liberty again from the results already in build/, with no simulation.
 assemble:
@@ -106,11 +159,11 @@ compare_netlist = $(if $(filter extracted,$(1)),build/netlist/$(COMPARE_CELL).sp
 compare_result = $(COMPARE_ROOT)/$(1)/clk_q/result.tcl
 COMPARE_EXTRACTED := build/char/$(CORNER)/$(COMPARE_CELL)/clk_q/result.tcl
 
-.PHONY: compare compare-report table-i
+.PHONY: compare compare-report table-i fault-study-results
 
 compare:
 	rm -rf $(COMPARE_ROOT)
-	$(MAKE) compare-report
+	$(call counted,compare-report)
 
 compare-report: $(foreach view,$(COMPARE_VIEWS),$(call compare_result,$(view)))
 	$(SUTURE) compare_report $(COMPARE_CELL) $(CORNER) reports/netlist-comparison.md \
@@ -132,8 +185,13 @@ table-i: | $(COMPARE_EXTRACTED)
 	$(SUTURE) table_i_report $(COMPARE_CELL) $(CORNER) $(COMPARE_EXTRACTED) reports/clock-to-q-table-i.md
 
 # STUDIES
-fault-study: build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_rise/result.tcl build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_fall/result.tcl
+FAULT_STUDY_RESULTS := $(foreach edge,rise fall,build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_$(edge)/result.tcl)
+
+fault-study:
+	$(call counted,fault-study-results)
 	tclsh tests/faults/master_gate_study.tcl
+
+fault-study-results: $(FAULT_STUDY_RESULTS)
 
 # BENCHMARK
 # Not a test: peak memory of a 100-transient deck and the time of one transient at the largest

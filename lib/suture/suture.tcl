@@ -17,6 +17,7 @@ foreach part {
     spice/deck.tcl
     spice/run.tcl
     spice/logread.tcl
+    char/progress.tcl
     char/search.tcl
     char/recipe.tcl
     char/corner.tcl
@@ -24,6 +25,7 @@ foreach part {
     char/commands.tcl
     report/compare.tcl
     report/sta.tcl
+    shell.tcl
 } {
     source [file join [file dirname [info script]] $part]
 }

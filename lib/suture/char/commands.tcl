@@ -68,26 +68,36 @@ proc ::suture::char::char_job {root cellname job cornername args} {
     set resultfile [file join $folder result.tcl]
     file delete -force $resultfile
     set base [dict create cell $cellname arc $arcname job $job corner $cornername kind [dict get $arc kind]]
-    switch -- [dict get $arc kind] {
-        delay {
-            set grid [dict merge [delay_grid $cell $arc] $args]
-            set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
-            set log [::suture::spice::run_deck $folder $text]
-            set result [dict merge $base [delay_result $log $arc $grid]]
+    set lines ::suture::progress::deck_line
+    ::suture::progress::begin "$cellname $job"
+    try {
+        switch -- [dict get $arc kind] {
+            delay {
+                set grid [dict merge [delay_grid $cell $arc] $args]
+                set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
+                ::suture::progress::expect [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
+                set log [::suture::spice::run_deck $folder $text $lines]
+                set result [dict merge $base [delay_result $log $arc $grid]]
+            }
+            constraint {
+                set grid [dict merge [constraint_grid] $args]
+                set text [::suture::spice::constraint_deck $root $cell $arc $edge $corner $netlist {*}$grid]
+                ::suture::progress::expect [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
+                set log [::suture::spice::run_deck $folder $text $lines]
+                set result [dict merge $base [constraint_result $log $arc $edge $grid]]
+            }
+            capacitance {
+                set text [::suture::spice::capacitance_deck $root $cell $arc $corner $netlist {*}$args]
+                set log [::suture::spice::run_deck $folder $text $lines]
+                set result [dict merge $base [capacitance_result $log $arc]]
+            }
         }
-        constraint {
-            set grid [dict merge [constraint_grid] $args]
-            set text [::suture::spice::constraint_deck $root $cell $arc $edge $corner $netlist {*}$grid]
-            set log [::suture::spice::run_deck $folder $text]
-            set result [dict merge $base [constraint_result $log $arc $edge $grid]]
-        }
-        capacitance {
-            set text [::suture::spice::capacitance_deck $root $cell $arc $corner $netlist {*}$args]
-            set log [::suture::spice::run_deck $folder $text]
-            set result [dict merge $base [capacitance_result $log $arc]]
-        }
+        ::suture::write_dict_file $resultfile $result
+    } on error {message options} {
+        ::suture::progress::finish failed
+        return -options $options $message
     }
-    ::suture::write_dict_file $resultfile $result
+    ::suture::progress::finish ok
     return $resultfile
 }
 
@@ -203,8 +213,15 @@ proc ::suture::commands::extract {root cellname args} {
         -kit [dict get $cell kit] -stress [dict get $options stress]]
 }
 
-proc ::suture::commands::jobs {root cellname} {
-    return [::suture::recipe::jobs [::suture::recipe::load [::suture::recipe::path $root $cellname]]]
+proc ::suture::commands::jobs {root args} {
+    if {[llength $args] == 0} {
+        error "jobs: no cell given"
+    }
+    set cells {}
+    foreach cellname $args {
+        lappend cells [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    }
+    return [::suture::recipe::ordered_jobs $cells]
 }
 
 proc ::suture::commands::char_job {root cellname job corner} {

@@ -1,5 +1,8 @@
 namespace eval ::suture::recipe {
     variable cell {}
+    # Wall seconds of one job of each kind in sample run C; they only order the jobs of a make
+    # run, so that the longest start first.
+    variable job_seconds {constraint 160 delay 70 capacitance 12}
 }
 
 # RECIPE COMMANDS
@@ -130,6 +133,24 @@ proc ::suture::recipe::jobs {cell} {
         }
     }
     return $jobs
+}
+
+# Jobs of several cells as CELL/JOB, longest first; jobs of one kind keep the cell and recipe order.
+proc ::suture::recipe::ordered_jobs {cells} {
+    variable job_seconds
+    set entries {}
+    foreach cell $cells {
+        foreach job [jobs $cell] {
+            set kind [dict get $cell arcs [lindex [job_arc $cell $job] 0] kind]
+            lappend entries [list [dict get $job_seconds $kind] [dict get $cell name]/$job]
+        }
+    }
+    # lsort is a merge sort, so equal costs keep their order
+    set ordered {}
+    foreach entry [lsort -integer -decreasing -index 0 $entries] {
+        lappend ordered [lindex $entry 1]
+    }
+    return $ordered
 }
 
 proc ::suture::recipe::job_arc {cell job} {

@@ -4,8 +4,9 @@ namespace eval ::suture::spice {
 
 # RUN FOLDER
 # One deck, one folder, one ngspice thread. The log is kept whatever the outcome, so a
-# failed job can be read afterwards.
-proc ::suture::spice::run_deck {folder text} {
+# failed job can be read afterwards. ngspice flushes each line, so reading it through a pipe
+# lets the caller's command see every line as it comes; the bytes go to the log unchanged.
+proc ::suture::spice::run_deck {folder text {on_line {}}} {
     variable ngspice
     if {[auto_execok $ngspice] eq ""} {
         error "ngspice not found on PATH"
@@ -18,13 +19,28 @@ proc ::suture::spice::run_deck {folder text} {
     }
     set log [file join $folder deck.log]
     file delete -force $log
+    set output [open $log w]
+    fconfigure $output -translation binary
+    set pipe [open |[list sh -c {cd "$1" && exec "$2" -b deck.sp 2>&1} sh $folder $ngspice] r]
+    fconfigure $pipe -translation binary
     set status [catch {
-        exec -ignorestderr sh -c {cd "$1" && exec "$2" -b deck.sp >deck.log 2>&1} sh $folder $ngspice
-    } message options]
-    if {![file exists $log]} {
-        error "$folder: ngspice left no log ($message)"
-    }
+        while {[gets $pipe line] >= 0} {
+            if {[eof $pipe]} {
+                puts -nonewline $output $line
+            } else {
+                puts $output $line
+            }
+            if {$on_line ne {}} {
+                {*}$on_line [string trimright $line \r]
+            }
+        }
+    } message]
+    set exit_status [catch {close $pipe} exit_message]
+    close $output
     if {$status} {
+        error "$log: reading ngspice's output failed: $message"
+    }
+    if {$exit_status} {
         set reason [last_error $log]
         error "$log: ngspice failed: $reason"
     }
