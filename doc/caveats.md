@@ -1,0 +1,43 @@
+# Caveats
+
+## Open items
+
+signoff/pending is the one list of the rows, cells, arcs, corners and faults of the specification that are not built yet, and of the figures that are not met. CI prints it. signoff reads only the rows whose name is that of its configuration, `suture`, and refuses those rows unless they name one of its checks. Our own rows are therefore keyed `suture-lib:AREA:ITEM`.
+
+A test whose figure stands on the list as a miss carries the tcltest constraint `listedMiss`. The tcltest stage counts such a test as skipped, and its row on the list says why. `tclsh tests/all.tcl -constraints listedMiss` runs it. At present the one such test is tests/stress.test stress-3, listed as `suture-lib:stress:nfet_current`.
+
+No accuracy gate may stand on the list. The pending stage of tests/run fails on any of these rows:
+
+- a row whose check is `arcs` or `reference`,
+- a `goals` row of a `kit_median` figure,
+- a `sweep` or `timed_paths` row whose item is anything but `unbuilt`.
+
+The stage first tries the rule on fixed rows of its own, so that a broken rule fails the stage and never passes it.
+
+## Kit Liberty files
+
+The specification counts 19 Liberty files shipped for sky130_fd_sc_hd (17 NLDM, 2 ccsnoise). The installed kit ships 18 (16 NLDM, 2 ccsnoise). All 18 go through the round trip, and a 19th is not here to read. signoff/pending lists this as `suture-lib:round_trip:nineteenth_file`.
+
+## Reader speed
+
+Our reader misses the goal of reading a file in at most 2 times OpenSTA's read_liberty time. `make bench-read` of 2026-12-20 07:50 UTC ("Liberty reading benchmark", reports/liberty-read-benchmark.md) measured these whole-process figures:
+
+| file | ours | OpenSTA | ratio to OpenSTA | ratio to liberty-parser |
+|---|---|---|---|---|
+| tt, 13 MB | 1.44 s | 0.54 s | 2.67 | 0.13 |
+| ss ccsnoise | 8.58 s | 2.03 s | 4.23 | 0.17 |
+
+The goal of a fifth of liberty-parser's time is met on both files, and so is the bound of 4 s on the tt file. signoff/pending lists the miss as `suture-lib:reader:speed_goal`.
+
+## OpenSTA and voltage_map
+
+OpenSTA reads `voltage_map` as volts whatever `voltage_unit` says. With the library scaled to mV, its switching power comes out a million times too large. The scaled copy of `make sta-compare` therefore keeps the kit's voltage unit, and the voltage rescale is checked only by the edit round trip and by tests/units.test.
+
+## Other limits
+
+- ngspice can fail the last step of a transient at its stop time. The log reader accepts this failure only at the printed stop time and only with ngspice's "aborted" line after it ("Design", section Data flow).
+- A cell whose CDL devices carry more than one set of `sa`, `sb` and `sd` stops the extraction, because a per-device match is not built ("Design", section Why extracted layouts).
+- The plain SPICE netlist of the kit is kept only as a comparison view and is never delivered.
+- signoff reports the constraint tables against the kit's but does not judge them. Their median error is given in "Design", section Why extracted layouts.
+- OpenSTA keeps table values as 32-bit floats, so the scaled report of `make sta-compare` is compared number by number within one unit in the last printed place, not byte for byte ("Commands", section Round trips and the STA comparison).
+- The round-trip and edit copies under build/ are test artefacts and are never delivered.

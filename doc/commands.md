@@ -1,0 +1,165 @@
+# Commands
+
+Every step of suture-lib is a make rule, and every rule calls the shell bin/suture or one of the tools. Make is run from the repository root. The shell also gives the Liberty edits on files, and it runs Tcl scripts that use the Liberty commands of the package.
+
+## Make targets
+
+| command | result |
+|---|---|
+| `make lib` | characterises every cell of `CELLS` at `CORNER`, copies the cell files to liberty/tt/ and merges the library, after which liberty/tt/ is committed |
+| `make test` | runs tests/run, the test command of the project |
+| `make sample` | characterises the CI sample afresh into build/lib/tt/cells/ |
+| `make library` | merges the committed liberty/tt/*.lib into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib |
+| `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
+| `make pending` | prints signoff/pending |
+| `make` | `make sample library` |
+| `make assemble` | writes the cell Liberty again from the results already in build/, with no simulation, copies it to liberty/tt/ and merges the library |
+| `make netlist` | extracts every cell of `CELLS` into build/netlist/ |
+| `make tcltest` | runs the tcltest suites alone (`tclsh tests/all.tcl`) |
+| `make roundtrip` | reads and writes every kit Liberty file of sky130_fd_sc_hd into build/roundtrip/ |
+| `make edit-roundtrip` | subset and merge, rename and scale_units of the kit's tt file, each undone, into build/edit/ |
+| `make synth` | maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys |
+| `make sta-compare` | `make synth`, then the OpenSTA report with the kit's tt file, its round-trip copy, its scaled copy and its renamed copy, compared with `cmp` |
+| `make bench-read` | times our reader, OpenSTA's read_liberty and liberty-parser, and writes reports/liberty-read-benchmark.md |
+| `make clean` | removes build/, the venv included |
+
+The targets that write reports are listed under Reports below.
+
+| variable | default | meaning |
+|---|---|---|
+| `CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make lib` |
+| `SAMPLE` | sky130_fd_sc_hd__dfxtp_1 | the CI sample of `make sample` |
+| `CORNER` | tt | the corner, read from corners/CORNER.tcl |
+| `JOBS` | the count that `nproc` reports | jobs run at a time |
+
+signoff sets `OMP_NUM_THREADS` to 1 for the tools it starts, and `nproc` follows it. The default of `JOBS` is therefore taken with that variable removed, and each deck is a single-threaded ngspice anyway.
+
+## Checks before the first rule
+
+Make stops before its first rule, with one line, in three cases:
+
+- `PDK_ROOT` is unset or does not name the folder that holds sky130A,
+- the corner file corners/CORNER.tcl is missing,
+- a tool that the goal needs is not on PATH.
+
+The kit is checked for every goal except `clean` and `pending`. The tools are checked per goal:
+
+| goal | tools |
+|---|---|
+| `lib`, `sample` | tclsh, ngspice, magic |
+| `test`, `signoff` | tclsh, ngspice, magic, sta, yosys, signoff |
+| `synth` | yosys |
+| `sta-compare` | sta, yosys |
+| `bench-read` | sta |
+
+Because of these checks, make never copies into liberty/ and never merges a library under an empty name.
+
+## Progress of characterisation
+
+`make lib` and `make sample` first count the characterisation jobs that are out of date with a dry run of make. The job lines below are the same for both, and the first and last lines name `lib-cells` for `make lib` and `sample-cells` for `make sample`.
+
+| line | printed |
+|---|---|
+| `make sample-cells: 6 characterisation jobs, 8 at a time` | once, before the first job |
+| `sky130_fd_sc_hd__dfxtp_1 hold_rising_D_rise: job 1 of 6 started` | as a job starts, with the cell, the job and its count |
+| `sky130_fd_sc_hd__dfxtp_1 hold_rising_D_rise: point 6 of 9 done (1 2), 45 s` | by a constraint job, as each grid point finishes |
+| `sky130_fd_sc_hd__dfxtp_1 clk_q: row 2 of 7 done, 11 s` | by a delay job, as each row of its grid finishes |
+| `sky130_fd_sc_hd__dfxtp_1 hold_rising_D_rise: job 1 of 6 done in 80 s` | as a job ends, with its wall time, or `failed after S s` when it fails |
+| `make sample-cells: 6 jobs done in 86 s` | once, at the end |
+
+The lines above are from a `make sample` of 2026-12-20 on 8 cores, with nothing else running. The longest jobs start first, across all cells: the constraint tables, then the delay tables, then the pin capacitance.
+
+## Tests
+
+tests/run runs nine stages in order, each with a banner and its wall time:
+
+| stage | command |
+|---|---|
+| tcltest | `tclsh tests/all.tcl` |
+| roundtrip | `make roundtrip` |
+| edit | `make edit-roundtrip` |
+| python | pytest on tests/python, from build/venv |
+| sta | `make sta-compare` |
+| sample | `make sample` |
+| library | `make library` |
+| signoff | `signoff run signoff/suture.toml`, the whole run |
+| pending | prints signoff/pending and applies the pending-stage rule |
+
+- The run ends with a line `N passed, N failed` and exits non-zero on any failure.
+- The signoff stage passes on a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`.
+- tests/all.tcl fails when a test fails, when a test file fails to load, and when a test file ends without reporting its test counts.
+- pytest exits with 5 when it collects no test, and that fails the Python stage too.
+- The pending-stage rule and the `listedMiss` constraint are described in "Caveats", section Open items.
+
+## The shell
+
+bin/suture runs a Tcl script (`bin/suture SCRIPT.tcl`), in which the Liberty commands below are available, or one command (`bin/suture COMMAND ARGS`). `bin/suture help` lists the commands with a one-line summary each, and `bin/suture help COMMAND` gives the usage of one. A wrong argument count prints the command's usage and exits with 2. Any other error is printed after `suture:` and exits with 1.
+
+The file commands give the Liberty edits on files. Each reads its input, edits it with the core's commands and writes one file.
+
+| command | result |
+|---|---|
+| `subset_library IN OUT CELL...` | OUT holds the whole header of IN and only the listed cells |
+| `split_library IN FOLDER` | one file a cell in FOLDER, each through subset_library, with cells.list |
+| `merge_library OUT IN...` | OUT holds the cells of every input |
+| `scale_units IN OUT OPTIONS` | OUT holds IN in the units that the options of scale_units give |
+| `rename IN OUT OPTIONS` | OUT holds IN renamed by `-cell OLD NEW`, `-prefix OLD NEW` and `-library NAME`, in any number and order |
+
+Recipe and corner files that fail to load give the file and the line in the message (`cells/CELL.tcl:12: ...`).
+
+## Liberty commands
+
+The commands live in ::suture::liberty and are available in scripts run by `bin/suture SCRIPT.tcl`.
+
+| command | result |
+|---|---|
+| `read_library FILE ?-name NAME?` | loads a library under its own name or NAME, and returns the name |
+| `write_library NAME FILE` | writes it through a temporary file |
+| `get_cells NAME ?PATTERN?`, `get_pins CELL ?PATTERN? ?-direction DIR?`, `get_pg_pins CELL` | objects, internal pins included |
+| `get_timing_arcs PIN ?-type T? ?-related_pin P? ?-sense S? ?-when W?` | timing groups, where a group without `timing_type` is combinational |
+| `get_groups OBJECT TYPE ?PATTERN?` | child groups of any type (`ff`, `latch`, `statetable`, `leakage_power`, `operating_conditions`, `lu_table_template`, tables) |
+| `get_attribute OBJECT NAME`, `set_attribute OBJECT NAME VALUE` | a value without its quotes, and an edit that keeps the old value's quoting and refuses a function string that does not parse |
+| `get_object_name`, `get_object_type`, `get_arguments`, `get_function` | names, group type, group arguments, parsed function |
+
+### Edits
+
+| command | result |
+|---|---|
+| `subset_library NAME -cells LIST ?-name NEW?` | a new library with the whole header and only the listed cells, in library order |
+| `merge_library ?-name NEW? NAME...` | a new library with the cells of every input, in which each cell may appear once |
+| `scale_units NAME ?-time U? ?-capacitance U? ?-voltage U? ?-current U? ?-resistance U? ?-power U?` | the library with every unit-bearing value in the new units |
+| `rename_cell NAME OLD NEW`, `rename_cell NAME -prefix OLD NEW` | one cell, or every cell whose name begins with OLD, renamed along with every reference to it |
+| `rename_library NAME NEW` | the library group and its entry among the loaded libraries renamed |
+
+- A new library is loaded under `-name`, or under the input's name with `_subset` or `_merged` added. An unknown cell, a name that is taken and a library that is not loaded are errors.
+- merge_library keeps the first input's header and order. Every header attribute must be in every input with the same value, numbers compared as numbers, and an error names the attribute and both inputs. A header group that is in several inputs (a template, `operating_conditions`) must be the same in each. One that only some inputs carry is placed after the last group of its type.
+- scale_units takes the units that Liberty allows for each unit attribute, and a `capacitive_load_unit` whose ratio to the old one is a power of ten. A unit that the library does not carry is an error. Every factor is a power of ten, so each number is moved by its decimal point exactly, and ns to ps and back gives the same numbers.
+- Which attribute, table type and template variable carries which unit is one table at the top of liberty/units.tcl. Internal power is in capacitance times voltage squared, as OpenSTA reads it. A number that the table does not cover stops the command with the group path, so that nothing is left unscaled without notice.
+- rename_cell renames the `cell` group, `scaled_cell` groups and `single_bit_degenerate`. `cell_footprint` names a footprint class and not a cell, so it stays.
+- `make library` joins the committed cell files with merge_library. The merged header must then match the corner's header attribute by attribute and hold each group that the corner writes.
+
+## Round trips and the STA comparison
+
+`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser, which must find the same groups in the same order, the same attribute names and equal values, numbers compared as numbers. liberty-parser keeps a group's attributes apart from its child groups. The same test therefore also reads both files as plain tokens, with neither reader, and must find every token in the same order.
+
+`make edit-roundtrip` undoes each edit of the kit's tt file into build/edit/. The file is split into its 428 cells (as `make bench-read` of 2026-12-20 07:50 UTC counted them) and merged back, renamed to the made-up prefix `nokit__` and back, and scaled to ps, ff, mV, uA, ohm and pW and back. tests/python/test_roundtrip.py compares each result with the kit file through liberty-parser, and the merged and the renamed file must also be byte for byte our writer's round-trip copy.
+
+`make sta-compare` maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys and runs sta/report.tcl (report_checks, max and min, six digits) with the original and with the copy. The two reports must be byte for byte the same. The same report is made with the library scaled to ps, ff, uA, ohm and pW, and with the renamed library on a netlist and constraints renamed the same way, whose report is renamed back.
+
+- The renamed report must be byte for byte the original's.
+- OpenSTA keeps table values as 32-bit floats, so a value read in ps can round one unit apart in the sixth decimal from the same value read in ns. The scaled report must therefore have the same words, with every number within one unit in its last printed place (`bin/suture compare_sta`).
+- The script sets the command units to the kit's, so the scaled library is reported in ns. It ends with report_power, which takes internal power and leakage from the library's energy and power units.
+- The scaled copy keeps the kit's voltage unit, for the reason given in "Caveats", section OpenSTA and voltage_map.
+
+## Reports
+
+| report | what it shows | made by |
+|---|---|---|
+| reports/netlist-comparison.md | CLK to Q of the plain netlist and of the extraction without and with stress against the kit's tt tables | `make compare` |
+| reports/clock-to-q-table-i.md | Tccq, Tpcq and output slews per load, laid out as Table I of the method's paper | `make table-i` |
+| reports/master-gate-fault.md | the setup shift under the planted master transmission-gate fault | `make fault-study` |
+| reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
+| reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
+| reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
+
+Each report names the run that made it.
