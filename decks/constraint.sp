@@ -41,6 +41,13 @@ let limit = @PUSHOUT@
 let resolution = @RESOLUTION@
 let max_iterations = @MAX_ITERATIONS@
 let max_widenings = @MAX_WIDENINGS@
+let seed_width = @SEED_WIDTH@
+let max_doublings = @MAX_DOUBLINGS@
+* Given seeds, row by row, with no_seed where a point has none; mids keeps the midpoint of
+* every point's final bracket for the neighbour seeds of the points after it.
+let no_seed = @NO_SEED@
+@SEED_VECTOR@
+let mids = seeds*0
 let settle_band = @SETTLE_BAND@
 let settle_margin = @SETTLE_MARGIN@
 let settle_guess = @SETTLE_GUESS@
@@ -64,6 +71,11 @@ let half_point = 0
 let trial = 0
 let low = 0
 let high = 0
+let seed = 0
+let has_seed = 0
+let seeded = 0
+let doublings = 0
+let fallback = 0
 let i = 0
 while i < index_1_count
   let slew_related = index_1[i]
@@ -146,14 +158,72 @@ while i < index_1_count
     let slew_constrained_ps = slew_constrained*1e12
     let half_ps = half_point*1e12
     let settle_ps = settle*1e12
-    echo "suture point $&i $&j slew_related_ps $&slew_related_ps slew_constrained_ps $&slew_constrained_ps half_ps $&half_ps settle_ps $&settle_ps"
+
+    * SEED
+    * A given seed comes first. Otherwise the row neighbour's midpoint, shifted by the slope
+    * over index_2 where two row neighbours are known; the first point of a row takes the
+    * column neighbours over index_1 the same way, and point 0 0 has no seed.
+    let k = i*index_2_count + j
+    let seed = seeds[k]
+    let has_seed = 0
+    if abs(seed) < no_seed/2
+      let has_seed = 1
+    else
+      if j >= 1
+        let k_1 = k - 1
+        let seed = mids[k_1]
+        let has_seed = 1
+        if j >= 2
+          let k_2 = k - 2
+          let j_1 = j - 1
+          let j_2 = j - 2
+          let seed = mids[k_1] + (mids[k_1] - mids[k_2])*(index_2[j] - index_2[j_1])/(index_2[j_1] - index_2[j_2])
+        end
+      else
+        if i >= 1
+          let k_1 = k - index_2_count
+          let seed = mids[k_1]
+          let has_seed = 1
+          if i >= 2
+            let k_2 = k - 2*index_2_count
+            let i_1 = i - 1
+            let i_2 = i - 2
+            let seed = mids[k_1] + (mids[k_1] - mids[k_2])*(index_1[i] - index_1[i_1])/(index_1[i_1] - index_1[i_2])
+          end
+        end
+      end
+    end
+    if sweep = 1
+      let has_seed = 0
+    end
+    let seed_ps = no_seed
+    if has_seed = 1
+      let seed_ps = seed*1e12
+    end
+    echo "suture point $&i $&j slew_related_ps $&slew_related_ps slew_constrained_ps $&slew_constrained_ps half_ps $&half_ps settle_ps $&settle_ps seed_ps $&seed_ps"
     alterparam ramp_related = $&ramp_r
     alterparam ramp_constrained = $&ramp_c
     alterparam half = $&half_point
 
     * SEARCH
-    let low = -half_point
-    let high = half_point
+    * A seeded point starts seed_width on each side of its seed; a point without a seed, or
+    * with one outside the full bracket, starts from the full bracket of its half period.
+    let seeded = has_seed
+    let doublings = 0
+    let fallback = 0
+    if has_seed = 1
+      if abs(seed) > half_point
+        let seeded = 0
+        let fallback = 1
+      end
+    end
+    if seeded = 1
+      let low = seed - seed_width
+      let high = seed + seed_width
+    else
+      let low = -half_point
+      let high = half_point
+    end
     let n = 0
     let widenings = 0
     let low_done = 0
@@ -312,18 +382,57 @@ while i < index_1_count
                 quit 1
               end
               if low_pass = high_pass
-                if widenings >= max_widenings
-                  echo "suture error point $&i $&j no boundary after $&widenings widenings"
-                  quit 1
-                end
-                let width = high - low
-                let widenings = widenings + 1
-                if high_pass = 1
-                  let low = low - width
-                  let low_done = 0
+                if seeded = 1
+                  * A seeded bracket doubles toward its failing side at most max_doublings
+                  * times, and falls back to the full bracket after that, or when the doubled
+                  * end would lie beyond the full bracket.
+                  let width = high - low
+                  let go_full = 0
+                  if doublings >= max_doublings
+                    let go_full = 1
+                  else
+                    if high_pass = 1
+                      let doubled = high - 2*width
+                      if doubled < -half_point
+                        let go_full = 1
+                      else
+                        let low = doubled
+                        let low_done = 0
+                      end
+                    else
+                      let doubled = low + 2*width
+                      if doubled > half_point
+                        let go_full = 1
+                      else
+                        let high = doubled
+                        let high_done = 0
+                      end
+                    end
+                  end
+                  if go_full = 1
+                    let seeded = 0
+                    let fallback = 1
+                    let low = -half_point
+                    let high = half_point
+                    let low_done = 0
+                    let high_done = 0
+                  else
+                    let doublings = doublings + 1
+                  end
                 else
-                  let high = high + width
-                  let high_done = 0
+                  if widenings >= max_widenings
+                    echo "suture error point $&i $&j no boundary after $&widenings widenings"
+                    quit 1
+                  end
+                  let width = high - low
+                  let widenings = widenings + 1
+                  if high_pass = 1
+                    let low = low - width
+                    let low_done = 0
+                  else
+                    let high = high + width
+                    let high_done = 0
+                  end
                 end
               end
             end
@@ -338,7 +447,10 @@ while i < index_1_count
         if low_done = 1
           if high_done = 1
             if low_pass < high_pass
-              if high - low <= resolution
+              * A seeded bracket of 64 ps halves to exactly 1 ps, give or take the float error
+              * of its ends, so the width is compared with a relative slack of 1e-9, as the
+              * replay compares it.
+              if high - low <= resolution*(1 + 1e-9)
                 let finished = 1
               end
             end
@@ -351,7 +463,8 @@ while i < index_1_count
     else
       let low_ps = low*1e12
       let high_ps = high*1e12
-      echo "suture bracket $&i $&j low_ps $&low_ps high_ps $&high_ps iterations $&n widenings $&widenings"
+      echo "suture bracket $&i $&j low_ps $&low_ps high_ps $&high_ps iterations $&n widenings $&widenings doublings $&doublings fallback $&fallback"
+      let mids[k] = (low + high)/2
     end
     let j = j + 1
   end

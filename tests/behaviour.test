@@ -92,6 +92,45 @@ test behaviour-4 {every capture follows the delay law within 0.1 ps} -body {
     list $checked $misses [expr {abs([dict get [lindex [dict get $point iterations] 0] reference_ps] - $t0) < 0.05}]
 } -result {9 {} 1}
 
+# SEEDED SEARCH
+# The boundary does not depend on the slews, so along a row of data slews each point after the
+# first is seeded by its neighbours and its 64 ps bracket straddles at once. Given seeds far
+# above the boundary double toward it, or fall back at once when they lie beyond the half period.
+proc behaviour_table {name index_2 {seeds {}}} {
+    set corner [dict replace [::suture::corner::load $::root tt] models ""]
+    set cell [::suture::recipe::load [file join $::cases suture_behaviour_dff.tcl]]
+    set arc [dict merge [dict get $cell arcs setup_rising_D] {name setup_rising_D}]
+    set grid [list index_1 {1e-11} index_2 $index_2]
+    set options $grid
+    if {[llength $seeds] > 0} {
+        lappend options seeds $seeds
+    }
+    set text [::suture::spice::constraint_deck $::root $cell $arc rise $corner \
+        [file join $::cases suture_behaviour_dff.spice] {*}$options]
+    set log [::suture::spice::run_deck [file join $::work $name] $text]
+    return [::suture::char::constraint_result $log $arc rise $grid $seeds]
+}
+
+proc seeded_report {result} {
+    set report {}
+    foreach point [dict get $result points] {
+        set value [expr {[dict get $point value] * 1e12}]
+        lappend report [list [expr {abs($value - $::boundary) <= 0.2 ? "within" : "$value ps"}] \
+            [expr {[dict get $point seed] ne {}}] [dict get $point iterations] \
+            [dict get $point doublings] [dict get $point fallback]]
+    }
+    return $report
+}
+
+test behaviour-6 {neighbour seeds along a row straddle at once and land within 0.2 ps in 8 transients} -body {
+    seeded_report [behaviour_table row {1e-11 2e-11 4e-11}]
+} -result {{within 0 11 0 0} {within 1 8 0 0} {within 1 8 0 0}}
+
+test behaviour-7 {a given seed 98 ps high doubles twice, and one beyond the half period falls back at once} -body {
+    set result [behaviour_table given {1e-11 2e-11} {{100e-12 300e-12}}]
+    list [seeded_report $result] [expr {[dict get [lindex [dict get $result points] 1] half] < 300e-12}]
+} -result {{{within 1 12 2 0} {within 1 11 0 1}} 1}
+
 # CLOCK TO Q
 # With the data far from the clock, Q is a 20 ps linear ramp centred 100 ps after the clock's
 # 50% point. From the ramp alone, the 50% delay is 100 ps, the 20% to 80% slew is

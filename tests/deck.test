@@ -209,4 +209,50 @@ test deck-12 {the settle check fails a dfxtp_1 delay deck at a short half period
         [regexp {non-increasing PWL} $logged]
 } -result {1 1 0}
 
+# SEEDS
+# Given seeds go into the deck as one flat vector, row by row, with the sentinel where a point
+# has none; a deck without seeds holds the sentinel at every point.
+test deck-13 {seeds make a flat vector row by row with the sentinel for none} -body {
+    set seeded [::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11 5e-10} index_2 {1e-11 5e-10} seeds {{7e-11 {}} {{} -1.5e-11}}]
+    set plain [::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11} index_2 {1e-11}]
+    list [deck_let $seeded seeds_count] [lmap k {0 1 2 3} {deck_let $seeded "seeds\\\[$k\\\]"}] \
+        [deck_let $seeded no_seed] [deck_let $seeded seed_width] [deck_let $seeded max_doublings] \
+        [deck_let $plain seeds_count] [deck_let $plain {seeds\[0\]}]
+} -result {4 {7e-11 1e+30 1e+30 -1.5e-11} 1e+30 3.2e-11 2 1 1e+30}
+
+test deck-14 {seeds of the wrong shape or with offsets are refused} -body {
+    set messages {}
+    foreach seeds {{{7e-11}} {{7e-11 {}} {1e-11}} {{7e-11 x}}} {
+        catch {::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+            index_1 {1e-11} index_2 {1e-11 5e-10} seeds $seeds} message
+        lappend messages $message
+    }
+    catch {::suture::spice::constraint_deck $root $cell [arc_of setup_rising_D] rise $corner $netlist \
+        index_1 {1e-11} index_2 {1e-11} seeds {{7e-11}} offsets {1e-11}} message
+    lappend messages $message
+} -result {{seeds: row 0 holds 1 seeds for 2 index_2 values} {seeds: 2 rows for 1 index_1 values} {seeds: row 0: seed "x" is neither a number nor empty} {seeds and offsets exclude each other: a sweep has no search to seed}}
+
+# A seed inside the full bracket can put a first end up to 32 ps beyond it. At (1.5 ns, 1.5 ns)
+# the PWL times stay in order and the clock on both rails there too.
+test deck-15 {the ends of a seed at the edge of the full bracket keep the PWL in order} -body {
+    set report {}
+    foreach {arcname edge} {setup_rising_D rise setup_rising_D fall hold_rising_D rise hold_rising_D fall} {
+        set text [::suture::spice::constraint_deck $root $cell [arc_of $arcname] $edge $corner \
+            $netlist index_1 {1.5e-9} index_2 {1.5e-9}]
+        set ramp [expr {1.5e-9 * [deck_let $text ramp_factor]}]
+        set half [shortest_half $text 1.5e-9 1.5e-9]
+        set width [deck_let $text seed_width]
+        foreach offset [list [expr {-$half - $width}] [expr {$half + $width}]] {
+            set values [resolve [deck_params $text] [list ramp_related $ramp ramp_constrained $ramp \
+                half $half offset $offset]]
+            set clock [pwl_points $text Vrelated $values]
+            lappend report [increasing $clock] [increasing [pwl_points $text Vconstrained $values]] \
+                [string equal [clock_cycles $clock [dict get $corner vdd]] [lrepeat 4 low rise high fall]]
+        }
+    }
+    set report
+} -result [lrepeat 24 1]
+
 cleanupTests

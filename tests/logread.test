@@ -29,7 +29,7 @@ test logread-1 {failed capture measures give fail verdicts and a good job} -body
     }
     list [dict keys $points] [dict get $point half_ps] $verdicts [lrange $captures 0 3] \
         [dict get $point bracket]
-} -result {{{0 0}} 490 {0 1 0 1 1 0 1 1 0 0 1 1} {-1 271.126 -1 271.119} {low_ps 72.7344 high_ps 73.6914 iterations 12 widenings 0}}
+} -result {{{0 0}} 490 {0 1 0 1 1 0 1 1 0 0 1 1} {-1 271.126 -1 271.119} {low_ps 72.7344 high_ps 73.6914 iterations 12 widenings 0 doublings 0 fallback 0}}
 
 test logread-2 {a failed measure of a figure that is not named as a capture fails} -body {
     lassign [read_case setup_point.log {t_rail q_worst}] code message
@@ -186,6 +186,34 @@ test laststep-9 {a log that ends on a failed last step fails} -body {
     ::suture::write_text $path "suture transient stop_ps 81080\ndoAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node \"vvpwr#branch\"\n"
     list [catch {::suture::spice::read_delay_log $path} message] [string map [list $path LOG] $message]
 } -result {1 {LOG: log ends after a failed last step, without ngspice's aborted line}}
+
+# SEEDED SEARCH FIELDS
+# A log of the deck before the seeded search prints no seed on its point lines and no doublings
+# or fallback on its bracket lines; its brackets follow another rule, so it is refused.
+proc edited_case {name from to} {
+    set source [::suture::read_text [file join $::logs setup_point.log] log]
+    set path [file join $::work $name.log]
+    ::suture::write_text $path [string map [list $from $to] $source]
+    list [catch {::suture::spice::read_constraint_log $path} message] [string map [list $path LOG] $message]
+}
+
+test logread-17 {a point line without its seed is refused as a log of an older deck} -body {
+    edited_case old_point " seed_ps 1E+30" ""
+} -match glob -result {1 {LOG:*: field seed_ps is missing; the log comes from a deck older than the seeded search}}
+
+test logread-18 {a bracket line without doublings and fallback is refused as a log of an older deck} -body {
+    edited_case old_bracket " doublings 0 fallback 0" ""
+} -match glob -result {1 {LOG:*: field doublings is missing; the log comes from a deck older than the seeded search}}
+
+test logread-19 {a fallback flag other than 0 or 1 is refused} -body {
+    edited_case bad_fallback "fallback 0" "fallback 2"
+} -match glob -result {1 {LOG:*: field fallback is not 0 or 1}}
+
+test logread-20 {a seeded point reads its seed, doublings and fallback} -body {
+    set point [dict get [::suture::spice::read_constraint_log [file join $logs seed_fallback.log]] {0 0}]
+    list [dict get $point seed_ps] [dict get $point bracket doublings] [dict get $point bracket fallback] \
+        [dict get [::suture::spice::read_constraint_log [file join $logs setup_point.log]] {0 0} seed_ps]
+} -result {1000 2 1 1E+30}
 
 file delete -force $work
 cleanupTests

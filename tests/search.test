@@ -118,6 +118,122 @@ test search-14 {the written value of a real point lies inside its final bracket}
         [format %.3f $value]
 } -result {1 73.402}
 
+# SEEDED SEARCH
+# Canned logs of tests/cases/logs/README.md. A seeded point starts 32 ps on each side of its
+# seed, doubles toward its failing side at most twice and then falls back to the full bracket.
+proc search_summary {search} {
+    list [dict get $search seed] [dict get $search iterations] [dict get $search doublings] \
+        [dict get $search fallback] [dict get $search low] [dict get $search high]
+}
+
+proc setup_arc {} {
+    dict create type setup_rising related CLK pin D
+}
+
+proc table_case {name {seeds {}}} {
+    set grid {index_1 {1e-11 5e-10 1.5e-9} index_2 {1e-11 5e-10 1.5e-9}}
+    if {[string match seed_straddle* $name]} {
+        set grid {index_1 {1e-11} index_2 {1e-11}}
+    }
+    set path [file join $::logs $name]
+    list [catch {::suture::char::constraint_result $path [setup_arc] rise $grid $seeds} result] \
+        [string map [list $path LOG] $result]
+}
+
+test search-17 {a seeded bracket that straddles lands in 8 transients} -body {
+    lassign [replay_case seed_straddle.log] code search
+    list $code [search_summary $search] [format %.3f [dict get $search value]]
+} -result {0 {80 8 0 0 73.0 74.0} 73.420}
+
+test search-18 {a seed that doubles twice falls back and lands within 21 transients at a half period of 9780 ps} -body {
+    set point [logged_point seed_fallback.log]
+    set search [::suture::char::replay_search $point]
+    set offsets [lmap iteration [lrange [dict get $point iterations] 0 5] {dict get $iteration offset_ps}]
+    list [dict get $point half_ps] $offsets [search_summary $search] [expr {[dict get $search iterations] <= 21}]
+} -result {9780 {968 1032 904 776 -9780 9780} {1000 21 2 1 149.827880859375 150.4248046875} 1}
+
+test search-19 {a third doubling is refused, where the rule falls back to the full bracket} -body {
+    replay_case seed_third_doubling.log
+} -result {1 {iteration 4 ran at -80 ps where the search gives -9780 ps}}
+
+test search-20 {a printed doubling count or fallback flag that the replay does not give is refused} -body {
+    set point [logged_point seed_fallback.log]
+    dict set point bracket fallback 0
+    list [catch {::suture::char::replay_search $point} message] $message
+} -match glob -result {1 {printed bracket * differs from the replayed one (* doublings 2 fallback 1)}}
+
+test search-21 {a seed outside the full bracket falls back at once} -body {
+    set point [logged_point setup_point.log]
+    dict set point seed_ps 600
+    dict set point bracket fallback 1
+    search_summary [::suture::char::replay_search $point]
+} -result {600 12 0 1 72.734375 73.69140625}
+
+test search-22 {the first point without a seed uses the full bracket; one that used a seeded bracket is refused} -body {
+    set full [search_summary [::suture::char::replay_search [logged_point setup_point.log]]]
+    set point [logged_point seed_straddle.log]
+    dict set point seed_ps 1e30
+    list $full [catch {::suture::char::replay_search $point} message] $message \
+        [table_case seed_straddle.log]
+} -result {{{} 12 0 0 72.734375 73.69140625} 1 {iteration 0 ran at 48 ps where the search gives -490 ps} {1 {LOG: point 0 0 prints seed 80 ps, and the neighbour rule gives none}}}
+
+test search-23 {a given seed must be the one passed in} -body {
+    lassign [table_case seed_straddle.log {{80e-12}}] code result
+    list $code [dict get [lindex [dict get $result points] 0] seed] [table_case seed_straddle.log {{81e-12}}] \
+        [table_case seed_straddle.log {{{}}}]
+} -result {0 8e-11 {1 {LOG: point 0 0 prints seed 80 ps, and its given seed is 81.0 ps}} {1 {LOG: point 0 0 prints seed 80 ps, and the neighbour rule gives none}}}
+
+# Along index_2 {10, 500, 1500} ps the slope of the two row neighbours is carried on by
+# (1500 - 500) / (500 - 10) = 100/49: from 70 then 80 ps the seed is 80 + 10 * 100/49 = 100.408 ps,
+# and from 80 then 70 ps it is 70 - 10 * 100/49 = 49.592 ps. Along index_1 the same.
+test search-24 {unequal neighbour values in both orders give the slope-shifted seed} -body {
+    set slews {1e-11 5e-10 1.5e-9}
+    set seeds {}
+    foreach values [list {{0 0} 70 {0 1} 80} {{0 0} 80 {0 1} 70}] {
+        lappend seeds [::suture::char::neighbour_seed $values $slews $slews 0 2]
+    }
+    foreach values [list {{0 0} 70 {1 0} 80} {{0 0} 80 {1 0} 70}] {
+        lappend seeds [::suture::char::neighbour_seed $values $slews $slews 2 0]
+    }
+    set expected [list [expr {80 + 10 * 100 / 49.0}] [expr {70 - 10 * 100 / 49.0}]]
+    lappend expected {*}$expected
+    set misses {}
+    foreach rule $seeds value $expected {
+        if {abs([dict get $rule seed] - $value) > 1e-9} {
+            lappend misses "[dict get $rule seed] for $value"
+        }
+    }
+    set weights [lmap {key weight} [dict get [lindex $seeds 0] terms] {list $key [format %.4f $weight]}]
+    list $misses $weights \
+        [::suture::char::neighbour_seed {{0 0} 70} $slews $slews 0 1] \
+        [::suture::char::neighbour_seed {{0 0} 70} $slews $slews 1 0] \
+        [::suture::char::neighbour_seed {} $slews $slews 0 0]
+} -result {{} {{{0 1} 3.0408} {{0 0} -2.0408}} {seed 70.0 terms {{0 0} 1.0}} {seed 70.0 terms {{0 0} 1.0}} {}}
+
+# seed_table.log is a 3 by 3 setup table whose boundaries rise along each row and fall down
+# each column, so it carries slopes of both signs; only point (0, 0) has no seed.
+test search-25 {a table whose points print the neighbour rule's seeds is accepted} -body {
+    lassign [table_case seed_table.log] code result
+    set report {}
+    foreach point [dict get $result points] {
+        lappend report [list [dict get $point i] [dict get $point j] [expr {[dict get $point seed] eq {} ? {} :
+            [format %.4g [expr {[dict get $point seed] * 1e12}]]}] [dict get $point iterations] \
+            [dict get $point doublings] [dict get $point fallback]]
+    }
+    list $code $report
+} -result {0 {{0 0 {} 12 0 0} {0 1 68.43 12 2 0} {0 2 437.9 12 2 0} {1 0 68.43 10 1 0} {1 1 -12.07 12 2 0} {1 2 320.9 12 2 0} {2 0 -176.4 12 2 0} {2 1 -52.86 12 2 0} {2 2 264.9 12 2 0}}}
+
+test search-26 {a printed seed that differs from the neighbour rule is refused} -body {
+    table_case seed_table_wrong.log
+} -result {1 {LOG: point 2 0 prints seed -12.0723 ps, and the neighbour rule gives seed -176.35808443877545 ps}}
+
+test search-27 {the replay and the deck take the same seed limits} -body {
+    set deck $::suture::spice::settings
+    set replay $::suture::char::search_limits
+    list [expr {[dict get $deck seed_width] * 1e12 == [dict get $replay seed_width_ps]}] \
+        [expr {[dict get $deck max_doublings] == [dict get $replay max_doublings]}]
+} -result {1 1}
+
 # SECOND SIMULATION
 # The written value at (10 ps, 10 ps) is simulated again with the sweep mode of the deck, 2 ps
 # on either side of it. Larger offsets pass for setup and for hold. Both runs use a project

@@ -4,6 +4,8 @@ namespace eval ::suture::char {
         resolution_ps 1.0
         max_iterations 24
         max_widenings 4
+        seed_width_ps 32
+        max_doublings 2
         excursion 0.5
     }
     # Offsets are printed with six significant digits, so replayed offsets agree to this much.
@@ -41,21 +43,42 @@ proc ::suture::char::same_offset {a b} {
 # Replays the bracket bookkeeping of the deck from its printed iterations: every verdict is
 # derived again, every offset must be the one the search would choose, and the final bracket
 # must be within the resolution. Larger offsets pass for both setup and hold.
+# A point with a seed starts seed_width_ps on each side of it. A seeded bracket that does not
+# straddle doubles toward its failing side at most max_doublings times, and falls back to the
+# full bracket after that, when a doubled end would lie beyond the full bracket, or at once
+# when the seed lies outside it. The full bracket spans the half period on both sides and widens
+# its failing end at most max_widenings times.
 proc ::suture::char::replay_search {point {limits {}}} {
     variable search_limits
     set limits [dict merge $search_limits $limits]
     set half [dict get $point half_ps]
     set iterations [dict get $point iterations]
+    if {![dict exists $point seed_ps]} {
+        error "the point prints no seed; the log comes from a deck older than the seeded search"
+    }
     if {[llength $iterations] > [dict get $limits max_iterations]} {
         error "[llength $iterations] iterations, over the cap of [dict get $limits max_iterations]"
     }
-    set low [expr {-$half}]
-    set high $half
+    set seed [printed_seed $point]
+    set seeded [expr {$seed ne {}}]
+    set fallback 0
+    if {$seeded && abs($seed) > $half} {
+        set seeded 0
+        set fallback 1
+    }
+    if {$seeded} {
+        set low [expr {$seed - [dict get $limits seed_width_ps]}]
+        set high [expr {$seed + [dict get $limits seed_width_ps]}]
+    } else {
+        set low [expr {-$half}]
+        set high $half
+    }
     set low_done 0
     set high_done 0
     set low_pass 0
     set high_pass 0
     set widenings 0
+    set doublings 0
     set last_pass {}
     set last_fail {}
     set finished 0
@@ -98,7 +121,33 @@ proc ::suture::char::replay_search {point {limits {}}} {
                 if {$low_pass && !$high_pass} {
                     error "iteration $n: the low end passes and the high end fails"
                 }
-                if {$low_pass == $high_pass} {
+                if {$low_pass == $high_pass && $seeded} {
+                    set width [expr {$high - $low}]
+                    if {$high_pass} {
+                        set doubled [expr {$high - 2 * $width}]
+                        set beyond [expr {$doubled < -$half}]
+                    } else {
+                        set doubled [expr {$low + 2 * $width}]
+                        set beyond [expr {$doubled > $half}]
+                    }
+                    if {$doublings >= [dict get $limits max_doublings] || $beyond} {
+                        set seeded 0
+                        set fallback 1
+                        set low [expr {-$half}]
+                        set high $half
+                        set low_done 0
+                        set high_done 0
+                    } else {
+                        incr doublings
+                        if {$high_pass} {
+                            set low $doubled
+                            set low_done 0
+                        } else {
+                            set high $doubled
+                            set high_done 0
+                        }
+                    }
+                } elseif {$low_pass == $high_pass} {
                     if {$widenings >= [dict get $limits max_widenings]} {
                         error "no boundary after $widenings widenings"
                     }
@@ -130,12 +179,63 @@ proc ::suture::char::replay_search {point {limits {}}} {
     if {[dict exists $point bracket]} {
         set printed [dict get $point bracket]
         if {![same_offset [dict get $printed low_ps] $low] || ![same_offset [dict get $printed high_ps] $high]
-                || [dict get $printed iterations] != $n || [dict get $printed widenings] != $widenings} {
-            error "printed bracket $printed differs from the replayed one ($low, $high, $n, $widenings)"
+                || [dict get $printed iterations] != $n || [dict get $printed widenings] != $widenings
+                || [dict get $printed doublings] != $doublings || [dict get $printed fallback] != $fallback} {
+            error "printed bracket $printed differs from the replayed one (low_ps $low high_ps $high iterations $n widenings $widenings doublings $doublings fallback $fallback)"
         }
     }
     return [dict create low $low high $high iterations $n widenings $widenings \
+        seed $seed doublings $doublings fallback $fallback \
         pass $last_pass fail $last_fail value [crossing $last_pass $last_fail $limits]]
+}
+
+# SEEDS
+# The seed that a point prints in ps, or {} where it prints the deck's sentinel for none.
+proc ::suture::char::printed_seed {point} {
+    set seed [dict get $point seed_ps]
+    if {abs($seed) >= [dict get $::suture::spice::settings no_seed] / 2} {
+        return {}
+    }
+    return $seed
+}
+
+# The seed of a point without a given seed, from v, the midpoints (low + high) / 2 of the final
+# brackets of the points before it (values: {i j} -> v in ps). A point after the first of its
+# row takes v(i, j-1), shifted for j >= 2 by the slope of v(i, j-2) to v(i, j-1) over index_2:
+#   v(i, j-1) + (v(i, j-1) - v(i, j-2)) * (s_j - s_{j-1}) / (s_{j-1} - s_{j-2})
+# The first point of a row takes the points (i-1, 0) and (i-2, 0) over index_1 the same way, and
+# point (0, 0) has none. Returns {} for none, or a dict of the seed and terms, the weight of
+# each neighbour's v in the seed, from which the caller bounds the seed's print error.
+proc ::suture::char::neighbour_seed {values index_1 index_2 i j} {
+    if {$j >= 1} {
+        set axis $index_2
+        set at $j
+        set near [list $i [expr {$j - 1}]]
+        set far [list $i [expr {$j - 2}]]
+    } elseif {$i >= 1} {
+        set axis $index_1
+        set at $i
+        set near [list [expr {$i - 1}] 0]
+        set far [list [expr {$i - 2}] 0]
+    } else {
+        return {}
+    }
+    foreach key [expr {$at >= 2 ? [list $near $far] : [list $near]}] {
+        if {![dict exists $values $key]} {
+            error "point $i $j: no bracket of its neighbour $key for its seed"
+        }
+    }
+    set v_near [dict get $values $near]
+    if {$at == 1} {
+        return [dict create seed [expr {double($v_near)}] terms [list $near 1.0]]
+    }
+    set v_far [dict get $values $far]
+    set s [lindex $axis $at]
+    set s_near [lindex $axis [expr {$at - 1}]]
+    set s_far [lindex $axis [expr {$at - 2}]]
+    set ratio [expr {double($s - $s_near) / ($s_near - $s_far)}]
+    return [dict create seed [expr {$v_near + ($v_near - $v_far) * $ratio}] \
+        terms [list $near [expr {1.0 + $ratio}] $far [expr {-$ratio}]]]
 }
 
 # CROSSING

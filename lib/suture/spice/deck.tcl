@@ -7,6 +7,9 @@ namespace eval ::suture::spice {
         resolution 1e-12
         max_iterations 24
         max_widenings 4
+        seed_width 32e-12
+        max_doublings 2
+        no_seed 1e30
         settle_band 0.001
         settle_margin 1.25
         settle_guess 5e-9
@@ -208,7 +211,21 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     set vdd [dict get $corner vdd]
     set type [dict get $arc type]
     set final_rise [expr {$edge eq "rise"}]
-    switch -- $type {
+    # A given stimulus replaces the deck's own mapping of type and edge to data and output.
+    set mapping [expr {[dict exists $options stimulus] ? "given" : $type}]
+    switch -- $mapping {
+        given {
+            set stimulus [dict get $options stimulus]
+            foreach key {data_source direction test_sign frame_previous frame_clock} {
+                if {![dict exists $stimulus $key]} {
+                    error "stimulus has no $key"
+                }
+                set $key [dict get $stimulus $key]
+            }
+            if {$direction ni {1 -1}} {
+                error "stimulus direction must be 1 or -1, not \"$direction\""
+            }
+        }
         setup_rising {
             set direction [expr {$final_rise ? 1 : -1}]
             set test_sign 1
@@ -233,16 +250,30 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
         set sweep 1
         set offset_vectors [index_vectors offsets [dict get $options offsets]]
     }
+    set seeds [seed_list [expr {[dict exists $options seeds] ? [dict get $options seeds] : {}}] \
+        [llength [dict get $options index_1]] [llength [dict get $options index_2]]]
+    if {$sweep && [lsearch -exact -not $seeds {}] >= 0} {
+        error "seeds and offsets exclude each other: a sweep has no search to seed"
+    }
     set output_threshold [threshold $header [expr {$direction > 0 ? "output_rise" : "output_fall"}]]
     set map [timing_map $cell $arc [dict get $arc name]_$edge $corner $netlist $options $roles]
     dict set map LOAD [number [dict get $options constraint_load]]
     dict set map RELATED_LOW 0
     dict set map RELATED_HIGH $vdd
-    dict set map DATA_SOURCE [constraint_data $type $edge $vdd]
+    if {$mapping ne "given"} {
+        set data_source [constraint_data $type $edge $vdd]
+    }
+    dict set map DATA_SOURCE $data_source
     dict set map PUSHOUT [dict get $options pushout]
     dict set map RESOLUTION [number [dict get $options resolution]]
     dict set map MAX_ITERATIONS [dict get $options max_iterations]
     dict set map MAX_WIDENINGS [dict get $options max_widenings]
+    dict set map SEED_WIDTH [number [dict get $options seed_width]]
+    dict set map MAX_DOUBLINGS [dict get $options max_doublings]
+    dict set map NO_SEED [number [dict get $options no_seed]]
+    dict set map SEED_VECTOR [index_vectors seeds [lmap seed $seeds {
+        expr {$seed eq {} ? [dict get $options no_seed] : $seed}
+    }]]
     dict set map OUTPUT_THRESHOLD $output_threshold
     dict set map OUTPUT_DIRECTION $direction
     dict set map TEST_SIGN $test_sign
@@ -251,6 +282,34 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     dict set map SWEEP $sweep
     dict set map OFFSET_VECTORS $offset_vectors
     return [fill_template [template_path $root constraint] $map]
+}
+
+# SEEDS
+# Given seeds come as rows, one per index_1 value, each a list of seeds in seconds, one per
+# index_2 value; an empty element gives the point no seed. The list that comes back is flat,
+# row by row, with {} for a point without a given seed.
+proc ::suture::spice::seed_list {seeds count_1 count_2} {
+    if {[llength $seeds] == 0} {
+        return [lrepeat [expr {$count_1 * $count_2}] {}]
+    }
+    if {[llength $seeds] != $count_1} {
+        error "seeds: [llength $seeds] rows for $count_1 index_1 values"
+    }
+    set flat {}
+    set i 0
+    foreach row $seeds {
+        if {[llength $row] != $count_2} {
+            error "seeds: row $i holds [llength $row] seeds for $count_2 index_2 values"
+        }
+        foreach seed $row {
+            if {$seed ne {} && ![string is double -strict $seed]} {
+                error "seeds: row $i: seed \"$seed\" is neither a number nor empty"
+            }
+            lappend flat $seed
+        }
+        incr i
+    }
+    return $flat
 }
 
 proc ::suture::spice::threshold {header name} {

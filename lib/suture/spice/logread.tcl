@@ -123,6 +123,16 @@ proc ::suture::spice::require_last_step {path state} {
 }
 
 # CONSTRAINT LOG
+# The seed, doubling and fallback fields came with the seeded search; a log without them comes
+# from an older deck, whose brackets follow another rule, and is refused.
+proc ::suture::spice::require_seeded {path number fields names} {
+    foreach name $names {
+        if {![dict exists $fields $name]} {
+            error "$path:$number: field $name is missing; the log comes from a deck older than the seeded search"
+        }
+    }
+}
+
 # A failed measure is accepted only for the capture figures of a test edge, and only as a
 # pair of ngspice's two lines for it. Every other error, warning or unknown line fails.
 proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_rail q_worst}}} {
@@ -160,6 +170,7 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
         if {[regexp {^suture point (\d+) (\d+) (.*)$} $line -> i j rest]} {
             set fields [field_pairs $path $number $rest]
             require_fields $path $number $fields {slew_related_ps slew_constrained_ps half_ps settle_ps}
+            require_seeded $path $number $fields {seed_ps}
             if {[dict exists $points [list $i $j]]} {
                 error "$path:$number: point $i $j appears twice"
             }
@@ -190,6 +201,10 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
             }
             set fields [field_pairs $path $number $rest]
             require_fields $path $number $fields {low_ps high_ps iterations widenings}
+            require_seeded $path $number $fields {doublings fallback}
+            if {[dict get $fields fallback] ni {0 1}} {
+                error "$path:$number: field fallback is not 0 or 1"
+            }
             dict set points [list $i $j] bracket $fields
             continue
         }
