@@ -79,6 +79,31 @@ test lookup-single-row {a one-row table is constant along index_1} -body {
         [::suture::liberty::table_lookup {0.5} {10 20} {{2 4}} -7 15]
 } -result {3.0 3.0}
 
+# REFINED TABLE
+# A grid after index refinement, in ps, with unequal steps on both axes. No two corners of a
+# cell are equal.
+set refined_1 {10 26.6 70.7 500 1500}
+set refined_2 {10 70.7 500 1000 1500}
+set refined_rows {
+    {20 35 80 140 205}
+    {24 38 86 147 211}
+    {31 46 95 158 224}
+    {62 79 131 196 263}
+    {118 137 193 260 330}
+}
+
+test lookup-refined-inside {a refined table off the grid in both axes} -body {
+    # dx = (41.3 - 26.6) / 44.1 = 1/3, dy = (178.025 - 70.7) / 429.3 = 1/4, corners 38, 86, 46, 95
+    # 1/2 * 38 + 1/4 * 46 + 1/12 * 95 + 1/6 * 86 = 52.75
+    near 52.75 [::suture::liberty::table_lookup $refined_1 $refined_2 $refined_rows 41.3 178.025]
+} -result 1
+
+test lookup-refined-last {a refined table in the last interval of both axes} -body {
+    # dx = (1250 - 500) / 1000 = 0.75, dy = (1250 - 1000) / 500 = 0.5, corners 196, 263, 260, 330
+    # 0.125 * 196 + 0.375 * 260 + 0.375 * 330 + 0.125 * 263 = 278.625
+    near 278.625 [::suture::liberty::table_lookup $refined_1 $refined_2 $refined_rows 1250 1250]
+} -result 1
+
 # BAD TABLES
 test lookup-ragged {a short row fails} -body {
     ::suture::liberty::table_lookup $index_1 $index_2 {{1 3 4 9} {2 7 5} {8 4 10 3}} 2 40
