@@ -26,6 +26,8 @@ tools.compare := $(CHAR_TOOLS)
 tools.table-i := $(CHAR_TOOLS)
 tools.fault-study := $(CHAR_TOOLS) patch git
 tools.bench := $(CHAR_TOOLS)
+tools.sweep := $(CHAR_TOOLS)
+tools.sweep-release := $(CHAR_TOOLS)
 tools.signoff := $(CHECK_TOOLS)
 tools.test := $(CHECK_TOOLS) patch
 tools.synth := yosys
@@ -53,13 +55,20 @@ LIBRARY := $(call suture_query,library_name $(CORNER))
 JOB_PLAN := $(call suture_query,jobs $(sort $(CELLS) $(SAMPLE)))
 endif
 
-LIB_CORE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl lib/suture/char/recipe.tcl lib/suture/char/corner.tcl)
-SIM_CODE := $(wildcard lib/suture/spice/*.tcl lib/suture/char/search.tcl lib/suture/char/commands.tcl decks/*.sp) corners/$(CORNER).tcl
+LIB_CORE := $(filter-out lib/suture/shell.tcl,$(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl)) \
+	lib/suture/char/recipe.tcl lib/suture/char/corner.tcl
+SIM_CODE := $(wildcard lib/suture/spice/*.tcl decks/*.sp) corners/$(CORNER).tcl \
+	$(foreach part,search refine job commands,lib/suture/char/$(part).tcl)
 ASSEMBLY_CODE := lib/suture/char/assemble.tcl $(wildcard lib/suture/liberty/*.tcl)
 
-# Result files of the given cells, longest job first.
+# Result files of the given cells, longest job first: refined for make lib, first grid only for
+# make sample.
 results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char/$(CORNER)/$(job)/result.tcl)
+first_results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char-first/$(CORNER)/$(job)/result.tcl)
 cell_libs = $(foreach cell,$(1),build/lib/$(CORNER)/cells/$(cell).lib)
+lib_samples = $(foreach cell,$(1),build/lib/$(CORNER)/lib-sample/$(cell).lib)
+records = $(foreach cell,$(1),build/lib/$(CORNER)/refinement/$(cell).tcl)
+samples = $(foreach cell,$(1),build/lib/$(CORNER)/sample/$(cell).lib)
 
 # PROGRESS
 # Runs target $(1) in a sub-make after a dry run has counted its deck jobs, so that each job can
@@ -67,7 +76,7 @@ cell_libs = $(foreach cell,$(1),build/lib/$(CORNER)/cells/$(cell).lib)
 define counted
 @folder=build/progress/$(1); rm -rf $$folder; mkdir -p $$folder; \
 $(MAKE) -n --no-print-directory $(1) > $$folder/plan || exit 1; \
-total=$$(grep -cE ' (char|compare)_job ' $$folder/plan); echo $$total > $$folder/total; \
+total=$$(grep -cE ' (char|compare|sweep)_job ' $$folder/plan); echo $$total > $$folder/total; \
 echo "make $(1): $$total characterisation jobs, $(JOBS) at a time"; \
 start=$$(date +%s); \
 $(MAKE) --no-print-directory $(1) PROGRESS=$$folder || exit 1; \
@@ -78,7 +87,8 @@ ifneq ($(PROGRESS),)
 export SUTURE_PROGRESS := $(PROGRESS)
 endif
 
-.PHONY: all lib lib-cells sample sample-cells assemble netlist library test tcltest signoff pending clean fault-study
+.PHONY: all lib lib-cells sample sample-cells assemble netlist library test tcltest signoff pending clean fault-study \
+	fault-master-gate fault-setup-as-hold
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -93,39 +103,76 @@ build/netlist/%.spice: cells/%.tcl $(NETLIST_CODE)
 	$(SUTURE) extract $*
 
 # CHARACTERISATION
-# One rule per deck job; a job that fails leaves no result file.
+# One rule per job; a job that fails leaves no result file. make lib refines every table and
+# writes two views from the same results, the refined library and the sample view at the first
+# grid, with the refinement record of each table. make sample measures the first grid alone.
 define cell_rules
 build/char/$(CORNER)/$(1)/%/result.tcl: build/netlist/$(1).spice cells/$(1).tcl $(SIM_CODE) $(LIB_CORE)
-	$(SUTURE) char_job $(1) $$* $(CORNER)
+	$(SUTURE) char_job $(1) $$* $(CORNER) -grid refined
 
-build/lib/$(CORNER)/cells/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
-	$(SUTURE) assemble $(1) $(CORNER) $$@
+build/char-first/$(CORNER)/$(1)/%/result.tcl: build/netlist/$(1).spice cells/$(1).tcl $(SIM_CODE) $(LIB_CORE)
+	$(SUTURE) char_job $(1) $$* $(CORNER) -grid first
+
+build/lib/$(CORNER)/cells/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl signoff/pending
+	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view full
+
+build/lib/$(CORNER)/lib-sample/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
+	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view sample
+
+build/lib/$(CORNER)/refinement/$(1).tcl: $(call results_of,$(1)) lib/suture/char/job.tcl
+	$(SUTURE) refinement_record $(1) $(CORNER) $$@
+
+build/lib/$(CORNER)/sample/$(1).lib: $(call first_results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
+	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid first -view sample
 endef
 $(foreach cell,$(sort $(CELLS) $(SAMPLE)),$(eval $(call cell_rules,$(cell))))
 
-# The full characterisation; its per-cell output is committed under liberty/.
+# The full characterisation; its output is committed under liberty/.
 lib:
 	$(call counted,lib-cells)
-	mkdir -p liberty/$(CORNER)
+	mkdir -p liberty/$(CORNER)/sample liberty/$(CORNER)/refinement
 	cp $(call cell_libs,$(CELLS)) liberty/$(CORNER)/
+	for cell in $(SAMPLE); do cp build/lib/$(CORNER)/lib-sample/$$cell.lib liberty/$(CORNER)/sample/ || exit 1; done
+	cp $(call records,$(CELLS)) liberty/$(CORNER)/refinement/
 	$(MAKE) --no-print-directory library
 
 # The job results come first, in the plan's order, so that make starts the longest jobs first.
-lib-cells: $(call results_of,$(CELLS)) $(call cell_libs,$(CELLS))
+lib-cells: $(call results_of,$(CELLS)) $(call cell_libs,$(CELLS)) $(call lib_samples,$(SAMPLE)) \
+	$(call records,$(CELLS))
 
-# The CI sample, characterised afresh for signoff's rebuilt check.
+# The CI sample at the first grid, characterised afresh for signoff's rebuilt check against
+# liberty/CORNER/sample.
 sample:
 	$(call counted,sample-cells)
 	@echo "sample: $(SAMPLE)"
 
-sample-cells: $(call results_of,$(SAMPLE)) $(call cell_libs,$(SAMPLE))
+sample-cells: $(call first_results_of,$(SAMPLE)) $(call samples,$(SAMPLE))
 
 # Liberty again from the results already in build/, with no simulation.
 assemble:
-	for cell in $(CELLS); do $(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/cells/$$cell.lib || exit 1; done
-	mkdir -p liberty/$(CORNER)
-	for cell in $(CELLS); do cp build/lib/$(CORNER)/cells/$$cell.lib liberty/$(CORNER)/ || exit 1; done
+	for cell in $(CELLS); do \
+		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/cells/$$cell.lib -grid refined -view full || exit 1; \
+		cp build/lib/$(CORNER)/cells/$$cell.lib liberty/$(CORNER)/ || exit 1; \
+	done
+	for cell in $(SAMPLE); do \
+		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/lib-sample/$$cell.lib -grid refined -view sample || exit 1; \
+		cp build/lib/$(CORNER)/lib-sample/$$cell.lib liberty/$(CORNER)/sample/ || exit 1; \
+	done
 	$(MAKE) library
+
+# FAULT BUILDS
+# A fault's build measures only what its catch needs, in the fault's copy, on top of the clean
+# results there; it never goes through make's chain from the patched file.
+fault-master-gate:
+	$(SUTURE) extract $(KIT)__dfxtp_1
+	$(SUTURE) char_job $(KIT)__dfxtp_1 setup_rising_D_rise $(CORNER) -grid first
+	$(SUTURE) assemble $(KIT)__dfxtp_1 $(CORNER) build/lib/$(CORNER)/sample/$(KIT)__dfxtp_1.lib -grid first -view sample
+
+# CI holds the first-grid results only, so the cell is assembled from them into the copy's
+# liberty/ and merged, and signoff judges that library.
+fault-setup-as-hold:
+	$(SUTURE) assemble $(KIT)__dfxtp_1 $(CORNER) liberty/$(CORNER)/$(KIT)__dfxtp_1.lib -grid first -view full
+	$(MAKE) --no-print-directory library
 
 # The library that signoff judges, merged from the committed cells.
 library: build/lib/$(CORNER)/$(LIBRARY).lib
@@ -157,7 +204,7 @@ COMPARE_ROOT := build/compare/$(CORNER)/$(COMPARE_CELL)
 COMPARE_VIEWS := plain nostress extracted
 compare_netlist = $(if $(filter extracted,$(1)),build/netlist/$(COMPARE_CELL).spice,build/compare/netlist/$(1)/$(COMPARE_CELL).spice)
 compare_result = $(COMPARE_ROOT)/$(1)/clk_q/result.tcl
-COMPARE_EXTRACTED := build/char/$(CORNER)/$(COMPARE_CELL)/clk_q/result.tcl
+COMPARE_EXTRACTED := build/char-first/$(CORNER)/$(COMPARE_CELL)/clk_q/result.tcl
 
 .PHONY: compare compare-report table-i fault-study-results
 
@@ -185,7 +232,7 @@ table-i: | $(COMPARE_EXTRACTED)
 	$(SUTURE) table_i_report $(COMPARE_CELL) $(CORNER) $(COMPARE_EXTRACTED) reports/clock-to-q-table-i.md
 
 # STUDIES
-FAULT_STUDY_RESULTS := $(foreach edge,rise fall,build/char/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_$(edge)/result.tcl)
+FAULT_STUDY_RESULTS := $(foreach edge,rise fall,build/char-first/$(CORNER)/$(KIT)__dfxtp_1/setup_rising_D_$(edge)/result.tcl)
 
 fault-study:
 	$(call counted,fault-study-results)
@@ -314,3 +361,44 @@ build/sta/renamed.rpt: $(EDIT_RENAMED) build/sta/counter_renamed.v build/sta/cou
 	LIBERTY=$(EDIT_RENAMED) NETLIST=build/sta/counter_renamed.v CONSTRAINTS=build/sta/counter_renamed.sdc \
 		$(RUN_STA) > $@.raw
 	sed 's/\<$(EDIT_PREFIX)/$(KIT)__/g' $@.raw > $@
+
+# SWEEP
+# The check of the constraint search: each point is simulated at fixed offsets around its table
+# value without bisection, one job a point, against the merged library and the committed
+# refinement records. The point lists are read from the merged library at parse time, so each
+# list runs in a sub-make after make library has written it.
+SWEEP_CELLS ?= $(KIT)__dfxtp_1
+SWEEP_LIBRARY := build/lib/$(CORNER)/$(LIBRARY).lib
+SWEEP_CODE := $(wildcard lib/suture/spice/*.tcl) lib/suture/char/sweep.tcl lib/suture/char/search.tcl \
+	decks/constraint.sp corners/$(CORNER).tcl
+sweep_cell = $(firstword $(subst /, ,$(1)))
+sweep_result = build/sweep/$(CORNER)/$(1)/result.tcl
+
+ifneq ($(filter sweep-ci-points,$(GOALS)),)
+SWEEP_POINTS := $(call suture_query,sweep_points $(CORNER) ci $(SWEEP_CELLS))
+endif
+ifneq ($(filter sweep-release-points,$(GOALS)),)
+SWEEP_POINTS := $(call suture_query,sweep_points $(CORNER) release $(SWEEP_CELLS))
+endif
+
+# A missing record is left to the job, which names it.
+define sweep_rule
+$(call sweep_result,$(1)): $(SWEEP_LIBRARY) $(wildcard liberty/$(CORNER)/refinement/$(call sweep_cell,$(1)).tcl) \
+		build/netlist/$(call sweep_cell,$(1)).spice cells/$(call sweep_cell,$(1)).tcl $(SWEEP_CODE)
+	$(SUTURE) sweep_job $(CORNER) $(1)
+endef
+$(foreach point,$(SWEEP_POINTS),$(eval $(call sweep_rule,$(point))))
+
+.PHONY: sweep sweep-release sweep-ci-points sweep-release-points
+
+sweep: library
+	$(call counted,sweep-ci-points)
+
+sweep-release: library
+	$(call counted,sweep-release-points)
+
+sweep-ci-points: $(foreach point,$(SWEEP_POINTS),$(call sweep_result,$(point)))
+	$(SUTURE) sweep_check $(CORNER) build/sweep/$(CORNER)/report.md $(SWEEP_POINTS)
+
+sweep-release-points: $(foreach point,$(SWEEP_POINTS),$(call sweep_result,$(point)))
+	$(SUTURE) sweep_check $(CORNER) reports/sweep-release-$(CORNER).md $(SWEEP_POINTS)

@@ -12,12 +12,16 @@ namespace eval ::suture::help {
             summary {deck jobs of the cells, as CELL/JOB, longest first}
         }
         char_job {
-            usage {CELL JOB CORNER}
-            summary {one deck job of the cell run in ngspice at the corner, into build/char}
+            usage {CELL JOB CORNER ?-grid first|refined?}
+            summary {one job of the cell run in ngspice at the corner, at the first grid into build/char-first or refined into build/char}
         }
         assemble {
+            usage {CELL CORNER OUT ?-grid first|refined? ?-view full|sample?}
+            summary {Liberty file of one cell from its job results at the corner, whole or as the sample view at the first grid}
+        }
+        refinement_record {
             usage {CELL CORNER OUT}
-            summary {Liberty file of one cell from its job results at the corner}
+            summary {record of the refinement of every table of the cell: indices, candidate lines, seen lines and cost}
         }
         library_name {
             usage {CORNER}
@@ -70,6 +74,18 @@ namespace eval ::suture::help {
         table_i_report {
             usage {CELL CORNER RESULT OUT}
             summary {clock-to-Q note laid out as Table I of the method's paper, from a clk_q result}
+        }
+        sweep_points {
+            usage {CORNER ci|release CELL...}
+            summary {constraint sweep points of the cells in the corner's merged library, the first and last cell of each table (ci) or every cell (release)}
+        }
+        sweep_job {
+            usage {CORNER POINT}
+            summary {one constraint sweep point run in ngspice without bisection, into build/sweep}
+        }
+        sweep_check {
+            usage {CORNER REPORT POINT...}
+            summary {sweep results checked to lie within 3 ps of their tables, with a Markdown report}
         }
     }
 

@@ -19,9 +19,12 @@ foreach part {
     spice/logread.tcl
     char/progress.tcl
     char/search.tcl
+    char/sweep.tcl
+    char/refine.tcl
     char/recipe.tcl
     char/corner.tcl
     char/assemble.tcl
+    char/job.tcl
     char/commands.tcl
     report/compare.tcl
     report/sta.tcl

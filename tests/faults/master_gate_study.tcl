@@ -22,7 +22,7 @@ exec [file join $copy bin suture] extract $cell
 
 # PATCHED RUNS
 foreach job $jobs {
-    set clean [file join $root build char $corner $cell $job result.tcl]
+    set clean [file join $root build char-first $corner $cell $job result.tcl]
     if {![file readable $clean]} {
         error "$clean: clean result missing; run make sample first"
     }
@@ -33,7 +33,7 @@ foreach job $jobs {
 set lines {}
 lappend lines "# Setup shift under the master transmission-gate fault" ""
 lappend lines "We ran dfxtp_1 D setup_rising with the fault of tests/faults/master_gate_length.patch applied to a copy of the project, and compared each table entry with the clean result. The patch doubles the channel length of the master transmission-gate NMOS as two series devices of l = 0.15 um. signoff's rebuilt check catches the fault once any entry moves by more than 1% or 0.5 ps. We ask for more than 3 ps at every entry, so that the catch does not rest on a single table." ""
-lappend lines "Made by `make fault-study` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], from the results in build/char/$corner/$cell and build/fault-study." ""
+lappend lines "Made by `make fault-study` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], from the first-grid results in build/char-first/$corner/$cell and build/fault-study." ""
 lappend lines "| table | clock slew (ps) | data slew (ps) | clean (ps) | with the fault (ps) | shift (ps) |"
 lappend lines "|---|---|---|---|---|---|"
 set largest 0
@@ -42,8 +42,8 @@ set table_smallest [dict create]
 set within 0
 set count 0
 foreach job $jobs {
-    set clean [::suture::read_dict_file [file join $root build char $corner $cell $job result.tcl]]
-    set faulty [::suture::read_dict_file [file join $copy build char $corner $cell $job result.tcl]]
+    set clean [::suture::read_dict_file [file join $root build char-first $corner $cell $job result.tcl]]
+    set faulty [::suture::read_dict_file [file join $copy build char-first $corner $cell $job result.tcl]]
     set table [expr {[dict get $clean edge] eq "rise" ? "rise_constraint" : "fall_constraint"}]
     foreach slew_related [dict get $clean index_1] row_clean [dict get $clean values] row_faulty [dict get $faulty values] {
         foreach slew_constrained [dict get $clean index_2] value_clean $row_clean value_faulty $row_faulty {

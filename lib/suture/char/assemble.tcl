@@ -87,6 +87,14 @@ proc ::suture::char::template_name {prefix index_1 index_2} {
     return ${prefix}_template_[llength $index_1]x[llength $index_2]
 }
 
+# A refined table writes its own index_1 and index_2, and its template keeps the first grid.
+proc ::suture::char::first_indices {result} {
+    if {[dict exists $result first index_1] && [dict exists $result first index_2]} {
+        return [list [dict get $result first index_1] [dict get $result first index_2]]
+    }
+    return [list [dict get $result index_1] [dict get $result index_2]]
+}
+
 proc ::suture::char::placeholders {count} {
     set values {}
     for {set point 1} {$point <= $count} {incr point} {
@@ -116,7 +124,8 @@ proc ::suture::char::delay_timing {name arc result path corner} {
     set index_2 [dict get $result index_2]
     set time [header_unit $corner time]
     set capacitance [header_unit $corner capacitance]
-    set template [template_name delay $index_1 $index_2]
+    lassign [first_indices $result] first_1 first_2
+    set template [template_name delay $first_1 $first_2]
     set node [list timing {} \
         [::suture::liberty::simple related_pin [::suture::liberty::quoted [dict get $arc related]]] \
         [::suture::liberty::simple timing_type [::suture::liberty::quoted [dict get $arc type]]] \
@@ -131,14 +140,14 @@ proc ::suture::char::delay_timing {name arc result path corner} {
             [to_units $index_2 $capacitance] [rows_to_units $rows $time]]
     }
     set definition [dict create variable_1 input_net_transition variable_2 total_output_net_capacitance \
-        index_1 [placeholders [llength $index_1]] index_2 [placeholders [llength $index_2]]]
+        index_1 [placeholders [llength $first_1]] index_2 [placeholders [llength $first_2]]]
     return [dict create node [::suture::liberty::group {*}$node] templates [dict create $template $definition]]
 }
 
 # CONSTRAINT ARC
 # The rise_constraint comes from the job of the rising data edge and the fall_constraint from the
 # falling one; each result also names its edge, and the two must agree.
-proc ::suture::char::constraint_timing {name arc results corner folder} {
+proc ::suture::char::constraint_timing {name arc results corner folder {left_out {}}} {
     set time [header_unit $corner time]
     set node [list timing {} \
         [::suture::liberty::simple related_pin [::suture::liberty::quoted [dict get $arc related]]] \
@@ -146,6 +155,9 @@ proc ::suture::char::constraint_timing {name arc results corner folder} {
     set templates {}
     foreach edge {rise fall} {
         set job ${name}_$edge
+        if {$job in $left_out} {
+            continue
+        }
         set result [dict get $results $job]
         set path [result_path $folder $job]
         expect $result $path kind constraint
@@ -159,10 +171,11 @@ proc ::suture::char::constraint_timing {name arc results corner folder} {
         set index_2 [dict get $result index_2]
         set rows [dict get $result values]
         checked_table $path values $index_1 $index_2 $rows
-        set template [template_name constraint $index_1 $index_2]
+        lassign [first_indices $result] first_1 first_2
+        set template [template_name constraint $first_1 $first_2]
         dict set templates $template [dict create \
             variable_1 related_pin_transition variable_2 constrained_pin_transition \
-            index_1 [placeholders [llength $index_1]] index_2 [placeholders [llength $index_2]]]
+            index_1 [placeholders [llength $first_1]] index_2 [placeholders [llength $first_2]]]
         lappend node [table_group ${edge}_constraint $template [to_units $index_1 $time] \
             [to_units $index_2 $time] [rows_to_units $rows $time]]
     }
@@ -239,8 +252,29 @@ proc ::suture::char::storage_group {cell} {
     return [list [::suture::liberty::group [dict get $storage kind] $names {*}$items]]
 }
 
+# VIEWS
+# The sample view holds the first grid of every table, which make lib measures on the way to
+# the refined one and make sample measures afresh. The full view leaves out a table that missed
+# its refinement bound at the cap.
+proc ::suture::char::view_result {result view} {
+    switch -- $view {
+        full { return $result }
+        sample {
+            if {[dict exists $result first]} {
+                set result [dict merge $result [dict get $result first]]
+            }
+            return [dict remove $result refinement]
+        }
+        default { error "view \"$view\": expected full or sample" }
+    }
+}
+
+proc ::suture::char::missed {result} {
+    return [expr {[dict exists $result refinement miss] && [dict get $result refinement miss] ne {}}]
+}
+
 # CELL
-proc ::suture::char::assemble_cell {cell corner results area} {
+proc ::suture::char::assemble_cell {cell corner results area {view full}} {
     set cellname [dict get $cell name]
     set power [pg_pin_of_type $cell primary_power]
     set ground [pg_pin_of_type $cell primary_ground]
@@ -253,16 +287,32 @@ proc ::suture::char::assemble_cell {cell corner results area} {
     set timings {}
     set capacitances {}
     set templates {}
+    set left_out {}
     foreach name [dict get $cell arc_order] {
         set arc [dict get $cell arcs $name]
-        set arc_files [arc_results $results $cell $corner $name]
+        set arc_files [dict map {job result} [arc_results $results $cell $corner $name] {
+            view_result $result $view
+        }]
+        set missing {}
+        dict for {job result} $arc_files {
+            if {[missed $result]} {
+                lappend missing $job
+            }
+        }
+        lappend left_out {*}$missing
         switch -- [dict get $arc kind] {
             delay {
+                if {[llength $missing] > 0} {
+                    continue
+                }
                 set built [delay_timing $name $arc [dict get $arc_files $name] \
                     [result_path $results $name] $corner]
             }
             constraint {
-                set built [constraint_timing $name $arc $arc_files $corner $results]
+                if {[llength $missing] == [dict size $arc_files]} {
+                    continue
+                }
+                set built [constraint_timing $name $arc $arc_files $corner $results $missing]
             }
             capacitance {
                 set measured [pin_capacitances $name $arc [dict get $arc_files $name] [result_path $results $name]]
@@ -320,7 +370,7 @@ proc ::suture::char::assemble_cell {cell corner results area} {
     }
     lappend items {*}[storage_group $cell] {*}[pg_pin_groups $cell] {*}$pin_groups
     set node [::suture::liberty::group cell [list [::suture::liberty::quoted $cellname]] {*}$items]
-    return [dict create text [::suture::liberty::emit $node] templates $templates]
+    return [dict create text [::suture::liberty::emit $node] templates $templates left_out $left_out]
 }
 
 # LIBRARY HEADER
@@ -469,4 +519,27 @@ proc ::suture::char::merge_cells {path libname corner cellfiles args} {
     }
     ::suture::liberty::write_tree $tree $path -comment $comment
     return $path
+}
+
+# LEFT OUT
+# A table left out of the library must stand on signoff/pending by name, with its measured error,
+# before the library is written without it.
+proc ::suture::char::require_listed {root cellname jobs} {
+    if {[llength $jobs] == 0} {
+        return
+    }
+    set text [::suture::read_text [file join $root signoff pending] "pending list"]
+    foreach job $jobs {
+        set key suture-lib:refinement:$cellname/$job
+        set listed 0
+        foreach line [split $text \n] {
+            if {[regexp {^(\S+)\s+\S} [string trim $line] -> first] && $first eq $key} {
+                set listed 1
+            }
+        }
+        if {!$listed} {
+            error "$cellname $job misses its refinement bound at the cap and is left out of the library; signoff/pending needs a row $key with the measured error"
+        }
+        puts "assemble: $cellname $job left out of the library, listed as $key"
+    }
 }

@@ -32,75 +32,6 @@ proc ::suture::char::constraint_grid {} {
     return [list index_1 $slews index_2 $slews]
 }
 
-# PATHS
-proc ::suture::char::netlist_path {root cellname} {
-    return [file join $root build netlist $cellname.spice]
-}
-
-proc ::suture::char::job_folder {root corner cellname job} {
-    return [file join $root build char $corner $cellname $job]
-}
-
-# ONE JOB
-# Simulates one deck and writes its result file. Any failure leaves no result file.
-# The keys netlist and folder run the job on another netlist in another run folder; only the
-# comparison reports use them.
-proc ::suture::char::char_job {root cellname job cornername args} {
-    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
-    set corner [::suture::corner::load $root $cornername]
-    set netlist [netlist_path $root $cellname]
-    set missing "extracted netlist not found; run make netlist first"
-    set folder [job_folder $root $cornername $cellname $job]
-    if {[dict exists $args netlist]} {
-        set netlist [file normalize [dict get $args netlist]]
-        set missing "netlist not found"
-        dict unset args netlist
-    }
-    if {[dict exists $args folder]} {
-        set folder [dict get $args folder]
-        dict unset args folder
-    }
-    if {![file readable $netlist]} {
-        error "$netlist: $missing"
-    }
-    lassign [::suture::recipe::job_arc $cell $job] arcname edge
-    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
-    set resultfile [file join $folder result.tcl]
-    file delete -force $resultfile
-    set base [dict create cell $cellname arc $arcname job $job corner $cornername kind [dict get $arc kind]]
-    set lines ::suture::progress::deck_line
-    ::suture::progress::begin "$cellname $job"
-    try {
-        switch -- [dict get $arc kind] {
-            delay {
-                set grid [dict merge [delay_grid $cell $arc] $args]
-                set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
-                ::suture::progress::expect [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
-                set log [::suture::spice::run_deck $folder $text $lines]
-                set result [dict merge $base [delay_result $log $arc $grid]]
-            }
-            constraint {
-                set grid [dict merge [constraint_grid] $args]
-                set text [::suture::spice::constraint_deck $root $cell $arc $edge $corner $netlist {*}$grid]
-                ::suture::progress::expect [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
-                set log [::suture::spice::run_deck $folder $text $lines]
-                set result [dict merge $base [constraint_result $log $arc $edge $grid]]
-            }
-            capacitance {
-                set text [::suture::spice::capacitance_deck $root $cell $arc $corner $netlist {*}$args]
-                set log [::suture::spice::run_deck $folder $text $lines]
-                set result [dict merge $base [capacitance_result $log $arc]]
-            }
-        }
-        ::suture::write_dict_file $resultfile $result
-    } on error {message options} {
-        ::suture::progress::finish failed
-        return -options $options $message
-    }
-    ::suture::progress::finish ok
-    return $resultfile
-}
-
 # RESULTS
 proc ::suture::char::table_from_points {points count_1 count_2 field scale} {
     set rows {}
@@ -139,29 +70,77 @@ proc ::suture::char::delay_result {log arc grid} {
         values $values contamination $contamination rows [dict get $data rows]]
 }
 
-proc ::suture::char::constraint_result {log arc edge grid} {
+# Every point's search is replayed in the deck's order, row by row. A point with a given seed
+# (seeds: rows of seeds in seconds, one row per index_1 value, as constraint_deck takes them)
+# must print that seed, and every other point the seed of the neighbour rule, derived from the
+# replayed brackets of the points before it. A replayed bracket that started from a printed seed
+# is off the deck's by that seed's rounding, which each neighbour passes on with its weight in
+# the derived seed.
+proc ::suture::char::constraint_result {log arc edge grid {seeds {}}} {
+    variable print_tolerance
     set logged [::suture::spice::read_constraint_log $log]
-    set count_1 [llength [dict get $grid index_1]]
-    set count_2 [llength [dict get $grid index_2]]
+    set index_1 [dict get $grid index_1]
+    set index_2 [dict get $grid index_2]
+    set count_1 [llength $index_1]
+    set count_2 [llength $index_2]
     if {[dict size $logged] != $count_1 * $count_2} {
         error "$log: [dict size $logged] points for a $count_1 by $count_2 grid"
     }
+    set given [::suture::spice::seed_list $seeds $count_1 $count_2]
     set points {}
     set summary {}
-    dict for {key point} $logged {
-        lassign $key i j
-        if {[catch {::suture::char::replay_search $point} search]} {
-            error "$log: point $i $j: $search"
+    set midpoints {}
+    set spreads {}
+    for {set i 0} {$i < $count_1} {incr i} {
+        for {set j 0} {$j < $count_2} {incr j} {
+            set key [list $i $j]
+            if {![dict exists $logged $key]} {
+                error "$log: point $i $j is missing"
+            }
+            set point [dict get $logged $key]
+            if {[catch {::suture::char::replay_search $point} search]} {
+                error "$log: point $i $j: $search"
+            }
+            set printed [dict get $search seed]
+            set shown [expr {$printed eq {} ? "no seed" : "seed $printed ps"}]
+            set expected [lindex $given [expr {$i * $count_2 + $j}]]
+            if {$expected ne {}} {
+                set expected [expr {$expected * 1e12}]
+                if {$printed eq {} || ![same_offset $printed $expected]} {
+                    error "$log: point $i $j prints $shown, and its given seed is $expected ps"
+                }
+            } else {
+                set rule [neighbour_seed $midpoints $index_1 $index_2 $i $j]
+                if {$rule eq {}} {
+                    if {$printed ne {}} {
+                        error "$log: point $i $j prints $shown, and the neighbour rule gives none"
+                    }
+                } else {
+                    set derived [dict get $rule seed]
+                    set slack [expr {$print_tolerance * max(abs($derived), 1.0)}]
+                    foreach {neighbour weight} [dict get $rule terms] {
+                        set slack [expr {$slack + abs($weight) * [dict get $spreads $neighbour]}]
+                    }
+                    if {$printed eq {} || abs($printed - $derived) > $slack} {
+                        error "$log: point $i $j prints $shown, and the neighbour rule gives seed $derived ps"
+                    }
+                }
+            }
+            dict set midpoints $key [expr {([dict get $search low] + [dict get $search high]) / 2.0}]
+            dict set spreads $key [expr {$printed ne {} && ![dict get $search fallback]
+                ? $print_tolerance * max(abs($printed), 1.0) : 0.0}]
+            dict set summary $key value_ps [dict get $search value]
+            lappend points [dict create i $i j $j value [format %.6g [expr {[dict get $search value] * 1e-12}]] \
+                bracket [list [expr {[dict get $search low] * 1e-12}] [expr {[dict get $search high] * 1e-12}]] \
+                iterations [dict get $search iterations] widenings [dict get $search widenings] \
+                seed [expr {$printed eq {} ? {} : $printed * 1e-12}] \
+                doublings [dict get $search doublings] fallback [dict get $search fallback] \
+                half [expr {[dict get $point half_ps] * 1e-12}]]
         }
-        dict set summary $key value_ps [dict get $search value]
-        lappend points [dict create i $i j $j value [format %.6g [expr {[dict get $search value] * 1e-12}]] \
-            bracket [list [expr {[dict get $search low] * 1e-12}] [expr {[dict get $search high] * 1e-12}]] \
-            iterations [dict get $search iterations] widenings [dict get $search widenings] \
-            half [expr {[dict get $point half_ps] * 1e-12}]]
     }
     return [dict create timing_type [dict get $arc type] related_pin [dict get $arc related] \
         pin [dict get $arc pin] edge $edge \
-        index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+        index_1 $index_1 index_2 $index_2 \
         values [table_from_points $summary $count_1 $count_2 value_ps 1e-12] points $points]
 }
 
@@ -224,8 +203,12 @@ proc ::suture::commands::jobs {root args} {
     return [::suture::recipe::ordered_jobs $cells]
 }
 
-proc ::suture::commands::char_job {root cellname job corner} {
-    return [::suture::char::char_job $root $cellname $job $corner]
+proc ::suture::commands::char_job {root cellname job corner args} {
+    lassign [::suture::liberty::edit_options char_job $args {grid}] given rest
+    if {[llength $rest] > 0} {
+        error "char_job: unexpected arguments \"$rest\""
+    }
+    return [::suture::char::char_job $root $cellname $job $corner {*}$given]
 }
 
 proc ::suture::commands::library_name {root corner} {
@@ -233,16 +216,30 @@ proc ::suture::commands::library_name {root corner} {
     return suture_[dict get $loaded kit]__[::suture::char::operating_conditions_name $loaded]
 }
 
-proc ::suture::commands::assemble {root cellname corner outfile} {
+# -grid names the results (first for make sample, refined for make lib), and -view the tables
+# written (full, or sample for the first grid of each table).
+proc ::suture::commands::assemble {root cellname corner outfile args} {
     variable generated
+    lassign [::suture::liberty::edit_options assemble $args {grid view}] given rest
+    if {[llength $rest] > 0} {
+        error "assemble: unexpected arguments \"$rest\""
+    }
+    set options [dict merge {grid refined view full} $given]
     set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
     set loaded [::suture::corner::load $root $corner]
     set area [::suture::liberty::lef_area [::suture::liberty::kit_lef [dict get $cell kit] $cellname] $cellname]
-    set assembled [::suture::char::assemble_cell $cell $loaded \
-        [file join $root build char $corner $cellname] $area]
+    set results [::suture::char::results_folder $root $corner $cellname [dict get $options grid]]
+    set assembled [::suture::char::assemble_cell $cell $loaded $results $area [dict get $options view]]
+    ::suture::char::require_listed $root $cellname [dict get $assembled left_out]
     file mkdir [file dirname $outfile]
     ::suture::char::write_library $outfile [library_name $root $corner] $loaded \
         [list [dict get $assembled text]] [dict get $assembled templates] -comment $generated
+    return $outfile
+}
+
+proc ::suture::commands::refinement_record {root cellname corner outfile} {
+    set record [dict create generated "by make lib (bin/suture refinement_record) from the refined results of $cellname at $corner; do not edit"]
+    ::suture::write_dict_file $outfile [dict merge $record [::suture::char::refinement_record $root $cellname $corner]]
     return $outfile
 }
 

@@ -65,6 +65,19 @@ proc ::suture::progress::expect {rows columns} {
     }
 }
 
+# A job of several decks names each one as it starts; its point and row lines count within it.
+proc ::suture::progress::deck {number rows columns} {
+    variable job
+    if {$job eq {}} {
+        return
+    }
+    dict set job done 0
+    expect $rows $columns
+    if {$number > 1} {
+        say "deck $number, $rows by $columns points, [elapsed] s"
+    }
+}
+
 proc ::suture::progress::deck_line {line} {
     variable job
     if {$job eq {} || ![dict exists $job rows]} {

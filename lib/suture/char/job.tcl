@@ -1,0 +1,296 @@
+namespace eval ::suture::char {
+    # Residual above which a candidate line joins a table
+    variable refinement_bounds {
+        constraint {kind absolute limit 1e-12}
+        delay {kind relative limit 0.025}
+    }
+    variable delay_tables_measured {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# PATHS
+# Jobs of the first grid only (make sample, the sample view) and refined jobs (make lib) keep
+# their results apart, so that neither make run takes the other's result for its own.
+proc ::suture::char::netlist_path {root cellname} {
+    return [file join $root build netlist $cellname.spice]
+}
+
+proc ::suture::char::results_folder {root corner cellname grid} {
+    switch -- $grid {
+        refined { return [file join $root build char $corner $cellname] }
+        first { return [file join $root build char-first $corner $cellname] }
+        default { error "grid \"$grid\": expected first or refined" }
+    }
+}
+
+proc ::suture::char::job_folder {root corner cellname job {grid first}} {
+    return [file join [results_folder $root $corner $cellname $grid] $job]
+}
+
+# ONE JOB
+# Simulates the decks of one job and writes its result file. Any failure leaves no result file.
+# Options: grid (first or refined), and netlist and folder, which run the job on another
+# netlist in another run folder for the comparison reports; any other key overrides a deck
+# setting or the first grid's index_1 and index_2.
+proc ::suture::char::char_job {root cellname job cornername args} {
+    set options [dict merge {grid first} $args]
+    set grid [dict get $options grid]
+    dict unset options grid
+    if {$grid ni {first refined}} {
+        error "grid \"$grid\": expected first or refined"
+    }
+    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    set corner [::suture::corner::load $root $cornername]
+    set netlist [netlist_path $root $cellname]
+    set missing "extracted netlist not found; run make netlist first"
+    set folder [job_folder $root $cornername $cellname $job $grid]
+    if {[dict exists $options netlist]} {
+        set netlist [file normalize [dict get $options netlist]]
+        set missing "netlist not found"
+        dict unset options netlist
+    }
+    if {[dict exists $options folder]} {
+        set folder [dict get $options folder]
+        dict unset options folder
+    }
+    if {![file readable $netlist]} {
+        error "$netlist: $missing"
+    }
+    lassign [::suture::recipe::job_arc $cell $job] arcname edge
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
+    set resultfile [file join $folder result.tcl]
+    file delete -force $resultfile
+    set base [dict create cell $cellname arc $arcname job $job corner $cornername \
+        kind [dict get $arc kind] grid $grid]
+    set context [dict create root $root cell $cell arc $arc edge $edge corner $corner \
+        netlist $netlist folder $folder options $options decks 0]
+
+    ::suture::progress::begin "$cellname $job"
+    try {
+        switch -- [dict get $arc kind] {
+            delay {
+                set first [dict merge [delay_grid $cell $arc] [dict filter $options key index_1 index_2]]
+                set result [dict merge $base [table_job context $first $grid]]
+            }
+            constraint {
+                set first [dict merge [constraint_grid] [dict filter $options key index_1 index_2]]
+                set result [dict merge $base [table_job context $first $grid]]
+            }
+            capacitance {
+                file delete -force {*}[glob -nocomplain -directory $folder deck*]
+                set text [::suture::spice::capacitance_deck $root $cell $arc $corner $netlist {*}$options]
+                set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
+                set result [dict merge $base [capacitance_result $log $arc]]
+            }
+        }
+        ::suture::write_dict_file $resultfile $result
+    } on error {message errorOptions} {
+        ::suture::progress::finish failed
+        return -options $errorOptions $message
+    }
+    ::suture::progress::finish ok
+    return $resultfile
+}
+
+# TABLE JOBS
+# The first grid is one deck. A refined job then measures the candidate lines that the planner
+# asks for, one deck per block of points, until no line joins. The measure command runs one
+# block; tests give a synthetic one.
+proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::measure_block}} {
+    upvar 1 $contextVar context
+    variable refinement_bounds
+    set kind [dict get $context arc kind]
+    file delete -force {*}[glob -nocomplain -directory [dict get $context folder] deck*]
+
+    set measured [{*}$measure context [dict get $first index_1] [dict get $first index_2] {}]
+    set first_table [points_table $kind [dict get $first index_1] [dict get $first index_2] $measured]
+    set result [dict merge [arc_keys $context] [dict create first $first_table]]
+    if {$grid eq "first"} {
+        return [dict merge $result $first_table [dict create points $measured \
+            decks [dict get $context decks]]]
+    }
+
+    set state [::suture::refine::new [dict get $first index_1] [dict get $first index_2] \
+        [dict get $refinement_bounds $kind]]
+    set state [::suture::refine::add $state [planner_points $kind $measured]]
+    while {[llength [set blocks [::suture::refine::request $state]]] > 0} {
+        foreach block $blocks {
+            set seeds {}
+            if {$kind eq "constraint"} {
+                set seeds [lmap row [dict get $block seeds] {lmap point $row {dict get $point value}}]
+            }
+            set block_points [{*}$measure context [dict get $block index_1] [dict get $block index_2] $seeds]
+            lappend measured {*}$block_points
+            set state [::suture::refine::add $state [planner_points $kind $block_points]]
+        }
+    }
+    set summary [::suture::refine::summary $state]
+    set final [points_table $kind [dict get $summary index_1] [dict get $summary index_2] $measured]
+    return [dict merge $result $final [dict create points $measured decks [dict get $context decks] \
+        refinement $summary]]
+}
+
+# One deck over a cross product of index_1 and index_2, each point keyed by its slews.
+proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
+    upvar 1 $contextVar context
+    dict incr context decks
+    set number [dict get $context decks]
+    set folder [file join [dict get $context folder] deck$number]
+    set grid [dict merge [dict get $context options] [dict create index_1 $index_1 index_2 $index_2]]
+    set root [dict get $context root]
+    set cell [dict get $context cell]
+    set arc [dict get $context arc]
+    set corner [dict get $context corner]
+    set netlist [dict get $context netlist]
+    ::suture::progress::deck $number [llength $index_1] [llength $index_2]
+    set points {}
+    switch -- [dict get $arc kind] {
+        delay {
+            set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
+            set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
+            set result [delay_result $log $arc $grid]
+            foreach x $index_1 i [range [llength $index_1]] {
+                foreach y $index_2 j [range [llength $index_2]] {
+                    set point [dict create x $x y $y deck $number]
+                    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+                        dict set point values $table [lindex [dict get $result values $table] $i $j]
+                    }
+                    foreach edge {rise fall} {
+                        dict set point contamination_$edge [lindex [dict get $result contamination $edge] $i $j]
+                    }
+                    lappend points $point
+                }
+            }
+        }
+        constraint {
+            if {[llength $seeds] > 0} {
+                dict set grid seeds $seeds
+            }
+            set text [::suture::spice::constraint_deck $root $cell $arc [dict get $context edge] \
+                $corner $netlist {*}$grid]
+            set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
+            set result [constraint_result $log $arc [dict get $context edge] $grid $seeds]
+            foreach point [dict get $result points] {
+                set i [dict get $point i]
+                set j [dict get $point j]
+                lappend points [dict merge [dict remove $point i j] [dict create \
+                    x [lindex $index_1 $i] y [lindex $index_2 $j] deck $number \
+                    values [dict create value [dict get $point value]]]]
+            }
+        }
+    }
+    return $points
+}
+
+proc ::suture::char::range {count} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend values $k
+    }
+    return $values
+}
+
+proc ::suture::char::arc_keys {context} {
+    set arc [dict get $context arc]
+    set keys [dict create timing_type [dict get $arc type] related_pin [dict get $arc related] \
+        pin [dict get $arc pin]]
+    if {[dict get $arc kind] eq "delay"} {
+        dict set keys timing_sense [dict get $arc sense]
+    } else {
+        dict set keys edge [dict get $context edge]
+    }
+    return $keys
+}
+
+proc ::suture::char::planner_points {kind points} {
+    lmap point $points {list [dict get $point x] [dict get $point y] [dict get $point values]}
+}
+
+# The table of the given indices from measured points, which must hold every point of it.
+proc ::suture::char::points_table {kind index_1 index_2 points} {
+    set lookup {}
+    foreach point $points {
+        dict set lookup [list [dict get $point x] [dict get $point y]] $point
+    }
+    set names [expr {$kind eq "delay" ? {cell_rise cell_fall rise_transition fall_transition} : {value}}]
+    set extra [expr {$kind eq "delay" ? {contamination_rise contamination_fall} : {}}]
+    set tables {}
+    foreach name [concat $names $extra] {
+        set rows {}
+        foreach x $index_1 {
+            set row {}
+            foreach y $index_2 {
+                if {![dict exists $lookup [list $x $y]]} {
+                    error "no measured point at ($x, $y) for the $name table"
+                }
+                set point [dict get $lookup [list $x $y]]
+                if {$name in $names} {
+                    lappend row [dict get $point values $name]
+                } else {
+                    lappend row [dict get $point $name]
+                }
+            }
+            lappend rows $row
+        }
+        dict set tables $name $rows
+    }
+    set table [dict create index_1 $index_1 index_2 $index_2]
+    if {$kind eq "delay"} {
+        dict set table values [dict filter $tables key {*}$names]
+        dict set table contamination [dict create rise [dict get $tables contamination_rise] \
+            fall [dict get $tables contamination_fall]]
+    } else {
+        dict set table values [dict get $tables value]
+    }
+    return $table
+}
+
+# REFINEMENT RECORD
+# What make lib's refinement saw, per Liberty table, for the sweep and the reports: the final
+# indices, the candidate lines with their residuals, the lines the search saw but did not add,
+# and the cost. It is committed beside the cell's Liberty.
+proc ::suture::char::refinement_record {root cellname corner} {
+    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
+    set folder [results_folder $root $corner $cellname refined]
+    set record {}
+    foreach job [::suture::recipe::jobs $cell] {
+        lassign [::suture::recipe::job_arc $cell $job] arcname edge
+        set arc [dict get $cell arcs $arcname]
+        set kind [dict get $arc kind]
+        if {$kind eq "capacitance"} {
+            continue
+        }
+        set path [file join $folder $job result.tcl]
+        set result [::suture::read_dict_file $path]
+        foreach key {grid refinement first index_1 index_2 points decks} {
+            if {![dict exists $result $key]} {
+                error "$path: no $key; the record needs a refined result"
+            }
+        }
+        if {[dict get $result grid] ne "refined"} {
+            error "$path: a result of the [dict get $result grid] grid, not a refined one"
+        }
+        set transients 0
+        foreach point [dict get $result points] {
+            if {[dict exists $point iterations]} {
+                incr transients [dict get $point iterations]
+            } else {
+                incr transients
+            }
+        }
+        set entry [dict create job $job kind $kind \
+            first [dict create index_1 [dict get $result first index_1] index_2 [dict get $result first index_2]] \
+            index_1 [dict get $result index_1] index_2 [dict get $result index_2] \
+            measured [llength [dict get $result points]] decks [dict get $result decks] \
+            transients $transients seen [dict get $result refinement seen] \
+            refinement [dict get $result refinement]]
+        if {$kind eq "constraint"} {
+            set tables [list ${edge}_constraint]
+        } else {
+            set tables {cell_rise cell_fall rise_transition fall_transition}
+        }
+        foreach table $tables {
+            dict set record "[dict get $arc pin] [dict get $arc related] [dict get $arc type] $table" $entry
+        }
+    }
+    return $record
+}

@@ -1,0 +1,147 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require suture
+
+set work [file join [temporaryDirectory] job]
+file delete -force $work
+file mkdir $work
+
+# SYNTHETIC MEASUREMENT
+# A measure command that returns the points of a block from a surface in seconds, as a deck would,
+# and counts the decks and the seeds it was given.
+set decay 400.0
+proc surface {x y} {
+    # bends in the clock slew below 500 ps, flat in the data slew beyond 500 ps
+    set xp [expr {$x * 1e12}]
+    set yp [expr {$y * 1e12}]
+    expr {(50.0 + 30.0 * exp(-$xp / $::decay) + 0.2 * min($yp, 500.0)) * 1e-12}
+}
+
+proc synthetic_measure {contextVar index_1 index_2 seeds} {
+    upvar 1 $contextVar context
+    dict incr context decks
+    dict lappend context seeds_given [llength $seeds]
+    set points {}
+    foreach x $index_1 {
+        foreach y $index_2 {
+            lappend points [dict create x $x y $y deck [dict get $context decks] \
+                values [dict create value [format %.6g [surface $x $y]]] iterations 8]
+        }
+    }
+    return $points
+}
+
+proc constraint_context {} {
+    return [dict create arc {kind constraint type setup_rising related CLK pin D name setup_rising_D} \
+        edge rise folder [file join $::work table] options {} decks 0]
+}
+
+set first {index_1 {1e-11 5e-10 1.5e-9} index_2 {1e-11 5e-10 1.5e-9}}
+
+# TABLE JOBS
+test job-1 {a first-grid job measures one deck and keeps the first table as its table} -body {
+    set context [constraint_context]
+    set result [::suture::char::table_job context $first first synthetic_measure]
+    list [dict get $result index_1] [dict get $result decks] [llength [dict get $result points]] \
+        [expr {[dict get $result values] eq [dict get $result first values]}] [dict exists $result refinement]
+} -result {{1e-11 5e-10 1.5e-9} 1 9 1 0}
+
+test job-2 {a refined job adds lines where the surface bends and keeps the first grid inside} -body {
+    set context [constraint_context]
+    set result [::suture::char::table_job context $first refined synthetic_measure]
+    set index_1 [dict get $result index_1]
+    set index_2 [dict get $result index_2]
+    list [expr {[llength $index_1] > 3}] [expr {[llength $index_1] <= 9}] \
+        [expr {[lsearch -exact $index_1 5e-10] >= 0 && [lsearch -exact $index_1 1e-11] >= 0}] \
+        [dict get $result first index_1] [expr {[dict get $result decks] > 1}] \
+        [dict get $result refinement miss]
+} -result {1 1 1 {1e-11 5e-10 1.5e-9} 1 {}}
+
+test job-3 {every refined table value is the measured one, and the final table interpolates within 1 ps between its points} -body {
+    set context [constraint_context]
+    set result [::suture::char::table_job context $first refined synthetic_measure]
+    set index_1 [dict get $result index_1]
+    set index_2 [dict get $result index_2]
+    set rows [dict get $result values]
+    set exact 1
+    foreach x $index_1 row $rows {
+        foreach y $index_2 value $row {
+            if {abs($value - [surface $x $y]) > 1e-15} {
+                set exact 0
+            }
+        }
+    }
+    # the centre of each final cell along the bending axis
+    set worst 0
+    for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
+        set x [expr {sqrt([lindex $index_1 $i] * [lindex $index_1 [expr {$i + 1}]])}]
+        set y 2e-10
+        set error [expr {abs([::suture::liberty::table_lookup $index_1 $index_2 $rows $x $y] - [surface $x $y])}]
+        set worst [expr {max($worst, $error)}]
+    }
+    list $exact [expr {$worst < 2e-12}]
+} -result {1 1}
+
+test job-4 {candidate decks are seeded, the first grid's deck is not} -body {
+    set context [constraint_context]
+    ::suture::char::table_job context $first refined synthetic_measure
+    set given [dict get $context seeds_given]
+    list [lindex $given 0] [expr {[llength [lsearch -all -exact [lrange $given 1 end] 0]] == 0}]
+} -result {0 1}
+
+test job-6 {a surface that bends too sharply for the cap ends with a miss and its residual} -setup {
+    set decay 60.0
+} -body {
+    set context [constraint_context]
+    set result [::suture::char::table_job context $first refined synthetic_measure]
+    set miss [dict get $result refinement miss]
+    list [expr {[dict get $miss residual] > 1e-12}] [expr {[llength [dict get $result index_1]] <= 9}]
+} -cleanup {
+    set decay 400.0
+} -result {1 1}
+
+test job-5 {a measure that fails fails the job} -body {
+    proc failing_measure {contextVar index_1 index_2 seeds} {
+        error "deck stopped: iteration cap of 24 reached"
+    }
+    set context [constraint_context]
+    ::suture::char::table_job context $first refined failing_measure
+} -returnCodes error -result {deck stopped: iteration cap of 24 reached}
+
+# POINT TABLES
+test points-1 {a table is built in index order from points in any order} -body {
+    set points [list \
+        [dict create x 2 y 1 values {value 21}] [dict create x 1 y 2 values {value 12}] \
+        [dict create x 1 y 1 values {value 11}] [dict create x 2 y 2 values {value 22}]]
+    dict get [::suture::char::points_table constraint {1 2} {1 2} $points] values
+} -result {{11 12} {21 22}}
+
+test points-2 {a missing point fails, naming it} -body {
+    set points [list [dict create x 1 y 1 values {value 11}] [dict create x 2 y 2 values {value 22}]]
+    ::suture::char::points_table constraint {1 2} {1 2} $points
+} -returnCodes error -result {no measured point at (1, 2) for the value table}
+
+# RECORD
+test record-1 {a record refuses a first-grid result} -setup {
+    set root [file join $work record]
+    set folder [file join $root build char tt sky130_fd_sc_hd__dfxtp_1]
+    file mkdir [file join $root cells]
+    file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] cells sky130_fd_sc_hd__dfxtp_1.tcl] \
+        [file join $root cells]
+    foreach job {clk_q setup_rising_D_rise setup_rising_D_fall hold_rising_D_rise hold_rising_D_fall} {
+        ::suture::write_dict_file [file join $folder $job result.tcl] [dict create grid first refinement {} \
+            first {} index_1 {} index_2 {} points {} decks 1]
+    }
+} -body {
+    ::suture::char::refinement_record $root sky130_fd_sc_hd__dfxtp_1 tt
+} -returnCodes error -match glob -result {*clk_q/result.tcl: a result of the first grid, not a refined one}
+
+test record-2 {a record refuses a result without its refinement} -body {
+    set root [file join $work record]
+    set path [file join $root build char tt sky130_fd_sc_hd__dfxtp_1 clk_q result.tcl]
+    ::suture::write_dict_file $path [dict create grid refined first {} index_1 {} index_2 {} points {} decks 1]
+    ::suture::char::refinement_record $root sky130_fd_sc_hd__dfxtp_1 tt
+} -returnCodes error -match glob -result {*clk_q/result.tcl: no refinement; the record needs a refined result}
+
+cleanupTests
