@@ -234,6 +234,33 @@ test search-27 {the replay and the deck take the same seed limits} -body {
         [expr {[dict get $deck max_doublings] == [dict get $replay max_doublings]}]
 } -result {1 1}
 
+# SEED ROUNDING
+# Point 2 1 of a dfxtp_1 hold fall deck (make lib of 2026-12-20): its seed, 173.14888 ps in the
+# deck, prints as 173.149, so the small offsets of its bisection lie 1.2e-4 ps from those that
+# the printed seed gives.
+proc rounded_seed_point {{stray 0.0}} {
+    set iterations {}
+    foreach {offset capture verdict} {
+        141.149 531.567 1  205.149 528.927 1  77.1489 536.677 1  -50.8511 -1 0
+        77.1489 536.677 1  13.1489 553.757 1  -18.8511 584.397 0  -2.85112 563.887 1
+        -10.8511 572.067 1  -14.8511 577.777 1  -16.8511 581.017 0  -15.8511 579.097 1
+    } {
+        set excursion [expr {$capture < 0 ? 1 : 0.09}]
+        lappend iterations [dict merge [iteration $offset 527.247 $capture $excursion] [list verdict $verdict]]
+    }
+    lset iterations 7 [dict replace [lindex $iterations 7] offset_ps [expr {-2.85112 + $stray}]]
+    return [dict create half_ps 6480 seed_ps 173.149 iterations $iterations \
+        bracket {low_ps -16.8511 high_ps -15.8511 iterations 12 widenings 0 doublings 2 fallback 0}]
+}
+
+test search-28 {offsets that stray from the printed seed's by its rounding replay} -body {
+    dict get [::suture::char::replay_search [rounded_seed_point]] doublings
+} -result 2
+
+test search-29 {an offset ten times further off than the seed's rounding allows is caught} -body {
+    ::suture::char::replay_search [rounded_seed_point 0.02]
+} -returnCodes error -match glob -result {iteration 7 ran at -2.83112 ps where the search gives *}
+
 # SECOND SIMULATION
 # The written value at (10 ps, 10 ps) is simulated again with the sweep mode of the deck, 2 ps
 # on either side of it. Larger offsets pass for setup and for hold. Both runs use a project

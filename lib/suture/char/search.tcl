@@ -33,9 +33,12 @@ proc ::suture::char::pushout_verdict {iteration limits} {
     return 1
 }
 
-proc ::suture::char::same_offset {a b} {
+# The offsets of a seeded point follow from its seed as the deck held it, and the replay sees the
+# seed only as printed, to six digits, so its offsets may stray by the seed's rounding. The seed
+# then sets the scale of the comparison too.
+proc ::suture::char::same_offset {a b {reference 0.0}} {
     variable print_tolerance
-    set scale [expr {max(abs($a), abs($b), 1.0)}]
+    set scale [expr {max(abs($a), abs($b), abs($reference), 1.0)}]
     return [expr {abs($a - $b) <= $print_tolerance * $scale}]
 }
 
@@ -66,6 +69,7 @@ proc ::suture::char::replay_search {point {limits {}}} {
         set seeded 0
         set fallback 1
     }
+    set reference [expr {$seeded ? $seed : 0.0}]
     if {$seeded} {
         set low [expr {$seed - [dict get $limits seed_width_ps]}]
         set high [expr {$seed + [dict get $limits seed_width_ps]}]
@@ -101,7 +105,7 @@ proc ::suture::char::replay_search {point {limits {}}} {
             set at_end 0
         }
         set offset [dict get $iteration offset_ps]
-        if {![same_offset $offset $trial]} {
+        if {![same_offset $offset $trial $reference]} {
             error "iteration $n ran at $offset ps where the search gives $trial ps"
         }
         if {$verdict} {
@@ -178,7 +182,8 @@ proc ::suture::char::replay_search {point {limits {}}} {
     }
     if {[dict exists $point bracket]} {
         set printed [dict get $point bracket]
-        if {![same_offset [dict get $printed low_ps] $low] || ![same_offset [dict get $printed high_ps] $high]
+        if {![same_offset [dict get $printed low_ps] $low $reference]
+                || ![same_offset [dict get $printed high_ps] $high $reference]
                 || [dict get $printed iterations] != $n || [dict get $printed widenings] != $widenings
                 || [dict get $printed doublings] != $doublings || [dict get $printed fallback] != $fallback} {
             error "printed bracket $printed differs from the replayed one (low_ps $low high_ps $high iterations $n widenings $widenings doublings $doublings fallback $fallback)"
