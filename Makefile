@@ -389,7 +389,15 @@ $(call sweep_result,$(1)): $(SWEEP_LIBRARY) $(wildcard liberty/$(CORNER)/refinem
 endef
 $(foreach point,$(SWEEP_POINTS),$(eval $(call sweep_rule,$(point))))
 
-.PHONY: sweep sweep-release sweep-ci-points sweep-release-points
+.PHONY: sweep sweep-release sweep-ci-points sweep-release-points refinement-report
+
+# One note a cell on its refinement, from the committed record and whatever sweep results
+# build/sweep holds.
+refinement-report:
+	for cell in $(CELLS); do \
+		$(SUTURE) refinement_report $$cell $(CORNER) reports/refinement-$$cell.md \
+			$$(find build/sweep/$(CORNER)/$$cell -name result.tcl 2>/dev/null | sort) || exit 1; \
+	done
 
 sweep: library
 	$(call counted,sweep-ci-points)

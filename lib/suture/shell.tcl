@@ -19,6 +19,10 @@ namespace eval ::suture::help {
             usage {CELL CORNER OUT ?-grid first|refined? ?-view full|sample?}
             summary {Liberty file of one cell from its job results at the corner, whole or as the sample view at the first grid}
         }
+        refinement_report {
+            usage {CELL CORNER OUT ?SWEEP_RESULT ...?}
+            summary {note on the refinement of the cell's tables from its committed record, with the sweep results given}
+        }
         refinement_record {
             usage {CELL CORNER OUT}
             summary {record of the refinement of every table of the cell: indices, candidate lines, seen lines and cost}

@@ -28,6 +28,7 @@ foreach part {
     char/commands.tcl
     report/compare.tcl
     report/sta.tcl
+    report/refinement.tcl
     shell.tcl
 } {
     source [file join [file dirname [info script]] $part]

@@ -281,7 +281,7 @@ proc ::suture::char::refinement_record {root cellname corner} {
             first [dict create index_1 [dict get $result first index_1] index_2 [dict get $result first index_2]] \
             index_1 [dict get $result index_1] index_2 [dict get $result index_2] \
             measured [llength [dict get $result points]] decks [dict get $result decks] \
-            transients $transients seen [dict get $result refinement seen] \
+            transients $transients finished [file mtime $path] seen [dict get $result refinement seen] \
             refinement [dict get $result refinement]]
         if {$kind eq "constraint"} {
             set tables [list ${edge}_constraint]
