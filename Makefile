@@ -67,6 +67,7 @@ results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char
 first_results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char-first/$(CORNER)/$(job)/result.tcl)
 cell_libs = $(foreach cell,$(1),build/lib/$(CORNER)/cells/$(cell).lib)
 lib_samples = $(foreach cell,$(1),build/lib/$(CORNER)/lib-sample/$(cell).lib)
+lib_refined = $(foreach cell,$(1),build/lib/$(CORNER)/lib-refined/$(cell).lib)
 records = $(foreach cell,$(1),build/lib/$(CORNER)/refinement/$(cell).tcl)
 samples = $(foreach cell,$(1),build/lib/$(CORNER)/sample/$(cell).lib)
 
@@ -87,7 +88,7 @@ ifneq ($(PROGRESS),)
 export SUTURE_PROGRESS := $(PROGRESS)
 endif
 
-.PHONY: all lib lib-cells sample sample-cells assemble netlist library test tcltest signoff pending clean fault-study \
+.PHONY: all lib lib-cells sample sample-cells assemble netlist library library-refined test tcltest signoff pending clean fault-study \
 	fault-master-gate fault-setup-as-hold
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -104,8 +105,10 @@ build/netlist/%.spice: cells/%.tcl $(NETLIST_CODE)
 
 # CHARACTERISATION
 # One rule per job; a job that fails leaves no result file. make lib refines every table and
-# writes two views from the same results, the refined library and the sample view at the first
-# grid, with the refinement record of each table. make sample measures the first grid alone.
+# writes three views from the same results: the delivered library, which leaves out a table that
+# missed its refinement bound, the refined view with every table for the sweep, and the sample
+# view at the first grid. It also writes the refinement record of each table. make sample
+# measures the first grid alone.
 define cell_rules
 build/char/$(CORNER)/$(1)/%/result.tcl: build/netlist/$(1).spice cells/$(1).tcl $(SIM_CODE) $(LIB_CORE)
 	$(SUTURE) char_job $(1) $$* $(CORNER) -grid refined
@@ -119,7 +122,10 @@ build/lib/$(CORNER)/cells/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cel
 build/lib/$(CORNER)/lib-sample/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
 	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view sample
 
-build/lib/$(CORNER)/refinement/$(1).tcl: $(call results_of,$(1)) lib/suture/char/job.tcl
+build/lib/$(CORNER)/lib-refined/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
+	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view refined
+
+build/lib/$(CORNER)/refinement/$(1).tcl: $(call results_of,$(1)) lib/suture/char/record.tcl
 	$(SUTURE) refinement_record $(1) $(CORNER) $$@
 
 build/lib/$(CORNER)/sample/$(1).lib: $(call first_results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
@@ -130,15 +136,16 @@ $(foreach cell,$(sort $(CELLS) $(SAMPLE)),$(eval $(call cell_rules,$(cell))))
 # The full characterisation; its output is committed under liberty/.
 lib:
 	$(call counted,lib-cells)
-	mkdir -p liberty/$(CORNER)/sample liberty/$(CORNER)/refinement
+	mkdir -p liberty/$(CORNER)/sample liberty/$(CORNER)/refined liberty/$(CORNER)/refinement
 	cp $(call cell_libs,$(CELLS)) liberty/$(CORNER)/
 	for cell in $(SAMPLE); do cp build/lib/$(CORNER)/lib-sample/$$cell.lib liberty/$(CORNER)/sample/ || exit 1; done
+	cp $(call lib_refined,$(CELLS)) liberty/$(CORNER)/refined/
 	cp $(call records,$(CELLS)) liberty/$(CORNER)/refinement/
 	$(MAKE) --no-print-directory library
 
 # The job results come first, in the plan's order, so that make starts the longest jobs first.
 lib-cells: $(call results_of,$(CELLS)) $(call cell_libs,$(CELLS)) $(call lib_samples,$(SAMPLE)) \
-	$(call records,$(CELLS))
+	$(call lib_refined,$(CELLS)) $(call records,$(CELLS))
 
 # The CI sample at the first grid, characterised afresh for signoff's rebuilt check against
 # liberty/CORNER/sample.
@@ -153,6 +160,10 @@ assemble:
 	for cell in $(CELLS); do \
 		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/cells/$$cell.lib -grid refined -view full || exit 1; \
 		cp build/lib/$(CORNER)/cells/$$cell.lib liberty/$(CORNER)/ || exit 1; \
+	done
+	for cell in $(CELLS); do \
+		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/lib-refined/$$cell.lib -grid refined -view refined || exit 1; \
+		cp build/lib/$(CORNER)/lib-refined/$$cell.lib liberty/$(CORNER)/refined/ || exit 1; \
 	done
 	for cell in $(SAMPLE); do \
 		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/lib-sample/$$cell.lib -grid refined -view sample || exit 1; \
@@ -179,6 +190,12 @@ library: build/lib/$(CORNER)/$(LIBRARY).lib
 
 build/lib/$(CORNER)/$(LIBRARY).lib: $(wildcard liberty/$(CORNER)/*.lib) $(ASSEMBLY_CODE)
 	$(SUTURE) merge $(CORNER) $@ $(wildcard liberty/$(CORNER)/*.lib)
+
+# The refined view of every committed cell, merged for the sweep and never delivered.
+library-refined: build/lib/$(CORNER)/refined/$(LIBRARY).lib
+
+build/lib/$(CORNER)/refined/$(LIBRARY).lib: $(wildcard liberty/$(CORNER)/refined/*.lib) $(ASSEMBLY_CODE)
+	$(SUTURE) merge $(CORNER) $@ $(wildcard liberty/$(CORNER)/refined/*.lib)
 
 # TESTS AND SIGNOFF
 test:
@@ -364,11 +381,11 @@ build/sta/renamed.rpt: $(EDIT_RENAMED) build/sta/counter_renamed.v build/sta/cou
 
 # SWEEP
 # The check of the constraint search: each point is simulated at fixed offsets around its table
-# value without bisection, one job a point, against the merged library and the committed
-# refinement records. The point lists are read from the merged library at parse time, so each
-# list runs in a sub-make after make library has written it.
+# value without bisection, one job a point, against the refined view and the committed
+# refinement records. The point lists are read from the merged refined view at parse time, so
+# each list runs in a sub-make after make library-refined has written it.
 SWEEP_CELLS ?= $(KIT)__dfxtp_1
-SWEEP_LIBRARY := build/lib/$(CORNER)/$(LIBRARY).lib
+SWEEP_LIBRARY := build/lib/$(CORNER)/refined/$(LIBRARY).lib
 SWEEP_CODE := $(wildcard lib/suture/spice/*.tcl) lib/suture/char/sweep.tcl lib/suture/char/search.tcl \
 	decks/constraint.sp corners/$(CORNER).tcl
 sweep_cell = $(firstword $(subst /, ,$(1)))
@@ -399,10 +416,10 @@ refinement-report:
 			$$(find build/sweep/$(CORNER)/$$cell -name result.tcl 2>/dev/null | sort) || exit 1; \
 	done
 
-sweep: library
+sweep: library-refined
 	$(call counted,sweep-ci-points)
 
-sweep-release: library
+sweep-release: library-refined
 	$(call counted,sweep-release-points)
 
 sweep-ci-points: $(foreach point,$(SWEEP_POINTS),$(call sweep_result,$(point)))

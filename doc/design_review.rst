@@ -2,11 +2,10 @@ Design review findings
 ======================
 
 The plan had three design review rounds. This table holds the findings of the first, DR1 to
-DR14, and of the third, on the stress parameters of the kit's CDL, DR20 to DR23. The second
-round's DR15 to DR19 concern index refinement, the seeded search and the sweep, and they come
-with those parts (signoff/pending). Each row gives the case that failed, the fix we made or the
-reason there is none yet, and the test or run that covers it. Where the part comes with a later
-cell or issue, the row says so, and signoff/pending lists it.
+DR14, of the second, on index refinement, the seeded search and the sweep, DR15 to DR19, and of
+the third, on the stress parameters of the kit's CDL, DR20 to DR23. Each row gives the case that
+failed, the fix we made or the reason there is none yet, and the test or run that covers it.
+Where the part comes with a later cell or issue, the row says so, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +23,11 @@ cell or issue, the row says so, and signoff/pending lists it.
      - sdfxtp_1 D hold fall at (10 ps, 10 ps) passed at -33.3 ps and -60 ps and failed from
        -90 ps, so both ends of a bracket one clock ramp plus one data ramp wide passed and the
        arc was lost.
-     - The first bracket spans the half period on both sides of the clock edge. When both ends
-       give the same verdict, the failing end moves outward by the bracket's width, at most
-       four times, and then the job fails with an error line (decks/constraint.sp, replayed by
-       ``replay_search`` in lib/suture/char/search.tcl). A widened end beyond the half period
+     - A point without a seed, and a seeded point that falls back, take the full bracket of the
+       half period on both sides of the clock edge. When both ends give the same verdict, the
+       failing end moves outward by the bracket's width, at most four times, and then the job
+       fails with an error line (decks/constraint.sp, replayed by ``replay_search`` in
+       lib/suture/char/search.tcl). A widened end beyond the half period
        would move the test data edge past a neighbouring edge, so the deck's frame check stops
        the job there; on dfxtp_1 every boundary lies inside the first bracket.
      - tests/search.test search-4 (a search that needs one widening succeeds) and search-5
@@ -92,19 +92,24 @@ cell or issue, the row says so, and signoff/pending lists it.
      - The kit's constraint tables bend by 2.9 to 33 ps between their three points, so every
        table would split, and a 1 ps quantised value makes a 1.5 ps split decision random.
      - The written value is the interpolated crossing of the criterion (``crossing`` in
-       lib/suture/char/search.tcl). Index refinement with its cap of two splits per interval
-       is not built yet.
+       lib/suture/char/search.tcl). Index refinement splits each first interval at most twice
+       (lib/suture/char/refine.tcl), and a table that still misses at that cap is left out of
+       the delivered library and listed with its measured error.
      - tests/search.test search-11 to search-13 (the crossing between the last passing and
        failing offsets) and search-14 (the written value of a real point lies inside its final
-       bracket). The refinement planner test comes with index refinement in a later issue.
+       bracket). tests/refine.test refine-7 (no axis passes 9 points) and refine-8 (a bent table
+       quantised to 1 ps stays within the cap and reports its miss). ``make lib`` of 2026-12-20
+       15:45 UTC: all four dfxtp_1 constraint tables miss at the cap by 4.0 to 5.1 ps, and
+       signoff/pending lists each.
    * - DR7
      - CI does not fit 60 minutes on 2 cores
      - serious
      - With refined grids the six cells need about 163 CPU minutes of constraints and the whole
        CI chain about 219, at least 110 minutes on 2 cores.
-     - ``make lib`` characterises every cell and its cell Liberty is committed under
-       liberty/tt/. CI merges the committed cells, characterises the make variable SAMPLE
-       afresh (dfxtp_1) and prints it, and signoff's rebuilt check compares the two.
+     - ``make lib`` characterises and refines every cell, and its views are committed under
+       liberty/tt/. CI merges the committed cells, measures the first grid of the make variable
+       SAMPLE afresh (dfxtp_1) and prints it, and signoff's rebuilt check compares it with the
+       committed sample view.
      - A timed .ci/run on a clean clone under ``taskset -c 0,1``, entered in doc/budget.md.
        CI run 2 there took 16 min 46 s with SIGNOFF PASS.
    * - DR8
@@ -112,10 +117,12 @@ cell or issue, the row says so, and signoff/pending lists it.
      - serious
      - A 16 ps scan over the whole bracket costs 329 transients per point on average and 502 at
        (1.5 ns, 1.5 ns), 15 to 83 CPU hours for a release sweep.
-     - A window on the table value, 17 coarse and 33 fine points, 52 transients. The sweep is
-       not built yet.
-     - Later issue, with the sweep: the log of one (1.5 ns, 1.5 ns) point counts 52 transients
-       or fewer, and a table value planted 20 ps off fails.
+     - A window on the table value, 17 coarse and 33 fine points in two decks, 52 transients
+       with their settling runs (lib/suture/char/sweep.tcl). A window with no boundary or two
+       fails.
+     - tests/sweep.test: the committed log pair of one point in the last cell of setup rise
+       counts 52 transients, a table value planted 20 ps off fails the check, and windows with
+       two crossings or none fail.
    * - DR9
      - transient time understated
      - moderate
@@ -177,6 +184,55 @@ cell or issue, the row says so, and signoff/pending lists it.
        its Magic-extracted layout. Timed paths are not built yet.
      - Later issue, with timed paths: the report names the netlist view of every cell on each
        path.
+   * - DR15
+     - dropped lines add up at the cell centre
+     - serious
+     - Two row and two column candidates of one cell, each 1.49 ps off and of one sign, are all
+       dropped under a 1.5 ps bound, and the centre then misses by about 3 ps. A clock-axis line
+       judged at the first data indices is never judged at a data index added later.
+     - A line joins at more than 1.0 ps, and the planner alternates the axes until a round of
+       each adds no line, measuring every dropped line again at the indices that the other axis
+       gained.
+     - tests/refine.test refine-1 to refine-3 (0.99 ps stays out, 1.01 ps joins, 1.0 ps stays
+       out), refine-4 (four dropped 0.99 ps residuals leave the centre within 2 ps) and refine-5
+       (an index_1 line dropped in round 1 joins in round 3).
+   * - DR16
+     - CI past 60 minutes with a refined sample
+     - serious
+     - One refined dfxtp_1 constraint table takes 12 minutes of CPU at 9 by 9, and the fault's
+       patched netlist made make rebuild the whole cell.
+     - The CI sample is the committed sample view at the first grid, written by ``make lib`` from
+       the same results and measured again by ``make sample``. A fault's build measures only
+       what its catch needs (``make fault-master-gate`` measures one table).
+     - The budget table of doc/budget.md: the refined tables of ``make lib`` of 2026-12-20
+       15:45 UTC, and the CI time on 2 cores with the faults stage.
+   * - DR17
+     - the swap fault is copied into its own check
+     - serious
+     - The sweep used the search's deck code for the data edge and output direction, so a
+       patch to that mapping would swap the sweep too.
+     - The sweep maps each Liberty table to its data edge and output direction with a mapping
+       of its own and builds its own data waveform. The swap fault itself comes with the
+       sdfxtp_1 recipe, which signoff/pending lists.
+     - tests/sweep.test, the mapping cases (setup and hold, rise and fall, and an unknown table
+       or timing_type fails) and the data waveform cases.
+   * - DR18
+     - a seeded bracket that falls back breaks the iteration cap
+     - serious
+     - At (1.5 ns, 1.5 ns), 2 seeded ends, 7 doublings and a full bracket of 17 come to 26
+       transients, over the cap of 24.
+     - At most two doublings before the fall-back, so 21 transients at worst.
+     - tests/search.test search-18 (two doublings and a fall-back land within 21 transients at
+       a half period of 9780 ps) and search-19 (a third doubling is refused).
+   * - DR19
+     - the library budget left out the candidate lines
+     - moderate
+     - Counting dropped candidate lines, a 5 by 5 table measures about 57 points, and neighbour
+       seeds of plus or minus 32 ps miss between first-grid points.
+     - Candidate points are seeded from the interpolated table, and the budget counts every
+       measured point.
+     - ``make lib`` of 2026-12-20 15:45 UTC: 176 measured points and 1442 to 1444 transients
+       per dfxtp_1 constraint table, 8.2 transients per point (doc/budget.md).
    * - DR20
      - committed Liberty goes stale when the netlist changes
      - severe

@@ -130,7 +130,7 @@ test record-1 {a record refuses a first-grid result} -setup {
     file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] cells sky130_fd_sc_hd__dfxtp_1.tcl] \
         [file join $root cells]
     foreach job {clk_q setup_rising_D_rise setup_rising_D_fall hold_rising_D_rise hold_rising_D_fall} {
-        ::suture::write_dict_file [file join $folder $job result.tcl] [dict create grid first refinement {} \
+        ::suture::write_dict_file [file join $folder $job result.tcl] [dict create grid first refinement {} finished 0 \
             first {} index_1 {} index_2 {} points {} decks 1]
     }
 } -body {
@@ -140,7 +140,7 @@ test record-1 {a record refuses a first-grid result} -setup {
 test record-2 {a record refuses a result without its refinement} -body {
     set root [file join $work record]
     set path [file join $root build char tt sky130_fd_sc_hd__dfxtp_1 clk_q result.tcl]
-    ::suture::write_dict_file $path [dict create grid refined first {} index_1 {} index_2 {} points {} decks 1]
+    ::suture::write_dict_file $path [dict create grid refined first {} index_1 {} index_2 {} points {} decks 1 finished 0]
     ::suture::char::refinement_record $root sky130_fd_sc_hd__dfxtp_1 tt
 } -returnCodes error -match glob -result {*clk_q/result.tcl: no refinement; the record needs a refined result}
 

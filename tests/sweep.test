@@ -28,8 +28,8 @@ proc scratch {name {parts {library record netlist}}} {
         file link -symbolic [file join $scratch $folder] [file join $::root $folder]
     }
     if {"library" in $parts} {
-        file mkdir [file join $scratch build lib tt]
-        file copy [file join $::cases planted.lib] [file join $scratch build lib tt $::library_name.lib]
+        file mkdir [file join $scratch build lib tt refined]
+        file copy [file join $::cases planted.lib] [file join $scratch build lib tt refined $::library_name.lib]
     }
     if {"record" in $parts} {
         file mkdir [file join $scratch liberty tt refinement]
@@ -222,7 +222,7 @@ test sweep-13 {the first cell is interpolated off the grid in both axes} -body {
 
 test sweep-14 {a library in ps gives the same point in seconds} -body {
     set scratch [scratch sweep-14]
-    set path [file join $scratch build lib tt $library_name.lib]
+    set path [file join $scratch build lib tt refined $library_name.lib]
     set before [::suture::sweep::locate $scratch tt [point hold_rising rise_constraint 1_1]]
     set library [::suture::liberty::read_library $path -name scaled]
     ::suture::liberty::scale_units $library -time 1ps
@@ -247,7 +247,7 @@ test sweep-16 {a table missing from the record fails} -body {
 test sweep-17 {a missing library fails} -body {
     set scratch [scratch sweep-17 {record netlist}]
     failure {::suture::sweep::locate $scratch tt [point setup_rising rise_constraint 0_0]}
-} -match glob -result {1 {*build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib: merged library not found; run make library first}}
+} -match glob -result {1 {*build/lib/tt/refined/suture_sky130_fd_sc_hd__tt_025C_1v80.lib: refined library not found; run make library-refined first}}
 
 test sweep-18 {a record entry without seen lines of index_2 fails} -body {
     set scratch [scratch sweep-18]
@@ -273,20 +273,20 @@ test sweep-21 {a point name of the wrong form fails} -body {
 
 # POINT LISTS
 test sweep-22 {the CI list holds the first and the last cell of each table} -body {
-    set path [file join [scratch sweep-22] build lib tt $library_name.lib]
+    set path [file join [scratch sweep-22] build lib tt refined $library_name.lib]
     lmap point [::suture::sweep::points $path [list $cellname] ci] {
         join [lrange [split $point /] 3 end] /
     }
 } -result {setup_rising/rise_constraint/0_0 setup_rising/rise_constraint/1_1 setup_rising/fall_constraint/0_0 setup_rising/fall_constraint/1_1 hold_rising/rise_constraint/0_0 hold_rising/rise_constraint/1_1 hold_rising/fall_constraint/0_0 hold_rising/fall_constraint/2_1}
 
 test sweep-23 {the release list holds every cell of every table} -body {
-    set path [file join [scratch sweep-23] build lib tt $library_name.lib]
+    set path [file join [scratch sweep-23] build lib tt refined $library_name.lib]
     set points [::suture::sweep::points $path [list $cellname] release]
     list [llength $points] [lindex $points end]
 } -result {18 sky130_fd_sc_hd__dfxtp_1/D/CLK/hold_rising/fall_constraint/2_1}
 
 test sweep-24 {a cell that the library lacks fails} -body {
-    set path [file join [scratch sweep-24] build lib tt $library_name.lib]
+    set path [file join [scratch sweep-24] build lib tt refined $library_name.lib]
     failure {::suture::sweep::points $path {nokit__dfxtp_1} ci}
 } -match glob -result {1 {no cell nokit__dfxtp_1 in *}}
 

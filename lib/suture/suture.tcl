@@ -25,6 +25,7 @@ foreach part {
     char/corner.tcl
     char/assemble.tcl
     char/job.tcl
+    char/record.tcl
     char/commands.tcl
     report/compare.tcl
     report/sta.tcl

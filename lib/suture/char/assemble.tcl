@@ -254,18 +254,19 @@ proc ::suture::char::storage_group {cell} {
 
 # VIEWS
 # The sample view holds the first grid of every table, which make lib measures on the way to
-# the refined one and make sample measures afresh. The full view leaves out a table that missed
-# its refinement bound at the cap.
+# the refined one and make sample measures afresh. The full view, which is delivered, leaves out
+# a table that missed its refinement bound at the cap; the refined view keeps it, for the sweep.
 proc ::suture::char::view_result {result view} {
     switch -- $view {
         full { return $result }
+        refined { return [dict remove $result refinement] }
         sample {
             if {[dict exists $result first]} {
                 set result [dict merge $result [dict get $result first]]
             }
             return [dict remove $result refinement]
         }
-        default { error "view \"$view\": expected full or sample" }
+        default { error "view \"$view\": expected full, refined or sample" }
     }
 }
 

@@ -82,6 +82,7 @@ proc ::suture::char::char_job {root cellname job cornername args} {
                 set result [dict merge $base [capacitance_result $log $arc]]
             }
         }
+        dict set result finished [clock seconds]
         ::suture::write_dict_file $resultfile $result
     } on error {message errorOptions} {
         ::suture::progress::finish failed
@@ -242,55 +243,4 @@ proc ::suture::char::points_table {kind index_1 index_2 points} {
         dict set table values [dict get $tables value]
     }
     return $table
-}
-
-# REFINEMENT RECORD
-# What make lib's refinement saw, per Liberty table, for the sweep and the reports: the final
-# indices, the candidate lines with their residuals, the lines the search saw but did not add,
-# and the cost. It is committed beside the cell's Liberty.
-proc ::suture::char::refinement_record {root cellname corner} {
-    set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
-    set folder [results_folder $root $corner $cellname refined]
-    set record {}
-    foreach job [::suture::recipe::jobs $cell] {
-        lassign [::suture::recipe::job_arc $cell $job] arcname edge
-        set arc [dict get $cell arcs $arcname]
-        set kind [dict get $arc kind]
-        if {$kind eq "capacitance"} {
-            continue
-        }
-        set path [file join $folder $job result.tcl]
-        set result [::suture::read_dict_file $path]
-        foreach key {grid refinement first index_1 index_2 points decks} {
-            if {![dict exists $result $key]} {
-                error "$path: no $key; the record needs a refined result"
-            }
-        }
-        if {[dict get $result grid] ne "refined"} {
-            error "$path: a result of the [dict get $result grid] grid, not a refined one"
-        }
-        set transients 0
-        foreach point [dict get $result points] {
-            if {[dict exists $point iterations]} {
-                incr transients [dict get $point iterations]
-            } else {
-                incr transients
-            }
-        }
-        set entry [dict create job $job kind $kind \
-            first [dict create index_1 [dict get $result first index_1] index_2 [dict get $result first index_2]] \
-            index_1 [dict get $result index_1] index_2 [dict get $result index_2] \
-            measured [llength [dict get $result points]] decks [dict get $result decks] \
-            transients $transients finished [file mtime $path] seen [dict get $result refinement seen] \
-            refinement [dict get $result refinement]]
-        if {$kind eq "constraint"} {
-            set tables [list ${edge}_constraint]
-        } else {
-            set tables {cell_rise cell_fall rise_transition fall_transition}
-        }
-        foreach table $tables {
-            dict set record "[dict get $arc pin] [dict get $arc related] [dict get $arc type] $table" $entry
-        }
-    }
-    return $record
 }

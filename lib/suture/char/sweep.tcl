@@ -70,8 +70,11 @@ proc ::suture::sweep::point_folder {root corner point} {
 }
 
 # PATHS
+# The sweep reads the refined view, which holds every refined table, those left out of the
+# delivered library for missing their refinement bound included, so that the method is checked on
+# all of them.
 proc ::suture::sweep::library_path {root corner} {
-    return [file join $root build lib $corner [::suture::commands::library_name $root $corner].lib]
+    return [file join $root build lib $corner refined [::suture::commands::library_name $root $corner].lib]
 }
 
 proc ::suture::sweep::record_path {root corner cellname} {
@@ -168,7 +171,7 @@ proc ::suture::sweep::time_unit {library} {
 
 proc ::suture::sweep::load_library {path} {
     if {![file isfile $path]} {
-        error "$path: merged library not found; run make library first"
+        error "$path: refined library not found; run make library-refined first"
     }
     return [::suture::liberty::read_library $path -name $path]
 }

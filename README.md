@@ -33,7 +33,7 @@ python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 
 make lib
 ```
 
-`make lib` characterises every cell of the make variable `CELLS` at `CORNER` (sky130_fd_sc_hd__dfxtp_1 at tt). Make first checks the kit, the corner file and the tools, and stops with one line if any of them is missing. Magic extracts each cell's layout, and ngspice then runs one deck per characterisation job, as many at a time as `nproc` reports (`JOBS=N` sets another count). Make prints `make lib-cells: N characterisation jobs, J at a time` before the first job, a start line and an end line for every job with its wall time, and `make lib-cells: N jobs done in S s` at the end. The cell files are then copied to liberty/tt/ and merged into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib. The per-cell output under liberty/tt/ is committed, so liberty/tt/ must be committed after every run.
+`make lib` characterises every cell of the make variable `CELLS` at `CORNER` (sky130_fd_sc_hd__dfxtp_1 at tt). Make first checks the kit, the corner file and the tools, and stops with one line if any of them is missing. Magic extracts each cell's layout, and ngspice then runs one deck per characterisation job, as many at a time as `nproc` reports (`JOBS=N` sets another count). Make prints `make lib-cells: N characterisation jobs, J at a time` before the first job, a start line and an end line for every job with its wall time, and `make lib-cells: N jobs done in S s` at the end. Every table is measured on its first grid and then refined where the interpolated table is more than 1.0 ps (constraints) or 2.5% (delays) from its midpoints. The delivered cell files, the refined and sample views and the refinement records are then written under liberty/tt/, and the cell files are merged into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib. This output is committed, so liberty/tt/ must be committed after every run.
 
 ## Tests
 
@@ -41,7 +41,7 @@ make lib
 make test
 ```
 
-`make test` runs tests/run, whose nine stages go from the tcltest suites to a whole signoff run and the pending list, and which ends with a line `N passed, N failed`. The `signoff` command is a tool the project needs, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
+`make test` runs tests/run, whose ten stages go from the tcltest suites to the constraint sweep, a whole signoff run and the pending list, and which ends with a line `N passed, N failed`. The `signoff` command is a tool the project needs, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
 
 ## Documents
 

@@ -6,10 +6,15 @@ Every step of suture-lib is a make rule, and every rule calls the shell bin/sutu
 
 | command | result |
 |---|---|
-| `make lib` | characterises every cell of `CELLS` at `CORNER`, copies the cell files to liberty/tt/ and merges the library, after which liberty/tt/ is committed |
+| `make lib` | characterises and refines every table of the cells of `CELLS` at `CORNER`, writes the delivered, refined and sample views and the refinement records under liberty/tt/, and merges the library, after which liberty/tt/ is committed |
 | `make test` | runs tests/run, the test command of the project |
-| `make sample` | characterises the CI sample afresh into build/lib/tt/cells/ |
+| `make sample` | measures the first grid of every table of the cells of `SAMPLE` afresh, into build/char-first/, and writes their sample views into build/lib/tt/sample/ |
 | `make library` | merges the committed liberty/tt/*.lib into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib |
+| `make library-refined` | merges the committed refined views, liberty/tt/refined/*.lib, into build/lib/tt/refined/ for the sweep |
+| `make sweep` | the CI list of the sweep, the centres of the first and the last cell of each constraint table of `SWEEP_CELLS`, checked against the refined view within 3 ps, with its note in build/sweep/tt/report.md |
+| `make sweep-release` | the sweep at the centre of every final grid cell, with its note in reports/sweep-release-tt.md |
+| `make refinement-report` | one note a cell, reports/refinement-CELL.md, from its committed record and the sweep results in build/sweep/ |
+| `make fault-master-gate`, `make fault-setup-as-hold` | the builds of signoff's two faults, run by signoff in the fault's copy |
 | `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
 | `make pending` | prints signoff/pending |
 | `make` | `make sample library` |
@@ -29,6 +34,7 @@ The targets that write reports are listed under Reports below.
 |---|---|---|
 | `CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make lib` |
 | `SAMPLE` | sky130_fd_sc_hd__dfxtp_1 | the CI sample of `make sample` |
+| `SWEEP_CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make sweep` and `make sweep-release` |
 | `CORNER` | tt | the corner, read from corners/CORNER.tcl |
 | `JOBS` | the count that `nproc` reports | jobs run at a time |
 
@@ -46,7 +52,7 @@ The kit is checked for every goal except `clean` and `pending`. The tools are ch
 
 | goal | tools |
 |---|---|
-| `lib`, `sample` | tclsh, ngspice, magic |
+| `lib`, `sample`, `sweep`, `sweep-release` | tclsh, ngspice, magic |
 | `test`, `signoff` | tclsh, ngspice, magic, sta, yosys, signoff |
 | `synth` | yosys |
 | `sta-compare` | sta, yosys |
@@ -67,11 +73,11 @@ Because of these checks, make never copies into liberty/ and never merges a libr
 | `sky130_fd_sc_hd__dfxtp_1 hold_rising_D_rise: job 1 of 6 done in 80 s` | as a job ends, with its wall time, or `failed after S s` when it fails |
 | `make sample-cells: 6 jobs done in 86 s` | once, at the end |
 
-The lines above are from a `make sample` of 2026-12-20 on 8 cores, with nothing else running. The longest jobs start first, across all cells: the constraint tables, then the delay tables, then the pin capacitance.
+The lines above are from a `make sample` of 2026-12-20 on 8 cores, with nothing else running. A refined job names each deck after the first as it starts (`deck 4, 4 by 5 points, 159 s`), and counts its points within that deck. A sweep job prints a line when its coarse window is done. The longest jobs start first, across all cells: the constraint tables, then the delay tables, then the pin capacitance.
 
 ## Tests
 
-tests/run runs nine stages in order, each with a banner and its wall time:
+tests/run runs ten stages in order, each with a banner and its wall time:
 
 | stage | command |
 |---|---|
@@ -82,6 +88,7 @@ tests/run runs nine stages in order, each with a banner and its wall time:
 | sta | `make sta-compare` |
 | sample | `make sample` |
 | library | `make library` |
+| sweep | `make sweep` |
 | signoff | `signoff run signoff/suture.toml`, the whole run |
 | pending | prints signoff/pending and applies the pending-stage rule |
 

@@ -4,9 +4,11 @@ suture-lib is a Tcl 8.6 package, `suture` in lib/suture, driven by make and by t
 
 This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80 V):
 
-- CLK to Q delay and output transition over a 7 by 7 grid of clock slew and load,
-- D setup_rising and hold_rising over a 3 by 3 grid of clock and data slew, by 10% pushout of clock to Q,
+- CLK to Q delay and output transition over a 7 by 7 grid of clock slew and load, which refinement at 2.5% left as it was,
+- D setup_rising and hold_rising by 10% pushout of clock to Q, refined from 3 by 3 to 8 by 8 points of clock and data slew,
 - the pin capacitance of CLK and D.
+
+The four constraint tables miss the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, which the sweep checks, and at their first grid in the sample view.
 
 The package also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost. liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and with its copy (`bash .ci/run`, CI run 4 in "Budget", section Runs). The edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison (CI run 6).
 
@@ -17,21 +19,68 @@ kit layout $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag
   -> Magic, capacitance-only extraction
   -> sa, sb and sd of the cell in the kit's CDL  build/netlist/CELL.spice
 cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
-  -> deck from decks/delay.sp, constraint.sp, capacitance.sp
-                                                 build/char/tt/CELL/JOB/deck.sp
-  -> ngspice -b, one process, one thread         build/char/tt/CELL/JOB/deck.log
-  -> log reader and search replay                build/char/tt/CELL/JOB/result.tcl
-  -> cell assembly                               build/lib/tt/cells/CELL.lib, committed as liberty/tt/CELL.lib
+  -> decks from decks/delay.sp, constraint.sp, capacitance.sp
+                                                 build/char/tt/CELL/JOB/deckN/deck.sp
+  -> ngspice -b, one process, one thread         build/char/tt/CELL/JOB/deckN/deck.log
+  -> log reader, search replay, refinement       build/char/tt/CELL/JOB/result.tcl
+  -> cell assembly, three views                  liberty/tt/CELL.lib, liberty/tt/refined/CELL.lib,
+                                                 liberty/tt/sample/CELL.lib, liberty/tt/refinement/CELL.tcl
   -> merge_library of the committed cells        build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib
-  -> signoff run signoff/suture.toml
+  -> signoff run signoff/suture.toml, make sweep
 ```
 
-- Every arrow is a make rule. One deck is one job, in a run folder of its own. A job that fails leaves no result file, so nothing downstream of it is written.
+- Every arrow is a make rule. One job measures one table, in a run folder of its own, with one folder per deck. A job that fails leaves no result file, so nothing downstream of it is written.
 - From the kit's Liberty we read only the header: units, thresholds and `slew_derate_from_library`. Inputs are straight ramps sized from these values, so with the hd header a 1.5 ns table slew is a 2.5 ns full-swing ramp (tests/header.test ramp-1).
 - A constraint deck runs its whole bisection inside the ngspice `.control` block, so the models are loaded once per table. Every figure that a verdict uses starts as a sentinel, and the deck checks that the output has settled before each measured edge.
 - ngspice can fail the last step of a transient with "Timestep too small" at its stop time, after every point that the deck measures. On dfxtp_1 with the planted master-gate fault this happened in 31 transients of one `make sample`, and in none of the clean cell's `make lib` run beside it. The step before lands a hair short of the stop time, and where it lands depends on the stop time itself. When we rounded the stop time to 10 ps, the failing transients moved but did not go away. Each delay and constraint deck therefore prints the stop time before every transient. The log reader accepts the failure only at that time, within the four digits that ngspice prints, and only when ngspice's "aborted" line follows. The deck still checks that the data reach the stop time less one step.
 - The log reader fails on any line it does not know. It derives every verdict again from the printed figures and replays the search. The written constraint is the point where the pushout crosses 1.10 times the reference clock to Q, interpolated between the last passing and the first failing offset.
 - Cell assembly takes pins, functions and power pins from the recipe and the area from the kit LEF. The merged library carries the corner's header and an `operating_conditions` group, and its name carries the corner.
+
+## Seeded search
+
+A point of a constraint table starts from a bracket of 32 ps on each side of a seed. A candidate point of the refinement is seeded from the table interpolated without it. A point of the first grid takes the midpoint of its row neighbour's final bracket, shifted by the row's slope where two neighbours are known, and the first point of a row takes its column neighbours the same way. Point (0, 0) of a first grid has no seed and starts from the full bracket of its half period.
+
+- Both ends of the seeded bracket are simulated like any other trial. A bracket that does not straddle doubles its width toward the failing side, keeping its other end, at most twice. After that, or when a doubled end would leave the full bracket, the point falls back to the full bracket, whose ends may widen four times as before.
+- A point therefore costs at most 2 + 2 + 17 = 21 transients at the largest half period, under the cap of 24.
+- The deck prints the seed, the doublings and the fallback of each point. The replay derives the seed again from the neighbours' replayed brackets, or compares it with the seed that was given, and follows the same rule, so a trial that the rule would not choose fails the job.
+- The seed is printed to six digits, so the offsets that follow from it carry its rounding. The replay compares offsets on the scale of the seed for that reason (tests/search.test search-28 and search-29).
+- In `make lib` of 2026-12-20 15:45 UTC, the neighbour seeds of dfxtp_1's first grids missed by up to 149 ps (seed 437.9 ps, value 289.3 ps), so seven or eight points of each 3 by 3 deck doubled twice, and a first grid cost 106 to 108 transients, 11.8 to 12.0 a point. Over all 176 points of a refined table, whose candidate points are seeded from the interpolated table, a point cost 8.2 transients. These counts leave out the settling run of each row.
+
+## Refinement
+
+`make lib` measures every table on its first grid and then refines it (lib/suture/char/refine.tcl). The first grid is 3 by 3 for constraints (10 ps, 500 ps and 1.5 ns on both slew axes) and 7 by 7 for delays.
+
+- Candidate lines (a row or a column) are measured at the midpoints of the intervals of one axis, at every index of the other. The midpoint is geometric where an interval spans more than a factor of 4, and arithmetic otherwise.
+- A line joins the table when any of its points lies more than 1.0 ps (constraints) or 2.5% of the measured value (delays) from the table interpolated without it. Otherwise it is dropped, and its points count as seen.
+- The axes alternate, index_1 first, until a round of each adds no line. A dropped line is measured again at every index that the other axis gained since it was judged.
+- Each first interval is split at most twice, so an axis holds at most 9 points. Where a second split joins, the midpoints of the two intervals beside it are measured as check lines, which never join. A check point more than the bound off is a miss at the cap, and the table misses by its largest check residual.
+- The refined indices are written inside each Liberty table, and the template keeps the first grid.
+
+`make lib` of 2026-12-20 15:45 UTC refined the four constraint tables of dfxtp_1 to 8 by 8 points (10, 70.7, 188, 500, 750, 1000, 1250 and 1500 ps on both axes), and every one misses at the cap. The check lines at 344 ps, inside the interval from 188 ps to 500 ps, lie 4.0 to 5.1 ps from their tables. The delay table kept its 7 by 7 grid, because its largest candidate residual was 1.47%, against the bound of 2.5%. The refinement report, reports/refinement-sky130_fd_sc_hd__dfxtp_1.md, gives every candidate line with its residual.
+
+## Views
+
+One `make lib` writes every view from the same results.
+
+| view | file | holds | read by |
+|---|---|---|---|
+| delivered | liberty/tt/CELL.lib | every refined table that met its bound | `make library`, signoff |
+| refined | liberty/tt/refined/CELL.lib | every refined table, those that missed included | `make library-refined`, the sweep |
+| sample | liberty/tt/sample/CELL.lib | the first grid of every table, for the cells of `SAMPLE` | signoff's rebuilt check |
+| record | liberty/tt/refinement/CELL.tcl | final indices, candidate and seen lines, points, decks and transients of each table | the sweep, the refinement report |
+
+A table that misses its bound at the cap is left out of the delivered library. Assembly stops unless signoff/pending holds a row `suture-lib:refinement:CELL/JOB` with a reason, so a table is never dropped without its row.
+
+`make sample` measures the first grid alone, in build/char-first, and writes build/lib/tt/sample/CELL.lib, which signoff's rebuilt check compares with the committed sample view. The first deck of a refined job is the same deck as the one of `make sample`, so the two views agree within the rebuilt tolerance. A fault's build measures only what its catch needs, in the fault's copy and on top of the clean results there (`make fault-master-gate`, `make fault-setup-as-hold`).
+
+## Sweep
+
+The sweep is the independent check of the search and the refinement (lib/suture/char/sweep.tcl). A sweep point is the geometric centre of a final grid cell of a table of the refined view. A centre that lies on a seen line moves to the centre of the part of the cell below that line, so the sweep takes only points that the search never saw.
+
+- A coarse window of 17 offsets at 16 ps steps around the table value finds the boundary. A fine window of 33 offsets at 1 ps steps around it, on a lattice shifted by 0.5 ps, gives the sweep value by the search's own crossing rule. The two windows are two decks, 52 transients with their settling runs.
+- A window with no boundary, with more than one, or with a pass below a fail fails the point. A table value more than 16 ps off therefore cannot pass.
+- The sweep takes the data edge and the output direction of a table from its Liberty name, with a mapping of its own, and builds its own data waveform. A fault in the search's edge mapping is then not copied into its check.
+- `make sweep` runs the CI list, the centres of the first and the last cell of each constraint table of the cells of `SWEEP_CELLS`, and fails when a point lies more than 3 ps from its table. `make sweep-release` runs every final grid cell and writes reports/sweep-release-tt.md.
 
 ## Liberty core
 
@@ -69,7 +118,7 @@ signoff's reference check was run again on the stress netlist (`signoff run sign
 
 | folder | contents |
 |---|---|
-| lib/suture | the package: Liberty reader, writer, function strings, queries, edits, unit scaling, header and lookup (liberty/), extraction, CDL reader, decks and log reader (spice/), search replay and assembly (char/), comparison reports (report/) |
+| lib/suture | the package: Liberty reader, writer, function strings, queries, edits, unit scaling, header and lookup (liberty/), extraction, CDL reader, decks and log reader (spice/), jobs, search replay, refinement, sweep and assembly (char/), comparison and refinement reports (report/) |
 | bin/suture | the shell, `suture SCRIPT.tcl` or `suture COMMAND ARGS` |
 | cells | one recipe per cell |
 | corners | operating conditions and the kit Liberty that each corner reads |
@@ -77,7 +126,7 @@ signoff's reference check was run again on the stress netlist (`signoff run sign
 | synth | the counter and the Yosys script that maps it onto kit cells |
 | sta | the OpenSTA script and SDC of the round-trip and edit comparisons |
 | bench | benchmarks, not tests: deck memory and transient time, Liberty reading |
-| liberty/tt | the committed cell Liberty, generated by `make lib` |
+| liberty/tt | the committed Liberty views and refinement records, generated by `make lib` |
 | signoff | suture.toml, the locked suture.limits.toml, pending |
 | tests | tcltest suites, tests/run, cases/, faults/, python/ |
 | reports | committed reports, each naming the run that made it |
