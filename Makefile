@@ -426,4 +426,4 @@ sweep-ci-points: $(foreach point,$(SWEEP_POINTS),$(call sweep_result,$(point)))
 	$(SUTURE) sweep_check $(CORNER) build/sweep/$(CORNER)/report.md $(SWEEP_POINTS)
 
 sweep-release-points: $(foreach point,$(SWEEP_POINTS),$(call sweep_result,$(point)))
-	$(SUTURE) sweep_check $(CORNER) reports/sweep-release-$(CORNER).md $(SWEEP_POINTS)
+	$(SUTURE) sweep_check $(CORNER) build/sweep/$(CORNER)/release.md $(SWEEP_POINTS)

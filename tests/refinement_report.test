@@ -41,7 +41,7 @@ proc write_record {name record} {
 
 proc report_text {record {rows {}}} {
     ::suture::refinement::report sky130_fd_sc_hd__dfxtp_1 tt record.tcl [dict remove $record generated] \
-        [dict create rows $rows source "No sweep." made_from "at noon"]
+        [dict create rows $rows summary {} source "No sweep." made_from "at noon"]
 }
 
 test report-1 {one grid row per job, with its sizes, cost and miss} -body {
@@ -66,9 +66,20 @@ test report-4 {sweep rows come from the result files} -body {
     ::suture::write_dict_file $path [dict create pin D related_pin CLK timing_type setup_rising \
         table rise_constraint cell_index {0 0} x 2.65915e-11 y 2.65915e-11 value 7.3211e-11 \
         crossing 7.1002e-11 difference -2.209e-12]
-    lassign [::suture::refinement::sweep_rows [list $path]] rows times
-    set rows
-} -result {{| D CLK setup_rising rise_constraint | 0 0 | 26.6 | 26.6 | 73.21 | 71.00 | -2.21 |}}
+    lassign [::suture::refinement::sweep_rows [list $path]] rows times summary
+    list $rows $summary
+} -result {{{| D CLK setup_rising rise_constraint | 0 0 | 26.6 | 26.6 | 73.21 | 71.00 | -2.21 |}} {{| D CLK setup_rising rise_constraint | 1 | 0 | -2.21 |}}}
+
+test report-5 {the sweep summary counts the points over 3 ps and keeps the largest difference with its sign, in both orders} -body {
+    set paths {}
+    foreach {name difference} {first -3.1e-12 second 4.2e-12 third 2.9e-12} {
+        set path [file join $work sweep_$name.tcl]
+        ::suture::write_dict_file $path [dict create pin D related_pin CLK timing_type hold_rising \
+            table fall_constraint cell_index {0 0} x 1e-11 y 1e-11 value 0 crossing $difference difference $difference]
+        lappend paths $path
+    }
+    list [lindex [::suture::refinement::sweep_rows $paths] 2] [lindex [::suture::refinement::sweep_rows [lreverse $paths]] 2]
+} -result {{{| D CLK hold_rising fall_constraint | 3 | 2 | +4.20 |}} {{| D CLK hold_rising fall_constraint | 3 | 2 | +4.20 |}}}
 
 # BAD INPUT
 test report-bad-1 {a missing record fails with its path} -body {

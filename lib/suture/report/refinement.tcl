@@ -63,11 +63,13 @@ proc ::suture::refinement::axis_name {kind axis} {
 proc ::suture::refinement::report {cellname corner record_path record sweep} {
     set jobs [jobs $record]
     set lines [list "# Index refinement of $cellname at $corner" ""]
-    lappend lines "make lib measures every table on its first grid (3 by 3 for constraints, 7 by 7 for delays) and then on candidate lines at the midpoints of its intervals. A line joins the table when one of its points lies more than 1.0 ps (constraints) or 2.5% (delays) from the table interpolated without it. The axes alternate until no line joins, and each first interval is split at most twice. Where a second split joins, the midpoints beside it are measured as check lines, which never join, and a check point off by more than the bound is a miss at the cap. Dropped and check lines count as seen, so the sweep never takes a point on them." ""
-    lappend lines "Made by bin/suture refinement_report from [file tail $record_path] (make lib, results finished [dict get $sweep made_from]). [dict get $sweep source]" ""
+    lappend lines "`make lib` measures every table on its first grid (3 by 3 for constraints, 7 by 7 for delays) and then on candidate lines at the midpoints of its intervals. A line joins the table when one of its points lies more than 1.0 ps (constraints) or 2.5% (delays) from the table interpolated without it. The axes alternate until no line joins, and each first interval is split at most twice. Where a second split joins, the midpoints beside it are measured as check lines, which never join, and a check point off by more than the bound is a miss at the cap. Dropped and check lines count as seen, so the sweep never takes a point on them." ""
+    lappend lines "Made by `make refinement-report` from $record_path, written by `make lib` from results that finished [dict get $sweep made_from]. [dict get $sweep source]" ""
 
     # Grids
     lappend lines "## Grids" ""
+    lappend lines "Transients are counted from the iteration lines of the decks, without the settling run of each row."
+    lappend lines ""
     lappend lines "| job | tables | first grid | final grid | measured points | decks | transients | transients per point | miss |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     dict for {job entry} $jobs {
@@ -108,7 +110,11 @@ proc ::suture::refinement::report {cellname corner record_path record sweep} {
     if {[llength [dict get $sweep rows]] == 0} {
         lappend lines "No sweep result was given, so this report holds no sweep point."
     } else {
-        lappend lines "Each point is the geometric centre of a final grid cell, simulated by ngspice at fixed offsets without bisection (make sweep). The difference is the sweep value less the table value, and the bound is 3 ps."
+        lappend lines "Each point is the geometric centre of a final grid cell of the refined view, moved off any seen line, simulated by ngspice at fixed offsets without bisection. The difference is the sweep value less the table value, and the bound is 3 ps."
+        lappend lines ""
+        lappend lines "| table | points | over 3 ps | largest difference (ps) |"
+        lappend lines "|---|---|---|---|"
+        lappend lines {*}[dict get $sweep summary]
         lappend lines ""
         lappend lines "| table | cell | clock slew (ps) | data slew (ps) | table value (ps) | sweep value (ps) | difference (ps) |"
         lappend lines "|---|---|---|---|---|---|---|"
@@ -121,6 +127,7 @@ proc ::suture::refinement::report {cellname corner record_path record sweep} {
 proc ::suture::refinement::sweep_rows {results} {
     set rows {}
     set times {}
+    set tables {}
     foreach path $results {
         set result [::suture::read_dict_file $path]
         foreach key {pin related_pin timing_type table cell_index x y value crossing difference} {
@@ -129,6 +136,9 @@ proc ::suture::refinement::sweep_rows {results} {
             }
         }
         lappend times [file mtime $path]
+        set table "[dict get $result pin] [dict get $result related_pin] [dict get $result timing_type] [dict get $result table]"
+        set difference [expr {[dict get $result difference] * 1e12}]
+        dict lappend tables $table $difference
         lappend rows [format "| %s %s %s %s | %s | %s | %s | %s | %s | %+.2f |" \
             [dict get $result pin] [dict get $result related_pin] [dict get $result timing_type] \
             [dict get $result table] [join [dict get $result cell_index] " "] \
@@ -137,7 +147,21 @@ proc ::suture::refinement::sweep_rows {results} {
             [format %.2f [expr {[dict get $result crossing] * 1e12}]] \
             [expr {[dict get $result difference] * 1e12}]]
     }
-    return [list $rows $times]
+    set summary {}
+    dict for {table differences} $tables {
+        set over 0
+        set largest 0.0
+        foreach difference $differences {
+            if {abs($difference) > 3.0} {
+                incr over
+            }
+            if {abs($difference) > abs($largest)} {
+                set largest $difference
+            }
+        }
+        lappend summary [format "| %s | %d | %d | %+.2f |" $table [llength $differences] $over $largest]
+    }
+    return [list $rows $times $summary]
 }
 
 proc ::suture::refinement::utc {seconds} {
@@ -148,11 +172,11 @@ proc ::suture::refinement::utc {seconds} {
 proc ::suture::commands::refinement_report {root cellname corner outfile args} {
     set record_path [file join $root liberty $corner refinement $cellname.tcl]
     set record [::suture::refinement::load_record $record_path]
-    lassign [::suture::refinement::sweep_rows $args] rows times
+    lassign [::suture::refinement::sweep_rows $args] rows times summary
     set source "The sweep section lists [llength $rows] points."
     if {[llength $times] > 0} {
         set times [lsort -integer $times]
-        append source " Their results were written by make sweep between [::suture::refinement::utc [lindex $times 0]] and [::suture::refinement::utc [lindex $times end]]."
+        append source " Their results were written by `make sweep-release` between [::suture::refinement::utc [lindex $times 0]] and [::suture::refinement::utc [lindex $times end]]."
     }
     set finished {}
     dict for {key entry} $record {
@@ -165,7 +189,8 @@ proc ::suture::commands::refinement_report {root cellname corner outfile args} {
     }
     set finished [lsort -integer $finished]
     set made "between [::suture::refinement::utc [lindex $finished 0]] and [::suture::refinement::utc [lindex $finished end]]"
-    ::suture::write_text $outfile [::suture::refinement::report $cellname $corner $record_path $record \
-        [dict create rows $rows source $source made_from $made]]
+    ::suture::write_text $outfile [::suture::refinement::report $cellname $corner \
+        [::suture::compare::relative_path $root $record_path] $record \
+        [dict create rows $rows summary $summary source $source made_from $made]]
     return $outfile
 }

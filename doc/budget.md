@@ -8,15 +8,18 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 |---|---|---|---|
 | ngspice start with the combined models | 7.9 s | 11.7 s wall, 11.0 s user | start deck, 2026-12-19 22:44 UTC |
 | one four-edge constraint transient | 0.3 to 0.9 s | 0.94 s at (1.5 ns, 1.5 ns) for 81.1 ns of transient, 11.7 ms per ns, on the netlist with stress values; 1.50 s for 80.8 ns in the run of 2026-12-19 23:39 UTC, under a load of 3.9 | `make bench`, 2026-12-20 12:32 UTC (reports/benchmark.md) |
-| one constraint point | 8 to 14 transients | 12 to 17, median 16, no widening, over the 36 points of dfxtp_1 | sample run C |
-| one constraint table | 9 to 81 points | 9, since index refinement is not built | the first 3 by 3 grid |
+| one constraint point, full bracket | 8 to 14 transients | 12 to 17, median 16, no widening, over the 36 points of dfxtp_1 | sample run C |
+| one constraint point, seeded search | 10 transients or fewer on average | 8.2 over the 176 measured points of each refined dfxtp_1 table (1442 to 1444 transients a table); 11.8 to 12.0 on the first 3 by 3 grid, whose neighbour seeds miss by up to 149 ps | `make lib` of 2026-12-20 15:45 UTC |
+| one constraint table | 9 to 81 points | 8 by 8 = 64 in the table, 176 measured with the dropped and check lines, in 8 decks | `make lib` of 2026-12-20 15:45 UTC |
 | one constraint job, 3 by 3 | | 152 to 166 s wall, 147 transients with the 3 settling runs | sample run C |
+| one constraint job, refined | | 808 to 828 s wall, one job a core on 6 cores | `make lib` of 2026-12-20 15:45 UTC |
+| CLK to Q job, refined at 2.5% | | 98 s wall, 133 points in 3 decks, no line joined | `make lib` of 2026-12-20 15:45 UTC |
 | CLK to Q job, 7 by 7 | | 69 s wall for 56 transients | sample run C |
 | pin capacitance job | | 12 s wall for 2 transients | sample run C |
 | `make sample`, all of dfxtp_1 | | 172 s wall and 12.0 minutes of CPU on 8 cores, 420 s wall on 2 cores | sample run C, CI run 1 |
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
-| six cells at tt, `make lib` | 3 to 7 CPU hours | not yet measured; dfxtp_1 alone takes 12 CPU minutes unrefined | sample run C |
-| one sweep point | 52 transients, about 30 s | not yet measured, the sweep is not built | |
+| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times) | `make lib` of 2026-12-20 15:45 UTC |
+| one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test); RELEASE_SWEEP_TIMES | RELEASE_SWEEP_RUN |
 | read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
 | `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores, 28.8 s in CI run 5 | CI run 4, CI run 5 |
 | `make edit-roundtrip`, split and merge, rename and scale_units of the tt file and back | | 13.7 s wall on 2 cores | CI run 5 |

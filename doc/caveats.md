@@ -14,6 +14,10 @@ No accuracy gate may stand on the list. The pending stage of tests/run fails on 
 
 The stage first tries the rule on fixed rows of its own, so that a broken rule fails the stage and never passes it.
 
+## Constraint tables left out
+
+Each first interval of a table may be split at most twice, so an axis holds at most 9 points, and a line joins only where the table is more than 1.0 ps off. On dfxtp_1 at tt these two rules cannot both be met. `make lib` of 2026-12-20 15:45 UTC refined all four constraint tables to 8 by 8 points, and the check lines at 344 ps, between the second split at 188 ps and the first-grid point at 500 ps, still lie 4.0 to 5.1 ps from the tables. The delivered library therefore holds no setup or hold table for dfxtp_1, and signoff/pending lists each of the four with its error. The tables stay in the refined view (liberty/tt/refined/), where the sweep checks them, and at their first grid in the sample view.
+
 ## Kit Liberty files
 
 The specification counts 19 Liberty files shipped for sky130_fd_sc_hd (17 NLDM, 2 ccsnoise). The installed kit ships 18 (16 NLDM, 2 ccsnoise). All 18 go through the round trip, and a 19th is not here to read. signoff/pending lists this as `suture-lib:round_trip:nineteenth_file`.

@@ -12,7 +12,7 @@ Every step of suture-lib is a make rule, and every rule calls the shell bin/sutu
 | `make library` | merges the committed liberty/tt/*.lib into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | `make library-refined` | merges the committed refined views, liberty/tt/refined/*.lib, into build/lib/tt/refined/ for the sweep |
 | `make sweep` | the CI list of the sweep, the centres of the first and the last cell of each constraint table of `SWEEP_CELLS`, checked against the refined view within 3 ps, with its note in build/sweep/tt/report.md |
-| `make sweep-release` | the sweep at the centre of every final grid cell, with its note in reports/sweep-release-tt.md |
+| `make sweep-release` | the sweep at the centre of every final grid cell, with its note in build/sweep/tt/release.md; `make refinement-report` then gives its points per cell |
 | `make refinement-report` | one note a cell, reports/refinement-CELL.md, from its committed record and the sweep results in build/sweep/ |
 | `make fault-master-gate`, `make fault-setup-as-hold` | the builds of signoff's two faults, run by signoff in the fault's copy |
 | `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
@@ -168,5 +168,6 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 | reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
 | reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
 | reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
+| reports/refinement-sky130_fd_sc_hd__dfxtp_1.md | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference | `make refinement-report` after `make sweep-release` |
 
 Each report names the run that made it.

@@ -56,7 +56,7 @@ A point of a constraint table starts from a bracket of 32 ps on each side of a s
 - Each first interval is split at most twice, so an axis holds at most 9 points. Where a second split joins, the midpoints of the two intervals beside it are measured as check lines, which never join. A check point more than the bound off is a miss at the cap, and the table misses by its largest check residual.
 - The refined indices are written inside each Liberty table, and the template keeps the first grid.
 
-`make lib` of 2026-12-20 15:45 UTC refined the four constraint tables of dfxtp_1 to 8 by 8 points (10, 70.7, 188, 500, 750, 1000, 1250 and 1500 ps on both axes), and every one misses at the cap. The check lines at 344 ps, inside the interval from 188 ps to 500 ps, lie 4.0 to 5.1 ps from their tables. The delay table kept its 7 by 7 grid, because its largest candidate residual was 1.47%, against the bound of 2.5%. The refinement report, reports/refinement-sky130_fd_sc_hd__dfxtp_1.md, gives every candidate line with its residual.
+`make lib` of 2026-12-20 15:45 UTC refined the four constraint tables of dfxtp_1 to 8 by 8 points (10, 70.7, 188, 500, 750, 1000, 1250 and 1500 ps on both axes), and every one misses at the cap. The check lines at 344 ps, inside the interval from 188 ps to 500 ps, lie 4.0 to 5.1 ps from their tables. The delay table kept its 7 by 7 grid, because its largest candidate residual was 1.47%, against the bound of 2.5%. The release sweep of 2026-12-20 16:01 UTC (`make sweep-release`, 196 cell centres of the refined tables) found 25 centres more than 3 ps from their tables, the largest 4.96 ps, every one in a cell beside that interval on one axis. The refinement report, reports/refinement-sky130_fd_sc_hd__dfxtp_1.md, gives every candidate line with its residual and every sweep point.
 
 ## Views
 
@@ -80,7 +80,7 @@ The sweep is the independent check of the search and the refinement (lib/suture/
 - A coarse window of 17 offsets at 16 ps steps around the table value finds the boundary. A fine window of 33 offsets at 1 ps steps around it, on a lattice shifted by 0.5 ps, gives the sweep value by the search's own crossing rule. The two windows are two decks, 52 transients with their settling runs.
 - A window with no boundary, with more than one, or with a pass below a fail fails the point. A table value more than 16 ps off therefore cannot pass.
 - The sweep takes the data edge and the output direction of a table from its Liberty name, with a mapping of its own, and builds its own data waveform. A fault in the search's edge mapping is then not copied into its check.
-- `make sweep` runs the CI list, the centres of the first and the last cell of each constraint table of the cells of `SWEEP_CELLS`, and fails when a point lies more than 3 ps from its table. `make sweep-release` runs every final grid cell and writes reports/sweep-release-tt.md.
+- `make sweep` runs the CI list, the centres of the first and the last cell of each constraint table of the cells of `SWEEP_CELLS`, and fails when a point lies more than 3 ps from its table. `make sweep-release` runs every final grid cell, and `make refinement-report` gives its points in the refinement report of each cell.
 
 ## Liberty core
 
