@@ -19,7 +19,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | `make sample`, all of dfxtp_1 | | 172 s wall and 12.0 minutes of CPU on 8 cores, 420 s wall on 2 cores | sample run C, CI run 1 |
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
 | six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times) | `make lib` of 2026-12-20 15:45 UTC |
-| one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test); RELEASE_SWEEP_TIMES | RELEASE_SWEEP_RUN |
+| one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test sweep-53); 24 to 55 s wall a point, 196 points in 23 min 21 s on 6 cores | `make sweep-release` of 2026-12-20 16:01 UTC |
 | read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
 | `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores, 28.8 s in CI run 5 | CI run 4, CI run 5 |
 | `make edit-roundtrip`, split and merge, rename and scale_units of the tt file and back | | 13.7 s wall on 2 cores | CI run 5 |
@@ -30,6 +30,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, with the edit round trips | under 60 minutes, aim 40 | 23 min 9 s: set-up 37 s, tcltest 81 s, roundtrip 29 s, edit 14 s, Python 572 s, sta 3.3 s, sample 338 s, library 0.7 s, signoff 314 s | CI run 5 |
 | CI, 2 cores, with the edit round trips | under 60 minutes, aim 40 | 21 min 53 s: set-up 36 s, tcltest 102 s, roundtrip 31 s, edit 15 s, Python 516 s, sta 3.1 s, sample 297 s, library 0.7 s, signoff 311 s | CI run 6 |
 | CI, 2 cores, with the CDL's stress values on the netlist | under 60 minutes, aim 40 | 16 min 15 s: set-up 26 s, tcltest 78 s, roundtrip 24 s, edit 11 s, Python 343 s, sta 2.1 s, sample 226 s, library 0.6 s, signoff 264 s, of which the faults take 256 s | CI run 7 |
+| CI, 2 cores, with the progress lines and the early stops of make | under 60 minutes, aim 40 | 16 min 21 s: set-up 20 s, tcltest 86 s, roundtrip 23 s, edit 10 s, Python 338 s, sta 2.3 s, sample 254 s, library 0.5 s, signoff 239 s, of which the faults take 233 s | CI run 9 |
+| CI, 2 cores, with refinement, the seeded search and the sweep | under 60 minutes, aim 40 | 16 min 43 s: set-up 24 s, tcltest 88 s, roundtrip 29 s, edit 12 s, Python 351 s, sta 2.2 s, sample 188 s, library 0.5 s, sweep 212 s, signoff 97 s, of which the faults take 92 s | CI run 10 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
@@ -46,10 +48,14 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 8 is the same command on a clean clone of commit "Extraction options through the package's one option reader, edit_options, instead of two loops of their own", started 2026-12-20 13:01 UTC. Every stage passed and signoff ended in SIGNOFF PASS, with both faults caught. It took about 16 minutes, with stage times within 15% of run 7's.
 - Two earlier sample runs, at a fixed 2 ps and then 5 ps step with the default trtol, took 884 to 907 s and then 511 to 521 s per constraint job on 8 cores. The first stopped at (1.5 ns, 1.5 ns), where ngspice aborted a transient at 2 ps.
 
+- CI run 9 is the same command on a clean clone of commit "README: set-up, main job and test command, with the same apt line as .ci/run; design, commands and caveats in doc/", started 2026-12-20 14:53 UTC. All nine stages passed and signoff ended in SIGNOFF PASS, with both faults caught.
+- CI run 10 is the same command on a clean clone of commit "make lib with refinement: dfxtp_1's constraint tables refined to 8 by 8 miss the 1.0 ps bound at the cap and are left out of the delivered library and listed; ...", started 2026-12-20 16:04 UTC, while `make sweep-release` ran on the machine's other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with both faults caught. The sample stage measures the first grid with the seeded search (188 s against 226 s in run 7), the new sweep stage runs the 8 CI points in 212 s, and the faults take 92 s against 256 s, because the master-gate build now measures one table.
+
 ## Consequences
 
 - A constraint transient costs about twice the top of the plan's range, because the half period at a 1.5 ns clock slew grows to 9.78 ns with the settling time, and the transient at that point runs for 80.8 ns rather than the 22.5 to 27 ns of the plan. Bounding the step loosely and tightening trtol brought it from 5 to 7 s down to 1.5 s.
 - All of dfxtp_1 takes 7 minutes on 2 cores, and signoff's fault check builds it once more, so the sample costs about 15 minutes of CI. A second cell in the sample would cost about as much again.
 - The Liberty round trip adds about 6.6 minutes to CI on 2 cores, of which liberty-parser's 18 comparisons take most. Our own reading and writing of the 18 files takes 24 s.
 - The edit round trips add 14 s of our own work and three liberty-parser comparisons of the tt file, each about 20 s of one core (CI run 5).
-- One sweep point of 52 transients at (1.5 ns, 1.5 ns) would take about 80 s at 1.5 s per transient, not 30 s.
+- A sweep point took 24 to 55 s on an otherwise loaded machine, so the CI list of 8 points costs about 3.5 minutes on 2 cores, and the release list of one cell about 23 minutes on 6 cores.
+- Refinement of one dfxtp_1 constraint table measures 176 points in about 14 minutes of one core, so `make lib` of six cells with about 44 constraint tables would take about 10 CPU hours, the top of the plan's range.

@@ -4,14 +4,15 @@ signoff's rebuilt check lets a committed Liberty figure differ from the rebuilt 
 
 ## Run
 
-On 2026-12-20 we copied the project with the stress values of the kit's CDL on the extracted netlist (its tracked files and the new ones of that change) into build/dr10, changed `reltol=1e-4` to `reltol=1.01e-4` in the deck options of lib/suture/spice/deck.tcl, and ran `make sample` and then `signoff run signoff/suture.toml --only rebuilt` in the copy. The committed file it was judged against is liberty/tt/sky130_fd_sc_hd__dfxtp_1.lib of the same change.
+On 2026-12-20 at 16:25 UTC we copied the project as it stood after the refined `make lib` of 2026-12-20 15:45 UTC, with the seeded search, into build/dr10, changed `reltol=1e-4` to `reltol=1.01e-4` in the deck options of lib/suture/spice/deck.tcl, and ran `make sample` and then `signoff run signoff/suture.toml --only rebuilt` in the copy. The committed file it was judged against is the sample view liberty/tt/sample/sky130_fd_sc_hd__dfxtp_1.lib of the same change.
 
 ## Result
 
 | figure | value |
 |---|---|
-| signoff rebuilt | PASS, no entry outside the bound against liberty/tt/sky130_fd_sc_hd__dfxtp_1.lib |
-| largest difference of any table entry | 0.30 ps, rise_transition at 230.7 ps |
-| largest difference of a pin capacitance | 0.09 aF, D rise_capacitance at 1.829 fF |
+| signoff rebuilt | PASS, no entry outside the bound against liberty/tt/sample/sky130_fd_sc_hd__dfxtp_1.lib |
+| largest difference of any table entry | 0.30 ps, rise_transition at 650.7 ps of clock slew and 23.6 fF |
+| largest difference of a constraint entry | 0.12 ps |
+| largest difference of a pin capacitance | 0.09 aF, rise_capacitance |
 
-The same check fails under the master transmission-gate fault, whose setup moves by 1.2 to 37.3 ps (reports/master-gate-fault.md and the faults check of signoff).
+The same check fails under the master transmission-gate fault (reports/master-gate-fault.md and the faults check of signoff).
