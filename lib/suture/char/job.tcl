@@ -112,7 +112,7 @@ proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::m
 
     set state [::suture::refine::new [dict get $first index_1] [dict get $first index_2] \
         [dict get $refinement_bounds $kind]]
-    set state [::suture::refine::add $state [planner_points $kind $measured]]
+    set state [::suture::refine::add $state [planner_points $measured]]
     while {[llength [set blocks [::suture::refine::request $state]]] > 0} {
         foreach block $blocks {
             set seeds {}
@@ -121,7 +121,7 @@ proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::m
             }
             set block_points [{*}$measure context [dict get $block index_1] [dict get $block index_2] $seeds]
             lappend measured {*}$block_points
-            set state [::suture::refine::add $state [planner_points $kind $block_points]]
+            set state [::suture::refine::add $state [planner_points $block_points]]
         }
     }
     set summary [::suture::refine::summary $state]
@@ -133,6 +133,7 @@ proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::m
 # One deck over a cross product of index_1 and index_2, each point keyed by its slews.
 proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
     upvar 1 $contextVar context
+    variable delay_tables_measured
     dict incr context decks
     set number [dict get $context decks]
     set folder [file join [dict get $context folder] deck$number]
@@ -152,7 +153,7 @@ proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
             foreach x $index_1 i [range [llength $index_1]] {
                 foreach y $index_2 j [range [llength $index_2]] {
                     set point [dict create x $x y $y deck $number]
-                    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+                    foreach table $delay_tables_measured {
                         dict set point values $table [lindex [dict get $result values $table] $i $j]
                     }
                     foreach edge {rise fall} {
@@ -202,17 +203,18 @@ proc ::suture::char::arc_keys {context} {
     return $keys
 }
 
-proc ::suture::char::planner_points {kind points} {
+proc ::suture::char::planner_points {points} {
     lmap point $points {list [dict get $point x] [dict get $point y] [dict get $point values]}
 }
 
 # The table of the given indices from measured points, which must hold every point of it.
 proc ::suture::char::points_table {kind index_1 index_2 points} {
+    variable delay_tables_measured
     set lookup {}
     foreach point $points {
         dict set lookup [list [dict get $point x] [dict get $point y]] $point
     }
-    set names [expr {$kind eq "delay" ? {cell_rise cell_fall rise_transition fall_transition} : {value}}]
+    set names [expr {$kind eq "delay" ? $delay_tables_measured : {value}}]
     set extra [expr {$kind eq "delay" ? {contamination_rise contamination_fall} : {}}]
     set tables {}
     foreach name [concat $names $extra] {

@@ -1,8 +1,8 @@
 # Canned logs
 
 Logs that the log readers and the search replay read in tests/logread.test and tests/search.test.
-The constraint logs that come from ngspice runs of the deck before the seeded search carry the
-seeded search's fields by hand: `seed_ps 1E+30` (no seed) on each point line and
+The constraint logs that come from ngspice runs of the deck before the seeded search were edited
+to carry the seeded search's fields: `seed_ps 1E+30` (no seed) on each point line and
 `doublings 0 fallback 0` on each bracket line, with nothing else changed.
 
 The seeded-search logs below were written for their tests, not run in ngspice. They hold only the
