@@ -32,6 +32,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, with the CDL's stress values on the netlist | under 60 minutes, aim 40 | 16 min 15 s: set-up 26 s, tcltest 78 s, roundtrip 24 s, edit 11 s, Python 343 s, sta 2.1 s, sample 226 s, library 0.6 s, signoff 264 s, of which the faults take 256 s | CI run 7 |
 | CI, 2 cores, with the progress lines and the early stops of make | under 60 minutes, aim 40 | 16 min 21 s: set-up 20 s, tcltest 86 s, roundtrip 23 s, edit 10 s, Python 338 s, sta 2.3 s, sample 254 s, library 0.5 s, signoff 239 s, of which the faults take 233 s | CI run 9 |
 | CI, 2 cores, with refinement, the seeded search and the sweep | under 60 minutes, aim 40 | 16 min 43 s: set-up 24 s, tcltest 88 s, roundtrip 29 s, edit 12 s, Python 351 s, sta 2.2 s, sample 188 s, library 0.5 s, sweep 212 s, signoff 97 s, of which the faults take 92 s | CI run 10 |
+| CI, 2 cores, on the final commit of the refinement landing | under 60 minutes, aim 40 | 14 min 53 s: set-up 29 s, tcltest 93 s, roundtrip 26 s, edit 11 s, Python 310 s, sta 2.3 s, sample 166 s, library 0.4 s, sweep 180 s, signoff 74 s, of which the faults take 70 s | CI run 11 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
@@ -50,6 +51,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 
 - CI run 9 is the same command on a clean clone of commit "README: set-up, main job and test command, with the same apt line as .ci/run; design, commands and caveats in doc/", started 2026-12-20 14:53 UTC. All nine stages passed and signoff ended in SIGNOFF PASS, with both faults caught.
 - CI run 10 is the same command on a clean clone of commit "make lib with refinement: dfxtp_1's constraint tables refined to 8 by 8 miss the 1.0 ps bound at the cap and are left out of the delivered library and listed; ...", started 2026-12-20 16:04 UTC, while `make sweep-release` ran on the machine's other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with both faults caught. The sample stage measures the first grid with the seeded search (188 s against 226 s in run 7), the new sweep stage runs the 8 CI points in 212 s, and the faults take 92 s against 256 s, because the master-gate build now measures one table.
+- CI run 11 is the same command on a clean clone of commit "Job code: one list of the measured delay tables, planner_points without its unused argument; the logs README says the old logs were edited", started 2026-12-20 16:30 UTC, with nothing else running on the machine. All ten stages passed, signoff ended in SIGNOFF PASS with both faults caught, and the 8 CI sweep points lay within 0.61 ps of their tables.
 
 ## Consequences
 
