@@ -183,13 +183,13 @@ test sweep-8 {the centre of a cell is geometric} -body {
     near [::suture::sweep::centre {1e-11 5e-10 1.5e-9} 0 {}] [expr {sqrt(1e-11 * 5e-10)}] 1e-22
 } -result 1
 
-test sweep-9 {a centre 0.9e-6 from a seen line moves to the centre of the part below the line} -body {
-    set line [expr {sqrt(1e-11 * 5e-10) * (1 + 0.9e-6)}]
+test sweep-9 {a centre 0.9e-5 from a seen line moves to the centre of the part below the line} -body {
+    set line [expr {sqrt(1e-11 * 5e-10) * (1 + 0.9e-5)}]
     near [::suture::sweep::centre {1e-11 5e-10 1.5e-9} 0 [list $line]] [expr {sqrt(1e-11 * $line)}] 1e-22
 } -result 1
 
-test sweep-10 {a centre 1.1e-6 from a seen line stays} -body {
-    set line [expr {sqrt(1e-11 * 5e-10) * (1 + 1.1e-6)}]
+test sweep-10 {a centre 1.1e-5 from a seen line stays} -body {
+    set line [expr {sqrt(1e-11 * 5e-10) * (1 + 1.1e-5)}]
     near [::suture::sweep::centre {1e-11 5e-10 1.5e-9} 0 [list $line]] [expr {sqrt(1e-11 * 5e-10)}] 1e-22
 } -result 1
 

@@ -19,8 +19,8 @@ foreach part {
     spice/logread.tcl
     char/progress.tcl
     char/search.tcl
-    char/sweep.tcl
     char/refine.tcl
+    char/sweep.tcl
     char/recipe.tcl
     char/corner.tcl
     char/assemble.tcl

@@ -35,7 +35,9 @@ namespace eval ::suture::sweep {
         lattice 0.5e-12
     }
     variable limit 3e-12                    ;# largest |crossing - table value| that passes
-    variable seen_tolerance 1e-6            ;# relative distance that counts as on a seen line
+    # A seen line is written to six digits, %.6g, by the planner, so a centre on it can lie up to
+    # 5e-6 from its printed value; the planner's own tolerance covers that.
+    variable seen_tolerance $::suture::refine::tolerance
     variable runner ::suture::spice::run_deck
 }
 
