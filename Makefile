@@ -1,7 +1,8 @@
 CORNER ?= tt
 KIT := sky130_fd_sc_hd
-CELLS ?= $(KIT)__dfxtp_1
-SAMPLE ?= $(KIT)__dfxtp_1
+CELLS ?= $(KIT)__dfxtp_1 $(KIT)__sdfxtp_1 $(KIT)__edfxtp_1
+# The sample view: whole cells, or CELL/ARC for one arc of a cell.
+SAMPLE ?= $(KIT)__dfxtp_1 $(KIT)__sdfxtp_1/setup_rising_D
 # nproc follows OMP_NUM_THREADS, which signoff sets to 1 for the tools it starts. Each deck is
 # one single-threaded ngspice anyway, so the job count takes the cores we may use.
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -25,6 +26,7 @@ tools.netlist := magic
 tools.compare := $(CHAR_TOOLS)
 tools.table-i := $(CHAR_TOOLS)
 tools.fault-study := $(CHAR_TOOLS) patch git
+tools.swap-study := $(CHAR_TOOLS)
 tools.bench := $(CHAR_TOOLS)
 tools.sweep := $(CHAR_TOOLS)
 tools.sweep-release := $(CHAR_TOOLS)
@@ -52,7 +54,7 @@ suture_query = $(strip $(eval suture_output := $(shell $(SUTURE) $(1) 2>&1))$(if
 
 ifneq ($(filter-out $(KIT_FREE_GOALS),$(GOALS)),)
 LIBRARY := $(call suture_query,library_name $(CORNER))
-JOB_PLAN := $(call suture_query,jobs $(sort $(CELLS) $(SAMPLE)))
+JOB_PLAN := $(call suture_query,jobs $(sort $(CELLS) $(SAMPLE_CELLS)))
 endif
 
 LIB_CORE := $(filter-out lib/suture/shell.tcl,$(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl)) \
@@ -61,10 +63,21 @@ SIM_CODE := $(wildcard lib/suture/spice/*.tcl decks/*.sp) corners/$(CORNER).tcl 
 	$(foreach part,search refine job commands,lib/suture/char/$(part).tcl)
 ASSEMBLY_CODE := lib/suture/char/assemble.tcl $(wildcard lib/suture/liberty/*.tcl)
 
+# SAMPLE VIEW
+comma := ,
+empty :=
+space := $(empty) $(empty)
+SAMPLE_CELLS := $(sort $(foreach entry,$(SAMPLE),$(firstword $(subst /, ,$(entry)))))
+sample_arcs_of = $(patsubst $(1)/%,%,$(filter $(1)/%,$(SAMPLE)))
+sample_patterns = $(if $(filter $(1),$(SAMPLE)),$(1)/%,$(foreach arc,$(call sample_arcs_of,$(1)),$(1)/$(arc) $(1)/$(arc)_rise $(1)/$(arc)_fall))
+sample_jobs_of = $(filter $(call sample_patterns,$(1)),$(JOB_PLAN))
+sample_option = $(if $(filter $(1),$(SAMPLE)),,-arcs $(subst $(space),$(comma),$(call sample_arcs_of,$(1))))
+
 # Result files of the given cells, longest job first: refined for make lib, first grid only for
 # make sample.
 results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char/$(CORNER)/$(job)/result.tcl)
-first_results_of = $(foreach job,$(filter $(addsuffix /%,$(1)),$(JOB_PLAN)),build/char-first/$(CORNER)/$(job)/result.tcl)
+sample_results_of = $(foreach job,$(call sample_jobs_of,$(1)),build/char/$(CORNER)/$(job)/result.tcl)
+sample_first_results_of = $(foreach cell,$(1),$(foreach job,$(call sample_jobs_of,$(cell)),build/char-first/$(CORNER)/$(job)/result.tcl))
 cell_libs = $(foreach cell,$(1),build/lib/$(CORNER)/cells/$(cell).lib)
 lib_samples = $(foreach cell,$(1),build/lib/$(CORNER)/lib-sample/$(cell).lib)
 lib_refined = $(foreach cell,$(1),build/lib/$(CORNER)/lib-refined/$(cell).lib)
@@ -89,7 +102,7 @@ export SUTURE_PROGRESS := $(PROGRESS)
 endif
 
 .PHONY: all lib lib-cells sample sample-cells assemble netlist library library-refined test tcltest signoff pending clean fault-study \
-	fault-master-gate fault-setup-as-hold
+	fault-master-gate fault-setup-as-hold fault-setup-swap
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -119,8 +132,8 @@ build/char-first/$(CORNER)/$(1)/%/result.tcl: build/netlist/$(1).spice cells/$(1
 build/lib/$(CORNER)/cells/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl signoff/pending
 	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view full
 
-build/lib/$(CORNER)/lib-sample/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
-	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view sample
+build/lib/$(CORNER)/lib-sample/$(1).lib: $(call sample_results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
+	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view sample $(call sample_option,$(1))
 
 build/lib/$(CORNER)/lib-refined/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
 	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid refined -view refined
@@ -128,23 +141,23 @@ build/lib/$(CORNER)/lib-refined/$(1).lib: $(call results_of,$(1)) $(ASSEMBLY_COD
 build/lib/$(CORNER)/refinement/$(1).tcl: $(call results_of,$(1)) lib/suture/char/record.tcl
 	$(SUTURE) refinement_record $(1) $(CORNER) $$@
 
-build/lib/$(CORNER)/sample/$(1).lib: $(call first_results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
-	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid first -view sample
+build/lib/$(CORNER)/sample/$(1).lib: $(call sample_first_results_of,$(1)) $(ASSEMBLY_CODE) cells/$(1).tcl
+	$(SUTURE) assemble $(1) $(CORNER) $$@ -grid first -view sample $(call sample_option,$(1))
 endef
-$(foreach cell,$(sort $(CELLS) $(SAMPLE)),$(eval $(call cell_rules,$(cell))))
+$(foreach cell,$(sort $(CELLS) $(SAMPLE_CELLS)),$(eval $(call cell_rules,$(cell))))
 
 # The full characterisation; its output is committed under liberty/.
 lib:
 	$(call counted,lib-cells)
 	mkdir -p liberty/$(CORNER)/sample liberty/$(CORNER)/refined liberty/$(CORNER)/refinement
 	cp $(call cell_libs,$(CELLS)) liberty/$(CORNER)/
-	for cell in $(SAMPLE); do cp build/lib/$(CORNER)/lib-sample/$$cell.lib liberty/$(CORNER)/sample/ || exit 1; done
+	for cell in $(SAMPLE_CELLS); do cp build/lib/$(CORNER)/lib-sample/$$cell.lib liberty/$(CORNER)/sample/ || exit 1; done
 	cp $(call lib_refined,$(CELLS)) liberty/$(CORNER)/refined/
 	cp $(call records,$(CELLS)) liberty/$(CORNER)/refinement/
 	$(MAKE) --no-print-directory library
 
 # The job results come first, in the plan's order, so that make starts the longest jobs first.
-lib-cells: $(call results_of,$(CELLS)) $(call cell_libs,$(CELLS)) $(call lib_samples,$(SAMPLE)) \
+lib-cells: $(call results_of,$(CELLS)) $(call cell_libs,$(CELLS)) $(call lib_samples,$(SAMPLE_CELLS)) \
 	$(call lib_refined,$(CELLS)) $(call records,$(CELLS))
 
 # The CI sample at the first grid, characterised afresh for signoff's rebuilt check against
@@ -153,7 +166,7 @@ sample:
 	$(call counted,sample-cells)
 	@echo "sample: $(SAMPLE)"
 
-sample-cells: $(call first_results_of,$(SAMPLE)) $(call samples,$(SAMPLE))
+sample-cells: $(call sample_first_results_of,$(SAMPLE_CELLS)) $(call samples,$(SAMPLE_CELLS))
 
 # Liberty again from the results already in build/, with no simulation.
 assemble:
@@ -165,10 +178,9 @@ assemble:
 		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/lib-refined/$$cell.lib -grid refined -view refined || exit 1; \
 		cp build/lib/$(CORNER)/lib-refined/$$cell.lib liberty/$(CORNER)/refined/ || exit 1; \
 	done
-	for cell in $(SAMPLE); do \
-		$(SUTURE) assemble $$cell $(CORNER) build/lib/$(CORNER)/lib-sample/$$cell.lib -grid refined -view sample || exit 1; \
-		cp build/lib/$(CORNER)/lib-sample/$$cell.lib liberty/$(CORNER)/sample/ || exit 1; \
-	done
+	$(foreach cell,$(SAMPLE_CELLS),$(SUTURE) assemble $(cell) $(CORNER) build/lib/$(CORNER)/lib-sample/$(cell).lib \
+		-grid refined -view sample $(call sample_option,$(cell)) && \
+		cp build/lib/$(CORNER)/lib-sample/$(cell).lib liberty/$(CORNER)/sample/ && ) true
 	$(MAKE) library
 
 # FAULT BUILDS
@@ -178,6 +190,10 @@ fault-master-gate:
 	$(SUTURE) extract $(KIT)__dfxtp_1
 	$(SUTURE) char_job $(KIT)__dfxtp_1 setup_rising_D_rise $(CORNER) -grid first
 	$(SUTURE) assemble $(KIT)__dfxtp_1 $(CORNER) build/lib/$(CORNER)/sample/$(KIT)__dfxtp_1.lib -grid first -view sample
+
+fault-setup-swap:
+	$(SUTURE) assemble $(KIT)__sdfxtp_1 $(CORNER) build/lib/$(CORNER)/sample/$(KIT)__sdfxtp_1.lib -grid first \
+		-view sample $(call sample_option,$(KIT)__sdfxtp_1)
 
 # CI holds the first-grid results only, so the cell is assembled from them into the copy's
 # liberty/ and merged, and signoff judges that library.
@@ -256,6 +272,13 @@ fault-study:
 	tclsh tests/faults/master_gate_study.tcl
 
 fault-study-results: $(FAULT_STUDY_RESULTS)
+
+# The rise and fall setup of sdfxtp_1 D that the swap fault needs apart, from make sample's
+# results and a second simulation at fixed offsets.
+.PHONY: swap-study
+
+swap-study:
+	tclsh tests/faults/setup_swap_study.tcl
 
 # BENCHMARK
 # Not a test: peak memory of a 100-transient deck and the time of one transient at the largest

@@ -38,6 +38,11 @@ set num_threads=1
 @INDEX_VECTORS@
 let vdd = @VDD@
 let limit = @PUSHOUT@
+* held = 1 judges edge 4 by the held criterion: the output stays within held_limit of the swing
+* from its rail, from the test edge to the next active edge.
+let held = @HELD@
+let held_limit = @HELD_LIMIT@
+echo "suture criterion @CRITERION@"
 let resolution = @RESOLUTION@
 let max_iterations = @MAX_ITERATIONS@
 let max_widenings = @MAX_WIDENINGS@
@@ -339,16 +344,47 @@ while i < index_1_count
         let capture = t_capture - t4
       end
 
+      * HELD
+      * The output's farthest point from its rail toward the other, as a fraction of the swing; a
+      * measure that fails leaves the sentinel -1, which fails.
+      let held_figure = -1
+      if held = 1
+        let q_far = -100
+        if direction > 0
+          meas tran q_far max v(output) from=$&before_4 to=$&hold_end
+        else
+          meas tran q_far min v(output) from=$&before_4 to=$&hold_end
+        end
+        if q_far > -50
+          let held_figure = q_far/vdd
+          if direction < 0
+            let held_figure = 1 - held_figure
+          end
+          if held_figure < 0
+            let held_figure = 0
+          end
+        end
+      end
+
       * VERDICT
       let verdict = 1
-      if capture < 0
-        let verdict = 0
-      end
-      if capture > reference*limit
-        let verdict = 0
-      end
-      if excursion >= 0.5
-        let verdict = 0
+      if held = 1
+        if held_figure < 0
+          let verdict = 0
+        end
+        if held_figure > held_limit
+          let verdict = 0
+        end
+      else
+        if capture < 0
+          let verdict = 0
+        end
+        if capture > reference*limit
+          let verdict = 0
+        end
+        if excursion >= 0.5
+          let verdict = 0
+        end
       end
       let trial_ps = trial*1e12
       let reference_ps = reference*1e12
@@ -356,7 +392,11 @@ while i < index_1_count
       if capture >= 0
         let capture_ps = capture*1e12
       end
-      echo "suture iteration $&i $&j $&n offset_ps $&trial_ps reference_ps $&reference_ps capture_ps $&capture_ps excursion $&excursion verdict $&verdict"
+      if held = 1
+        echo "suture iteration $&i $&j $&n offset_ps $&trial_ps reference_ps $&reference_ps capture_ps $&capture_ps excursion $&excursion held $&held_figure verdict $&verdict"
+      else
+        echo "suture iteration $&i $&j $&n offset_ps $&trial_ps reference_ps $&reference_ps capture_ps $&capture_ps excursion $&excursion verdict $&verdict"
+      end
       destroy all
       setplot const
       let n = n + 1

@@ -212,10 +212,17 @@ Where the part comes with a later cell or issue, the row says so, and signoff/pe
      - The sweep used the search's deck code for the data edge and output direction, so a
        patch to that mapping would swap the sweep too.
      - The sweep maps each Liberty table to its data edge and output direction with a mapping
-       of its own and builds its own data waveform. The swap fault itself comes with the
-       sdfxtp_1 recipe, which signoff/pending lists.
-     - tests/sweep.test, the mapping cases (setup and hold, rise and fall, and an unknown table
-       or timing_type fails) and the data waveform cases.
+       of its own and builds its own data waveform. The swap patch goes into assembly's naming
+       of the sdfxtp_1 D setup tables, the two tables join the sample view (make variable
+       ``SAMPLE``), and the fault's build, ``make fault-setup-swap``, assembles that view from
+       the clean first-grid results in the fault's copy.
+     - The ``[[fault]]`` entry of tests/faults/sdfxtp_1_setup_swap.patch in
+       signoff/suture.toml, caught by signoff's rebuilt check, and
+       reports/sdfxtp_1-setup-swap.md (``make swap-study``), where rise and fall setup of
+       sdfxtp_1 D differ by 56.9 ps at (10 ps, 10 ps) and by 97.6 ps at (10 ps, 500 ps), the
+       point of signoff's setup check, by the search and by a second simulation at fixed
+       offsets. tests/sweep.test keeps the mapping cases (setup and hold, rise and fall, and an
+       unknown table or timing_type fails) and the data waveform cases.
    * - DR18
      - a seeded bracket that falls back breaks the iteration cap
      - serious

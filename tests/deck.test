@@ -255,4 +255,74 @@ test deck-15 {the ends of a seed at the edge of the full bracket keep the PWL in
     set report
 } -result [lrepeat 24 1]
 
+# SIDE INPUTS
+# The decks of a cell with side inputs are read at (1.5 ns, 1.5 ns) at both ends of the full
+# bracket. The half period is the shortest that the deck can choose there, because a settling
+# time only spreads the edges further apart. The decks are not run, so the netlist is only named.
+proc side_cell {cellname} {
+    ::suture::recipe::load [::suture::recipe::path $::root $cellname]
+}
+
+proc case_deck {cell arcname edge side} {
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname side $side]]
+    ::suture::spice::constraint_deck $::root $cell $arc $edge $::corner netlist.spice \
+        index_1 {1.5e-9} index_2 {1.5e-9}
+}
+
+proc bracket_ends {text sources} {
+    set ramp [expr {1.5e-9 * [deck_let $text ramp_factor]}]
+    set half [shortest_half $text 1.5e-9 1.5e-9]
+    set vdd [dict get $::corner vdd]
+    set report {}
+    foreach {label offset} [list low [expr {-$half}] high $half] {
+        set values [resolve [deck_params $text] [list ramp_related $ramp ramp_constrained $ramp \
+            half $half offset $offset]]
+        set clock [pwl_points $text Vrelated $values]
+        lappend report $label [string equal [clock_cycles $clock $vdd] [lrepeat 4 low rise high fall]]
+        foreach source [concat Vrelated $sources] {
+            lappend report [increasing [pwl_points $text $source $values]]
+        }
+    }
+    return $report
+}
+
+proc side_lines {text} {
+    regexp -all -inline -line {^Vside_.*$} $text
+}
+
+test deck-16 {sdfxtp_1 setup SCE rise holds D and SCD as DC sources at each case's levels} -body {
+    set cell [side_cell sky130_fd_sc_hd__sdfxtp_1]
+    set report {}
+    foreach side [::suture::recipe::arc_cases [dict get $cell arcs setup_rising_SCE]] {
+        set text [case_deck $cell setup_rising_SCE rise $side]
+        lappend report [side_lines $text] [bracket_ends $text Vconstrained]
+    }
+    set report
+} -result {{{Vside_d d 0 1.8} {Vside_scd scd 0 0.0}} {low 1 1 1 high 1 1 1} {{Vside_d d 0 0.0} {Vside_scd scd 0 1.8}} {low 1 1 1 high 1 1 1}}
+
+test deck-17 {sdfxtp_1 hold SCE fall holds D and SCD as DC sources at each case's levels} -body {
+    set cell [side_cell sky130_fd_sc_hd__sdfxtp_1]
+    set report {}
+    foreach side [::suture::recipe::arc_cases [dict get $cell arcs hold_rising_SCE]] {
+        set text [case_deck $cell hold_rising_SCE fall $side]
+        lappend report [side_lines $text] [bracket_ends $text Vconstrained]
+    }
+    set report
+} -result {{{Vside_d d 0 1.8} {Vside_scd scd 0 0.0}} {low 1 1 1 high 1 1 1} {{Vside_d d 0 0.0} {Vside_scd scd 0 1.8}} {low 1 1 1 high 1 1 1}}
+
+# DE alone cannot toggle Q, so the plan moves D between edges 1 to 3 and leaves it at the
+# case's level for edge 4.
+test deck-18 {edfxtp_1 setup DE rise moves D at edges 1 to 3 and keeps its PWL times in order} -body {
+    set cell [side_cell sky130_fd_sc_hd__edfxtp_1]
+    set arc [dict merge [dict get $cell arcs setup_rising_DE] {name setup_rising_DE}]
+    set report {}
+    foreach side [::suture::recipe::arc_cases $arc] {
+        set plan [::suture::spice::constraint_plan $cell $arc rise $side]
+        set text [case_deck $cell setup_rising_DE rise $side]
+        lappend report [dict get $plan levels] [dict get $plan direction] \
+            [bracket_ends $text {Vconstrained Vside_d}]
+    }
+    set report
+} -result {{DE {1 1 1 0} D {0 1 0 1}} 1 {low 1 1 1 1 high 1 1 1 1} {DE {1 1 1 0} D {1 0 1 0}} -1 {low 1 1 1 1 high 1 1 1 1}}
+
 cleanupTests

@@ -3,6 +3,9 @@ namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require suture
 
+set here [file dirname [file normalize [info script]]]
+set project [file dirname $here]
+set logs [file join $here cases logs]
 set work [file join [temporaryDirectory] job]
 file delete -force $work
 file mkdir $work
@@ -108,6 +111,45 @@ test job-5 {a measure that fails fails the job} -body {
     set context [constraint_context]
     ::suture::char::table_job context $first refined failing_measure
 } -returnCodes error -result {deck stopped: iteration cap of 24 reached}
+
+# WORST OF SEVERAL CASES
+test job-7 {the worst of two cases is the larger value in either order, for setup and for hold} -body {
+    lmap pair {{7e-11 8.5e-11} {8.5e-11 7e-11} {-4e-11 -2.5e-11} {-2.5e-11 -4e-11}} {
+        ::suture::char::worst_case $pair
+    }
+} -result {8.5e-11 8.5e-11 -2.5e-11 -2.5e-11}
+
+test job-8 {a case value that is not a number fails} -body {
+    ::suture::char::worst_case {7e-11 none}
+} -returnCodes error -result {case value "none" is not a number}
+
+# The deck runner is replaced for this test. The first case's deck gives the canned log of its
+# own run, and the second case's deck fails as ngspice would.
+test job-9 {a failing deck of the second case fails the arc and leaves no result file} -setup {
+    rename ::suture::spice::run_deck ::suture::spice::run_deck_saved
+    set decks_run {}
+    proc ::suture::spice::run_deck {folder text {on_line {}}} {
+        lappend ::decks_run [file tail $folder]
+        file mkdir $folder
+        set log [file join $folder deck.log]
+        if {[file tail $folder] eq "deck2"} {
+            error "$log: ngspice failed: point 0 0 output not settled before edge 4"
+        }
+        file copy -force [file join $::logs edfxtp_1_DE_setup_fall_case1.log] $log
+        return $log
+    }
+    set folder [file join $work failing_case]
+    file mkdir $folder
+    ::suture::write_text [file join $folder result.tcl] "stale\n"
+    ::suture::write_text [file join $work stub.spice] "* not simulated\n"
+} -body {
+    set code [catch {::suture::char::char_job $project sky130_fd_sc_hd__edfxtp_1 setup_rising_DE_fall tt \
+        index_1 {1e-11} index_2 {1e-11} folder $folder netlist [file join $work stub.spice]} message]
+    list $code [string map [list $folder FOLDER] $message] $decks_run [file exists [file join $folder result.tcl]]
+} -cleanup {
+    rename ::suture::spice::run_deck {}
+    rename ::suture::spice::run_deck_saved ::suture::spice::run_deck
+} -result {1 {FOLDER/deck2/deck.log: ngspice failed: point 0 0 output not settled before edge 4} {deck1 deck2} 0}
 
 # POINT TABLES
 test points-1 {a table is built in index order from points in any order} -body {

@@ -190,8 +190,8 @@ test laststep-9 {a log that ends on a failed last step fails} -body {
 # SEEDED SEARCH FIELDS
 # A log of the deck before the seeded search prints no seed on its point lines and no doublings
 # or fallback on its bracket lines; its brackets follow another rule, so it is refused.
-proc edited_case {name from to} {
-    set source [::suture::read_text [file join $::logs setup_point.log] log]
+proc edited_case {name from to {original setup_point.log}} {
+    set source [::suture::read_text [file join $::logs $original] log]
     set path [file join $::work $name.log]
     ::suture::write_text $path [string map [list $from $to] $source]
     list [catch {::suture::spice::read_constraint_log $path} message] [string map [list $path LOG] $message]
@@ -214,6 +214,23 @@ test logread-20 {a seeded point reads its seed, doublings and fallback} -body {
     list [dict get $point seed_ps] [dict get $point bracket doublings] [dict get $point bracket fallback] \
         [dict get [::suture::spice::read_constraint_log [file join $logs setup_point.log]] {0 0} seed_ps]
 } -result {1000 2 1 1E+30}
+
+# HELD CRITERION
+# The deck prints its criterion once; every iteration of a held log carries its held figure, and
+# a pushout log carries none.
+test logread-21 {a held log reads its criterion and a held figure on every iteration} -body {
+    set point [dict get [::suture::spice::read_constraint_log [file join $logs edfxtp_1_DE_hold_rise_case1.log]] {0 0}]
+    list [dict get $point criterion] [lmap iteration [dict get $point iterations] {dict get $iteration held}] \
+        [dict get [::suture::spice::read_constraint_log [file join $logs setup_point.log]] {0 0} criterion]
+} -result {held {1.00161 0.000952158 0.00107897 1.00161 1.00161 0.000977256 1.00161 0.000965909 1.00161 1.00161 0.000960143 0.000952835 1.00161} pushout}
+
+test logread-22 {a held iteration without its figure is refused} -body {
+    edited_case no_held " held 0.00107897 verdict" " verdict" edfxtp_1_DE_hold_rise_case1.log
+} -match glob -result {1 {LOG:*: field held is missing}}
+
+test logread-23 {a held figure in a pushout log is refused} -body {
+    edited_case stray_held "suture criterion held" "suture criterion pushout" edfxtp_1_DE_hold_rise_case1.log
+} -match glob -result {1 {LOG:*: a held figure in a pushout log}}
 
 file delete -force $work
 cleanupTests

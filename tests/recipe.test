@@ -19,8 +19,8 @@ test recipe-2 {a job name maps back to its arc and data edge} -body {
 
 # BAD RECIPES
 test recipe-3 {a criterion that is not built is refused, naming the file and the line} -body {
-    ::suture::recipe::load [file join $cases held_criterion.tcl]
-} -returnCodes error -match glob -result {*held_criterion.tcl:5: arc setup_rising_D: criterion held is not built}
+    ::suture::recipe::load [file join $cases latch_criterion.tcl]
+} -returnCodes error -match glob -result {*latch_criterion.tcl:5: arc setup_rising_D: criterion latch is not built}
 
 test recipe-4 {an unknown option names the file and the line} -body {
     ::suture::recipe::load [file join $cases unknown_option.tcl]
@@ -42,5 +42,18 @@ test recipe-7 {a job that no arc has fails} -body {
     set cell [::suture::recipe::load [::suture::recipe::path $root sky130_fd_sc_hd__dfxtp_1]]
     ::suture::recipe::job_arc $cell removal_rising_RESET_B_rise
 } -returnCodes error -result {sky130_fd_sc_hd__dfxtp_1: no arc for job removal_rising_RESET_B_rise}
+
+# SIDE LEVELS
+test recipe-9 {a side input that is not a port is refused, naming the file and the line} -body {
+    ::suture::recipe::load [file join $cases side_not_port.tcl]
+} -returnCodes error -match glob -result {*side_not_port.tcl:7: arc setup_rising_D: side input SCE is not a port of suture_enable_flop}
+
+test recipe-10 {a side level of 2 is refused, naming the file and the line} -body {
+    ::suture::recipe::load [file join $cases side_level_two.tcl]
+} -returnCodes error -match glob -result {*side_level_two.tcl:9: arc hold_rising_D: side input DE has level "2", not 0 or 1}
+
+test recipe-11 {an input without a level in one case is refused, naming the file and the line} -body {
+    ::suture::recipe::load [file join $cases side_no_level.tcl]
+} -returnCodes error -match glob -result {*side_no_level.tcl:7: arc setup_rising_DE: input D has no level in case 2}
 
 cleanupTests

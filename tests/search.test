@@ -118,6 +118,123 @@ test search-14 {the written value of a real point lies inside its final bracket}
         [format %.3f $value]
 } -result {1 73.402}
 
+# HELD CRITERION
+proc held_iteration {offset figure} {
+    dict merge [iteration $offset 200 -1 1] [dict create held $figure]
+}
+
+test search-30 {a held figure of 0.0999 passes and 0.1001 fails} -body {
+    list [::suture::char::held_verdict [held_iteration 0 0.0999] $::suture::char::search_limits] \
+        [::suture::char::held_verdict [held_iteration 0 0.1001] $::suture::char::search_limits] \
+        [::suture::char::verdict held [held_iteration 0 0.0999] $::suture::char::search_limits] \
+        [::suture::char::verdict held [held_iteration 0 0.1001] $::suture::char::search_limits]
+} -result {1 0 1 0}
+
+test search-31 {a held figure of -1, a failed measure, fails at any limit} -body {
+    lmap limit {0.10 0.5 1.0 10} {
+        ::suture::char::held_verdict [held_iteration 0 -1] [dict replace $::suture::char::search_limits held $limit]
+    }
+} -result {0 0 0 0}
+
+# Pass at 100 ps with a held figure of 0.07 and fail at 99.5 ps with 0.19 give
+# held = 100 + (99.5 - 100) * (0.10 - 0.07) / (0.19 - 0.07) = 100 - 0.5/4 = 99.875 ps,
+# and with the offsets swapped 99.5 + (100 - 99.5) * 0.25 = 99.625 ps.
+test search-32 {the held crossing matches the hand calculation in both orders} -body {
+    set limits $::suture::char::search_limits
+    set down [::suture::char::held_crossing [held_iteration 100 0.07] [held_iteration 99.5 0.19] $limits]
+    set up [::suture::char::held_crossing [held_iteration 99.5 0.07] [held_iteration 100 0.19] $limits]
+    list [expr {abs($down - (100 + (99.5 - 100) * (0.10 - 0.07) / (0.19 - 0.07))) < 1e-9}] \
+        [expr {abs($up - (99.5 + (100 - 99.5) * (0.10 - 0.07) / (0.19 - 0.07))) < 1e-9}] \
+        [format %.3f $down] [format %.3f $up]
+} -result {1 1 99.875 99.625}
+
+test search-33 {a failing end with a held figure of -1 gives the passing end} -body {
+    list [::suture::char::held_crossing [held_iteration 100 0.07] [held_iteration 99.5 -1] \
+            $::suture::char::search_limits] \
+        [::suture::char::held_crossing [held_iteration 99.5 0.07] [held_iteration 100 -1] \
+            $::suture::char::search_limits]
+} -result {100 99.5}
+
+# HELD LOGS
+# Deck logs of edfxtp_1 at (10 ps, 10 ps), one per case of each arc, and the edited copies of
+# tests/cases/logs/README.md.
+proc recipe_arc {cellname arcname} {
+    set cell [::suture::recipe::load [::suture::recipe::path $::root $cellname]]
+    dict merge [dict get $cell arcs $arcname] [list name $arcname]
+}
+
+proc first_point_result {name cellname arcname edge} {
+    set path [file join $::logs $name]
+    set grid {index_1 {1e-11} index_2 {1e-11}}
+    list [catch {::suture::char::constraint_result $path [recipe_arc $cellname $arcname] $edge $grid} result] \
+        [string map [list $path LOG] $result]
+}
+
+test search-34 {edfxtp_1 DE logs print a held figure on every iteration and replay by the held criterion} -body {
+    set report {}
+    foreach {arcname edge job} {setup_rising_DE fall setup_fall hold_rising_DE rise hold_rise} {
+        set values {}
+        foreach number {1 2} {
+            set name edfxtp_1_DE_${job}_case$number.log
+            set point [logged_point $name]
+            set held [lmap iteration [dict get $point iterations] {dict exists $iteration held}]
+            lassign [first_point_result $name sky130_fd_sc_hd__edfxtp_1 $arcname $edge] code result
+            set value [lindex [dict get $result values] 0 0]
+            set bracket [dict get [lindex [dict get $result points] 0] bracket]
+            lappend report [list $name [dict get $point criterion] [lsort -unique $held] [llength $held] $code \
+                $value [expr {$value >= [lindex $bracket 0] && $value <= [lindex $bracket 1]}]]
+            lappend values $value
+        }
+        lappend report [::suture::char::worst_case $values]
+    }
+    join $report \n
+} -result {edfxtp_1_DE_setup_fall_case1.log held 1 13 0 2.00104e-10 1
+edfxtp_1_DE_setup_fall_case2.log held 1 13 0 1.71924e-10 1
+2.00104e-10
+edfxtp_1_DE_hold_rise_case1.log held 1 13 0 -1.20033e-10 1
+edfxtp_1_DE_hold_rise_case2.log held 1 13 0 -2.47218e-10 1
+-1.20033e-10}
+
+test search-35 {a held log is refused for the data edge that the recipe judges by pushout} -body {
+    first_point_result edfxtp_1_DE_setup_fall_case1.log sky130_fd_sc_hd__edfxtp_1 setup_rising_DE rise
+} -result {1 {LOG: point 0 0 is judged by the held criterion, and arc setup_rising_DE rise names pushout}}
+
+# The last iteration, at 200.176 ps, closes the bracket. With a held figure of 0.0999 it passes
+# and the value is 200.176 + (199.453 - 200.176) * (0.10 - 0.0999) / (1.0015 - 0.0999) = 200.1759 ps.
+# With 0.1001 it fails, the bracket closes above it, and the value is
+# 200.898 + (200.176 - 200.898) * (0.10 - 0.000952246) / (0.1001 - 0.000952246) = 200.1767 ps.
+test search-36 {a final held figure of 0.0999 replays as a pass and 0.1001 as a fail, as printed} -body {
+    set report {}
+    foreach {name side} {edfxtp_1_DE_setup_fall_inside.log pass edfxtp_1_DE_setup_fall_outside.log fail} {
+        set search [::suture::char::replay_search [logged_point $name]]
+        set decisive [dict get $search $side]
+        lappend report [list [dict get $decisive offset_ps] [dict get $decisive held] [dict get $decisive verdict] \
+            [format %.6g [dict get $search low]] [format %.6g [dict get $search high]] \
+            [format %.4f [dict get $search value]] \
+            [lindex [first_point_result $name sky130_fd_sc_hd__edfxtp_1 setup_rising_DE fall] 0]]
+    }
+    set report
+} -result {{200.176 0.0999 1 199.453 200.176 200.1759 0} {200.176 0.1001 0 200.176 200.898 200.1767 0}}
+
+test search-37 {a printed verdict that its held figure contradicts is refused} -body {
+    first_point_result edfxtp_1_DE_setup_fall_disagree.log sky130_fd_sc_hd__edfxtp_1 setup_rising_DE fall
+} -result {1 {LOG: point 0 0: iteration 12 prints verdict 1, its figures give 0}}
+
+# SDFXTP_1 HOLD D FALL
+# A bracket one ramp wide passed at both ends at this point (DR1 in doc/design_review.rst). The
+# full bracket of the half period straddles, and an earlier probe passed at -60 ps and failed
+# from -90 ps.
+test search-38 {sdfxtp_1 hold D fall at (10 ps, 10 ps) straddles its first bracket and lands between -90 and -60 ps} -body {
+    set point [logged_point sdfxtp_1_D_hold_fall_10ps.log]
+    set ends [lmap iteration [lrange [dict get $point iterations] 0 1] {
+        list [dict get $iteration offset_ps] [dict get $iteration verdict]
+    }]
+    lassign [first_point_result sdfxtp_1_D_hold_fall_10ps.log sky130_fd_sc_hd__sdfxtp_1 hold_rising_D fall] \
+        code result
+    set value [lindex [dict get $result values] 0 0]
+    list $ends $code [expr {$value > -90e-12 && $value < -60e-12}]
+} -result {{{-490 0} {490 1}} 0 1}
+
 # SEEDED SEARCH
 # Canned logs of tests/cases/logs/README.md. A seeded point starts 32 ps on each side of its
 # seed, doubles toward its failing side at most twice and then falls back to the full bracket.
@@ -127,7 +244,7 @@ proc search_summary {search} {
 }
 
 proc setup_arc {} {
-    dict create type setup_rising related CLK pin D
+    dict create name setup_rising_D type setup_rising related CLK pin D criterion {rise pushout fall pushout}
 }
 
 proc table_case {name {seeds {}}} {
@@ -267,7 +384,7 @@ test search-29 {an offset ten times further off than the seed's rounding allows 
 # root of their own under the test folder.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc scratch_root {} {
+proc scratch_root {{cellname sky130_fd_sc_hd__dfxtp_1}} {
     set scratch [file join $::work root]
     file mkdir $scratch
     foreach folder {cells corners decks} {
@@ -275,7 +392,7 @@ proc scratch_root {} {
             file link -symbolic [file join $scratch $folder] [file join $::root $folder]
         }
     }
-    extracted_netlist $scratch sky130_fd_sc_hd__dfxtp_1
+    extracted_netlist $scratch $cellname
     return $scratch
 }
 
@@ -322,5 +439,55 @@ test search-16 {dfxtp_1 hold rise passes 2 ps above its written value and fails 
     set value [written_value hold_rising_D_rise]
     second_simulation hold_rising_D_rise [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
 } -result {1 0}
+
+# An arc with several cases writes the worst of them, so an offset passes only where every
+# case passes. The value is the one that make lib wrote into the refined view.
+proc refined_value {cellname pin timing_type table} {
+    set path [file join $::root liberty tt refined $cellname.lib]
+    set data [::suture::sweep::liberty_table $path $cellname $pin CLK $timing_type $table]
+    ::suture::liberty::table_lookup [dict get $data index_1] [dict get $data index_2] [dict get $data rows] \
+        1e-11 1e-11
+}
+
+proc held_simulation {cellname job offsets} {
+    set cell [::suture::recipe::load [::suture::recipe::path $::root $cellname]]
+    set corner [::suture::corner::load $::root tt]
+    lassign [::suture::recipe::job_arc $cell $job] arcname edge
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
+    set netlist [extracted_netlist [scratch_root $cellname] $cellname]
+    set cases {}
+    set number 0
+    foreach side [::suture::recipe::arc_cases $arc] {
+        incr number
+        set text [::suture::spice::constraint_deck $::root $cell [dict replace $arc side $side] $edge $corner \
+            $netlist index_1 {1e-11} index_2 {1e-11} offsets $offsets]
+        set log [::suture::spice::run_deck [file join $::work $job case$number] $text]
+        set point [dict get [::suture::spice::read_constraint_log $log] {0 0}]
+        if {[dict get $point criterion] ne "held"} {
+            error "$log: judged by the [dict get $point criterion] criterion, not held"
+        }
+        set verdicts {}
+        foreach iteration [dict get $point iterations] offset $offsets {
+            if {abs([dict get $iteration offset_ps] - $offset * 1e12) > 1e-3} {
+                error "$log: ran at [dict get $iteration offset_ps] ps, asked for [expr {$offset * 1e12}] ps"
+            }
+            set verdict [::suture::char::held_verdict $iteration $::suture::char::search_limits]
+            if {$verdict != [dict get $iteration verdict]} {
+                error "$log: printed verdict [dict get $iteration verdict], its figures give $verdict"
+            }
+            lappend verdicts $verdict
+        }
+        lappend cases $verdicts
+    }
+    return $cases
+}
+
+test search-39 {edfxtp_1 setup DE fall passes 2 ps above its written value and fails 2 ps below, by the worse case} -body {
+    set value [refined_value sky130_fd_sc_hd__edfxtp_1 DE setup_rising fall_constraint]
+    set cases [held_simulation sky130_fd_sc_hd__edfxtp_1 setup_rising_DE_fall \
+        [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]]
+    set decided [lmap first [lindex $cases 0] second [lindex $cases 1] {expr {$first && $second}}]
+    list $decided $cases
+} -result {{1 0} {{1 0} {1 1}}}
 
 cleanupTests

@@ -420,7 +420,8 @@ test sweep-38 {the deck's own mapping stays when no stimulus is given} -body {
     set arc [dict merge [dict get $recipe arcs hold_rising_D] {name hold_rising_D}]
     set text [::suture::spice::constraint_deck $root $recipe $arc rise $corner netlist.spice \
         index_1 {1e-11} index_2 {1e-11}]
-    list [expr {[string first [::suture::spice::constraint_data hold_rising rise 1.80] $text] > 0}] \
+    set data "Vconstrained constrained 0 pwl(0 1.8\n+ 't1+0*period+quarter-ramp_constrained/2' 1.8\n+ 't1+0*period+quarter+ramp_constrained/2' 0.0\n+ 't1+1*period+quarter-ramp_constrained/2' 0.0\n+ 't1+1*period+quarter+ramp_constrained/2' 1.8\n+ 't1+2*period+quarter-ramp_constrained/2' 1.8\n+ 't1+2*period+quarter+ramp_constrained/2' 0.0\n+ 't1+3*period+offset-ramp_constrained/2' 0.0\n+ 't1+3*period+offset+ramp_constrained/2' 1.8)"
+    list [expr {[string first $data $text] > 0}] \
         [regexp -line {^let direction = -1$} $text] [regexp -line {^let test_sign = -1$} $text]
 } -result {1 1 1}
 

@@ -16,8 +16,8 @@ namespace eval ::suture::help {
             summary {one job of the cell run in ngspice at the corner, at the first grid into build/char-first or refined into build/char}
         }
         assemble {
-            usage {CELL CORNER OUT ?-grid first|refined? ?-view full|refined|sample?}
-            summary {Liberty file of one cell from its job results at the corner: delivered, every refined table for the sweep, or the sample view at the first grid}
+            usage {CELL CORNER OUT ?-grid first|refined? ?-view full|refined|sample? ?-arcs ARC,...?}
+            summary {Liberty file of one cell from its job results at the corner: delivered, every refined table for the sweep, or the sample view at the first grid; -arcs writes only the arcs named}
         }
         refinement_report {
             usage {CELL CORNER OUT ?SWEEP_RESULT ...?}

@@ -15,6 +15,7 @@ foreach part {
     spice/cdl.tcl
     spice/extract.tcl
     spice/deck.tcl
+    spice/stimulus.tcl
     spice/run.tcl
     spice/logread.tcl
     char/progress.tcl

@@ -275,8 +275,15 @@ proc ::suture::char::missed {result} {
 }
 
 # CELL
-proc ::suture::char::assemble_cell {cell corner results area {view full}} {
+# arcs, where it is not empty, names the only arcs written, as for a sample that holds part of a
+# cell; an input pin then has a capacitance only where a listed capacitance arc gives one.
+proc ::suture::char::assemble_cell {cell corner results area {view full} {arcs {}}} {
     set cellname [dict get $cell name]
+    foreach name $arcs {
+        if {![dict exists $cell arcs $name]} {
+            error "$cellname: no arc $name to assemble"
+        }
+    }
     set power [pg_pin_of_type $cell primary_power]
     set ground [pg_pin_of_type $cell primary_ground]
     if {$power eq {} || $ground eq {}} {
@@ -289,7 +296,11 @@ proc ::suture::char::assemble_cell {cell corner results area {view full}} {
     set capacitances {}
     set templates {}
     set left_out {}
+    set capacitance_written 0
     foreach name [dict get $cell arc_order] {
+        if {[llength $arcs] > 0 && $name ni $arcs} {
+            continue
+        }
         set arc [dict get $cell arcs $name]
         set arc_files [dict map {job result} [arc_results $results $cell $corner $name] {
             view_result $result $view
@@ -318,6 +329,7 @@ proc ::suture::char::assemble_cell {cell corner results area {view full}} {
             capacitance {
                 set measured [pin_capacitances $name $arc [dict get $arc_files $name] [result_path $results $name]]
                 set capacitances [dict merge $capacitances $measured]
+                set capacitance_written 1
                 continue
             }
         }
@@ -338,7 +350,7 @@ proc ::suture::char::assemble_cell {cell corner results area {view full}} {
         if {[dict exists $definition clock]} {
             lappend items [::suture::liberty::simple clock [::suture::liberty::quoted [dict get $definition clock]]]
         }
-        if {$direction eq "input"} {
+        if {$direction eq "input" && ($capacitance_written || [llength $arcs] == 0)} {
             if {![dict exists $capacitances $pin]} {
                 error "$cellname: input pin $pin has no capacitance arc"
             }

@@ -98,6 +98,10 @@ proc ::suture::char::constraint_result {log arc edge grid {seeds {}}} {
                 error "$log: point $i $j is missing"
             }
             set point [dict get $logged $key]
+            set expected_criterion [dict get $arc criterion $edge]
+            if {[dict get $point criterion] ne $expected_criterion} {
+                error "$log: point $i $j is judged by the [dict get $point criterion] criterion, and arc [dict get $arc name] $edge names $expected_criterion"
+            }
             if {[catch {::suture::char::replay_search $point} search]} {
                 error "$log: point $i $j: $search"
             }
@@ -220,16 +224,17 @@ proc ::suture::commands::library_name {root corner} {
 # written (full, or sample for the first grid of each table).
 proc ::suture::commands::assemble {root cellname corner outfile args} {
     variable generated
-    lassign [::suture::liberty::edit_options assemble $args {grid view}] given rest
+    lassign [::suture::liberty::edit_options assemble $args {grid view arcs}] given rest
     if {[llength $rest] > 0} {
         error "assemble: unexpected arguments \"$rest\""
     }
-    set options [dict merge {grid refined view full} $given]
+    set options [dict merge {grid refined view full arcs {}} $given]
     set cell [::suture::recipe::load [::suture::recipe::path $root $cellname]]
     set loaded [::suture::corner::load $root $corner]
     set area [::suture::liberty::lef_area [::suture::liberty::kit_lef [dict get $cell kit] $cellname] $cellname]
     set results [::suture::char::results_folder $root $corner $cellname [dict get $options grid]]
-    set assembled [::suture::char::assemble_cell $cell $loaded $results $area [dict get $options view]]
+    set assembled [::suture::char::assemble_cell $cell $loaded $results $area [dict get $options view] \
+        [split [dict get $options arcs] ,]]
     ::suture::char::require_listed $root $cellname [dict get $assembled left_out]
     file mkdir [file dirname $outfile]
     ::suture::char::write_library $outfile [library_name $root $corner] $loaded \

@@ -111,13 +111,13 @@ proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::m
     }
 
     set state [::suture::refine::new [dict get $first index_1] [dict get $first index_2] \
-        [dict get $refinement_bounds $kind]]
+        [dict get $refinement_bounds $kind] [expr {$kind eq "constraint" ? {value} : {}}]]
     set state [::suture::refine::add $state [planner_points $measured]]
     while {[llength [set blocks [::suture::refine::request $state]]] > 0} {
         foreach block $blocks {
             set seeds {}
             if {$kind eq "constraint"} {
-                set seeds [lmap row [dict get $block seeds] {lmap point $row {dict get $point value}}]
+                set seeds [dict get $block seeds]
             }
             set block_points [{*}$measure context [dict get $block index_1] [dict get $block index_2] $seeds]
             lappend measured {*}$block_points
@@ -130,23 +130,24 @@ proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::m
         refinement $summary]]
 }
 
-# One deck over a cross product of index_1 and index_2, each point keyed by its slews.
+# One deck over a cross product of index_1 and index_2, each point keyed by its slews. seeds
+# holds, for constraints, a row of planner values for every index_1 value: value, and case_N for
+# each case of an arc with several. Such an arc runs one deck a case; each point's value is the
+# largest of its cases, the worse setup or hold, and the point keeps every case.
 proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
     upvar 1 $contextVar context
     variable delay_tables_measured
-    dict incr context decks
-    set number [dict get $context decks]
-    set folder [file join [dict get $context folder] deck$number]
     set grid [dict merge [dict get $context options] [dict create index_1 $index_1 index_2 $index_2]]
     set root [dict get $context root]
     set cell [dict get $context cell]
     set arc [dict get $context arc]
     set corner [dict get $context corner]
     set netlist [dict get $context netlist]
-    ::suture::progress::deck $number [llength $index_1] [llength $index_2]
     set points {}
     switch -- [dict get $arc kind] {
         delay {
+            set number [next_deck context $index_1 $index_2]
+            set folder [file join [dict get $context folder] deck$number]
             set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
             set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
             set result [delay_result $log $arc $grid]
@@ -164,23 +165,80 @@ proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
             }
         }
         constraint {
-            if {[llength $seeds] > 0} {
-                dict set grid seeds $seeds
+            set cases [::suture::recipe::arc_cases $arc]
+            set several [expr {[llength $cases] > 1}]
+            set by_case {}
+            foreach side $cases k [range [llength $cases]] {
+                set key [expr {$several ? "case_[expr {$k + 1}]" : "value"}]
+                set case_grid $grid
+                if {[llength $seeds] > 0} {
+                    dict set case_grid seeds [lmap row $seeds {lmap point $row {dict get $point $key}}]
+                }
+                set number [next_deck context $index_1 $index_2]
+                set folder [file join [dict get $context folder] deck$number]
+                set text [::suture::spice::constraint_deck $root $cell [dict set arc side $side] \
+                    [dict get $context edge] $corner $netlist {*}$case_grid]
+                set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
+                set given [expr {[dict exists $case_grid seeds] ? [dict get $case_grid seeds] : {}}]
+                set result [constraint_result $log $arc [dict get $context edge] $case_grid $given]
+                foreach point [dict get $result points] {
+                    set i [dict get $point i]
+                    set j [dict get $point j]
+                    dict lappend by_case [list $i $j] [dict merge [dict remove $point i j] \
+                        [dict create deck $number side $side]]
+                }
             }
-            set text [::suture::spice::constraint_deck $root $cell $arc [dict get $context edge] \
-                $corner $netlist {*}$grid]
-            set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
-            set result [constraint_result $log $arc [dict get $context edge] $grid $seeds]
-            foreach point [dict get $result points] {
-                set i [dict get $point i]
-                set j [dict get $point j]
-                lappend points [dict merge [dict remove $point i j] [dict create \
-                    x [lindex $index_1 $i] y [lindex $index_2 $j] deck $number \
-                    values [dict create value [dict get $point value]]]]
+            dict for {ij measured} $by_case {
+                lassign $ij i j
+                set point [dict create x [lindex $index_1 $i] y [lindex $index_2 $j]]
+                if {!$several} {
+                    set one [lindex $measured 0]
+                    set point [dict merge [dict remove $one deck side] $point \
+                        [dict create deck [dict get $one deck] values [dict create value [dict get $one value]]]]
+                } else {
+                    set worst [worst_case [lmap one $measured {dict get $one value}]]
+                    set values [dict create value $worst]
+                    set iterations 0
+                    foreach one $measured k [range [llength $measured]] {
+                        dict set values case_[expr {$k + 1}] [dict get $one value]
+                        incr iterations [dict get $one iterations]
+                    }
+                    dict set point value $worst
+                    dict set point iterations $iterations
+                    dict set point values $values
+                    dict set point cases $measured
+                }
+                lappend points $point
             }
         }
     }
     return $points
+}
+
+proc ::suture::char::next_deck {contextVar index_1 index_2} {
+    upvar 1 $contextVar context
+    dict incr context decks
+    set number [dict get $context decks]
+    ::suture::progress::deck $number [llength $index_1] [llength $index_2]
+    return $number
+}
+
+# WORST OF SEVERAL CASES
+# A larger setup or hold is the worse one, for every constraint type we build.
+proc ::suture::char::worst_case {values} {
+    if {[llength $values] == 0} {
+        error "no case values to take the worst of"
+    }
+    set worst {}
+    foreach value $values {
+        if {![::suture::liberty::is_number $value]} {
+            error "case value \"$value\" is not a number"
+        }
+        if {$worst eq {} || $value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
 }
 
 proc ::suture::char::range {count} {
@@ -215,6 +273,11 @@ proc ::suture::char::points_table {kind index_1 index_2 points} {
         dict set lookup [list [dict get $point x] [dict get $point y]] $point
     }
     set names [expr {$kind eq "delay" ? $delay_tables_measured : {value}}]
+    set case_names {}
+    if {$kind eq "constraint" && [llength $points] > 0} {
+        set case_names [lsort -dictionary [dict keys [dict get [lindex $points 0] values] case_*]]
+        lappend names {*}$case_names
+    }
     set extra [expr {$kind eq "delay" ? {contamination_rise contamination_fall} : {}}]
     set tables {}
     foreach name [concat $names $extra] {
@@ -243,6 +306,9 @@ proc ::suture::char::points_table {kind index_1 index_2 points} {
             fall [dict get $tables contamination_fall]]
     } else {
         dict set table values [dict get $tables value]
+        if {[llength $case_names] > 0} {
+            dict set table case_values [dict filter $tables key {*}$case_names]
+        }
     }
     return $table
 }

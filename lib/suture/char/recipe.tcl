@@ -3,6 +3,7 @@ namespace eval ::suture::recipe {
     # Wall seconds of one job of each kind in sample run C; they only order the jobs of a make
     # run, so that the longest start first.
     variable job_seconds {constraint 160 delay 70 capacitance 12}
+    variable criteria {pushout held}
 }
 
 # RECIPE COMMANDS
@@ -57,13 +58,18 @@ proc ::suture::recipe::define_ff {state inverted args} {
 }
 
 # One arc is one or more deck jobs; a constraint arc is searched once for each data edge.
+# -side gives the level of every input other than the arc's own pins while it is measured, and
+# -cases a list of such levels, one for each case of an arc whose written table is the worst of
+# several; a case's levels add to those of -side. -criterion names one criterion for both data
+# edges, or a dict of rise and fall.
 proc ::suture::recipe::define_arc {name args} {
     variable cell
+    variable criteria
     require_cell define_arc
     set arc [dict create side {}]
     foreach {option value} $args {
         switch -- $option {
-            -kind - -type - -related - -pin - -data - -output - -criterion - -sense - -side - -pins {
+            -kind - -type - -related - -pin - -data - -output - -criterion - -sense - -side - -pins - -cases {
                 dict set arc [string range $option 1 end] $value
             }
             default { error "arc $name: unknown option $option" }
@@ -79,22 +85,89 @@ proc ::suture::recipe::define_arc {name args} {
             foreach required {type related pin data sense} {
                 if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
             }
+            if {[dict exists $arc cases]} { error "arc $name: -cases is for constraint arcs" }
+            check_levels $name $arc [list [dict get $arc related] [dict get $arc data]]
         }
         constraint {
             foreach required {type related pin output criterion} {
                 if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
             }
-            if {[dict get $arc criterion] ni {pushout}} {
-                error "arc $name: criterion [dict get $arc criterion] is not built"
+            dict set arc criterion [edge_criteria $name [dict get $arc criterion]]
+            if {[dict exists $arc cases] && [llength [dict get $arc cases]] < 2} {
+                error "arc $name: -cases needs two cases or more"
             }
+            check_levels $name $arc [list [dict get $arc related] [dict get $arc pin]]
         }
         capacitance {
             if {![dict exists $arc pins]} { error "arc $name: -pins is missing" }
+            check_levels $name $arc {}
         }
         default { error "arc $name: unknown kind [dict get $arc kind]" }
     }
     dict set cell arcs $name $arc
     dict lappend cell arc_order $name
+}
+
+# The criterion of each data edge, from one name or a dict of rise and fall.
+proc ::suture::recipe::edge_criteria {name value} {
+    variable criteria
+    if {[llength $value] == 1} {
+        set value [dict create rise $value fall $value]
+    }
+    if {[llength $value] % 2 || [lsort [dict keys $value]] ne {fall rise}} {
+        error "arc $name: -criterion is one criterion or a dict of rise and fall, not \"$value\""
+    }
+    dict for {edge criterion} $value {
+        if {$criterion ni $criteria} {
+            error "arc $name: criterion $criterion is not built"
+        }
+    }
+    return [dict create rise [dict get $value rise] fall [dict get $value fall]]
+}
+
+# Every input but the arc's own pins needs a level of 0 or 1 in -side or in every case, and a
+# level is given to an input port only.
+proc ::suture::recipe::check_levels {name arc own} {
+    variable cell
+    set side [dict get $arc side]
+    set cases [expr {[dict exists $arc cases] ? [dict get $arc cases] : [list {}]}]
+    set number 0
+    foreach case $cases {
+        incr number
+        set where [expr {[dict exists $arc cases] ? " in case $number" : ""}]
+        if {[llength $case] % 2 || [llength $side] % 2} {
+            error "arc $name: side levels$where are not pairs of input and level"
+        }
+        set levels [dict merge $side $case]
+        dict for {pin level} $levels {
+            if {$pin ni [dict get $cell ports]} {
+                error "arc $name: side input $pin$where is not a port of [dict get $cell name]"
+            }
+            if {![dict exists $cell pins $pin] || [dict get $cell pins $pin direction] ne "input"} {
+                error "arc $name: side input $pin$where is not an input pin"
+            }
+            if {$pin in $own} {
+                error "arc $name: side input $pin$where is a pin of the arc itself"
+            }
+            if {$level ni {0 1}} {
+                error "arc $name: side input $pin$where has level \"$level\", not 0 or 1"
+            }
+        }
+        foreach pin [dict get $cell pin_order] {
+            if {[dict get $cell pins $pin direction] eq "input" && $pin ni $own
+                    && ![dict exists $levels $pin]} {
+                error "arc $name: input $pin has no level$where"
+            }
+        }
+    }
+}
+
+# The side levels of each case of an arc, -side merged into each; one case for an arc without -cases.
+proc ::suture::recipe::arc_cases {arc} {
+    if {![dict exists $arc cases]} {
+        return [list [dict get $arc side]]
+    }
+    return [lmap case [dict get $arc cases] {dict merge [dict get $arc side] $case}]
 }
 
 # LOADING
@@ -141,8 +214,9 @@ proc ::suture::recipe::ordered_jobs {cells} {
     set entries {}
     foreach cell $cells {
         foreach job [jobs $cell] {
-            set kind [dict get $cell arcs [lindex [job_arc $cell $job] 0] kind]
-            lappend entries [list [dict get $job_seconds $kind] [dict get $cell name]/$job]
+            set arc [dict get $cell arcs [lindex [job_arc $cell $job] 0]]
+            set seconds [expr {[dict get $job_seconds [dict get $arc kind]] * [llength [arc_cases $arc]]}]
+            lappend entries [list $seconds [dict get $cell name]/$job]
         }
     }
     # lsort is a merge sort, so equal costs keep their order

@@ -111,7 +111,8 @@ proc ::suture::refine::coordinate {state axis text} {
 }
 
 # NEW
-# bound is {kind absolute limit SECONDS} or {kind relative limit FRACTION}. The first grid is
+# bound is {kind absolute limit SECONDS} or {kind relative limit FRACTION}; judged names the
+# values that decide whether a line joins, every value where it is empty. The first grid is
 # requested here and comes in with the first add. The state is a plain dict, returned anew by
 # new and add:
 #   index     index_1 and index_2 to the grid's values, as given or as formatted here
@@ -125,7 +126,7 @@ proc ::suture::refine::coordinate {state axis text} {
 #   quiet     rounds in a row that added nothing
 #   rounds    record of every judged round
 #   done      set once a round of each axis has added nothing
-proc ::suture::refine::new {index_1 index_2 bound} {
+proc ::suture::refine::new {index_1 index_2 bound {judged {}}} {
     foreach axis {index_1 index_2} index [list $index_1 $index_2] {
         ::suture::liberty::check_index $axis $index
         if {[llength $index] < 2} {
@@ -134,7 +135,7 @@ proc ::suture::refine::new {index_1 index_2 bound} {
     }
     check_bound $bound
     set state [dict create index [dict create index_1 $index_1 index_2 $index_2] bound $bound \
-        names {} levels {} lines {} points {} pending {} requests {} round 0 axis {} quiet 0 \
+        names {} judged $judged levels {} lines {} points {} pending {} requests {} round 0 axis {} quiet 0 \
         rounds {} done 0]
     foreach axis {index_1 index_2} index [list $index_1 $index_2] {
         foreach value $index {
@@ -324,7 +325,11 @@ proc ::suture::refine::judge {state} {
         foreach value [dict get $line fresh] {
             set point [point_on $axis $position $value]
             if {[catch {
-                residual $bound [dict get $state points $point] [interpolate $state $table {*}$point]
+                set measured [dict get $state points $point]
+                if {[llength [dict get $state judged]] > 0} {
+                    set measured [dict filter $measured key {*}[dict get $state judged]]
+                }
+                residual $bound $measured [interpolate $state $table {*}$point]
             } worst]} {
                 error "point ([join $point {, }]): $worst"
             }

@@ -7,6 +7,7 @@ namespace eval ::suture::char {
         seed_width_ps 32
         max_doublings 2
         excursion 0.5
+        held 0.10
     }
     # Offsets are printed with six significant digits, so replayed offsets agree to this much.
     variable print_tolerance 1e-5
@@ -31,6 +32,24 @@ proc ::suture::char::pushout_verdict {iteration limits} {
         return 0
     }
     return 1
+}
+
+# Held: the output stays within the held limit of the swing from its rail, from the test edge to
+# the next active edge. The figure starts as the sentinel -1 in the deck, so a failed measure fails.
+proc ::suture::char::held_verdict {iteration limits} {
+    set figure [dict get $iteration held]
+    if {$figure < 0 || $figure > [dict get $limits held]} {
+        return 0
+    }
+    return 1
+}
+
+proc ::suture::char::verdict {criterion iteration limits} {
+    switch -- $criterion {
+        pushout { return [pushout_verdict $iteration $limits] }
+        held { return [held_verdict $iteration $limits] }
+        default { error "criterion \"$criterion\" has no verdict" }
+    }
 }
 
 # The offsets of a seeded point follow from its seed as the deck held it, and the replay sees the
@@ -62,6 +81,7 @@ proc ::suture::char::replay_search {point {limits {}}} {
     if {[llength $iterations] > [dict get $limits max_iterations]} {
         error "[llength $iterations] iterations, over the cap of [dict get $limits max_iterations]"
     }
+    set criterion [expr {[dict exists $point criterion] ? [dict get $point criterion] : "pushout"}]
     set seed [printed_seed $point]
     set seeded [expr {$seed ne {}}]
     set fallback 0
@@ -91,7 +111,7 @@ proc ::suture::char::replay_search {point {limits {}}} {
         if {$finished} {
             error "iteration $n after the bracket closed"
         }
-        set verdict [pushout_verdict $iteration $limits]
+        set verdict [verdict $criterion $iteration $limits]
         if {$verdict != [dict get $iteration verdict]} {
             error "iteration $n prints verdict [dict get $iteration verdict], its figures give $verdict"
         }
@@ -191,7 +211,9 @@ proc ::suture::char::replay_search {point {limits {}}} {
     }
     return [dict create low $low high $high iterations $n widenings $widenings \
         seed $seed doublings $doublings fallback $fallback \
-        pass $last_pass fail $last_fail value [crossing $last_pass $last_fail $limits]]
+        pass $last_pass fail $last_fail criterion $criterion \
+        value [expr {$criterion eq "held" ? [held_crossing $last_pass $last_fail $limits]
+            : [crossing $last_pass $last_fail $limits]}]]
 }
 
 # SEEDS
@@ -265,4 +287,22 @@ proc ::suture::char::crossing {pass fail limits} {
     }
     set offset_fail [dict get $fail offset_ps]
     return [expr {$offset_pass + ($offset_fail - $offset_pass) * ($limit - $ratio_pass) / ($ratio_fail - $ratio_pass)}]
+}
+
+# The held value is where the held figure crosses its limit, interpolated between the final
+# passing and failing offsets in the same way; a failing end whose figure was not measured, or
+# figures on one side of the limit, give the passing end.
+proc ::suture::char::held_crossing {pass fail limits} {
+    set limit [dict get $limits held]
+    set offset_pass [dict get $pass offset_ps]
+    if {$fail eq {}} {
+        return $offset_pass
+    }
+    set figure_pass [expr {double([dict get $pass held])}]
+    set figure_fail [expr {double([dict get $fail held])}]
+    if {$figure_fail < 0 || $figure_fail <= $limit || $figure_pass > $limit} {
+        return $offset_pass
+    }
+    set offset_fail [dict get $fail offset_ps]
+    return [expr {$offset_pass + ($offset_fail - $offset_pass) * ($limit - $figure_pass) / ($figure_fail - $figure_pass)}]
 }

@@ -4,6 +4,7 @@
 namespace eval ::suture::spice {
     variable settings {
         pushout 1.10
+        held 0.10
         resolution 1e-12
         max_iterations 24
         max_widenings 4
@@ -134,45 +135,6 @@ proc ::suture::spice::ramp_factor {header} {
     return [::suture::liberty::full_ramp $header 1.0]
 }
 
-# CONSTRAINT DATA WAVEFORM
-# Non-test data edges sit a quarter period after each active edge. Setup moves the data to
-# its captured level at t4 - offset; hold moves it away from the captured level at t4 + offset.
-proc ::suture::spice::constraint_data {type edge vdd} {
-    set final [expr {$edge eq "rise" ? 1 : 0}]
-    switch -- $type {
-        setup_rising {
-            set levels [list [expr {1 - $final}] $final [expr {1 - $final}]]
-            set test_time {t1+3*period-offset}
-        }
-        hold_rising {
-            set levels [list $final [expr {1 - $final}] $final [expr {1 - $final}]]
-            set test_time {t1+3*period+offset}
-        }
-        default {
-            error "constraint type $type is not built"
-        }
-    }
-    set points [list 0 [expr {[lindex $levels 0] * $vdd}]]
-    set level [lindex $levels 0]
-    set times {}
-    for {set k 1} {$k < [llength $levels]} {incr k} {
-        lappend times "t1+[expr {$k - 1}]*period+quarter"
-    }
-    lappend times $test_time
-    foreach centre $times {
-        set next [expr {1 - $level}]
-        lappend points '$centre-ramp_constrained/2' [expr {$level * $vdd}] \
-            '$centre+ramp_constrained/2' [expr {$next * $vdd}]
-        set level $next
-    }
-    set text "Vconstrained constrained 0 pwl("
-    set line {}
-    foreach {time value} $points {
-        lappend line "$time $value"
-    }
-    return "$text[join $line "\n+ "])"
-}
-
 # SHARED DECK FIELDS
 proc ::suture::spice::timing_map {cell arc job corner netlist options roles} {
     set header [dict get $corner header]
@@ -204,43 +166,64 @@ proc ::suture::spice::timing_map {cell arc job corner netlist options roles} {
         HALF_OVERRIDE $override]
 }
 
+# side holds the levels of the other inputs at the test edge (one case of the arc); the plan sets
+# them at the earlier edges. A given stimulus replaces the plan, for the sweep's own mapping of
+# type and edge to data and output.
 proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     variable settings
     set options [dict merge $settings $args]
     set header [dict get $corner header]
     set vdd [dict get $corner vdd]
     set type [dict get $arc type]
-    set final_rise [expr {$edge eq "rise"}]
-    # A given stimulus replaces the deck's own mapping of type and edge to data and output.
-    set mapping [expr {[dict exists $options stimulus] ? "given" : $type}]
-    switch -- $mapping {
-        given {
-            set stimulus [dict get $options stimulus]
-            foreach key {data_source direction test_sign frame_previous frame_clock} {
-                if {![dict exists $stimulus $key]} {
-                    error "stimulus has no $key"
-                }
-                set $key [dict get $stimulus $key]
+    set side [dict get $arc side]
+    set criterion pushout
+    if {[dict exists $options stimulus]} {
+        set stimulus [dict get $options stimulus]
+        foreach key {data_source direction test_sign frame_previous frame_clock} {
+            if {![dict exists $stimulus $key]} {
+                error "stimulus has no $key"
             }
-            if {$direction ni {1 -1}} {
-                error "stimulus direction must be 1 or -1, not \"$direction\""
+            set $key [dict get $stimulus $key]
+        }
+        if {$direction ni {1 -1}} {
+            error "stimulus direction must be 1 or -1, not \"$direction\""
+        }
+        set side_sources [side_sources $cell $corner [list [dict get $arc related] related \
+            [dict get $arc pin] constrained [dict get $arc output] output] $side]
+    } else {
+        switch -- $type {
+            setup_rising {
+                set test_sign 1
+                set frame_clock 1
+                set test_time {t1+3*period-offset}
+            }
+            hold_rising {
+                set test_sign -1
+                set frame_clock 0
+                set test_time {t1+3*period+offset}
+            }
+            default {
+                error "constraint type $type is not built"
             }
         }
-        setup_rising {
-            set direction [expr {$final_rise ? 1 : -1}]
-            set test_sign 1
-            set frame_previous 1
-            set frame_clock 1
+        set plan [constraint_plan $cell $arc $edge $side]
+        set criterion [dict get $plan criterion]
+        set direction [dict get $plan direction]
+        set levels [dict get $plan levels]
+        set frame_previous [last_change $levels]
+        set data_source [level_source Vconstrained constrained [dict get $levels [dict get $arc pin]] \
+            $vdd $test_time]
+        set lines {}
+        foreach pin [dict keys $side] {
+            set node [string tolower $pin]
+            set sequence [dict get $levels $pin]
+            if {[llength [lsort -unique $sequence]] == 1} {
+                lappend lines "Vside_$node $node 0 [expr {[lindex $sequence 0] * $vdd}]"
+            } else {
+                lappend lines [level_source Vside_$node $node $sequence $vdd]
+            }
         }
-        hold_rising {
-            set direction [expr {$final_rise ? -1 : 1}]
-            set test_sign -1
-            set frame_previous 2
-            set frame_clock 0
-        }
-        default {
-            error "constraint type $type is not built"
-        }
+        set side_sources [join $lines \n]
     }
     set roles [dict create [dict get $arc related] related [dict get $arc pin] constrained \
         [dict get $arc output] output]
@@ -257,13 +240,14 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     }
     set output_threshold [threshold $header [expr {$direction > 0 ? "output_rise" : "output_fall"}]]
     set map [timing_map $cell $arc [dict get $arc name]_$edge $corner $netlist $options $roles]
+    dict set map SIDE_SOURCES $side_sources
     dict set map LOAD [number [dict get $options constraint_load]]
     dict set map RELATED_LOW 0
     dict set map RELATED_HIGH $vdd
-    if {$mapping ne "given"} {
-        set data_source [constraint_data $type $edge $vdd]
-    }
     dict set map DATA_SOURCE $data_source
+    dict set map CRITERION $criterion
+    dict set map HELD [expr {$criterion eq "held"}]
+    dict set map HELD_LIMIT [dict get $options held]
     dict set map PUSHOUT [dict get $options pushout]
     dict set map RESOLUTION [number [dict get $options resolution]]
     dict set map MAX_ITERATIONS [dict get $options max_iterations]

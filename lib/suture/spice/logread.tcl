@@ -135,8 +135,12 @@ proc ::suture::spice::require_seeded {path number fields names} {
 
 # A failed measure is accepted only for the capture figures of a test edge, and only as a
 # pair of ngspice's two lines for it. Every other error, warning or unknown line fails.
+# Each point carries the criterion that the deck prints once, before its first point. Decks
+# before the held criterion printed none and were all pushout, so a log without the line reads
+# as pushout; a held iteration must print its held figure.
 proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_rail q_worst}}} {
     set points {}
+    set criterion {}
     set ended 0
     set pending_failure {}
     set steps [dict create stop {} aborted 0]
@@ -167,6 +171,16 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
         if {[regexp {^suture error (.*)$} $line -> message]} {
             error "$path:$number: deck stopped: $message"
         }
+        if {[regexp {^suture criterion (.*)$} $line -> name]} {
+            if {$criterion ne {} || [dict size $points] > 0} {
+                error "$path:$number: criterion line after the first point or twice"
+            }
+            if {$name ni $::suture::recipe::criteria} {
+                error "$path:$number: unknown criterion \"$name\""
+            }
+            set criterion $name
+            continue
+        }
         if {[regexp {^suture point (\d+) (\d+) (.*)$} $line -> i j rest]} {
             set fields [field_pairs $path $number $rest]
             require_fields $path $number $fields {slew_related_ps slew_constrained_ps half_ps settle_ps}
@@ -174,7 +188,8 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
             if {[dict exists $points [list $i $j]]} {
                 error "$path:$number: point $i $j appears twice"
             }
-            dict set points [list $i $j] [dict merge $fields {iterations {}}]
+            dict set points [list $i $j] [dict merge $fields [dict create iterations {} \
+                criterion [expr {$criterion eq {} ? "pushout" : $criterion}]]]
             continue
         }
         if {[regexp {^suture iteration (\d+) (\d+) (\d+) (.*)$} $line -> i j n rest]} {
@@ -187,6 +202,11 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
             }
             set fields [field_pairs $path $number $words]
             require_fields $path $number $fields {offset_ps reference_ps capture_ps excursion verdict}
+            if {$criterion eq "held"} {
+                require_fields $path $number $fields {held}
+            } elseif {[dict exists $fields held]} {
+                error "$path:$number: a held figure in a $criterion log"
+            }
             set iterations [dict get $points [list $i $j] iterations]
             if {$n != [llength $iterations]} {
                 error "$path:$number: iteration $n out of order"

@@ -1,6 +1,6 @@
 # suture-lib
 
-suture-lib characterises the sequential cells of the sky130_fd_sc_hd kit with ngspice and writes Liberty that OpenSTA and Yosys read. This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80 V).
+suture-lib characterises the sequential cells of the sky130_fd_sc_hd kit with ngspice and writes Liberty that OpenSTA and Yosys read. This release characterises sky130_fd_sc_hd__dfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1 and the enable flop sky130_fd_sc_hd__edfxtp_1 at the tt corner (25 C, 1.80 V).
 
 ## Set-up
 
@@ -33,7 +33,7 @@ python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 
 make lib
 ```
 
-`make lib` characterises every cell of the make variable `CELLS` at `CORNER` (sky130_fd_sc_hd__dfxtp_1 at tt). Make first checks the kit, the corner file and the tools, and stops with one line if any of them is missing. Magic extracts each cell's layout, and ngspice then runs one deck per characterisation job, as many at a time as `nproc` reports (`JOBS=N` sets another count). Make prints `make lib-cells: N characterisation jobs, J at a time` before the first job, a start line and an end line for every job with its wall time, and `make lib-cells: N jobs done in S s` at the end. Every table is measured on its first grid and then refined where the interpolated table is more than 1.0 ps (constraints) or 2.5% (delays) from its midpoints. The delivered cell files, the refined and sample views and the refinement records are then written under liberty/tt/, and the cell files are merged into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib. This output is committed, so liberty/tt/ must be committed after every run.
+`make lib` characterises every cell of the make variable `CELLS` at `CORNER` (the three cells at tt). Make first checks the kit, the corner file and the tools, and stops with one line if any of them is missing. Magic extracts each cell's layout, and ngspice then runs one deck per characterisation job, as many at a time as `nproc` reports (`JOBS=N` sets another count). Make prints `make lib-cells: N characterisation jobs, J at a time` before the first job, a start line and an end line for every job with its wall time, and `make lib-cells: N jobs done in S s` at the end. Every table is measured on its first grid and then refined where the interpolated table is more than 1.0 ps (constraints) or 2.5% (delays) from its midpoints. The delivered cell files, the refined and sample views and the refinement records are then written under liberty/tt/, and the cell files are merged into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib. This output is committed, so liberty/tt/ must be committed after every run.
 
 ## Tests
 

@@ -2,13 +2,19 @@
 
 suture-lib is a Tcl 8.6 package, `suture` in lib/suture, driven by make and by the shell bin/suture. It characterises the sequential cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. The `signoff` command then judges that Liberty against fresh ngspice runs and against the kit's own tables.
 
-This release characterises sky130_fd_sc_hd__dfxtp_1 at the tt corner (25 C, 1.80 V):
+This release characterises three flip-flops at the tt corner (25 C, 1.80 V):
 
-- CLK to Q delay and output transition over a 7 by 7 grid of clock slew and load, which refinement at 2.5% left as it was,
-- D setup_rising and hold_rising by 10% pushout of clock to Q, refined from 3 by 3 to 8 by 8 points of clock and data slew,
-- the pin capacitance of CLK and D.
+| cell | delay arc | constraint arcs | side inputs |
+|---|---|---|---|
+| dfxtp_1 | CLK to Q | D setup_rising and hold_rising | none |
+| sdfxtp_1 | CLK to Q, SCE low | D (SCE low), SCD (SCE high), SCE (worse of D 1 SCD 0 and D 0 SCD 1) | as listed |
+| edfxtp_1 | CLK to Q, DE high | D (DE high), DE (worse of D 1 and D 0, with Q the other level) | as listed |
 
-The four constraint tables miss the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, which the sweep checks, and at their first grid in the sample view.
+- CLK to Q delay and output transition are measured over a 7 by 7 grid of clock slew and load, which refinement at 2.5% left as it was on all three cells.
+- Setup and hold are searched on a 3 by 3 grid of clock and data slew and refined from there. Most tables use the 10% pushout of clock to Q, and DE setup fall and hold rise of edfxtp_1 use the held criterion (section Side inputs and criteria).
+- The pin capacitance of every input is measured.
+
+Every constraint table of the three cells misses the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, and the sample view holds the first grid of dfxtp_1 and of the two D setup tables of sdfxtp_1.
 
 The package also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost. liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and with its copy (`bash .ci/run`, CI run 4 in "Budget", section Runs). The edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison (CI run 6).
 
@@ -35,6 +41,27 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 - ngspice can fail the last step of a transient with "Timestep too small" at its stop time, after every point that the deck measures. On dfxtp_1 with the planted master-gate fault this happened in 31 transients of one `make sample`, and in none of the clean cell's `make lib` run beside it. The step before lands a hair short of the stop time, and where it lands depends on the stop time itself. When we rounded the stop time to 10 ps, the failing transients moved but did not go away. Each delay and constraint deck therefore prints the stop time before every transient. The log reader accepts the failure only at that time, within the four digits that ngspice prints, and only when ngspice's "aborted" line follows. The deck still checks that the data reach the stop time less one step.
 - The log reader fails on any line it does not know. It derives every verdict again from the printed figures and replays the search. The written constraint is the point where the pushout crosses 1.10 times the reference clock to Q, interpolated between the last passing and the first failing offset.
 - Cell assembly takes pins, functions and power pins from the recipe and the area from the kit LEF. The merged library carries the corner's header and an `operating_conditions` group, and its name carries the corner.
+
+## Side inputs and criteria
+
+An arc of a cell recipe names the level of every input that is not one of its own pins, for example `-side {SCE 0 SCD 0}` on the D arcs of sdfxtp_1. An arc whose table is the worst of several cases lists them with `-cases {{D 1 SCD 0} {D 0 SCD 1}}`, and each case adds its levels to those of `-side`. The recipe reader refuses a side input that is not a port or not an input pin, a level other than 0 or 1, and an input without a level.
+
+A constraint deck runs four active edges. Edge 1 sets the state whatever the cell held before, the output toggles at edge 2 (the reference) and back at edge 3, and edge 4 is the test edge. The level of every input at edges 1 to 3 follows from the cell's `next_state` (lib/suture/spice/stimulus.tcl). Of the patterns that give this sequence, and at edge 4 the expected result with the right level of the constrained pin and the other result with the wrong one, we take the one with the fewest changes of side inputs. Each change lies a quarter period after an active edge, and the test edge must stay clear of the last one.
+
+- On dfxtp_1 and on the D and SCD arcs this is the data pattern of the first release, and every side input is a DC source.
+- On the SCE arcs of sdfxtp_1, D and SCD stay constant. The output moves against SCE in the case D 1 SCD 0.
+- On the DE arcs of edfxtp_1, D must change between edges, because only D can move the output while DE holds it. D goes 0, 1, 0, 1 at edges 1 to 4 in the case D 1, and DE stays high at edges 1 to 3.
+
+Each constraint table names its criterion, once for both data edges or per edge.
+
+| criterion | used by | passes when | written value |
+|---|---|---|---|
+| pushout | tables whose output toggles at the test edge | the output reaches its new value with a clock to Q at most 1.10 times the reference of edge 2 and holds it to the next active edge | the crossing of 1.10, interpolated between the last passing and failing offsets |
+| held | edfxtp_1 DE setup fall and hold rise, where the right result is an output that stays | the output stays within 10% of the swing of its rail from edge 4 to the next active edge | the crossing of 10%, interpolated the same way |
+
+The held figure starts as a sentinel of -1, so a failed measure is a failed trial. The deck prints the criterion once and the held figure on each trial, and the log reader derives every verdict again from them.
+
+An arc with cases runs one deck a case over the same points. Each point of the written table is the larger value of the cases, the worse setup or hold, and the result file keeps every case's value and search. Refinement judges the written value only, and seeds each case from its own interpolated table. A case whose deck fails fails its job, so the arc is written whole or not at all.
 
 ## Seeded search
 
@@ -66,12 +93,20 @@ One `make lib` writes every view from the same results.
 |---|---|---|---|
 | delivered | liberty/tt/CELL.lib | every refined table that met its bound | `make library`, signoff |
 | refined | liberty/tt/refined/CELL.lib | every refined table, those that missed included | `make library-refined`, the sweep |
-| sample | liberty/tt/sample/CELL.lib | the first grid of every table, for the cells of `SAMPLE` | signoff's rebuilt check |
+| sample | liberty/tt/sample/CELL.lib | the first grid of the entries of `SAMPLE`, all of dfxtp_1 and the two D setup tables of sdfxtp_1 | signoff's rebuilt check |
 | record | liberty/tt/refinement/CELL.tcl | final indices, candidate and seen lines, points, decks and transients of each table | the sweep, the refinement report |
 
 A table that misses its bound at the cap is left out of the delivered library. Assembly stops unless signoff/pending holds a row `suture-lib:refinement:CELL/JOB` with a reason, so a table is never dropped without its row.
 
-`make sample` measures the first grid alone, in build/char-first, and writes build/lib/tt/sample/CELL.lib, which signoff's rebuilt check compares with the committed sample view. The first deck of a refined job is the same deck as the one of `make sample`, so the two views agree within the rebuilt tolerance. A fault's build measures only what its catch needs, in the fault's copy and on top of the clean results there (`make fault-master-gate`, `make fault-setup-as-hold`).
+`make sample` measures the first grid alone, in build/char-first, and writes build/lib/tt/sample/CELL.lib, which signoff's rebuilt check compares with the committed sample view. The first deck of a refined job is the same deck as the one of `make sample`, so the two views agree within the rebuilt tolerance. An entry of `SAMPLE` is a cell, or CELL/ARC for one arc of it, and the sample view of such a cell holds that arc alone, without pin capacitance. A fault's build measures only what its catch needs, in the fault's copy and on top of the clean results there.
+
+| fault | patch | build in the fault's copy | caught by |
+|---|---|---|---|
+| setup arc of dfxtp_1 written as hold_rising | tests/faults/setup_as_hold.patch | `make fault-setup-as-hold`, dfxtp_1 assembled from the clean first-grid results | signoff arcs |
+| master transmission-gate NMOS length doubled in dfxtp_1 | tests/faults/master_gate_length.patch | `make fault-master-gate`, dfxtp_1 extracted again and its D setup rise table measured | signoff rebuilt |
+| setup rise and fall swapped on sdfxtp_1 D | tests/faults/sdfxtp_1_setup_swap.patch | `make fault-setup-swap`, the sdfxtp_1 sample view assembled from the clean results | signoff rebuilt |
+
+The swap can only be caught where the two tables differ. reports/sdfxtp_1-setup-swap.md (`make swap-study`) measures them at (10 ps, 10 ps) and at (10 ps, 500 ps), where signoff's arcs check simulated setup, with a second simulation at fixed offsets beside the search. The fall table lies 56.9 and 97.6 ps above the rise table there.
 
 ## Sweep
 
