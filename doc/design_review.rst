@@ -30,21 +30,28 @@ Where the part comes with a later cell or issue, the row says so, and signoff/pe
        lib/suture/char/search.tcl). A widened end beyond the half period
        would move the test data edge past a neighbouring edge, so the deck's frame check stops
        the job there; on dfxtp_1 every boundary lies inside the first bracket.
-     - tests/search.test search-4 (a search that needs one widening succeeds) and search-5
-       (five widenings fail). The sdfxtp_1 D hold fall deck at (10 ps, 10 ps) comes with the
-       sdfxtp_1 recipe.
+     - tests/search.test search-4 (a search that needs one widening succeeds), search-5
+       (five widenings fail) and search-38, the log of the sdfxtp_1 D hold fall deck at
+       (10 ps, 10 ps) in tests/cases/logs, whose first bracket fails at -490 ps and passes at
+       +490 ps and whose value lands at -76.9 ps, between -90 and -60 ps.
    * - DR2
      - no clock-to-Q at the test edge for eight tables
      - serious
      - edfxtp_1 DE setup fall and hold rise, dlclkp_1 GATE setup fall and hold rise and the four
        dlxtp_1 D tables have no output edge at edge 2 or 4, so a pushout criterion can never
        pass.
-     - Each constraint arc names its criterion in the cell recipe. Only pushout is built, and
-       the recipe reader refuses any other criterion with "criterion ... is not built". The
-       held, latch and gated-clock criteria come with edfxtp_1, dlxtp_1 and dlclkp_1.
-     - Later issues, with those cells: their eight decks at (10 ps, 10 ps), and a canned held
-       log just inside and just outside the 10% glitch limit. No test covers the refusal of
-       an unbuilt criterion yet.
+     - Each constraint arc names its criterion in the cell recipe, once or per data edge.
+       Pushout and held are built. The held criterion passes while the output stays within 10%
+       of the swing of its rail from the test edge to the next active edge, and the written
+       value is the crossing of 10%. The recipe reader refuses a criterion that is not built.
+       The latch and gated-clock criteria come with dlxtp_1 and dlclkp_1.
+     - The two edfxtp_1 tables: tests/search.test search-34 (the logs of DE setup fall and
+       hold rise at (10 ps, 10 ps), both cases, print a held figure on every trial and land),
+       search-36 and search-37 (canned copies just inside and just outside the 10% limit, and
+       one whose verdict disagrees with its figure), search-30 to search-33 (the verdict at
+       9.99% and 10.01%, a failed measure, the crossing) and search-39 (a second simulation at
+       the written value plus and minus 2 ps). tests/recipe.test recipe-3 refuses an unbuilt
+       criterion. The six decks of dlxtp_1 and dlclkp_1 come with those cells.
    * - DR3
      - the netlist fault crashes ngspice
      - serious

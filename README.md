@@ -43,6 +43,18 @@ make test
 
 `make test` runs tests/run, whose ten stages go from the tcltest suites to the constraint sweep, a whole signoff run and the pending list, and which ends with a line `N passed, N failed`. The `signoff` command is a tool the project needs, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
 
+## Accuracy
+
+signoff's reference check compares our CLK to Q tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per cell and table, from models/reference.tt.csv of the signoff run in CI run 13 (doc/budget.md), 49 entries each. Over all 588 entries the median is 2.16%.
+
+| cell | cell_rise | cell_fall | rise_transition | fall_transition | cell |
+|---|---|---|---|---|---|
+| dfxtp_1 | 1.04% | 3.37% | 1.15% | 1.47% | 1.67% |
+| sdfxtp_1 | 1.45% | 2.96% | 0.44% | 0.80% | 1.18% |
+| edfxtp_1 | 4.28% | 2.10% | 2.95% | 4.00% | 3.78% |
+
+Every setup and hold table of the three cells misses the refinement bound at its cap and is left out of the delivered library (doc/caveats.md), so the kit comparison covers the delay arcs only.
+
 ## Documents
 
 | document | contents |

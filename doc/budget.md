@@ -13,12 +13,14 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | one constraint table | 9 to 81 points | 8 by 8 = 64 in the table, 176 measured with the dropped and check lines, in 8 decks | `make lib` of 2026-12-20 15:45 UTC |
 | one constraint job, 3 by 3 | | 152 to 166 s wall, 147 transients with the 3 settling runs | sample run C |
 | one constraint job, refined | | 808 to 828 s wall, one job a core on 6 cores | `make lib` of 2026-12-20 15:45 UTC |
-| CLK to Q job, refined at 2.5% | | 98 s wall, 133 points in 3 decks, no line joined | `make lib` of 2026-12-20 15:45 UTC |
+| one constraint job, refined, sdfxtp_1 and edfxtp_1 | | 977 to 1444 s wall for 153 to 225 measured points (8 by 7 to 9 by 9 in the table), 8.1 to 8.2 transients a point, one job a core on 6 cores | `make lib` of 2026-12-20 17:20 UTC |
+| one constraint job, refined, worse of two cases (sdfxtp_1 SCE, edfxtp_1 DE) | | 2469 to 3292 s wall for 176 to 225 table points, one deck a case for each block, 16.3 to 16.4 transients a table point | `make lib` of 2026-12-20 17:20 UTC |
+| CLK to Q job, refined at 2.5% | | 98 s wall, 133 points in 3 decks, no line joined; 134 s for sdfxtp_1 and for edfxtp_1, 7 by 7 kept | `make lib` of 2026-12-20 15:45 UTC and of 17:20 UTC |
 | CLK to Q job, 7 by 7 | | 69 s wall for 56 transients | sample run C |
 | pin capacitance job | | 12 s wall for 2 transients | sample run C |
 | `make sample`, all of dfxtp_1 | | 172 s wall and 12.0 minutes of CPU on 8 cores, 420 s wall on 2 cores | sample run C, CI run 1 |
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
-| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times) | `make lib` of 2026-12-20 15:45 UTC |
+| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times). sdfxtp_1 and edfxtp_1 refined: 1 h 49 min wall on 6 cores and 10.4 CPU hours, the sum of their 24 job times, of which the 8 jobs of two cases take 5.9 hours | `make lib` of 2026-12-20 15:45 UTC and of 17:20 UTC |
 | one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test sweep-53); 24 to 55 s wall a point, 196 points in 23 min 21 s on 6 cores | `make sweep-release` of 2026-12-20 16:01 UTC |
 | read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
 | `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores, 28.8 s in CI run 5 | CI run 4, CI run 5 |
@@ -33,6 +35,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, with the progress lines and the early stops of make | under 60 minutes, aim 40 | 16 min 21 s: set-up 20 s, tcltest 86 s, roundtrip 23 s, edit 10 s, Python 338 s, sta 2.3 s, sample 254 s, library 0.5 s, signoff 239 s, of which the faults take 233 s | CI run 9 |
 | CI, 2 cores, with refinement, the seeded search and the sweep | under 60 minutes, aim 40 | 16 min 43 s: set-up 24 s, tcltest 88 s, roundtrip 29 s, edit 12 s, Python 351 s, sta 2.2 s, sample 188 s, library 0.5 s, sweep 212 s, signoff 97 s, of which the faults take 92 s | CI run 10 |
 | CI, 2 cores, on the final commit of the refinement landing | under 60 minutes, aim 40 | 14 min 53 s: set-up 29 s, tcltest 93 s, roundtrip 26 s, edit 11 s, Python 310 s, sta 2.3 s, sample 166 s, library 0.4 s, sweep 180 s, signoff 74 s, of which the faults take 70 s | CI run 11 |
+| CI, 2 cores, with sdfxtp_1 and edfxtp_1 in the library and the sdfxtp_1 D setup tables in the sample | under 60 minutes, aim 40 | 14 min 44 s: set-up 30 s, tcltest 89 s, roundtrip 24 s, edit 9 s, Python 273 s, sta 1.9 s, sample 244 s, library 0.7 s, sweep 142 s, signoff 71 s, of which the faults take 59 s | CI run 13 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
@@ -52,6 +55,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 9 is the same command on a clean clone of commit "README: set-up, main job and test command, with the same apt line as .ci/run; design, commands and caveats in doc/", started 2026-12-20 14:53 UTC. All nine stages passed and signoff ended in SIGNOFF PASS, with both faults caught.
 - CI run 10 is the same command on a clean clone of commit "make lib with refinement: dfxtp_1's constraint tables refined to 8 by 8 miss the 1.0 ps bound at the cap and are left out of the delivered library and listed; ...", started 2026-12-20 16:04 UTC, while `make sweep-release` ran on the machine's other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with both faults caught. The sample stage measures the first grid with the seeded search (188 s against 226 s in run 7), the new sweep stage runs the 8 CI points in 212 s, and the faults take 92 s against 256 s, because the master-gate build now measures one table.
 - CI run 11 is the same command on a clean clone of commit "Job code: one list of the measured delay tables, planner_points without its unused argument; the logs README says the old logs were edited", started 2026-12-20 16:30 UTC, with nothing else running on the machine. All ten stages passed, signoff ended in SIGNOFF PASS with both faults caught, and the 8 CI sweep points lay within 0.61 ps of their tables.
+- CI run 12 is the same command on a clean clone of commit "Sweep: a centre counts as on a seen line within the planner's own tolerance, which covers the six digits the lines are written with", started 2026-12-20 16:49 UTC. All ten stages passed and signoff ended in SIGNOFF PASS. It took 14 min 15 s; its stage times were not kept.
+- CI run 13 is the same command on a clean clone of commit "sdfxtp_1 and edfxtp_1 at tt: side levels and cases in the recipe, ...", started 2026-12-20 19:16 UTC, with nothing else running on the machine. All ten stages passed, signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 588 delay and slew entries of the three cells was 2.16%. Its swap fault was caught on the order of the two tables, not on their values, and the patch was changed after it to keep the order, so that the catch rests on the measured difference of reports/sdfxtp_1-setup-swap.md.
 
 ## Consequences
 
@@ -61,3 +66,4 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - The edit round trips add 14 s of our own work and three liberty-parser comparisons of the tt file, each about 20 s of one core (CI run 5).
 - A sweep point took 24 to 55 s on an otherwise loaded machine, so the CI list of 8 points costs about 3.5 minutes on 2 cores, and the release list of one cell about 23 minutes on 6 cores.
 - Refinement of one dfxtp_1 constraint table measures 176 points in about 14 minutes of one core, so `make lib` of six cells with about 44 constraint tables would take about 10 CPU hours, the top of the plan's range.
+- sdfxtp_1 and edfxtp_1 alone took 10.4 CPU hours, because their 24 constraint tables hold up to 225 points, each job ran 16 to 24 minutes with six at a time on the machine, and the 8 tables of two cases run two decks a block. Six cells will therefore take more than the 10 hours of the plan's range.

@@ -18,6 +18,8 @@ The stage first tries the rule on fixed rows of its own, so that a broken rule f
 
 Each first interval of a table may be split at most twice, so an axis holds at most 9 points, and a line joins only where the table is more than 1.0 ps off. On dfxtp_1 at tt these two rules cannot both be met. `make lib` of 2026-12-20 15:45 UTC refined all four constraint tables to 8 by 8 points, and the check lines at 344 ps, between the second split at 188 ps and the first-grid point at 500 ps, still lie 4.0 to 5.1 ps from the tables. The delivered library therefore holds no setup or hold table for dfxtp_1, and signoff/pending lists each of the four with its error. The tables stay in the refined view (liberty/tt/refined/), where the sweep checks them, and at their first grid in the sample view.
 
+sdfxtp_1 and edfxtp_1 fare the same. In `make lib` of 2026-12-20 17:20 UTC all 20 of their constraint tables miss at the cap, by 3.5 to 9.9 ps, almost all at the check line of 344 ps on one axis. The largest misses, 7.1 to 9.9 ps, are in SCE and DE tables, whose points are the worse of two cases. In the first grids of the SCE tables the worse case changes from one side of the table to the other (case_values in the result files), so the written table has a kink between grid points. Their delivered cells hold CLK to Q and the pin capacitances only. The sweep does not cover these two cells yet (signoff/pending, `suture-lib:sweep_cells:...`).
+
 ## Kit Liberty files
 
 The specification counts 19 Liberty files shipped for sky130_fd_sc_hd (17 NLDM, 2 ccsnoise). The installed kit ships 18 (16 NLDM, 2 ccsnoise). All 18 go through the round trip, and a 19th is not here to read. signoff/pending lists this as `suture-lib:round_trip:nineteenth_file`.
