@@ -8,13 +8,13 @@ Every step of suture-lib is a make rule, and every rule calls the shell bin/sutu
 |---|---|
 | `make lib` | characterises and refines every table of the cells of `CELLS` at `CORNER`, writes the delivered, refined and sample views and the refinement records under liberty/tt/, and merges the library, after which liberty/tt/ is committed |
 | `make test` | runs tests/run, the test command of the project |
-| `make sample` | measures the first grid of every table of the cells of `SAMPLE` afresh, into build/char-first/, and writes their sample views into build/lib/tt/sample/ |
+| `make sample` | measures the first grid of every table of the entries of `SAMPLE` afresh, into build/char-first/, and writes their sample views into build/lib/tt/sample/ |
 | `make library` | merges the committed liberty/tt/*.lib into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | `make library-refined` | merges the committed refined views, liberty/tt/refined/*.lib, into build/lib/tt/refined/ for the sweep |
 | `make sweep` | the CI list of the sweep, the centres of the first and the last cell of each constraint table of `SWEEP_CELLS`, checked against the refined view within 3 ps, with its note in build/sweep/tt/report.md |
 | `make sweep-release` | the sweep at the centre of every final grid cell, with its note in build/sweep/tt/release.md; `make refinement-report` then gives its points per cell |
 | `make refinement-report` | one note a cell, reports/refinement-CELL.md, from its committed record and the sweep results in build/sweep/ |
-| `make fault-master-gate`, `make fault-setup-as-hold` | the builds of signoff's two faults, run by signoff in the fault's copy |
+| `make fault-master-gate`, `make fault-setup-as-hold`, `make fault-setup-swap` | the builds of signoff's three faults, run by signoff in the fault's copy |
 | `make signoff` | `make sample library`, then `signoff run signoff/suture.toml` |
 | `make pending` | prints signoff/pending |
 | `make` | `make sample library` |
@@ -32,8 +32,8 @@ The targets that write reports are listed under Reports below.
 
 | variable | default | meaning |
 |---|---|---|
-| `CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make lib` |
-| `SAMPLE` | sky130_fd_sc_hd__dfxtp_1 | the CI sample of `make sample` |
+| `CELLS` | sky130_fd_sc_hd__dfxtp_1, sdfxtp_1 and edfxtp_1 | the cells of `make lib` and `make netlist` |
+| `SAMPLE` | sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1/setup_rising_D | the CI sample of `make sample`, whole cells or CELL/ARC |
 | `SWEEP_CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make sweep` and `make sweep-release` |
 | `CORNER` | tt | the corner, read from corners/CORNER.tcl |
 | `JOBS` | the count that `nproc` reports | jobs run at a time |
@@ -168,6 +168,7 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 | reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
 | reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
 | reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
-| reports/refinement-sky130_fd_sc_hd__dfxtp_1.md | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference | `make refinement-report` after `make sweep-release` |
+| reports/refinement-CELL.md, one for each of the three cells | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference (dfxtp_1 only) | `make refinement-report` after `make sweep-release` |
+| reports/sdfxtp_1-setup-swap.md | rise and fall setup of sdfxtp_1 D at (10 ps, 10 ps) and at signoff's setup point, by the search and by a second simulation at fixed offsets | `make swap-study` after `make sample` |
 
 Each report names the run that made it.
