@@ -42,6 +42,12 @@ let limit = @PUSHOUT@
 * from its rail, from the test edge to the next active edge.
 let held = @HELD@
 let held_limit = @HELD_LIMIT@
+* latch = 1 for a latch whose active edges close it: its data moves a quarter period before each
+* closing edge, while it is transparent, and its output follows at once.
+let latch = @LATCH@
+* gate = 1 for a clock gate, whose output pulses with the clock: it settles low after each
+* falling clock edge, and a pulse must last to the falling clock edge that ends it.
+let gate = @GATE@
 echo "suture criterion @CRITERION@"
 let resolution = @RESOLUTION@
 let max_iterations = @MAX_ITERATIONS@
@@ -110,6 +116,13 @@ while i < index_1_count
   end
   let probe_2 = t1 + 2*half_probe - ramp_r/2
   let probe_3 = t1 + 4*half_probe - ramp_r/2
+  if latch = 1
+    let probe_2 = t1 + 1.5*half_probe - ramp_c/2
+    let probe_3 = t1 + 3.5*half_probe - ramp_c/2
+  end
+  if gate = 1
+    let probe_3 = t1 + 3*half_probe - ramp_r/2
+  end
   let band_low = vdd*settle_band
   let band_high = vdd*(1 - settle_band)
   let settled_2 = -1
@@ -141,6 +154,14 @@ while i < index_1_count
     let slew_constrained = index_2[j]
     let ramp_c = slew_constrained*ramp_factor
     let half_point = ramp_r + 2*ramp_c + settle*settle_margin
+    if latch = 1
+      * The latch output must settle within the quarter period between a data edge and the
+      * start of the closing edge's ramp.
+      let half_latch = ramp_r + 2*ramp_c + 2*settle*settle_margin
+      if half_latch > half_point
+        let half_point = half_latch
+      end
+    end
     let half_point = ceil(half_point/10e-12)*10e-12
     @HALF_OVERRIDE@
     let t1 = ramp_r/2 + ramp_c + 10e-12
@@ -149,20 +170,48 @@ while i < index_1_count
     let t5 = t1 + 8*half_point
     let before_2 = t2 - ramp_r/2
     let before_4 = t4 - ramp_r/2
+    let origin_2 = t2
     let hold_end = t5 - ramp_r/2 - tstep
+    let held_end = hold_end
     let tstop = t5 - ramp_r/2
+    if gate = 1
+      let hold_end = t4 + half_point - ramp_r/2
+    end
+    let full_low = -half_point
+    let full_high = half_point
     let frame_low = t1 + 2*half_point*frame_previous + half_point/2 + ramp_c
+    let frame_clock_low = t1 + 4*half_point + ramp_r/2 + ramp_c/2
+    let frame_high = t5 - ramp_r/2 - ramp_c/2
+    if latch = 1
+      * Checks and the reference start before the data edge of their edge, the output must
+      * hold until the latch opens again, and the test edge stays between the data edge before
+      * it and that opening.
+      let quarter_point = half_point/2
+      let before_2 = t2 - quarter_point - ramp_c/2
+      let before_4 = t4 - quarter_point - ramp_c/2
+      let origin_2 = t2 - quarter_point
+      let hold_end = t4 + half_point - ramp_r/2
+      let full_low = -quarter_point
+      let full_high = quarter_point
+      if test_sign < 0
+        * on a whole ps, so that the printed bracket is exact
+        let full_low = (ceil((ramp_c - quarter_point)/1e-12) + 1)*1e-12
+      end
+      let frame_low = frame_low + half_point
+      let frame_clock_low = t1 + 5*half_point + ramp_r/2 + ramp_c/2
+      let frame_high = t4 + half_point - ramp_r/2 - ramp_c/2
+    end
     if frame_clock = 1
-      let frame_clock_low = t1 + 4*half_point + ramp_r/2 + ramp_c/2
       if frame_clock_low > frame_low
         let frame_low = frame_clock_low
       end
     end
-    let frame_high = t5 - ramp_r/2 - ramp_c/2
     let slew_related_ps = slew_related*1e12
     let slew_constrained_ps = slew_constrained*1e12
     let half_ps = half_point*1e12
     let settle_ps = settle*1e12
+    let full_low_ps = full_low*1e12
+    let full_high_ps = full_high*1e12
 
     * SEED
     * A given seed comes first. Otherwise the row neighbour's midpoint, shifted by the slope
@@ -205,19 +254,24 @@ while i < index_1_count
     if has_seed = 1
       let seed_ps = seed*1e12
     end
-    echo "suture point $&i $&j slew_related_ps $&slew_related_ps slew_constrained_ps $&slew_constrained_ps half_ps $&half_ps settle_ps $&settle_ps seed_ps $&seed_ps"
+    echo "suture point $&i $&j slew_related_ps $&slew_related_ps slew_constrained_ps $&slew_constrained_ps half_ps $&half_ps settle_ps $&settle_ps seed_ps $&seed_ps full_low_ps $&full_low_ps full_high_ps $&full_high_ps"
     alterparam ramp_related = $&ramp_r
     alterparam ramp_constrained = $&ramp_c
     alterparam half = $&half_point
 
     * SEARCH
     * A seeded point starts seed_width on each side of its seed; a point without a seed, or
-    * with one outside the full bracket, starts from the full bracket of its half period.
+    * with a seeded bracket that would leave the full bracket, starts from the full bracket,
+    * full_low to full_high.
     let seeded = has_seed
     let doublings = 0
     let fallback = 0
     if has_seed = 1
-      if abs(seed) > half_point
+      if seed - seed_width < full_low
+        let seeded = 0
+        let fallback = 1
+      end
+      if seed + seed_width > full_high
         let seeded = 0
         let fallback = 1
       end
@@ -226,8 +280,8 @@ while i < index_1_count
       let low = seed - seed_width
       let high = seed + seed_width
     else
-      let low = -half_point
-      let high = half_point
+      let low = full_low
+      let high = full_high
     end
     let n = 0
     let widenings = 0
@@ -312,7 +366,7 @@ while i < index_1_count
         echo "suture error point $&i $&j reference measure failed"
         quit 1
       end
-      let reference = t_reference - t2
+      let reference = t_reference - origin_2
 
       * CAPTURE
       * Capture figures start as sentinels, so a measure that fails leaves a failed capture.
@@ -342,6 +396,13 @@ while i < index_1_count
       let capture = -1
       if t_capture > 0
         let capture = t_capture - t4
+        if latch = 1
+          * a latch output that moves only once the latch opens again has not captured
+          let capture = -1
+          if t_capture < hold_end
+            let capture = t_capture - t_test
+          end
+        end
       end
 
       * HELD
@@ -349,18 +410,41 @@ while i < index_1_count
       * measure that fails leaves the sentinel -1, which fails.
       let held_figure = -1
       if held = 1
-        let q_far = -100
-        if direction > 0
-          meas tran q_far max v(output) from=$&before_4 to=$&hold_end
-        else
-          meas tran q_far min v(output) from=$&before_4 to=$&hold_end
-        end
-        if q_far > -50
-          let held_figure = q_far/vdd
-          if direction < 0
-            let held_figure = 1 - held_figure
+        if latch = 1
+          * A latch keeps its captured value from the closing edge, or from the test data edge
+          * where that comes first, to the opening edge.
+          let held_from = t4 - ramp_r/2
+          if t_test - ramp_c/2 < held_from
+            let held_from = t_test - ramp_c/2
           end
-          if held_figure < 0
+          let q_far = -100
+          if direction > 0
+            meas tran q_far min v(output) from=$&held_from to=$&hold_end
+          else
+            meas tran q_far max v(output) from=$&held_from to=$&hold_end
+          end
+          if q_far > -50
+            let held_figure = q_far/vdd
+            if direction > 0
+              let held_figure = 1 - held_figure
+            end
+          end
+        else
+          let q_far = -100
+          if direction > 0
+            meas tran q_far max v(output) from=$&before_4 to=$&held_end
+          else
+            meas tran q_far min v(output) from=$&before_4 to=$&held_end
+          end
+          if q_far > -50
+            let held_figure = q_far/vdd
+            if direction < 0
+              let held_figure = 1 - held_figure
+            end
+          end
+        end
+        if held_figure < 0
+          if held_figure > -0.5
             let held_figure = 0
           end
         end
@@ -433,7 +517,7 @@ while i < index_1_count
                   else
                     if high_pass = 1
                       let doubled = high - 2*width
-                      if doubled < -half_point
+                      if doubled < full_low
                         let go_full = 1
                       else
                         let low = doubled
@@ -441,7 +525,7 @@ while i < index_1_count
                       end
                     else
                       let doubled = low + 2*width
-                      if doubled > half_point
+                      if doubled > full_high
                         let go_full = 1
                       else
                         let high = doubled
@@ -452,8 +536,8 @@ while i < index_1_count
                   if go_full = 1
                     let seeded = 0
                     let fallback = 1
-                    let low = -half_point
-                    let high = half_point
+                    let low = full_low
+                    let high = full_high
                     let low_done = 0
                     let high_done = 0
                   else

@@ -10,21 +10,13 @@
 .param period='2*half'
 .param quarter='half/2'
 
-* CLOCK
-* Edge 1 initialises the output, edge 2 moves it to 1 and edge 3 back to 0; the data moves a
-* quarter period after each active edge, so it is stable long before the next one.
-Vrelated related 0 pwl(0 0
-+ 't1-ramp_related/2' 0 't1+ramp_related/2' @VDD@
-+ 't1+half-ramp_related/2' @VDD@ 't1+half+ramp_related/2' 0
-+ 't1+period-ramp_related/2' 0 't1+period+ramp_related/2' @VDD@
-+ 't1+period+half-ramp_related/2' @VDD@ 't1+period+half+ramp_related/2' 0
-+ 't1+2*period-ramp_related/2' 0 't1+2*period+ramp_related/2' @VDD@
-+ 't1+2*period+half-ramp_related/2' @VDD@ 't1+2*period+half+ramp_related/2' 0)
+* INPUTS
+* Edge 1 initialises the output, edge 2 moves it to 1 and edge 3 back to 0. A flop's data moves
+* a quarter period after each active edge and a latch's while its enable is low, so it is stable
+* long before the next edge. A combinational input rises at edge 2 and falls at edge 3.
+@RELATED_SOURCE@
 
-* DATA
-Vdata data 0 pwl(0 0
-+ 't1+quarter-ramp_data/2' 0 't1+quarter+ramp_data/2' @VDD@
-+ 't1+period+quarter-ramp_data/2' @VDD@ 't1+period+quarter+ramp_data/2' 0)
+@DATA_SOURCE@
 
 * SIDE INPUTS AND SUPPLIES
 @SUPPLIES@

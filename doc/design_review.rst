@@ -40,18 +40,24 @@ Where the part comes with a later cell or issue, the row says so, and signoff/pe
      - edfxtp_1 DE setup fall and hold rise, dlclkp_1 GATE setup fall and hold rise and the four
        dlxtp_1 D tables have no output edge at edge 2 or 4, so a pushout criterion can never
        pass.
-     - Each constraint arc names its criterion in the cell recipe, once or per data edge.
-       Pushout and held are built. The held criterion passes while the output stays within 10%
-       of the swing of its rail from the test edge to the next active edge, and the written
-       value is the crossing of 10%. The recipe reader refuses a criterion that is not built.
-       The latch and gated-clock criteria come with dlxtp_1 and dlclkp_1.
-     - The two edfxtp_1 tables: tests/search.test search-34 (the logs of DE setup fall and
-       hold rise at (10 ps, 10 ps), both cases, print a held figure on every trial and land),
-       search-36 and search-37 (canned copies just inside and just outside the 10% limit, and
-       one whose verdict disagrees with its figure), search-30 to search-33 (the verdict at
-       9.99% and 10.01%, a failed measure, the crossing) and search-39 (a second simulation at
-       the written value plus and minus 2 ps). tests/recipe.test recipe-3 refuses an unbuilt
-       criterion. The six decks of dlxtp_1 and dlclkp_1 come with those cells.
+     - Each constraint arc names its criterion in the cell recipe, once or per data edge, and
+       all four are built. Held passes while the output stays within 10% of the swing of its
+       rail from the test edge to the next active edge. Latch takes the transparent D to Q
+       delay of edge 2 as its reference, judges setup by 1.10 times it before the latch opens
+       again and hold by the 10% rule up to the opening edge. Gated clock judges the CLK to GCLK
+       pulse by 1.10 times the reference pulse, up to the falling CLK edge. The written value
+       is the crossing of the limit in every case. The recipe reader refuses a criterion that
+       is not built.
+     - The eight decks at (10 ps, 10 ps), each with its log in tests/cases/logs replayed:
+       tests/search.test search-34 (edfxtp_1 DE setup fall and hold rise, both cases) and
+       search-43 (the four dlxtp_1 D tables), tests/clock_gate_char.test clock_gate_char-4 (the
+       four dlclkp_1 GATE tables). Canned copies just inside and just outside each limit:
+       search-36, search-44 and clock_gate_char-6, with search-37, search-45 and a verdict that
+       its figures contradict. The verdicts at their limits: search-30 to search-33 (held),
+       search-40 to search-42 (latch), clock_gate_char-1 to clock_gate_char-3 (gated clock).
+       Second simulations at the written value plus and minus 2 ps: search-39, search-46,
+       search-47 and clock_gate_char-14. tests/recipe.test recipe-3 refuses an unbuilt
+       criterion.
    * - DR3
      - the netlist fault crashes ngspice
      - serious

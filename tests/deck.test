@@ -325,4 +325,80 @@ test deck-18 {edfxtp_1 setup DE rise moves D at edges 1 to 3 and keeps its PWL t
     set report
 } -result {{DE {1 1 1 0} D {0 1 0 1}} 1 {low 1 1 1 1 high 1 1 1 1} {DE {1 1 1 0} D {1 0 1 0}} -1 {low 1 1 1 1 high 1 1 1 1}}
 
+# LATCH DELAY DECKS
+# The decks of dlxtp_1 are read at a 1.5 ns slew on both inputs, at the settling run's half
+# period and at the shortest one. Ramp centres are given in periods after t1.
+proc pwl_value {points time} {
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$time >= $t0 && $time <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $points end]
+}
+
+proc ramps {points} {
+    set found {}
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$v1 != $v0} {
+            lappend found [list [expr {$v1 > $v0 ? "rise" : "fall"}] $t0 $t1]
+        }
+    }
+    return $found
+}
+
+proc latch_delay_deck {arcname} {
+    set cell [side_cell sky130_fd_sc_hd__dlxtp_1]
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
+    ::suture::spice::delay_deck $::root $cell $arc $::corner netlist.spice \
+        index_1 {1.5e-9} index_2 {1.62058e-13}
+}
+
+proc latch_values {text half} {
+    set ramp [expr {1.5e-9 * [deck_let $text ramp_factor]}]
+    resolve [deck_params $text] [list ramp_related $ramp ramp_data $ramp half $half]
+}
+
+proc latch_halves {text} {
+    set ramp [expr {1.5e-9 * [deck_let $text ramp_factor]}]
+    list settling [expr {3 * $ramp + 15e-9}] shortest [shortest_half $text 1.5e-9 1.5e-9]
+}
+
+test deck-19 {dlxtp_1 d_q holds GATE at vdd, ramps D up at t1+period and down at t1+2*period, and has no data source} -body {
+    set text [latch_delay_deck d_q]
+    set report [list [side_lines $text] [regexp -line {^Xcell .*$} $text line] $line \
+        [regexp -line {^Vdata } $text]]
+    foreach {label half} [latch_halves $text] {
+        set values [latch_values $text $half]
+        set t1 [dict get $values t1]
+        set period [dict get $values period]
+        lappend report $label [lmap ramp [ramps [pwl_points $text Vrelated $values]] {
+            lassign $ramp edge start end
+            list $edge [format %.6g [expr {(($start + $end) / 2 - $t1) / $period}]]
+        }]
+    }
+    set report
+} -result {{{Vside_gate gate 0 1.8}} 1 {Xcell related gate vgnd vnb vpb vpwr output sky130_fd_sc_hd__dlxtp_1} 0 settling {{rise 1} {fall 2}} shortest {{rise 1} {fall 2}}}
+
+test deck-20 {dlxtp_1 gate_q moves D at t1+half+quarter and t1+period+half+quarter, while GATE is low} -body {
+    set text [latch_delay_deck gate_q]
+    set vdd [dict get $corner vdd]
+    set report {}
+    foreach {label half} [latch_halves $text] {
+        set values [latch_values $text $half]
+        set t1 [dict get $values t1]
+        set period [dict get $values period]
+        set clock [pwl_points $text Vrelated $values]
+        set data [pwl_points $text Vdata $values]
+        lappend report $label [increasing $clock] [increasing $data] \
+            [string equal [clock_cycles $clock $vdd] [lrepeat 3 low rise high fall]]
+        foreach ramp [ramps $data] {
+            lassign $ramp edge start end
+            lappend report [list $edge [format %.6g [expr {(($start + $end) / 2 - $t1) / $period}]] \
+                [format %g [pwl_value $clock $start]] [format %g [pwl_value $clock $end]]]
+        }
+    }
+    set report
+} -result {settling 1 1 1 {rise 0.75 0 0} {fall 1.75 0 0} shortest 1 1 1 {rise 0.75 0 0} {fall 1.75 0 0}}
+
 cleanupTests

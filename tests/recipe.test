@@ -19,8 +19,8 @@ test recipe-2 {a job name maps back to its arc and data edge} -body {
 
 # BAD RECIPES
 test recipe-3 {a criterion that is not built is refused, naming the file and the line} -body {
-    ::suture::recipe::load [file join $cases latch_criterion.tcl]
-} -returnCodes error -match glob -result {*latch_criterion.tcl:5: arc setup_rising_D: criterion latch is not built}
+    ::suture::recipe::load [file join $cases pass_fail_criterion.tcl]
+} -returnCodes error -match glob -result {*pass_fail_criterion.tcl:5: arc setup_rising_D: criterion pass_fail is not built}
 
 test recipe-4 {an unknown option names the file and the line} -body {
     ::suture::recipe::load [file join $cases unknown_option.tcl]
@@ -55,5 +55,16 @@ test recipe-10 {a side level of 2 is refused, naming the file and the line} -bod
 test recipe-11 {an input without a level in one case is refused, naming the file and the line} -body {
     ::suture::recipe::load [file join $cases side_no_level.tcl]
 } -returnCodes error -match glob -result {*side_no_level.tcl:7: arc setup_rising_DE: input D has no level in case 2}
+
+# LATCH DELAY ARCS
+test recipe-12 {a rising_edge delay arc without -data is refused, naming the file and the line} -body {
+    ::suture::recipe::load [file join $cases latch_edge_no_data.tcl]
+} -returnCodes error -match glob -result {*latch_edge_no_data.tcl:6: arc gate_q: -data is missing}
+
+test recipe-13 {a combinational delay arc without -data is accepted} -body {
+    set cell [::suture::recipe::load [file join $cases latch_combinational.tcl]]
+    set arc [dict get $cell arcs d_q]
+    list [::suture::recipe::jobs $cell] [dict get $arc type] [dict exists $arc data] [dict get $arc side]
+} -result {d_q combinational 0 {GATE 1}}
 
 cleanupTests

@@ -118,6 +118,12 @@ test search-14 {the written value of a real point lies inside its final bracket}
         [format %.3f $value]
 } -result {1 73.402}
 
+# The value is written to six digits, so it is compared with the bracket ends written the same way.
+proc written_inside {value bracket} {
+    lassign [lmap end $bracket {format %.6g $end}] low high
+    expr {$value >= $low && $value <= $high}
+}
+
 # HELD CRITERION
 proc held_iteration {offset figure} {
     dict merge [iteration $offset 200 -1 1] [dict create held $figure]
@@ -182,7 +188,7 @@ test search-34 {edfxtp_1 DE logs print a held figure on every iteration and repl
             set value [lindex [dict get $result values] 0 0]
             set bracket [dict get [lindex [dict get $result points] 0] bracket]
             lappend report [list $name [dict get $point criterion] [lsort -unique $held] [llength $held] $code \
-                $value [expr {$value >= [lindex $bracket 0] && $value <= [lindex $bracket 1]}]]
+                $value [written_inside $value $bracket]]
             lappend values $value
         }
         lappend report [::suture::char::worst_case $values]
@@ -234,6 +240,87 @@ test search-38 {sdfxtp_1 hold D fall at (10 ps, 10 ps) straddles its first brack
     set value [lindex [dict get $result values] 0 0]
     list $ends $code [expr {$value > -90e-12 && $value < -60e-12}]
 } -result {{{-490 0} {490 1}} 0 1}
+
+# LATCH CRITERION
+# Setup of a latch is judged by the pushout of its D to Q delay, hold by the held figure.
+test search-40 {for setup_falling a D to Q delay of 1.0999 times the reference passes and 1.1001 fails} -body {
+    lmap capture {109.99 110.01} {
+        ::suture::char::latch_verdict [iteration 0 100 $capture] $::suture::char::search_limits setup_falling
+    }
+} -result {1 0}
+
+test search-41 {for hold_falling a held figure of 0.0999 passes, and 0.1001 and -1 fail} -body {
+    lmap figure {0.0999 0.1001 -1} {
+        ::suture::char::latch_verdict [held_iteration 0 $figure] $::suture::char::search_limits hold_falling
+    }
+} -result {1 0 0}
+
+test search-42 {the latch criterion takes pushout for setup and held for hold, and refuses another type} -body {
+    list [::suture::char::verdict_rule latch setup_falling] [::suture::char::verdict_rule latch hold_falling] \
+        [::suture::char::verdict_rule latch setup_rising] [::suture::char::verdict_rule latch hold_rising] \
+        [catch {::suture::char::verdict_rule latch recovery_falling} message] $message \
+        [catch {::suture::char::latch_verdict [iteration 0 100 105] $::suture::char::search_limits combinational} message] \
+        $message
+} -result {pushout held pushout held 1 {the latch criterion has no rule for recovery_falling} 1 {the latch criterion has no rule for combinational}}
+
+# LATCH LOGS
+# Deck logs of dlxtp_1 at (10 ps, 10 ps), one per data edge of each arc, and the edited copies of
+# tests/cases/logs/README.md.
+test search-43 {dlxtp_1 D logs replay by the latch criterion, with held figures on the hold logs only, inside their final brackets} -body {
+    set report {}
+    foreach {arcname edge name} {
+        setup_falling_D rise dlxtp_1_D_setup_rise.log  setup_falling_D fall dlxtp_1_D_setup_fall.log
+        hold_falling_D rise dlxtp_1_D_hold_rise.log  hold_falling_D fall dlxtp_1_D_hold_fall.log
+    } {
+        set point [logged_point $name]
+        set held [lmap iteration [dict get $point iterations] {dict exists $iteration held}]
+        lassign [first_point_result $name sky130_fd_sc_hd__dlxtp_1 $arcname $edge] code result
+        set value [lindex [dict get $result values] 0 0]
+        set bracket [dict get [lindex [dict get $result points] 0] bracket]
+        lappend report [list $name [dict get $point criterion] [lsort -unique $held] [llength $held] $code \
+            $value [written_inside $value $bracket]]
+    }
+    join $report \n
+} -result {dlxtp_1_D_setup_rise.log latch 0 12 0 1.88372e-10 1
+dlxtp_1_D_setup_fall.log latch 0 12 0 3.76293e-11 1
+dlxtp_1_D_hold_rise.log latch 1 12 0 -1.79859e-10 1
+dlxtp_1_D_hold_fall.log latch 1 12 0 -2.39475e-11 1}
+
+# Setup rise closes on iteration 11, a pass at 188.506 ps against a reference of 292.385 ps.
+# With a delay of 321.594 ps (ratio 1.099899) it passes, and the value is
+# 188.506 + (187.559 - 188.506) * (1.10 - 1.099899) / (1.115779 - 1.099899) = 188.5000 ps.
+# With 321.653 ps (ratio 1.100101) it fails, the bracket closes above it, and the value is
+# 189.453 + (188.506 - 189.453) * (1.10 - 1.082764) / (1.100101 - 1.082764) = 188.5115 ps.
+# Hold rise closes on iteration 11, a pass at -179.584 ps. With a held figure of 0.0999 the value
+# is -179.584 + (-180.504 + 179.584) * (0.10 - 0.0999) / (0.16428 - 0.0999) = -179.5854 ps, and
+# with 0.1001 it is -178.664 + (-179.584 + 178.664) * (0.10 - 0.0544234) / (0.1001 - 0.0544234)
+# = -179.5820 ps.
+test search-44 {the decisive setup delay and hold figure just inside the limit replay as passes and just outside as fails, as printed} -body {
+    set report {}
+    foreach {name arcname edge side figure} {
+        dlxtp_1_D_setup_rise_inside.log setup_falling_D rise pass capture_ps
+        dlxtp_1_D_setup_rise_outside.log setup_falling_D rise fail capture_ps
+        dlxtp_1_D_hold_rise_inside.log hold_falling_D rise pass held
+        dlxtp_1_D_hold_rise_outside.log hold_falling_D rise fail held
+    } {
+        set point [dict merge [logged_point $name] \
+            [list rule [::suture::char::verdict_rule latch [dict get [recipe_arc sky130_fd_sc_hd__dlxtp_1 $arcname] type]]]]
+        set search [::suture::char::replay_search $point]
+        set decisive [dict get $search $side]
+        lappend report [list [dict get $decisive offset_ps] [dict get $decisive $figure] [dict get $decisive verdict] \
+            [format %.6g [dict get $search low]] [format %.6g [dict get $search high]] \
+            [format %.4f [dict get $search value]] \
+            [lindex [first_point_result $name sky130_fd_sc_hd__dlxtp_1 $arcname $edge] 0]]
+    }
+    join $report \n
+} -result {188.506 321.594 1 187.559 188.506 188.5000 0
+188.506 321.653 0 188.506 189.453 188.5115 0
+-179.584 0.0999 1 -180.504 -179.584 -179.5854 0
+-179.584 0.1001 0 -179.584 -178.664 -179.5820 0}
+
+test search-45 {a printed verdict that its D to Q delay contradicts is refused} -body {
+    first_point_result dlxtp_1_D_setup_rise_disagree.log sky130_fd_sc_hd__dlxtp_1 setup_falling_D rise
+} -result {1 {LOG: point 0 0: iteration 11 prints verdict 1, its figures give 0}}
 
 # SEEDED SEARCH
 # Canned logs of tests/cases/logs/README.md. A seeded point starts 32 ps on each side of its
@@ -489,5 +576,80 @@ test search-39 {edfxtp_1 setup DE fall passes 2 ps above its written value and f
     set decided [lmap first [lindex $cases 0] second [lindex $cases 1] {expr {$first && $second}}]
     list $decided $cases
 } -result {{1 0} {{1 0} {1 1}}}
+
+# The latch criterion judges the sweep too, by the rule of the arc's type. Signoff compares its
+# values only roughly, so the written value is simulated again here. As for setup, the hold
+# offset 2 ps smaller, with the data leaving earlier, fails.
+# The sweep's table reader knows the flop timing types only, so the latch table is found with the
+# Liberty reader itself.
+proc latch_value {cellname pin related timing_type table} {
+    set path [file join $::root liberty tt refined $cellname.lib]
+    ::suture::edit::isolated {
+        set library [::suture::sweep::load_library $path]
+        set groups {}
+        foreach cell [::suture::liberty::get_cells $library] {
+            if {[lindex [::suture::liberty::get_arguments $cell] 0] ne $cellname} {
+                continue
+            }
+            foreach object [::suture::liberty::get_pins $cell] {
+                if {[lindex [::suture::liberty::get_arguments $object] 0] ne $pin} {
+                    continue
+                }
+                foreach arc [::suture::liberty::get_timing_arcs $object] {
+                    if {[::suture::liberty::get_attribute $arc timing_type] eq $timing_type
+                            && [::suture::liberty::get_attribute $arc related_pin] eq $related} {
+                        lappend groups {*}[::suture::liberty::get_groups $arc $table]
+                    }
+                }
+            }
+        }
+        if {[llength $groups] != 1} {
+            error "$path: [llength $groups] $table tables of $cellname $pin $related $timing_type"
+        }
+        set data [::suture::sweep::table_data [lindex $groups 0] [::suture::sweep::time_unit $library]]
+    }
+    ::suture::liberty::table_lookup [dict get $data index_1] [dict get $data index_2] [dict get $data rows] \
+        1e-11 1e-11
+}
+
+proc latch_simulation {cellname job offsets} {
+    set cell [::suture::recipe::load [::suture::recipe::path $::root $cellname]]
+    set corner [::suture::corner::load $::root tt]
+    lassign [::suture::recipe::job_arc $cell $job] arcname edge
+    set arc [dict merge [dict get $cell arcs $arcname] [list name $arcname]]
+    set type [dict get $arc type]
+    set text [::suture::spice::constraint_deck $::root $cell $arc $edge $corner \
+        [extracted_netlist [scratch_root $cellname] $cellname] index_1 {1e-11} index_2 {1e-11} offsets $offsets]
+    set log [::suture::spice::run_deck [file join $::work $job] $text]
+    set point [dict get [::suture::spice::read_constraint_log $log] {0 0}]
+    if {[dict get $point criterion] ne "latch"} {
+        error "$log: judged by the [dict get $point criterion] criterion, not latch"
+    }
+    set verdicts {}
+    foreach iteration [dict get $point iterations] offset $offsets {
+        if {abs([dict get $iteration offset_ps] - $offset * 1e12) > 1e-3} {
+            error "$log: ran at [dict get $iteration offset_ps] ps, asked for [expr {$offset * 1e12}] ps"
+        }
+        if {[dict exists $iteration held] != [string match hold_* $type]} {
+            error "$log: a $type sweep [expr {[dict exists $iteration held] ? "prints" : "lacks"}] the held figure"
+        }
+        set verdict [::suture::char::latch_verdict $iteration $::suture::char::search_limits $type]
+        if {$verdict != [dict get $iteration verdict]} {
+            error "$log: printed verdict [dict get $iteration verdict], its figures give $verdict"
+        }
+        lappend verdicts $verdict
+    }
+    return $verdicts
+}
+
+test search-46 {dlxtp_1 setup D rise passes 2 ps above its written value and fails 2 ps below} -body {
+    set value [latch_value sky130_fd_sc_hd__dlxtp_1 D GATE setup_falling rise_constraint]
+    latch_simulation sky130_fd_sc_hd__dlxtp_1 setup_falling_D_rise [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
+} -result {1 0}
+
+test search-47 {dlxtp_1 hold D rise passes 2 ps above its written value and fails 2 ps below} -body {
+    set value [latch_value sky130_fd_sc_hd__dlxtp_1 D GATE hold_falling rise_constraint]
+    latch_simulation sky130_fd_sc_hd__dlxtp_1 hold_falling_D_rise [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
+} -result {1 0}
 
 cleanupTests

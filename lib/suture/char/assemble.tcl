@@ -242,6 +242,9 @@ proc ::suture::char::storage_group {cell} {
     if {[dict size $storage] == 0} {
         return {}
     }
+    if {[dict get $storage kind] eq "clock_gate"} {
+        return [clock_gate_groups $storage]
+    }
     set names [lmap name [dict get $storage names] {::suture::liberty::quoted $name}]
     set items {}
     dict for {key value} $storage {
@@ -250,6 +253,42 @@ proc ::suture::char::storage_group {cell} {
         }
     }
     return [list [::suture::liberty::group [dict get $storage kind] $names {*}$items]]
+}
+
+# CLOCK GATE
+# The state of a latch_posedge gate follows enable while the clock is low, as the kit writes it:
+# a statetable on an internal pin, and the output as the state function of clock and state.
+proc ::suture::char::clock_gate_groups {gate} {
+    set clock [dict get $gate clock]
+    set enable [dict get $gate enable]
+    set state [dict get $gate state]
+    set internal [::suture::liberty::group pin [list [::suture::liberty::quoted $state]] \
+        [::suture::liberty::simple direction [::suture::liberty::quoted internal]] \
+        [::suture::liberty::simple internal_node [::suture::liberty::quoted $state]]]
+    set table [::suture::liberty::group statetable \
+        [list [::suture::liberty::quoted "$clock $enable"] [::suture::liberty::quoted $state]] \
+        [::suture::liberty::simple table [::suture::liberty::quoted "L L : - : L,L H : - : H,H - : - : N"]]]
+    return [list $internal $table]
+}
+
+proc ::suture::char::clock_gate_pin_items {cell pin} {
+    set gate [dict get $cell storage]
+    if {[dict size $gate] == 0 || [dict get $gate kind] ne "clock_gate"} {
+        return {}
+    }
+    set true [::suture::liberty::quoted true]
+    if {$pin eq [dict get $gate clock]} {
+        return [list [::suture::liberty::simple clock_gate_clock_pin $true]]
+    }
+    if {$pin eq [dict get $gate enable]} {
+        return [list [::suture::liberty::simple clock_gate_enable_pin $true]]
+    }
+    if {$pin eq [dict get $gate output]} {
+        return [list [::suture::liberty::simple clock_gate_out_pin $true] \
+            [::suture::liberty::simple state_function \
+                [::suture::liberty::quoted "[dict get $gate clock]&[dict get $gate state]"]]]
+    }
+    return {}
 }
 
 # VIEWS
@@ -347,6 +386,7 @@ proc ::suture::char::assemble_cell {cell corner results area {view full} {arcs {
         set definition [dict get $cell pins $pin]
         set direction [dict get $definition direction]
         set items [list [::suture::liberty::simple direction [::suture::liberty::quoted $direction]]]
+        lappend items {*}[clock_gate_pin_items $cell $pin]
         if {[dict exists $definition clock]} {
             lappend items [::suture::liberty::simple clock [::suture::liberty::quoted [dict get $definition clock]]]
         }
@@ -377,11 +417,23 @@ proc ::suture::char::assemble_cell {cell corner results area {view full} {arcs {
         lappend pin_groups [::suture::liberty::group pin [list [::suture::liberty::quoted $pin]] {*}$items]
     }
 
-    set items [list [::suture::liberty::simple area [::suture::liberty::number $area]]]
+    set items {}
+    set storage [dict get $cell storage]
+    set gate [expr {[dict size $storage] > 0 && [dict get $storage kind] eq "clock_gate"}]
+    if {$gate} {
+        lappend items [::suture::liberty::simple clock_gating_integrated_cell \
+            [::suture::liberty::quoted [dict get $storage type]]]
+    }
+    lappend items [::suture::liberty::simple area [::suture::liberty::number $area]]
     if {[dict get $cell footprint] ne {}} {
         lappend items [::suture::liberty::simple cell_footprint [::suture::liberty::quoted [dict get $cell footprint]]]
     }
-    lappend items {*}[storage_group $cell] {*}[pg_pin_groups $cell] {*}$pin_groups
+    # a clock gate's internal pin and statetable follow its pins
+    if {$gate} {
+        lappend items {*}[pg_pin_groups $cell] {*}$pin_groups {*}[storage_group $cell]
+    } else {
+        lappend items {*}[storage_group $cell] {*}[pg_pin_groups $cell] {*}$pin_groups
+    }
     set node [::suture::liberty::group cell [list [::suture::liberty::quoted $cellname]] {*}$items]
     return [dict create text [::suture::liberty::emit $node] templates $templates left_out $left_out]
 }

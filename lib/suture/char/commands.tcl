@@ -102,6 +102,7 @@ proc ::suture::char::constraint_result {log arc edge grid {seeds {}}} {
             if {[dict get $point criterion] ne $expected_criterion} {
                 error "$log: point $i $j is judged by the [dict get $point criterion] criterion, and arc [dict get $arc name] $edge names $expected_criterion"
             }
+            dict set point rule [::suture::char::verdict_rule $expected_criterion [dict get $arc type]]
             if {[catch {::suture::char::replay_search $point} search]} {
                 error "$log: point $i $j: $search"
             }

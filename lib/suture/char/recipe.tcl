@@ -3,7 +3,7 @@ namespace eval ::suture::recipe {
     # Wall seconds of one job of each kind in sample run C; they only order the jobs of a make
     # run, so that the longest start first.
     variable job_seconds {constraint 160 delay 70 capacitance 12}
-    variable criteria {pushout held}
+    variable criteria {pushout held latch gated_clock}
 }
 
 # RECIPE COMMANDS
@@ -57,6 +57,41 @@ proc ::suture::recipe::define_ff {state inverted args} {
     dict set cell storage [dict create kind ff names [list $state $inverted] {*}[string map {- {}} $args]]
 }
 
+proc ::suture::recipe::define_latch {state inverted args} {
+    variable cell
+    require_cell define_latch
+    dict set cell storage [dict create kind latch names [list $state $inverted] {*}[string map {- {}} $args]]
+}
+
+# An integrated clock gate: output = clock & state, where the state is a latch of enable that is
+# transparent while the clock is low.
+proc ::suture::recipe::define_clock_gate {args} {
+    variable cell
+    require_cell define_clock_gate
+    set gate [dict create kind clock_gate type latch_posedge]
+    foreach {option value} $args {
+        switch -- $option {
+            -clock - -enable - -output - -state - -type { dict set gate [string range $option 1 end] $value }
+            default { error "clock gate: unknown option $option" }
+        }
+    }
+    foreach required {clock enable output state} {
+        if {![dict exists $gate $required]} {
+            error "clock gate: -$required is missing"
+        }
+    }
+    if {[dict get $gate type] ne "latch_posedge"} {
+        error "clock gate: type [dict get $gate type] is not built, only latch_posedge"
+    }
+    foreach {role direction} {clock input enable input output output} {
+        set pin [dict get $gate $role]
+        if {![dict exists $cell pins $pin] || [dict get $cell pins $pin direction] ne $direction} {
+            error "clock gate: -$role $pin is not an $direction pin of the cell"
+        }
+    }
+    dict set cell storage $gate
+}
+
 # One arc is one or more deck jobs; a constraint arc is searched once for each data edge.
 # -side gives the level of every input other than the arc's own pins while it is measured, and
 # -cases a list of such levels, one for each case of an arc whose written table is the worst of
@@ -82,11 +117,21 @@ proc ::suture::recipe::define_arc {name args} {
     }
     switch -- [dict get $arc kind] {
         delay {
-            foreach required {type related pin data sense} {
+            # A combinational arc moves its related pin alone; an edge arc also needs the data
+            # pin that moves the output.
+            set needed {type related pin sense}
+            if {[dict exists $arc type] && [dict get $arc type] ne "combinational"} {
+                lappend needed data
+            }
+            foreach required $needed {
                 if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
             }
             if {[dict exists $arc cases]} { error "arc $name: -cases is for constraint arcs" }
-            check_levels $name $arc [list [dict get $arc related] [dict get $arc data]]
+            set own [list [dict get $arc related]]
+            if {[dict exists $arc data]} {
+                lappend own [dict get $arc data]
+            }
+            check_levels $name $arc $own
         }
         constraint {
             foreach required {type related pin output criterion} {
@@ -178,7 +223,7 @@ proc ::suture::recipe::load {path} {
     }
     set cell {}
     set aliases {}
-    foreach command {define_cell define_pg_pin define_pin define_ff define_arc} {
+    foreach command {define_cell define_pg_pin define_pin define_ff define_latch define_clock_gate define_arc} {
         dict set aliases $command ::suture::recipe::$command
     }
     ::suture::source_recipe $path $aliases

@@ -37,11 +37,57 @@ proc ::suture::char::pushout_verdict {iteration limits} {
 # Held: the output stays within the held limit of the swing from its rail, from the test edge to
 # the next active edge. The figure starts as the sentinel -1 in the deck, so a failed measure fails.
 proc ::suture::char::held_verdict {iteration limits} {
+    if {![dict exists $iteration held]} {
+        error "the iteration prints no held figure"
+    }
     set figure [dict get $iteration held]
     if {$figure < 0 || $figure > [dict get $limits held]} {
         return 0
     }
     return 1
+}
+
+# Latch: setup by the pushout of the D to Q delay against the transparent D to Q delay of edge 2,
+# hold by the held rule on the captured value until the latch opens again.
+proc ::suture::char::latch_verdict {iteration limits type} {
+    return [verdict [verdict_rule latch $type] $iteration $limits]
+}
+
+proc ::suture::char::verdict_rule {criterion type} {
+    # a gated-clock pulse is judged as a pushout of CLK to GCLK, held to the falling CLK edge
+    if {$criterion eq "gated_clock"} {
+        return pushout
+    }
+    if {$criterion ne "latch"} {
+        return $criterion
+    }
+    switch -glob -- $type {
+        setup_* { return pushout }
+        hold_* { return held }
+        default { error "the latch criterion has no rule for $type" }
+    }
+}
+
+# A figure that lies on its limit within the six digits that the deck prints cannot be judged
+# again from the log, so there the deck's own verdict stands.
+proc ::suture::char::on_limit {rule iteration limits} {
+    variable print_tolerance
+    switch -- $rule {
+        pushout {
+            set capture [dict get $iteration capture_ps]
+            set bound [expr {[dict get $limits pushout] * [dict get $iteration reference_ps]}]
+            if {$capture < 0} {
+                return 0
+            }
+            return [expr {abs($capture - $bound) <= $print_tolerance * max(abs($capture), abs($bound))}]
+        }
+        held {
+            set figure [dict get $iteration held]
+            set limit [dict get $limits held]
+            return [expr {$figure >= 0 && abs($figure - $limit) <= $print_tolerance * $limit}]
+        }
+        default { error "rule \"$rule\" has no limit" }
+    }
 }
 
 proc ::suture::char::verdict {criterion iteration limits} {
@@ -68,8 +114,9 @@ proc ::suture::char::same_offset {a b {reference 0.0}} {
 # A point with a seed starts seed_width_ps on each side of it. A seeded bracket that does not
 # straddle doubles toward its failing side at most max_doublings times, and falls back to the
 # full bracket after that, when a doubled end would lie beyond the full bracket, or at once
-# when the seed lies outside it. The full bracket spans the half period on both sides and widens
-# its failing end at most max_widenings times.
+# when the seeded bracket would leave it. The full bracket spans the half period on both sides,
+# or the part of it that the deck prints for a latch, and widens its failing end at most
+# max_widenings times.
 proc ::suture::char::replay_search {point {limits {}}} {
     variable search_limits
     set limits [dict merge $search_limits $limits]
@@ -82,10 +129,17 @@ proc ::suture::char::replay_search {point {limits {}}} {
         error "[llength $iterations] iterations, over the cap of [dict get $limits max_iterations]"
     }
     set criterion [expr {[dict exists $point criterion] ? [dict get $point criterion] : "pushout"}]
+    # The latch criterion judges setup by the pushout of its D to Q delay and hold by the held
+    # rule, so its caller names the rule of the table.
+    set rule [expr {[dict exists $point rule] ? [dict get $point rule] : $criterion}]
+    # Decks before the latch print no full bracket; theirs spans the half period on both sides.
+    set full_low [expr {[dict exists $point full_low_ps] ? [dict get $point full_low_ps] : -$half}]
+    set full_high [expr {[dict exists $point full_high_ps] ? [dict get $point full_high_ps] : $half}]
     set seed [printed_seed $point]
     set seeded [expr {$seed ne {}}]
     set fallback 0
-    if {$seeded && abs($seed) > $half} {
+    set seed_width [dict get $limits seed_width_ps]
+    if {$seeded && ($seed - $seed_width < $full_low || $seed + $seed_width > $full_high)} {
         set seeded 0
         set fallback 1
     }
@@ -94,8 +148,8 @@ proc ::suture::char::replay_search {point {limits {}}} {
         set low [expr {$seed - [dict get $limits seed_width_ps]}]
         set high [expr {$seed + [dict get $limits seed_width_ps]}]
     } else {
-        set low [expr {-$half}]
-        set high $half
+        set low $full_low
+        set high $full_high
     }
     set low_done 0
     set high_done 0
@@ -111,9 +165,12 @@ proc ::suture::char::replay_search {point {limits {}}} {
         if {$finished} {
             error "iteration $n after the bracket closed"
         }
-        set verdict [verdict $criterion $iteration $limits]
+        set verdict [verdict $rule $iteration $limits]
         if {$verdict != [dict get $iteration verdict]} {
-            error "iteration $n prints verdict [dict get $iteration verdict], its figures give $verdict"
+            if {![on_limit $rule $iteration $limits]} {
+                error "iteration $n prints verdict [dict get $iteration verdict], its figures give $verdict"
+            }
+            set verdict [dict get $iteration verdict]
         }
         set at_end 1
         if {!$low_done} {
@@ -149,16 +206,16 @@ proc ::suture::char::replay_search {point {limits {}}} {
                     set width [expr {$high - $low}]
                     if {$high_pass} {
                         set doubled [expr {$high - 2 * $width}]
-                        set beyond [expr {$doubled < -$half}]
+                        set beyond [expr {$doubled < $full_low}]
                     } else {
                         set doubled [expr {$low + 2 * $width}]
-                        set beyond [expr {$doubled > $half}]
+                        set beyond [expr {$doubled > $full_high}]
                     }
                     if {$doublings >= [dict get $limits max_doublings] || $beyond} {
                         set seeded 0
                         set fallback 1
-                        set low [expr {-$half}]
-                        set high $half
+                        set low $full_low
+                        set high $full_high
                         set low_done 0
                         set high_done 0
                     } else {
@@ -212,7 +269,7 @@ proc ::suture::char::replay_search {point {limits {}}} {
     return [dict create low $low high $high iterations $n widenings $widenings \
         seed $seed doublings $doublings fallback $fallback \
         pass $last_pass fail $last_fail criterion $criterion \
-        value [expr {$criterion eq "held" ? [held_crossing $last_pass $last_fail $limits]
+        value [expr {$rule eq "held" ? [held_crossing $last_pass $last_fail $limits]
             : [crossing $last_pass $last_fail $limits]}]]
 }
 

@@ -192,12 +192,12 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
             [dict get $arc pin] constrained [dict get $arc output] output] $side]
     } else {
         switch -- $type {
-            setup_rising {
+            setup_rising - setup_falling {
                 set test_sign 1
                 set frame_clock 1
                 set test_time {t1+3*period-offset}
             }
-            hold_rising {
+            hold_rising - hold_falling {
                 set test_sign -1
                 set frame_clock 0
                 set test_time {t1+3*period+offset}
@@ -207,12 +207,14 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
             }
         }
         set plan [constraint_plan $cell $arc $edge $side]
+        set latch [expr {[dict get $cell storage kind] eq "latch"}]
         set criterion [dict get $plan criterion]
         set direction [dict get $plan direction]
         set levels [dict get $plan levels]
         set frame_previous [last_change $levels]
+        set phase [expr {$latch ? "half+quarter" : "quarter"}]
         set data_source [level_source Vconstrained constrained [dict get $levels [dict get $arc pin]] \
-            $vdd $test_time]
+            $vdd $test_time $phase]
         set lines {}
         foreach pin [dict keys $side] {
             set node [string tolower $pin]
@@ -220,7 +222,7 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
             if {[llength [lsort -unique $sequence]] == 1} {
                 lappend lines "Vside_$node $node 0 [expr {[lindex $sequence 0] * $vdd}]"
             } else {
-                lappend lines [level_source Vside_$node $node $sequence $vdd]
+                lappend lines [level_source Vside_$node $node $sequence $vdd {} $phase]
             }
         }
         set side_sources [join $lines \n]
@@ -242,11 +244,16 @@ proc ::suture::spice::constraint_deck {root cell arc edge corner netlist args} {
     set map [timing_map $cell $arc [dict get $arc name]_$edge $corner $netlist $options $roles]
     dict set map SIDE_SOURCES $side_sources
     dict set map LOAD [number [dict get $options constraint_load]]
-    dict set map RELATED_LOW 0
-    dict set map RELATED_HIGH $vdd
+    # The active edges of a falling type are the falling edges of the related pin.
+    set falling [string match *_falling $type]
+    dict set map RELATED_LOW [expr {$falling ? $vdd : 0}]
+    dict set map RELATED_HIGH [expr {$falling ? 0 : $vdd}]
     dict set map DATA_SOURCE $data_source
     dict set map CRITERION $criterion
-    dict set map HELD [expr {$criterion eq "held"}]
+    set latch_hold [expr {$criterion eq "latch" && $test_sign < 0}]
+    dict set map HELD [expr {$criterion eq "held" || $latch_hold}]
+    dict set map LATCH [expr {$criterion eq "latch"}]
+    dict set map GATE [expr {[dict size [dict get $cell storage]] > 0 && [dict get $cell storage kind] eq "clock_gate"}]
     dict set map HELD_LIMIT [dict get $options held]
     dict set map PUSHOUT [dict get $options pushout]
     dict set map RESOLUTION [number [dict get $options resolution]]
@@ -313,12 +320,31 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
     variable settings
     set options [dict merge $settings {settle_guess 15e-9} $args]
     set header [dict get $corner header]
-    if {[dict get $arc type] ne "rising_edge"} {
-        error "delay type [dict get $arc type] is not built"
+    set vdd [dict get $corner vdd]
+    switch -- [dict get $arc type] {
+        rising_edge {
+            set roles [dict create [dict get $arc related] related [dict get $arc data] data \
+                [dict get $arc pin] output]
+            set related [clock_source $vdd]
+            # A latch is transparent while its enable is high, so its data moves while it is low.
+            set phase [expr {[dict get $cell storage kind] eq "latch" ? "half+quarter" : "quarter"}]
+            set data "Vdata data 0 pwl(0 0\n+ 't1+$phase-ramp_data/2' 0 't1+$phase+ramp_data/2' $vdd\n+ 't1+period+$phase-ramp_data/2' $vdd 't1+period+$phase+ramp_data/2' 0)"
+        }
+        combinational {
+            if {[dict get $arc sense] ne "positive_unate"} {
+                error "combinational delay arcs are built for positive_unate, not [dict get $arc sense]"
+            }
+            set roles [dict create [dict get $arc related] related [dict get $arc pin] output]
+            set related "Vrelated related 0 pwl(0 0\n+ 't1+period-ramp_related/2' 0 't1+period+ramp_related/2' $vdd\n+ 't1+2*period-ramp_related/2' $vdd 't1+2*period+ramp_related/2' 0)"
+            set data {}
+        }
+        default {
+            error "delay type [dict get $arc type] is not built"
+        }
     }
-    set roles [dict create [dict get $arc related] related [dict get $arc data] data \
-        [dict get $arc pin] output]
     set map [timing_map $cell $arc [dict get $arc name] $corner $netlist $options $roles]
+    dict set map RELATED_SOURCE $related
+    dict set map DATA_SOURCE $data
     dict set map DATA_SLEW [number [lindex [dict get $options index_1] 0]]
     dict set map SLEW_DERATE [dict get $header slew_derate]
     dict set map OUTPUT_RISE [threshold $header output_rise]
@@ -328,6 +354,16 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
     dict set map SLEW_LOWER_FALL [threshold $header slew_lower_fall]
     dict set map SLEW_UPPER_FALL [threshold $header slew_upper_fall]
     return [fill_template [template_path $root delay] $map]
+}
+
+# Three rising edges at t1 + k*period, each high for a half period.
+proc ::suture::spice::clock_source {vdd} {
+    set points [list "0 0"]
+    foreach edge {t1 t1+period t1+2*period} {
+        lappend points "'$edge-ramp_related/2' 0 '$edge+ramp_related/2' $vdd" \
+            "'$edge+half-ramp_related/2' $vdd '$edge+half+ramp_related/2' 0"
+    }
+    return "Vrelated related 0 pwl([join $points "\n+ "])"
 }
 
 # CAPACITANCE DECK

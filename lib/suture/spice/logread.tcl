@@ -202,10 +202,11 @@ proc ::suture::spice::read_constraint_log {path {capture_figures {t_capture t_ra
             }
             set fields [field_pairs $path $number $words]
             require_fields $path $number $fields {offset_ps reference_ps capture_ps excursion verdict}
+            # A latch deck prints the held figure for its hold tables only.
             if {$criterion eq "held"} {
                 require_fields $path $number $fields {held}
-            } elseif {[dict exists $fields held]} {
-                error "$path:$number: a held figure in a $criterion log"
+            } elseif {[dict exists $fields held] && $criterion ne "latch"} {
+                error "$path:$number: a held figure in a [expr {$criterion eq {} ? "pushout" : $criterion}] log"
             }
             set iterations [dict get $points [list $i $j] iterations]
             if {$n != [llength $iterations]} {

@@ -14,22 +14,31 @@
 proc ::suture::spice::constraint_plan {cell arc edge side} {
     set cellname [dict get $cell name]
     set storage [dict get $cell storage]
-    if {[dict size $storage] == 0 || [dict get $storage kind] ne "ff"} {
-        error "$cellname: constraint decks are built for flip-flops only"
+    if {[dict size $storage] > 0 && [dict get $storage kind] eq "clock_gate"} {
+        return [clock_gate_plan $cell $arc $edge $side]
     }
-    foreach key {clocked_on next_state} {
+    if {[dict size $storage] == 0 || [dict get $storage kind] ni {ff latch}} {
+        error "$cellname: constraint decks are built for flip-flops and latches only"
+    }
+    # A latch captures data_in when enable closes it, as a flop captures next_state.
+    set kind [dict get $storage kind]
+    lassign [expr {$kind eq "ff" ? {clocked_on next_state} : {enable data_in}}] clock_key state_key
+    foreach key [list $clock_key $state_key] {
         if {![dict exists $storage $key]} {
-            error "$cellname: the ff group has no $key"
+            error "$cellname: the $kind group has no $key"
         }
     }
     set related [dict get $arc related]
     set constrained [dict get $arc pin]
-    if {[dict get $storage clocked_on] ne $related} {
-        error "$cellname: clocked_on \"[dict get $storage clocked_on]\" is not the related pin $related"
+    if {[dict get $storage $clock_key] ne $related} {
+        error "$cellname: $clock_key \"[dict get $storage $clock_key]\" is not the related pin $related"
     }
     set criterion [dict get $arc criterion $edge]
+    if {($criterion eq "latch") != ($kind eq "latch")} {
+        error "$cellname arc [dict get $arc name]: the latch criterion is for latches, and a latch takes no other"
+    }
     set state [lindex [dict get $storage names] 0]
-    set tree [::suture::liberty::parse_function [dict get $storage next_state]]
+    set tree [::suture::liberty::parse_function [dict get $storage $state_key]]
     set known [concat [list $state $constrained] [dict keys $side]]
     foreach name [::suture::liberty::function_variables $tree] {
         if {$name ni $known} {
@@ -38,11 +47,11 @@ proc ::suture::spice::constraint_plan {cell arc edge side} {
     }
     set f [expr {$edge eq "rise"}]
     switch -- [dict get $arc type] {
-        setup_rising {
+        setup_rising - setup_falling {
             set captured $f
             set standard [list [expr {1 - $f}] $f [expr {1 - $f}]]
         }
-        hold_rising {
+        hold_rising - hold_falling {
             set captured [expr {1 - $f}]
             set standard [list $f [expr {1 - $f}] $f]
         }
@@ -83,7 +92,7 @@ proc ::suture::spice::constraint_plan {cell arc edge side} {
         set right [next_level $tree $state $q3 {} {} $edge4]
         set failed [next_level $tree $state $q3 {} {} [dict merge $edge4 [list $constrained $wrong]]]
         switch -- $criterion {
-            pushout { set fits [expr {$right != $q3 && $failed == $q3}] }
+            pushout - latch { set fits [expr {$right != $q3 && $failed == $q3}] }
             held { set fits [expr {$right == $q3 && $failed != $q3}] }
             default { error "criterion $criterion has no constraint stimulus" }
         }
@@ -146,16 +155,17 @@ proc ::suture::spice::last_change {levels} {
 }
 
 # PWL SOURCES
-# A level change after edge k is a ramp of ramp_constrained centred a quarter period after it;
+# A level change after edge k is a ramp of ramp_constrained centred a quarter period after it, or
+# at the phase given (half+quarter for a latch, whose data moves while it is transparent);
 # test_time adds the test edge from the fourth level to its opposite.
-proc ::suture::spice::level_source {name node levels vdd {test_time {}}} {
+proc ::suture::spice::level_source {name node levels vdd {test_time {}} {phase quarter}} {
     set level [lindex $levels 0]
     set points [list 0 [expr {$level * $vdd}]]
     set centres {}
     set targets {}
     for {set e 1} {$e < 4} {incr e} {
         if {[lindex $levels $e] != $level} {
-            lappend centres "t1+[expr {$e - 1}]*period+quarter"
+            lappend centres "t1+[expr {$e - 1}]*period+$phase"
             set level [lindex $levels $e]
             lappend targets $level
         }
@@ -175,4 +185,35 @@ proc ::suture::spice::level_source {name node levels vdd {test_time {}}} {
         lappend line "$time $value"
     }
     return "$name $node 0 pwl([join $line "\n+ "])"
+}
+
+# CLOCK GATE
+# The gate lets a clock pulse through at edge k when enable was high as the clock rose, and the
+# output falls with the clock whatever enable does. Enable is high at edges 1 to 3, so edge 2
+# gives the reference pulse; it then moves to 1 - f a quarter period after edge 3 for the test
+# edge. A pulse at edge 4 is judged by the gated-clock criterion, an output that must stay low by
+# the held one.
+proc ::suture::spice::clock_gate_plan {cell arc edge side} {
+    set cellname [dict get $cell name]
+    set gate [dict get $cell storage]
+    if {[dict get $arc related] ne [dict get $gate clock] || [dict get $arc pin] ne [dict get $gate enable]
+            || [dict get $arc output] ne [dict get $gate output]} {
+        error "$cellname arc [dict get $arc name]: a clock gate's constraint arcs run from its enable to its output against its clock"
+    }
+    if {[dict size $side] > 0} {
+        error "$cellname arc [dict get $arc name]: a clock gate has no side inputs"
+    }
+    set f [expr {$edge eq "rise"}]
+    switch -- [dict get $arc type] {
+        setup_rising { set enabled $f }
+        hold_rising { set enabled [expr {1 - $f}] }
+        default { error "constraint type [dict get $arc type] is not built for a clock gate" }
+    }
+    set expected [expr {$enabled ? "gated_clock" : "held"}]
+    set criterion [dict get $arc criterion $edge]
+    if {$criterion ne $expected} {
+        error "$cellname arc [dict get $arc name] $edge: the $expected criterion judges this table, not $criterion"
+    }
+    return [dict create levels [dict create [dict get $arc pin] [list 1 1 1 [expr {1 - $f}]]] \
+        direction 1 criterion $criterion final $f]
 }

@@ -1,0 +1,116 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set gate_cell sky130_fd_sc_hd__dlclkp_1
+
+proc fail {message} {
+    puts stderr "clock_gate.tcl: $message"
+    exit 1
+}
+
+# Runs one command with its report text captured, and fails on an error or a warning.
+proc checked {label args} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $args} message]
+    set text [sta::redirect_string_end]
+    puts -nonewline $text
+    if {$failed} {
+        fail "$label: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(Warning|Error)} $line]} {
+            fail "$label: $line"
+        }
+    }
+}
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# INPUTS
+# LIBERTY is a list, so one run can take a kit library and a library of our own cells.
+set libraries [setting LIBERTY {}]
+if {[llength $libraries] == 0} {
+    fail "LIBERTY must name the Liberty files to read"
+}
+set netlist [setting NETLIST [file join $root tests cases sta clock_gate.v]]
+set constraints [setting CONSTRAINTS [file join $root tests cases sta clock_gate.sdc]]
+foreach file [concat $libraries [list $netlist $constraints]] {
+    if {![file isfile $file] || ![file readable $file]} {
+        fail "cannot read $file"
+    }
+}
+
+# DESIGN
+foreach liberty $libraries {
+    checked "read_liberty $liberty" read_liberty $liberty
+}
+checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
+checked "read_verilog $netlist" read_verilog $netlist
+checked "link_design clock_gate" link_design -no_black_boxes clock_gate
+checked "read_sdc $constraints" read_sdc $constraints
+
+# CELL SOURCES
+# A cell defined in two of the files read is refused. OpenSTA links the instance to the copy
+# in the first file but times it with the copy in the last, so the report would mix the two.
+set gates {}
+foreach instance [get_cells *] {
+    set cellname [get_property $instance ref_name]
+    set copies [get_lib_cells */$cellname]
+    if {[llength $copies] > 1} {
+        set names [lmap copy $copies { get_name [get_property $copy library] }]
+        fail "cell $cellname is defined in more than one library read ([join $names {, }])"
+    }
+    if {$cellname eq $gate_cell} {
+        lappend gates $instance
+    }
+}
+if {[llength $gates] == 0} {
+    fail "$netlist has no $gate_cell"
+}
+foreach instance $gates {
+    set library [get_property [get_property $instance liberty_cell] library]
+    puts "Clock gate [get_full_name $instance] ($gate_cell) from [get_property $library filename]"
+}
+
+sta::redirect_string_begin
+set failed [catch {check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -loops} message]
+set text [sta::redirect_string_end]
+if {$failed} {
+    fail "check_setup: $message"
+}
+if {[string trim $text] ne ""} {
+    puts -nonewline $text
+    fail "check_setup reports unconstrained or untimed points"
+}
+
+# GATING CHECKS
+# OpenSTA calls a setup or hold check a clock gating check when the cell has
+# clock_gating_integrated_cell, and takes its margin from the GATE setup_rising and
+# hold_rising tables. Without those tables there is no check and no path to GATE.
+foreach instance $gates {
+    set pin [get_full_name $instance]/GATE
+    foreach {delay margin} {max "library setup time" min "library hold time"} {
+        sta::redirect_string_begin
+        set failed [catch {
+            report_checks -path_delay $delay -to [get_pins $pin] -format full_clock_expanded \
+                -fields {input_pin slew capacitance} -digits 6
+        } message]
+        set text [sta::redirect_string_end]
+        puts -nonewline $text
+        if {$failed} {
+            fail "report_checks -path_delay $delay -to $pin: $message"
+        }
+        if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
+            fail "report_checks -path_delay $delay gives no path to $pin"
+        }
+        if {![string match "*clock gating-check end-point*" $text]} {
+            fail "the $delay path to $pin does not end at a clock gating check"
+        }
+        if {![string match "*$margin*" $text]} {
+            fail "the $delay path to $pin has no $margin"
+        }
+    }
+}

@@ -15,12 +15,14 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | one constraint job, refined | | 808 to 828 s wall, one job a core on 6 cores | `make lib` of 2026-12-20 15:45 UTC |
 | one constraint job, refined, sdfxtp_1 and edfxtp_1 | | 977 to 1444 s wall for 153 to 225 measured points (8 by 7 to 9 by 9 in the table), 8.1 to 8.2 transients a point, one job a core on 6 cores | `make lib` of 2026-12-20 17:20 UTC |
 | one constraint job, refined, worse of two cases (sdfxtp_1 SCE, edfxtp_1 DE) | | 2469 to 3292 s wall for 176 to 225 table points, one deck a case for each block, 16.3 to 16.4 transients a table point | `make lib` of 2026-12-20 17:20 UTC |
+| one constraint job, refined, dlxtp_1 and dlclkp_1 | | 548 to 783 s wall for 153 to 225 measured points (7 by 8 to 9 by 9 in the table) | `make lib` of 2026-12-20 19:51 UTC and the jobs run after it |
+| delay jobs of dlxtp_1 and dlclkp_1, refined at 2.5% | | GATE to Q 105 s, D to Q 62 s, both 7 by 7 kept; CLK to GCLK 62 s, one index_1 line joined (8 by 7) | `make lib` of 2026-12-20 19:51 UTC and the jobs run after it |
 | CLK to Q job, refined at 2.5% | | 98 s wall, 133 points in 3 decks, no line joined; 134 s for sdfxtp_1 and for edfxtp_1, 7 by 7 kept | `make lib` of 2026-12-20 15:45 UTC and of 17:20 UTC |
 | CLK to Q job, 7 by 7 | | 69 s wall for 56 transients | sample run C |
 | pin capacitance job | | 12 s wall for 2 transients | sample run C |
 | `make sample`, all of dfxtp_1 | | 172 s wall and 12.0 minutes of CPU on 8 cores, 420 s wall on 2 cores | sample run C, CI run 1 |
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
-| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times). sdfxtp_1 and edfxtp_1 refined: 1 h 49 min wall on 6 cores and 10.4 CPU hours, the sum of their 24 job times, of which the 8 jobs of two cases take 5.9 hours | `make lib` of 2026-12-20 15:45 UTC and of 17:20 UTC |
+| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times). sdfxtp_1 and edfxtp_1 refined: 1 h 49 min wall on 6 cores and 10.4 CPU hours, the sum of their 24 job times, of which the 8 jobs of two cases take 5.9 hours. dlxtp_1 and dlclkp_1 refined: 1.6 CPU hours, the sum of their 13 job times. The five cells together: 12.9 CPU hours | `make lib` of 2026-12-20 15:45 UTC, of 17:20 UTC and of 19:51 UTC |
 | one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test sweep-53); 24 to 55 s wall a point, 196 points in 23 min 21 s on 6 cores | `make sweep-release` of 2026-12-20 16:01 UTC |
 | read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
 | `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores, 28.8 s in CI run 5 | CI run 4, CI run 5 |
@@ -57,6 +59,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 11 is the same command on a clean clone of commit "Job code: one list of the measured delay tables, planner_points without its unused argument; the logs README says the old logs were edited", started 2026-12-20 16:30 UTC, with nothing else running on the machine. All ten stages passed, signoff ended in SIGNOFF PASS with both faults caught, and the 8 CI sweep points lay within 0.61 ps of their tables.
 - CI run 12 is the same command on a clean clone of commit "Sweep: a centre counts as on a seen line within the planner's own tolerance, which covers the six digits the lines are written with", started 2026-12-20 16:49 UTC. All ten stages passed and signoff ended in SIGNOFF PASS. It took 14 min 15 s; its stage times were not kept.
 - CI run 13 is the same command on a clean clone of commit "sdfxtp_1 and edfxtp_1 at tt: side levels and cases in the recipe, ...", started 2026-12-20 19:16 UTC, with nothing else running on the machine. All ten stages passed, signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 588 delay and slew entries of the three cells was 2.16%. Its swap fault was caught on the order of the two tables, not on their values, and the patch was changed after it to keep the order, so that the catch rests on the measured difference of reports/sdfxtp_1-setup-swap.md.
+- `make lib` of 2026-12-20 19:51 UTC ran dlxtp_1 and dlclkp_1 on 6 cores. Its setup_rising_GATE_rise job stopped after 114 s, because the log reader refused a trial whose pushout lay on the 1.10 limit within the six printed digits (265.87 ps against 1.10 times 241.7 ps). We changed the reader to keep the deck's verdict there (doc/design.md, section Side inputs and criteria), and ran that job and the six that make had not started with `bin/suture char_job CELL JOB tt -grid refined`, then `make lib` again, which found every result made and only assembled. The job times above come from these runs.
+- CI run 14 is the same command on a clean clone of commit "Commands: the fault builds, SAMPLE entries of one arc, the swap study and the refinement reports of the three cells", started 2026-12-20 19:37 UTC, while characterisation jobs ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with the swap fault now caught by rebuilt on the values of both D setup tables. It took 19 min 16 s.
 
 ## Consequences
 

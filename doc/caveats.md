@@ -20,6 +20,8 @@ Each first interval of a table may be split at most twice, so an axis holds at m
 
 sdfxtp_1 and edfxtp_1 fare the same. In `make lib` of 2026-12-20 17:20 UTC all 20 of their constraint tables miss at the cap, by 3.5 to 9.9 ps, almost all at the check line of 344 ps on one axis. The largest misses, 7.1 to 9.9 ps, are in SCE and DE tables, whose points are the worse of two cases. In the first grids of the SCE tables the worse case changes from one side of the table to the other (case_values in the result files), so the written table has a kink between grid points. Their delivered cells hold CLK to Q and the pin capacitances only. The sweep does not cover these two cells yet (signoff/pending, `suture-lib:sweep_cells:...`).
 
+dlxtp_1 and dlclkp_1 follow. In `make lib` of 2026-12-20 19:51 UTC their 8 constraint tables miss at the cap by 3.1 to 10.1 ps, and the delivered cells hold their delay arcs and pin capacitances only. OpenSTA therefore sees no clock-gating check in the delivered dlclkp_1. tests/clock_gate.test shows the check on the refined view, which keeps the GATE tables.
+
 ## Kit Liberty files
 
 The specification counts 19 Liberty files shipped for sky130_fd_sc_hd (17 NLDM, 2 ccsnoise). The installed kit ships 18 (16 NLDM, 2 ccsnoise). All 18 go through the round trip, and a 19th is not here to read. signoff/pending lists this as `suture-lib:round_trip:nineteenth_file`.

@@ -32,7 +32,7 @@ The targets that write reports are listed under Reports below.
 
 | variable | default | meaning |
 |---|---|---|
-| `CELLS` | sky130_fd_sc_hd__dfxtp_1, sdfxtp_1 and edfxtp_1 | the cells of `make lib` and `make netlist` |
+| `CELLS` | sky130_fd_sc_hd__dfxtp_1, sdfxtp_1, edfxtp_1, dlxtp_1 and dlclkp_1 | the cells of `make lib` and `make netlist` |
 | `SAMPLE` | sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1/setup_rising_D | the CI sample of `make sample`, whole cells or CELL/ARC |
 | `SWEEP_CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make sweep` and `make sweep-release` |
 | `CORNER` | tt | the corner, read from corners/CORNER.tcl |

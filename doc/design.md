@@ -2,19 +2,21 @@
 
 suture-lib is a Tcl 8.6 package, `suture` in lib/suture, driven by make and by the shell bin/suture. It characterises the sequential cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. The `signoff` command then judges that Liberty against fresh ngspice runs and against the kit's own tables.
 
-This release characterises three flip-flops at the tt corner (25 C, 1.80 V):
+This release characterises three flip-flops, a latch and a clock gate at the tt corner (25 C, 1.80 V):
 
-| cell | delay arc | constraint arcs | side inputs |
+| cell | delay arcs | constraint arcs | side inputs |
 |---|---|---|---|
 | dfxtp_1 | CLK to Q | D setup_rising and hold_rising | none |
 | sdfxtp_1 | CLK to Q, SCE low | D (SCE low), SCD (SCE high), SCE (worse of D 1 SCD 0 and D 0 SCD 1) | as listed |
 | edfxtp_1 | CLK to Q, DE high | D (DE high), DE (worse of D 1 and D 0, with Q the other level) | as listed |
+| dlxtp_1 | GATE to Q (rising_edge); D to Q (combinational, GATE high) | D setup_falling and hold_falling | none |
+| dlclkp_1 | CLK to GCLK (combinational, GATE high) | GATE setup_rising and hold_rising, the clock-gating checks | none |
 
-- CLK to Q delay and output transition are measured over a 7 by 7 grid of clock slew and load, which refinement at 2.5% left as it was on all three cells.
-- Setup and hold are searched on a 3 by 3 grid of clock and data slew and refined from there. Most tables use the 10% pushout of clock to Q, and DE setup fall and hold rise of edfxtp_1 use the held criterion (section Side inputs and criteria).
+- Delay and output transition are measured over a 7 by 7 grid of input slew and load, and refined at 2.5%.
+- Setup and hold are searched on a 3 by 3 grid of clock and data slew and refined from there, each table by its criterion (section Side inputs and criteria).
 - The pin capacitance of every input is measured.
 
-Every constraint table of the three cells misses the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, and the sample view holds the first grid of dfxtp_1 and of the two D setup tables of sdfxtp_1.
+Every constraint table of the five cells misses the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, and the sample view holds the first grid of dfxtp_1 and of the two D setup tables of sdfxtp_1.
 
 The package also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost. liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and with its copy (`bash .ci/run`, CI run 4 in "Budget", section Runs). The edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison (CI run 6).
 
@@ -57,7 +59,13 @@ Each constraint table names its criterion, once for both data edges or per edge.
 | criterion | used by | passes when | written value |
 |---|---|---|---|
 | pushout | tables whose output toggles at the test edge | the output reaches its new value with a clock to Q at most 1.10 times the reference of edge 2 and holds it to the next active edge | the crossing of 1.10, interpolated between the last passing and failing offsets |
-| held | edfxtp_1 DE setup fall and hold rise, where the right result is an output that stays | the output stays within 10% of the swing of its rail from edge 4 to the next active edge | the crossing of 10%, interpolated the same way |
+| held | edfxtp_1 DE setup fall and hold rise, dlclkp_1 GATE setup fall and hold rise, where the right result is an output that stays | the output stays within 10% of the swing of its rail from edge 4 to the next active edge | the crossing of 10%, interpolated the same way |
+| latch | dlxtp_1 D setup_falling and hold_falling | setup: Q reaches its new value with a D to Q delay at most 1.10 times the transparent D to Q delay of edge 2, before the latch opens again, and keeps it until then; hold: Q keeps the captured value within 10% of the swing from the closing edge to the opening edge | the crossing of 1.10 or of 10% |
+| gated clock | dlclkp_1 GATE setup rise and hold fall | GCLK rises with a CLK to GCLK delay at most 1.10 times the reference pulse of edge 2 and stays high up to the falling CLK edge that ends the pulse | the crossing of 1.10 |
+
+A latch's active edges are the falling edges of GATE, which close it. Its data moves a quarter period before each closing edge, while it is transparent, so the reference of edge 2 is the D to Q delay of a transparent latch. The quarter period must hold a data ramp and the settling of Q before the closing ramp starts, so a latch deck sizes its half period to at least ramp_r + 2 ramp_c + 2.5 times the settling time. The full bracket of a latch spans a quarter period on each side, because a data edge half a period away falls on the opening edge. The clock gate holds GATE high at edges 1 to 3, so edge 2 gives the reference pulse, and GCLK returns low with every falling CLK edge.
+
+The deck prints its figures to six digits. Where a figure lies on its limit within that rounding, the log reader keeps the deck's verdict, because the printed figures cannot decide it.
 
 The held figure starts as a sentinel of -1, so a failed measure is a failed trial. The deck prints the criterion once and the held figure on each trial, and the log reader derives every verdict again from them.
 

@@ -46,3 +46,53 @@ verdict 1` there.
 | edfxtp_1_DE_setup_fall_inside.log | line 662 ends `held 0.0999 verdict 1` |
 | edfxtp_1_DE_setup_fall_outside.log | line 662 ends `held 0.1001 verdict 0`, and the bracket line 663 reads `low_ps 200.176 high_ps 200.898`, where the search closes after that fail |
 | edfxtp_1_DE_setup_fall_disagree.log | line 662 ends `held 0.1001 verdict 1`, a verdict that its figure contradicts; refused |
+
+The dlxtp_1 logs come from jobs of the same first grid, run on 2026-12-20 at 20:26 UTC with the
+latch deck as committed, and are copied unchanged. Their search spans a quarter period on each
+side.
+
+| log | job | value |
+|---|---|---|
+| dlxtp_1_D_setup_rise.log | dlxtp_1 setup_falling_D_rise, latch criterion | 188.372 ps |
+| dlxtp_1_D_setup_fall.log | dlxtp_1 setup_falling_D_fall, latch criterion | 37.6293 ps |
+| dlxtp_1_D_hold_rise.log | dlxtp_1 hold_falling_D_rise, latch criterion | -179.859 ps |
+| dlxtp_1_D_hold_fall.log | dlxtp_1 hold_falling_D_fall, latch criterion | -23.9475 ps |
+
+The five edited copies below were made from earlier runs of the setup rise and hold rise decks,
+at 19:48 UTC, before the latch deck's half period was raised to cover the settling of Q before
+the closing ramp. They test the replay's rule on its figures, which is the same for both decks.
+Each changes iteration 11, the last pass, which closes the bracket. In the setup rise run it is
+line 540, where the run printed `capture_ps 320.851` against a
+reference of 292.385 ps, and in the hold rise run it is line 557, where the run printed
+`held 0.0940173 verdict 1`.
+
+| log | edit |
+|---|---|
+| dlxtp_1_D_setup_rise_inside.log | line 540 reads `capture_ps 321.594` (1.099899 times the reference) |
+| dlxtp_1_D_setup_rise_outside.log | line 540 reads `capture_ps 321.653` (1.100101 times the reference) and ends `verdict 0`, and the bracket line 541 reads `low_ps 188.506 high_ps 189.453`, where the search closes after that fail |
+| dlxtp_1_D_setup_rise_disagree.log | line 540 reads `capture_ps 321.653` and still ends `verdict 1`, a verdict that its figures contradict; refused |
+| dlxtp_1_D_hold_rise_inside.log | line 557 ends `held 0.0999 verdict 1` |
+| dlxtp_1_D_hold_rise_outside.log | line 557 ends `held 0.1001 verdict 0`, and the bracket line 558 reads `low_ps -179.584 high_ps -178.664`, where the search closes after that fail |
+
+The dlclkp_1 logs are read in tests/clock_gate_char.test. They come from jobs of the same first
+grid, run on 2026-12-20 at 19:50 UTC with the clock-gate deck, and are copied unchanged. Only
+the held logs print a held figure.
+
+| log | job | value |
+|---|---|---|
+| dlclkp_1_GATE_setup_rise.log | dlclkp_1 setup_rising_GATE_rise, gated_clock criterion | 26.5461 ps |
+| dlclkp_1_GATE_setup_fall.log | dlclkp_1 setup_rising_GATE_fall, held criterion | 155.718 ps |
+| dlclkp_1_GATE_hold_rise.log | dlclkp_1 hold_rising_GATE_rise, held criterion | -1.22696 ps |
+| dlclkp_1_GATE_hold_fall.log | dlclkp_1 hold_rising_GATE_fall, gated_clock criterion | -130.078 ps |
+
+Four edited copies change iteration 11, the last of the search, which failed in the run and
+closes the bracket. In dlclkp_1_GATE_setup_rise.log it is line 550, where the run printed
+`capture_ps 100.21` against a reference of 90.9851 ps, and in dlclkp_1_GATE_setup_fall.log it is
+line 602, where the run printed `held 0.11134 verdict 0`.
+
+| log | edit |
+|---|---|
+| dlclkp_1_GATE_setup_rise_inside.log | line 550 reads `capture_ps 100.074` (1.099894 times the reference) and ends `verdict 1`, and the bracket line 551 reads `low_ps 25.7812 high_ps 26.3672`, where the search closes after that pass |
+| dlclkp_1_GATE_setup_rise_outside.log | line 550 reads `capture_ps 100.093` (1.100103 times the reference) and still ends `verdict 0` |
+| dlclkp_1_GATE_setup_fall_inside.log | line 602 ends `held 0.0999 verdict 1`, and the bracket line 603 reads `low_ps 154.688 high_ps 155.273`, where the search closes after that pass |
+| dlclkp_1_GATE_setup_fall_outside.log | line 602 ends `held 0.1001 verdict 0` |
