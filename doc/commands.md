@@ -168,7 +168,7 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 | reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
 | reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
 | reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
-| reports/refinement-CELL.md, one for each of the three cells | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference (dfxtp_1 only) | `make refinement-report` after `make sweep-release` |
+| reports/refinement-CELL.md, one for each of the five cells | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference (dfxtp_1 only) | `make refinement-report` after `make sweep-release` |
 | reports/sdfxtp_1-setup-swap.md | rise and fall setup of sdfxtp_1 D at (10 ps, 10 ps) and at signoff's setup point, by the search and by a second simulation at fixed offsets | `make swap-study` after `make sample` |
 
 Each report names the run that made it.
