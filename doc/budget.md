@@ -38,6 +38,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, with refinement, the seeded search and the sweep | under 60 minutes, aim 40 | 16 min 43 s: set-up 24 s, tcltest 88 s, roundtrip 29 s, edit 12 s, Python 351 s, sta 2.2 s, sample 188 s, library 0.5 s, sweep 212 s, signoff 97 s, of which the faults take 92 s | CI run 10 |
 | CI, 2 cores, on the final commit of the refinement landing | under 60 minutes, aim 40 | 14 min 53 s: set-up 29 s, tcltest 93 s, roundtrip 26 s, edit 11 s, Python 310 s, sta 2.3 s, sample 166 s, library 0.4 s, sweep 180 s, signoff 74 s, of which the faults take 70 s | CI run 11 |
 | CI, 2 cores, with sdfxtp_1 and edfxtp_1 in the library and the sdfxtp_1 D setup tables in the sample | under 60 minutes, aim 40 | 14 min 44 s: set-up 30 s, tcltest 89 s, roundtrip 24 s, edit 9 s, Python 273 s, sta 1.9 s, sample 244 s, library 0.7 s, sweep 142 s, signoff 71 s, of which the faults take 59 s | CI run 13 |
+| CI, 2 cores, with all five cells in the library and the second simulations of the new criteria | under 60 minutes, aim 40 | 16 min 56 s: set-up 32 s, tcltest 163 s, roundtrip 23 s, edit 10 s, Python 292 s, sta 1.5 s, sample 212 s, library 1.3 s, sweep 181 s, signoff 100 s, of which the faults take 83 s | CI run 15 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
@@ -61,6 +62,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 13 is the same command on a clean clone of commit "sdfxtp_1 and edfxtp_1 at tt: side levels and cases in the recipe, ...", started 2026-12-20 19:16 UTC, with nothing else running on the machine. All ten stages passed, signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 588 delay and slew entries of the three cells was 2.16%. Its swap fault was caught on the order of the two tables, not on their values, and the patch was changed after it to keep the order, so that the catch rests on the measured difference of reports/sdfxtp_1-setup-swap.md.
 - `make lib` of 2026-12-20 19:51 UTC ran dlxtp_1 and dlclkp_1 on 6 cores. Its setup_rising_GATE_rise job stopped after 114 s, because the log reader refused a trial whose pushout lay on the 1.10 limit within the six printed digits (265.87 ps against 1.10 times 241.7 ps). We changed the reader to keep the deck's verdict there (doc/design.md, section Side inputs and criteria), and ran that job and the six that make had not started with `bin/suture char_job CELL JOB tt -grid refined`, then `make lib` again, which found every result made and only assembled. The job times above come from these runs.
 - CI run 14 is the same command on a clean clone of commit "Commands: the fault builds, SAMPLE entries of one arc, the swap study and the refinement reports of the three cells", started 2026-12-20 19:37 UTC, while characterisation jobs ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with the swap fault now caught by rebuilt on the values of both D setup tables. It took 19 min 16 s.
+
+- CI run 15 is the same command on a clean clone of commit "Commands: a refinement report for each of the five cells", started 2026-12-20 20:26 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1204 delay and slew entries of the five cells was 1.78%, as in the run that the README's accuracy table names. Its tcltest stage took 163 s against 89 s in run 13, because the new tests run ngspice for the second simulations of the held, latch and gated-clock criteria and for the dlxtp_1 and dlclkp_1 decks.
 
 ## Consequences
 
