@@ -1,6 +1,6 @@
 CORNER ?= tt
 KIT := sky130_fd_sc_hd
-CELLS ?= $(KIT)__dfxtp_1 $(KIT)__sdfxtp_1 $(KIT)__edfxtp_1 $(KIT)__dlxtp_1 $(KIT)__dlclkp_1
+CELLS ?= $(KIT)__dfxtp_1 $(KIT)__sdfxtp_1 $(KIT)__edfxtp_1 $(KIT)__dlxtp_1 $(KIT)__dlclkp_1 $(KIT)__dfrtp_4
 # The sample view: whole cells, or CELL/ARC for one arc of a cell.
 SAMPLE ?= $(KIT)__dfxtp_1 $(KIT)__sdfxtp_1/setup_rising_D
 # nproc follows OMP_NUM_THREADS, which signoff sets to 1 for the tools it starts. Each deck is

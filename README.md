@@ -1,6 +1,6 @@
 # suture-lib
 
-suture-lib characterises the sequential cells of the sky130_fd_sc_hd kit with ngspice and writes Liberty that OpenSTA and Yosys read. This release characterises sky130_fd_sc_hd__dfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1, the enable flop sky130_fd_sc_hd__edfxtp_1, the latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_1 at the tt corner (25 C, 1.80 V).
+suture-lib characterises the sequential cells of the sky130_fd_sc_hd kit with ngspice and writes Liberty that OpenSTA and Yosys read. This release characterises sky130_fd_sc_hd__dfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1, the enable flop sky130_fd_sc_hd__edfxtp_1, the flop with asynchronous clear sky130_fd_sc_hd__dfrtp_4 (without its clear arc yet), the latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_1 at the tt corner (25 C, 1.80 V).
 
 ## Set-up
 
@@ -33,7 +33,7 @@ python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 
 make lib
 ```
 
-`make lib` characterises every cell of the make variable `CELLS` at `CORNER` (the five cells at tt). Make first checks the kit, the corner file and the tools, and stops with one line if any of them is missing. Magic extracts each cell's layout, and ngspice then runs one deck per characterisation job, as many at a time as `nproc` reports (`JOBS=N` sets another count). Make prints `make lib-cells: N characterisation jobs, J at a time` before the first job, a start line and an end line for every job with its wall time, and `make lib-cells: N jobs done in S s` at the end. Every table is measured on its first grid and then refined where the interpolated table is more than 1.0 ps (constraints) or 2.5% (delays) from its midpoints. The delivered cell files, the refined and sample views and the refinement records are then written under liberty/tt/, and the cell files are merged into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib. This output is committed, so liberty/tt/ must be committed after every run.
+`make lib` characterises every cell of the make variable `CELLS` at `CORNER` (the six cells at tt). Make first checks the kit, the corner file and the tools, and stops with one line if any of them is missing. Magic extracts each cell's layout, and ngspice then runs one deck per characterisation job, as many at a time as `nproc` reports (`JOBS=N` sets another count). Make prints `make lib-cells: N characterisation jobs, J at a time` before the first job, a start line and an end line for every job with its wall time, and `make lib-cells: N jobs done in S s` at the end. Every table is measured on its first grid and then refined where the interpolated table is more than 1.0 ps (constraints) or 2.5% (delays) from its midpoints. The delivered cell files, the refined and sample views and the refinement records are then written under liberty/tt/, and the cell files are merged into build/lib/tt/suture_sky130_fd_sc_hd__tt_025C_1v80.lib. This output is committed, so liberty/tt/ must be committed after every run.
 
 ## Tests
 
@@ -45,18 +45,19 @@ make test
 
 ## Accuracy
 
-signoff's reference check compares our delay and transition tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per arc and table, from models/reference.tt.csv of `signoff run signoff/suture.toml --only logic,liberty,arcs,reference` of 2026-12-20 20:16 UTC on the committed library, 49 entries each (56 for CLK to GCLK, whose table gained a line). Over all 1204 entries the median is 1.78%.
+signoff's reference check compares our delay and transition tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per arc and table, from models/reference.tt.csv of `signoff run signoff/suture.toml --only logic,liberty,arcs,reference` of 2026-12-20 21:11 UTC on the committed library, 49 entries each (56 for CLK to GCLK, whose table gained a line). Over all 1400 entries the median is 2.01%.
 
 | cell | arc | cell_rise | cell_fall | rise_transition | fall_transition | cell |
 |---|---|---|---|---|---|---|
 | dfxtp_1 | CLK to Q | 1.04% | 3.37% | 1.15% | 1.47% | 1.67% |
 | sdfxtp_1 | CLK to Q | 1.45% | 2.96% | 0.44% | 0.80% | 1.18% |
 | edfxtp_1 | CLK to Q | 4.28% | 2.10% | 2.95% | 4.00% | 3.78% |
+| dfrtp_4 | CLK to Q | 1.45% | 3.09% | 5.78% | 3.88% | 3.41% |
 | dlxtp_1 | GATE to Q | 0.60% | 4.24% | 0.69% | 1.38% | 1.25% |
 | dlxtp_1 | D to Q | 0.69% | 2.62% | 0.73% | 1.51% | |
 | dlclkp_1 | CLK to GCLK | 2.51% | 4.43% | 4.10% | 0.45% | 2.49% |
 
-Every setup and hold table of the five cells misses the refinement bound at its cap and is left out of the delivered library (doc/caveats.md), so the kit comparison covers the delay arcs only.
+Every setup and hold table of the six cells misses the refinement bound at its cap and is left out of the delivered library (doc/caveats.md), so the kit comparison covers the delay arcs only.
 
 ## Documents
 

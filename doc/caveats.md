@@ -24,6 +24,8 @@ dlxtp_1 and dlclkp_1 follow. In `make lib` of 2026-12-20 19:51 UTC their 8 const
 
 At (10 ps, 10 ps) our dlclkp_1 GATE setup rise is 26.5 ps and hold rise -1.2 ps, against the kit's 100.9 ps and -54.2 ps, while setup fall (155.7 ps against 126.5 ps) and hold fall (-130.1 ps against -121.3 ps) lie closer (first-grid runs of 2026-12-20 19:50 UTC). Our values follow the gated-clock and held criteria of this project, a 10% pushout of the GCLK pulse and a 10% glitch, and we do not know the kit's criterion. The latch tables of dlxtp_1 lie within 6.5 ps of the kit's at (10 ps, 10 ps), and within 25 ps along the first row of each table (clock slew 10 ps, first-grid runs of 19:50 UTC).
 
+dfrtp_4 is written without its RESET_B to Q clear arc, whose deck is not built yet. Its four D tables, with RESET_B high, miss at the cap by 4.3 to 4.9 ps (`make lib` of 2026-12-20 20:44 UTC), so the delivered cell holds CLK to Q and the pin capacitances.
+
 ## Views made before later deck changes
 
 The committed views of dfxtp_1 (`make lib` of 2026-12-20 15:45 UTC) and of sdfxtp_1 and edfxtp_1 (17:20 UTC) were made before the constraint deck gained its latch and clock-gate paths and before a seeded bracket fell back to the full bracket whenever it would leave it, rather than only when its seed did. For a flop the two fallback rules differ only for a seed within 32 ps of the half period. Of the 5986 points in the deck logs of those runs, none had such a seed, so the same runs would have taken the same trials. The sample views are measured again by CI and compared by signoff's rebuilt check.

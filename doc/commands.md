@@ -32,7 +32,7 @@ The targets that write reports are listed under Reports below.
 
 | variable | default | meaning |
 |---|---|---|
-| `CELLS` | sky130_fd_sc_hd__dfxtp_1, sdfxtp_1, edfxtp_1, dlxtp_1 and dlclkp_1 | the cells of `make lib` and `make netlist` |
+| `CELLS` | sky130_fd_sc_hd__dfxtp_1, sdfxtp_1, edfxtp_1, dlxtp_1, dlclkp_1 and dfrtp_4 | the cells of `make lib` and `make netlist` |
 | `SAMPLE` | sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1/setup_rising_D | the CI sample of `make sample`, whole cells or CELL/ARC |
 | `SWEEP_CELLS` | sky130_fd_sc_hd__dfxtp_1 | the cells of `make sweep` and `make sweep-release` |
 | `CORNER` | tt | the corner, read from corners/CORNER.tcl |
@@ -168,7 +168,7 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 | reports/rebuilt-tolerance.md | a rebuild with reltol changed by 1% against signoff's rebuilt check | a copy of the project, as the report says |
 | reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
 | reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
-| reports/refinement-CELL.md, one for each of the five cells | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference (dfxtp_1 only) | `make refinement-report` after `make sweep-release` |
+| reports/refinement-CELL.md, one for each of the six cells | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference (dfxtp_1 only) | `make refinement-report` after `make sweep-release` |
 | reports/sdfxtp_1-setup-swap.md | rise and fall setup of sdfxtp_1 D at (10 ps, 10 ps) and at signoff's setup point, by the search and by a second simulation at fixed offsets | `make swap-study` after `make sample` |
 
 Each report names the run that made it.

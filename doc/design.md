@@ -2,13 +2,14 @@
 
 suture-lib is a Tcl 8.6 package, `suture` in lib/suture, driven by make and by the shell bin/suture. It characterises the sequential cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. The `signoff` command then judges that Liberty against fresh ngspice runs and against the kit's own tables.
 
-This release characterises three flip-flops, a latch and a clock gate at the tt corner (25 C, 1.80 V):
+This release characterises four flip-flops, a latch and a clock gate at the tt corner (25 C, 1.80 V):
 
 | cell | delay arcs | constraint arcs | side inputs |
 |---|---|---|---|
 | dfxtp_1 | CLK to Q | D setup_rising and hold_rising | none |
 | sdfxtp_1 | CLK to Q, SCE low | D (SCE low), SCD (SCE high), SCE (worse of D 1 SCD 0 and D 0 SCD 1) | as listed |
 | edfxtp_1 | CLK to Q, DE high | D (DE high), DE (worse of D 1 and D 0, with Q the other level) | as listed |
+| dfrtp_4 | CLK to Q, RESET_B high (the RESET_B to Q clear arc is not built yet) | D setup_rising and hold_rising | RESET_B high |
 | dlxtp_1 | GATE to Q (rising_edge); D to Q (combinational, GATE high) | D setup_falling and hold_falling | none |
 | dlclkp_1 | CLK to GCLK (combinational, GATE high) | GATE setup_rising and hold_rising, the clock-gating checks | none |
 
@@ -16,7 +17,7 @@ This release characterises three flip-flops, a latch and a clock gate at the tt 
 - Setup and hold are searched on a 3 by 3 grid of clock and data slew and refined from there, each table by its criterion (section Side inputs and criteria).
 - The pin capacitance of every input is measured.
 
-Every constraint table of the five cells misses the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, and the sample view holds the first grid of dfxtp_1 and of the two D setup tables of sdfxtp_1.
+Every constraint table of the six cells misses the refinement bound at its cap (section Refinement below), so the delivered library leaves them out, and signoff/pending lists each with its measured error. They stay in the refined view, and the sample view holds the first grid of dfxtp_1 and of the two D setup tables of sdfxtp_1.
 
 The package also reads and writes every Liberty file that the kit ships for sky130_fd_sc_hd, 16 NLDM corners and 2 `_ccsnoise` files, with nothing lost. liberty-parser finds each copy equal to its original, every token comes back in order, and OpenSTA prints the same timing report with the tt file and with its copy (`bash .ci/run`, CI run 4 in "Budget", section Runs). The edit commands (subset, merge, unit rescale and rename) each undo to the kit's tt file again under the same comparison (CI run 6).
 
