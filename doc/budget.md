@@ -40,6 +40,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, on the final commit of the refinement landing | under 60 minutes, aim 40 | 14 min 53 s: set-up 29 s, tcltest 93 s, roundtrip 26 s, edit 11 s, Python 310 s, sta 2.3 s, sample 166 s, library 0.4 s, sweep 180 s, signoff 74 s, of which the faults take 70 s | CI run 11 |
 | CI, 2 cores, with sdfxtp_1 and edfxtp_1 in the library and the sdfxtp_1 D setup tables in the sample | under 60 minutes, aim 40 | 14 min 44 s: set-up 30 s, tcltest 89 s, roundtrip 24 s, edit 9 s, Python 273 s, sta 1.9 s, sample 244 s, library 0.7 s, sweep 142 s, signoff 71 s, of which the faults take 59 s | CI run 13 |
 | CI, 2 cores, with all five cells in the library and the second simulations of the new criteria | under 60 minutes, aim 40 | 16 min 56 s: set-up 32 s, tcltest 163 s, roundtrip 23 s, edit 10 s, Python 292 s, sta 1.5 s, sample 212 s, library 1.3 s, sweep 181 s, signoff 100 s, of which the faults take 83 s | CI run 15 |
+| CI, 2 cores, with dfrtp_4 in the library | under 60 minutes, aim 40 | 17 min 6 s: set-up 35 s, tcltest 124 s, roundtrip 21 s, edit 9 s, Python 291 s, sta 1.8 s, sample 243 s, library 2.6 s, sweep 197 s, signoff 108 s, of which the faults take 89 s | CI run 17 |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
 ## Runs
@@ -65,6 +66,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 14 is the same command on a clean clone of commit "Commands: the fault builds, SAMPLE entries of one arc, the swap study and the refinement reports of the three cells", started 2026-12-20 19:37 UTC, while characterisation jobs ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with the swap fault now caught by rebuilt on the values of both D setup tables. It took 19 min 16 s.
 
 - CI run 15 is the same command on a clean clone of commit "Commands: a refinement report for each of the five cells", started 2026-12-20 20:26 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1204 delay and slew entries of the five cells was 1.78%, as in the run that the README's accuracy table names. Its tcltest stage took 163 s against 89 s in run 13, because the new tests run ngspice for the second simulations of the held, latch and gated-clock criteria and for the dlxtp_1 and dlclkp_1 decks.
+- CI run 16 is the same command on a clean clone of commit "Caveats: views made before the latch and clock-gate deck changes, ...", started 2026-12-20 20:43 UTC, while `make lib` of dfrtp_4 ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS. It took 18 min 54 s.
+- CI run 17 is the same command on a clean clone of commit "dfrtp_4 at tt without its clear arc: ...", started 2026-12-20 21:11 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1400 delay and slew entries of the six cells was 2.01%, as in the run that the README's accuracy table names.
 
 ## Consequences
 
