@@ -357,7 +357,7 @@ $(EDIT_UNRENAMED): $(EDIT_RENAMED)
 # OpenSTA must print the same report_checks text for the kit's tt library and for our round-trip
 # copy of it, on the counter mapped to kit cells.
 ROUNDTRIP_LIBERTY := build/roundtrip/$(KIT)__tt_025C_1v80.lib
-STA_INPUTS := build/synth/counter.v sta/report.tcl sta/counter.sdc
+STA_INPUTS := build/synth/counter.v sta/report.tcl sta/checked.tcl sta/counter.sdc
 RUN_STA := sta -no_init -no_splash -exit sta/report.tcl
 
 .PHONY: synth sta-compare

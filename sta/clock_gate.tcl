@@ -1,26 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set gate_cell sky130_fd_sc_hd__dlclkp_1
 
-proc fail {message} {
-    puts stderr "clock_gate.tcl: $message"
-    exit 1
-}
-
-# Runs one command with its report text captured, and fails on an error or a warning.
-proc checked {label args} {
-    sta::redirect_string_begin
-    set failed [catch {uplevel 1 $args} message]
-    set text [sta::redirect_string_end]
-    puts -nonewline $text
-    if {$failed} {
-        fail "$label: $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^(Warning|Error)} $line]} {
-            fail "$label: $line"
-        }
-    }
-}
+set script_name clock_gate.tcl
+source [file join $root sta checked.tcl]
 
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
