@@ -18,3 +18,17 @@ proc checked {label args} {
         }
     }
 }
+
+# Every endpoint must be timed, so an empty check_setup report is the only pass.
+proc fully_constrained {} {
+    sta::redirect_string_begin
+    set failed [catch {check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -loops} message]
+    set text [sta::redirect_string_end]
+    if {$failed} {
+        fail "check_setup: $message"
+    }
+    if {[string trim $text] ne ""} {
+        puts -nonewline $text
+        fail "check_setup reports unconstrained or untimed points"
+    }
+}

@@ -57,16 +57,7 @@ foreach instance $gates {
     puts "Clock gate [get_full_name $instance] ($gate_cell) from [get_property $library filename]"
 }
 
-sta::redirect_string_begin
-set failed [catch {check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -loops} message]
-set text [sta::redirect_string_end]
-if {$failed} {
-    fail "check_setup: $message"
-}
-if {[string trim $text] ne ""} {
-    puts -nonewline $text
-    fail "check_setup reports unconstrained or untimed points"
-}
+fully_constrained
 
 # GATING CHECKS
 # OpenSTA calls a setup or hold check a clock gating check when the cell has

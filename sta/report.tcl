@@ -31,17 +31,7 @@ checked "read_verilog $netlist" read_verilog $netlist
 checked "link_design counter" link_design -no_black_boxes counter
 checked "read_sdc $constraints" read_sdc $constraints
 
-# Every endpoint must be timed, so an empty check_setup report is the only pass.
-sta::redirect_string_begin
-set failed [catch {check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -loops} message]
-set text [sta::redirect_string_end]
-if {$failed} {
-    fail "check_setup: $message"
-}
-if {[string trim $text] ne ""} {
-    puts -nonewline $text
-    fail "check_setup reports unconstrained or untimed points"
-}
+fully_constrained
 
 # PATHS
 # The worst path to every endpoint is printed, so the text carries the tables of every cell in
