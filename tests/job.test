@@ -164,6 +164,25 @@ test points-2 {a missing point fails, naming it} -body {
     ::suture::char::points_table constraint {1 2} {1 2} $points
 } -returnCodes error -result {no measured point at (1, 2) for the value table}
 
+test points-3 {a clear arc's points give its falling tables and contamination only} -body {
+    set points {}
+    foreach x {1 2} {
+        foreach y {1 2} {
+            lappend points [dict create x $x y $y values [dict create cell_fall $x$y fall_transition -$x$y] \
+                contamination_fall 0.$x$y]
+        }
+    }
+    set table [::suture::char::points_table delay {1 2} {1 2} $points]
+    list [dict get $table values] [dict get $table contamination]
+} -result {{cell_fall {{11 12} {21 22}} fall_transition {{-11 -12} {-21 -22}}} {fall {{0.11 0.12} {0.21 0.22}}}}
+
+test points-4 {a clear arc's delay result takes the falling tables from its log} -body {
+    set log [file join [file dirname [file normalize [info script]]] cases logs dfrtp_4_clear_largest.log]
+    set arc [dict create type clear related RESET_B pin Q sense positive_unate]
+    set result [::suture::char::delay_result $log $arc [dict create index_1 {1.5e-9} index_2 {5.51157e-13}]]
+    list [dict get $result values] [dict get $result contamination] [dict get $result timing_type]
+} -result {{cell_fall 1.43996e-09 fall_transition 6.3327e-10} {fall 4.98317e-10} clear}
+
 # RECORD
 test record-1 {a record refuses a first-grid result} -setup {
     set root [file join $work record]

@@ -148,7 +148,7 @@ test laststep-1 {a failed last step at the printed stop time reads as the same p
 test laststep-2 {within half a printed unit of the stop time is accepted, just past it fails} -body {
     list [lindex [step_case inside [abort_lines 81084.9 8.108e-08]] 0] \
         [step_case past [abort_lines 81085.1 8.108e-08]]
-} -result {0 {1 {LOG:101: timestep failure at 8.108e-08 s, not at the stop time 8.10851e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}}
+} -result {0 {1 {LOG:99: timestep failure at 8.108e-08 s, not at the stop time 8.10851e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.108e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}}
 
 test laststep-3 {a failure after the stop time fails too, so a later stop in the log is no cover} -body {
     lindex [step_case later [abort_lines 81060 8.108e-08]] 0
@@ -179,7 +179,7 @@ test laststep-8 {a delay log takes the same rule} -body {
         [abort_lines 81080 8.100e-08] \
         "suture end" ""] \n]
     list [catch {::suture::spice::read_delay_log $path} message] [string map [list $path LOG] $message]
-} -result {1 {LOG:13: timestep failure at 8.1e-08 s, not at the stop time 8.108e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.100e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}
+} -result {1 {LOG:9: timestep failure at 8.1e-08 s, not at the stop time 8.108e-08 s: doAnalyses: TRAN:  Timestep too small; time = 8.100e-08, timestep = 2.5e-23: trouble with node "vvpwr#branch"}}
 
 test laststep-9 {a log that ends on a failed last step fails} -body {
     set path [file join $work ends.log]
@@ -231,6 +231,26 @@ test logread-22 {a held iteration without its figure is refused} -body {
 test logread-23 {a held figure in a pushout log is refused} -body {
     edited_case stray_held "suture criterion held" "suture criterion pushout" edfxtp_1_DE_hold_rise_case1.log
 } -match glob -result {1 {LOG:*: a held figure in a pushout log}}
+
+# CLEAR LOG
+# The dfrtp_4 clear deck at (1.5 ns, 551 fF) prints its falling figures only.
+test logread-24 {a clear log reads with its falling tables} -body {
+    set data [::suture::spice::read_delay_log [file join $logs dfrtp_4_clear_largest.log] {cell_fall fall_transition}]
+    set point [dict get $data points {0 0}]
+    list [dict get $data rows 0 half_ps] [dict get $point cell_fall_ps] [dict get $point fall_transition_ps] \
+        [dict get $point contamination_fall_ps]
+} -result {8750 1439.96 633.27 498.317}
+
+test logread-25 {a clear log read for all four tables fails on the rise figures} -body {
+    set path [file join $logs dfrtp_4_clear_largest.log]
+    list [catch {::suture::spice::read_delay_log $path} message] [string map [list $path LOG] $message]
+} -result {1 {LOG:92: field cell_rise_ps is missing}}
+
+test logread-26 {a clear log without its fall transition fails} -body {
+    set path [file join $logs dfrtp_4_clear_no_transition.log]
+    list [catch {::suture::spice::read_delay_log $path {cell_fall fall_transition}} message] \
+        [string map [list $path LOG] $message]
+} -result {1 {LOG:92: field fall_transition_ps is missing}}
 
 file delete -force $work
 cleanupTests

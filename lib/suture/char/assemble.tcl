@@ -131,6 +131,9 @@ proc ::suture::char::delay_timing {name arc result path corner} {
         [::suture::liberty::simple timing_type [::suture::liberty::quoted [dict get $arc type]]] \
         [::suture::liberty::simple timing_sense [::suture::liberty::quoted [dict get $arc sense]]]]
     foreach table $delay_tables {
+        if {$table ni [::suture::recipe::delay_tables $arc]} {
+            continue
+        }
         if {![dict exists $result values $table]} {
             error "$path: no $table table"
         }

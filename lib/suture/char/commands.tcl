@@ -49,7 +49,7 @@ proc ::suture::char::table_from_points {points count_1 count_2 field scale} {
 }
 
 proc ::suture::char::delay_result {log arc grid} {
-    set data [::suture::spice::read_delay_log $log]
+    set data [::suture::spice::read_delay_log $log [::suture::recipe::delay_tables $arc]]
     set points [dict get $data points]
     set count_1 [llength [dict get $grid index_1]]
     set count_2 [llength [dict get $grid index_2]]
@@ -57,11 +57,11 @@ proc ::suture::char::delay_result {log arc grid} {
         error "$log: [dict size $points] points for a $count_1 by $count_2 grid"
     }
     set values {}
-    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+    foreach table [::suture::recipe::delay_tables $arc] {
         dict set values $table [table_from_points $points $count_1 $count_2 ${table}_ps 1e-12]
     }
     set contamination {}
-    foreach edge {rise fall} {
+    foreach edge [::suture::recipe::delay_edges $arc] {
         dict set contamination $edge [table_from_points $points $count_1 $count_2 contamination_${edge}_ps 1e-12]
     }
     return [dict create timing_type [dict get $arc type] related_pin [dict get $arc related] \

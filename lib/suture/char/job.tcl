@@ -154,10 +154,10 @@ proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
             foreach x $index_1 i [range [llength $index_1]] {
                 foreach y $index_2 j [range [llength $index_2]] {
                     set point [dict create x $x y $y deck $number]
-                    foreach table $delay_tables_measured {
+                    foreach table [::suture::recipe::delay_tables $arc] {
                         dict set point values $table [lindex [dict get $result values $table] $i $j]
                     }
-                    foreach edge {rise fall} {
+                    foreach edge [::suture::recipe::delay_edges $arc] {
                         dict set point contamination_$edge [lindex [dict get $result contamination $edge] $i $j]
                     }
                     lappend points $point
@@ -273,12 +273,18 @@ proc ::suture::char::points_table {kind index_1 index_2 points} {
         dict set lookup [list [dict get $point x] [dict get $point y]] $point
     }
     set names [expr {$kind eq "delay" ? $delay_tables_measured : {value}}]
+    set extra [expr {$kind eq "delay" ? {contamination_rise contamination_fall} : {}}]
     set case_names {}
     if {$kind eq "constraint" && [llength $points] > 0} {
         set case_names [lsort -dictionary [dict keys [dict get [lindex $points 0] values] case_*]]
         lappend names {*}$case_names
     }
-    set extra [expr {$kind eq "delay" ? {contamination_rise contamination_fall} : {}}]
+    # A clear arc measures its falling tables alone.
+    if {$kind eq "delay" && [llength $points] > 0} {
+        set first [lindex $points 0]
+        set names [lmap name $names {if {![dict exists $first values $name]} continue; set name}]
+        set extra [lmap name $extra {if {![dict exists $first $name]} continue; set name}]
+    }
     set tables {}
     foreach name [concat $names $extra] {
         set rows {}
@@ -302,8 +308,11 @@ proc ::suture::char::points_table {kind index_1 index_2 points} {
     set table [dict create index_1 $index_1 index_2 $index_2]
     if {$kind eq "delay"} {
         dict set table values [dict filter $tables key {*}$names]
-        dict set table contamination [dict create rise [dict get $tables contamination_rise] \
-            fall [dict get $tables contamination_fall]]
+        dict set table contamination {}
+        foreach name $extra {
+            dict set table contamination [string range $name [string length contamination_] end] \
+                [dict get $tables $name]
+        }
     } else {
         dict set table values [dict get $tables value]
         if {[llength $case_names] > 0} {

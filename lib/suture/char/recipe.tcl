@@ -120,7 +120,7 @@ proc ::suture::recipe::define_arc {name args} {
             # A combinational arc moves its related pin alone; an edge arc also needs the data
             # pin that moves the output.
             set needed {type related pin sense}
-            if {[dict exists $arc type] && [dict get $arc type] ne "combinational"} {
+            if {[dict exists $arc type] && [dict get $arc type] ni {combinational clear}} {
                 lappend needed data
             }
             foreach required $needed {
@@ -132,6 +132,9 @@ proc ::suture::recipe::define_arc {name args} {
                 lappend own [dict get $arc data]
             }
             check_levels $name $arc $own
+            if {[dict get $arc type] eq "clear"} {
+                check_clear $name $arc
+            }
         }
         constraint {
             foreach required {type related pin output criterion} {
@@ -151,6 +154,47 @@ proc ::suture::recipe::define_arc {name args} {
     }
     dict set cell arcs $name $arc
     dict lappend cell arc_order $name
+}
+
+# A clear arc loads 1 at a clock edge, brings the clock back low and then asserts the clear with
+# the related pin. The side levels are those at the reset edge, so the clock's must be 0, and
+# they must load a 1 and leave the clear to the related pin alone.
+proc ::suture::recipe::check_clear {name arc} {
+    variable cell
+    set storage [dict get $cell storage]
+    if {[dict size $storage] == 0 || [dict get $storage kind] ne "ff" || ![dict exists $storage clear]} {
+        error "arc $name: a clear arc needs a define_ff with -clear before it"
+    }
+    if {[dict get $arc sense] ne "positive_unate"} {
+        error "arc $name: a clear arc is positive_unate, not [dict get $arc sense]"
+    }
+    set clock [dict get $storage clocked_on]
+    if {$clock ni [dict get $cell pin_order]} {
+        error "arc $name: clear arcs are built for a flop clocked on one pin, not \"$clock\""
+    }
+    set side [dict get $arc side]
+    if {[dict get $side $clock] != 0} {
+        error "arc $name: the reset edge needs $clock low, and -side sets it to [dict get $side $clock]"
+    }
+    set related [dict get $arc related]
+    set state [lindex [dict get $storage names] 0]
+    set clear [::suture::liberty::parse_function [dict get $storage clear]]
+    set next [::suture::liberty::parse_function [dict get $storage next_state]]
+    foreach tree [list $clear $next] {
+        foreach variable [::suture::liberty::function_variables $tree] {
+            if {$variable ne $related && $variable ne $state && ![dict exists $side $variable]} {
+                error "arc $name: $variable has no level for the clear arc"
+            }
+        }
+    }
+    set levels [dict merge $side [dict create $state 0]]
+    if {[::suture::liberty::evaluate_function $clear [dict merge $levels [dict create $related 1]]] != 0
+            || [::suture::liberty::evaluate_function $clear [dict merge $levels [dict create $related 0]]] != 1} {
+        error "arc $name: [dict get $storage clear] is not asserted by $related falling alone"
+    }
+    if {[::suture::liberty::evaluate_function $next $levels] != 1} {
+        error "arc $name: the side levels load [dict get $storage next_state] = 0, and the clear arc needs Q high first"
+    }
 }
 
 # The criterion of each data edge, from one name or a dict of rise and fall.
@@ -213,6 +257,21 @@ proc ::suture::recipe::arc_cases {arc} {
         return [list [dict get $arc side]]
     }
     return [lmap case [dict get $arc cases] {dict merge [dict get $arc side] $case}]
+}
+
+# The delay tables of an arc: a clear arc only falls.
+proc ::suture::recipe::delay_tables {arc} {
+    if {[dict get $arc type] eq "clear"} {
+        return {cell_fall fall_transition}
+    }
+    return {cell_rise cell_fall rise_transition fall_transition}
+}
+
+proc ::suture::recipe::delay_edges {arc} {
+    return [lmap table [delay_tables $arc] {
+        if {![regexp {^cell_(rise|fall)$} $table -> edge]} continue
+        set edge
+    }]
 }
 
 # LOADING

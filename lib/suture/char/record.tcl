@@ -40,7 +40,7 @@ proc ::suture::char::refinement_record {root cellname corner} {
         if {$kind eq "constraint"} {
             set tables [list ${edge}_constraint]
         } else {
-            set tables {cell_rise cell_fall rise_transition fall_transition}
+            set tables [::suture::recipe::delay_tables $arc]
         }
         foreach table $tables {
             dict set record "[dict get $arc pin] [dict get $arc related] [dict get $arc type] $table" $entry

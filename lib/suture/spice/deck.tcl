@@ -321,6 +321,9 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
     set options [dict merge $settings {settle_guess 15e-9} $args]
     set header [dict get $corner header]
     set vdd [dict get $corner vdd]
+    if {[dict get $arc type] eq "clear"} {
+        return [clear_deck $root $cell $arc $corner $netlist $options]
+    }
     switch -- [dict get $arc type] {
         rising_edge {
             set roles [dict create [dict get $arc related] related [dict get $arc data] data \
@@ -354,6 +357,26 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
     dict set map SLEW_LOWER_FALL [threshold $header slew_lower_fall]
     dict set map SLEW_UPPER_FALL [threshold $header slew_upper_fall]
     return [fill_template [template_path $root delay] $map]
+}
+
+# The clock pulses once, at the first grid's least slew, to load Q high, and is low again when
+# the related pin falls. Its side level is the one at the reset edge, so the clock takes its role
+# and no DC source.
+proc ::suture::spice::clear_deck {root cell arc corner netlist options} {
+    set header [dict get $corner header]
+    set clock [dict get $cell storage clocked_on]
+    if {![dict exists $arc side $clock] || [dict get $arc side $clock] != 0} {
+        error "[dict get $cell name] arc [dict get $arc name]: the clear deck needs $clock low at the reset edge"
+    }
+    set roles [dict create [dict get $arc related] related [dict get $arc pin] output $clock clock]
+    set deck_arc [dict set arc side [dict remove [dict get $arc side] $clock]]
+    set map [timing_map $cell $deck_arc [dict get $arc name] $corner $netlist $options $roles]
+    dict set map CLOCK_SLEW [number [dict get [dict merge {clock_slew 1e-11} $options] clock_slew]]
+    dict set map SLEW_DERATE [dict get $header slew_derate]
+    dict set map OUTPUT_FALL [threshold $header output_fall]
+    dict set map SLEW_LOWER_FALL [threshold $header slew_lower_fall]
+    dict set map SLEW_UPPER_FALL [threshold $header slew_upper_fall]
+    return [fill_template [template_path $root clear] $map]
 }
 
 # Three rising edges at t1 + k*period, each high for a half period.

@@ -25,8 +25,16 @@ namespace eval ::suture::spice {
 }
 
 # LOG LINES
+# The log is read without end-of-line translation, which would make a lone carriage return a
+# line of its own and put every later number off the file's.
 proc ::suture::spice::read_lines {path} {
-    set text [::suture::read_text $path log]
+    if {![file readable $path]} {
+        error "$path: log not found"
+    }
+    set channel [open $path r]
+    fconfigure $channel -translation lf
+    set text [read $channel]
+    close $channel
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -295,7 +303,17 @@ proc ::suture::spice::require_end {path ended} {
 }
 
 # DELAY LOG
-proc ::suture::spice::read_delay_log {path} {
+# tables names the delay tables that the deck measures; each needs its contamination edge too.
+proc ::suture::spice::read_delay_log {path {tables {cell_rise cell_fall rise_transition fall_transition}}} {
+    set required {slew_ps load_ff}
+    foreach table $tables {
+        lappend required ${table}_ps
+    }
+    foreach edge {rise fall} {
+        if {"cell_$edge" in $tables} {
+            lappend required contamination_${edge}_ps
+        }
+    }
     set rows {}
     set points {}
     set ended 0
@@ -312,8 +330,7 @@ proc ::suture::spice::read_delay_log {path} {
         }
         if {[regexp {^suture delay (\d+) (\d+) (.*)$} $line -> i j rest]} {
             set fields [field_pairs $path $number $rest]
-            require_fields $path $number $fields {slew_ps load_ff cell_rise_ps cell_fall_ps
-                rise_transition_ps fall_transition_ps contamination_rise_ps contamination_fall_ps}
+            require_fields $path $number $fields $required
             if {[dict exists $points [list $i $j]]} {
                 error "$path:$number: point $i $j appears twice"
             }

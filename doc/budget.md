@@ -17,13 +17,14 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | one constraint job, refined, worse of two cases (sdfxtp_1 SCE, edfxtp_1 DE) | | 2469 to 3292 s wall for 176 to 225 table points, one deck a case for each block, 16.3 to 16.4 transients a table point | `make lib` of 2026-12-20 17:20 UTC |
 | one constraint job, refined, dlxtp_1 and dlclkp_1 | | 548 to 783 s wall for 153 to 225 measured points (7 by 8 to 9 by 9 in the table) | `make lib` of 2026-12-20 19:51 UTC and the jobs run after it |
 | dfrtp_4, refined | | D constraint jobs 1234 to 1293 s wall, 8 by 8 each; CLK to Q 141 s, 7 by 7 kept up to 551 fF; pin capacitance 7 s | `make lib` of 2026-12-20 20:44 UTC |
+| dfrtp_4 RESET_B to Q clear job, refined at 2.5% | | 125 s wall, 173 points in 5 decks, two index_2 lines joined (7 by 9) | `bin/suture char_job sky130_fd_sc_hd__dfrtp_4 reset_q tt -grid refined` of 2026-12-20 22:12 UTC, alone on one core |
 | delay jobs of dlxtp_1 and dlclkp_1, refined at 2.5% | | GATE to Q 105 s, D to Q 62 s, both 7 by 7 kept; CLK to GCLK 62 s, one index_1 line joined (8 by 7) | `make lib` of 2026-12-20 19:51 UTC and the jobs run after it |
 | CLK to Q job, refined at 2.5% | | 98 s wall, 133 points in 3 decks, no line joined; 134 s for sdfxtp_1 and for edfxtp_1, 7 by 7 kept | `make lib` of 2026-12-20 15:45 UTC and of 17:20 UTC |
 | CLK to Q job, 7 by 7 | | 69 s wall for 56 transients | sample run C |
 | pin capacitance job | | 12 s wall for 2 transients | sample run C |
 | `make sample`, all of dfxtp_1 | | 172 s wall and 12.0 minutes of CPU on 8 cores, 420 s wall on 2 cores | sample run C, CI run 1 |
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
-| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times). sdfxtp_1 and edfxtp_1 refined: 1 h 49 min wall on 6 cores and 10.4 CPU hours, the sum of their 24 job times, of which the 8 jobs of two cases take 5.9 hours. dlxtp_1 and dlclkp_1 refined: 1.6 CPU hours, the sum of their 13 job times. dfrtp_4 without its clear arc: 1.4 CPU hours. The six cells together: 14.4 CPU hours | `make lib` of 2026-12-20 15:45 UTC, of 17:20 UTC, of 19:51 UTC and of 20:44 UTC |
+| six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times). sdfxtp_1 and edfxtp_1 refined: 1 h 49 min wall on 6 cores and 10.4 CPU hours, the sum of their 24 job times, of which the 8 jobs of two cases take 5.9 hours. dlxtp_1 and dlclkp_1 refined: 1.6 CPU hours, the sum of their 13 job times. dfrtp_4 without its clear arc: 1.4 CPU hours, and its clear job, run on its own afterwards, 2 CPU minutes more. The six cells together: 14.4 CPU hours | `make lib` of 2026-12-20 15:45 UTC, of 17:20 UTC, of 19:51 UTC and of 20:44 UTC |
 | one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test sweep-53); 24 to 55 s wall a point, 196 points in 23 min 21 s on 6 cores | `make sweep-release` of 2026-12-20 16:01 UTC |
 | read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
 | `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores, 28.8 s in CI run 5 | CI run 4, CI run 5 |
@@ -68,6 +69,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 15 is the same command on a clean clone of commit "Commands: a refinement report for each of the five cells", started 2026-12-20 20:26 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1204 delay and slew entries of the five cells was 1.78%, as in the run that the README's accuracy table names. Its tcltest stage took 163 s against 89 s in run 13, because the new tests run ngspice for the second simulations of the held, latch and gated-clock criteria and for the dlxtp_1 and dlclkp_1 decks.
 - CI run 16 is the same command on a clean clone of commit "Caveats: views made before the latch and clock-gate deck changes, ...", started 2026-12-20 20:43 UTC, while `make lib` of dfrtp_4 ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS. It took 18 min 54 s.
 - CI run 17 is the same command on a clean clone of commit "dfrtp_4 at tt without its clear arc: ...", started 2026-12-20 21:11 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1400 delay and slew entries of the six cells was 2.01%, as in the run that the README's accuracy table names.
+- CI run 18 is the same command under `taskset -c 0,1` on a clean clone of commit "OpenSTA scripts: fail and checked in one file that both scripts source". Its start time was not kept. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 41 s.
+- CI run 19 is `bash .ci/run` on all 8 cores, with an empty HOME and CI=true, on a clean clone of commit "OpenSTA scripts: the check_setup gate in the shared file too", started 2026-12-20 21:50 UTC. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 8 min 40 s.
 
 ## Consequences
 

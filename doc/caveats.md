@@ -24,7 +24,7 @@ dlxtp_1 and dlclkp_1 follow. In `make lib` of 2026-12-20 19:51 UTC their 8 const
 
 At (10 ps, 10 ps) our dlclkp_1 GATE setup rise is 26.5 ps and hold rise -1.2 ps, against the kit's 100.9 ps and -54.2 ps, while setup fall (155.7 ps against 126.5 ps) and hold fall (-130.1 ps against -121.3 ps) lie closer (first-grid runs of 2026-12-20 19:50 UTC). Our values follow the gated-clock and held criteria of this project, a 10% pushout of the GCLK pulse and a 10% glitch, and we do not know the kit's criterion. The latch tables of dlxtp_1 lie within 6.5 ps of the kit's at (10 ps, 10 ps), and within 25 ps along the first row of each table (clock slew 10 ps, first-grid runs of 19:50 UTC).
 
-dfrtp_4 is written without its RESET_B to Q clear arc, whose deck is not built yet. Its four D tables, with RESET_B high, miss at the cap by 4.3 to 4.9 ps (`make lib` of 2026-12-20 20:44 UTC), so the delivered cell holds CLK to Q and the pin capacitances.
+The four D tables of dfrtp_4, with RESET_B high, miss at the cap by 4.3 to 4.9 ps (`make lib` of 2026-12-20 20:44 UTC), so the delivered cell holds CLK to Q, the RESET_B to Q clear arc and the pin capacitances. Recovery and removal of RESET_B are not built in this release. The clear job was run after that `make lib`, with `bin/suture char_job sky130_fd_sc_hd__dfrtp_4 reset_q tt -grid refined` at 22:12 UTC, because the deck code it needed was newer than every other result of the cell. The cell was then assembled again with `make assemble` and its record written with `bin/suture refinement_record`, so reports/refinement-sky130_fd_sc_hd__dfrtp_4.md, which says `make lib`, spans both runs.
 
 ## Views made before later deck changes
 

@@ -9,7 +9,7 @@ This release characterises four flip-flops, a latch and a clock gate at the tt c
 | dfxtp_1 | CLK to Q | D setup_rising and hold_rising | none |
 | sdfxtp_1 | CLK to Q, SCE low | D (SCE low), SCD (SCE high), SCE (worse of D 1 SCD 0 and D 0 SCD 1) | as listed |
 | edfxtp_1 | CLK to Q, DE high | D (DE high), DE (worse of D 1 and D 0, with Q the other level) | as listed |
-| dfrtp_4 | CLK to Q, RESET_B high (the RESET_B to Q clear arc is not built yet) | D setup_rising and hold_rising | RESET_B high |
+| dfrtp_4 | CLK to Q, RESET_B high; RESET_B to Q (clear, falling tables only) | D setup_rising and hold_rising | RESET_B high |
 | dlxtp_1 | GATE to Q (rising_edge); D to Q (combinational, GATE high) | D setup_falling and hold_falling | none |
 | dlclkp_1 | CLK to GCLK (combinational, GATE high) | GATE setup_rising and hold_rising, the clock-gating checks | none |
 
@@ -28,7 +28,7 @@ kit layout $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag
   -> Magic, capacitance-only extraction
   -> sa, sb and sd of the cell in the kit's CDL  build/netlist/CELL.spice
 cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
-  -> decks from decks/delay.sp, constraint.sp, capacitance.sp
+  -> decks from decks/delay.sp, clear.sp, constraint.sp, capacitance.sp
                                                  build/char/tt/CELL/JOB/deckN/deck.sp
   -> ngspice -b, one process, one thread         build/char/tt/CELL/JOB/deckN/deck.log
   -> log reader, search replay, refinement       build/char/tt/CELL/JOB/result.tcl
@@ -48,6 +48,8 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 ## Side inputs and criteria
 
 An arc of a cell recipe names the level of every input that is not one of its own pins, for example `-side {SCE 0 SCD 0}` on the D arcs of sdfxtp_1. An arc whose table is the worst of several cases lists them with `-cases {{D 1 SCD 0} {D 0 SCD 1}}`, and each case adds its levels to those of `-side`. The recipe reader refuses a side input that is not a port or not an input pin, a level other than 0 or 1, and an input without a level.
+
+The clear arc of dfrtp_4 has a deck of its own (decks/clear.sp). A CLK pulse with D high loads Q high, CLK returns low, and RESET_B falls a half period later and stays low, so the deck measures cell_fall and fall_transition only. The arc's side levels are those at the reset edge, `-side {CLK 0 D 1}`. The recipe reader refuses a clear arc with CLK high at that edge, side levels that load Q low, a sense other than positive_unate, or a flop whose clear the related pin does not assert alone. The deck checks that Q is within 0.1% of the supply before RESET_B falls and within 0.1% of ground at its end.
 
 A constraint deck runs four active edges. Edge 1 sets the state whatever the cell held before, the output toggles at edge 2 (the reference) and back at edge 3, and edge 4 is the test edge. The level of every input at edges 1 to 3 follows from the cell's `next_state` (lib/suture/spice/stimulus.tcl). Of the patterns that give this sequence, and at edge 4 the expected result with the right level of the constrained pin and the other result with the wrong one, we take the one with the fewest changes of side inputs. Each change lies a quarter period after an active edge, and the test edge must stay clear of the last one.
 

@@ -96,3 +96,10 @@ line 602, where the run printed `held 0.11134 verdict 0`.
 | dlclkp_1_GATE_setup_rise_outside.log | line 550 reads `capture_ps 100.093` (1.100103 times the reference) and still ends `verdict 0` |
 | dlclkp_1_GATE_setup_fall_inside.log | line 602 ends `held 0.0999 verdict 1`, and the bracket line 603 reads `low_ps 154.688 high_ps 155.273`, where the search closes after that pass |
 | dlclkp_1_GATE_setup_fall_outside.log | line 602 ends `held 0.1001 verdict 0` |
+
+The dfrtp_4 clear log is the deck log of tests/reset_flop.test reset_flop-7, the clear deck at a RESET_B slew of 1.5 ns and a load of 551.157 fF, run on 2026-12-20 at 22:18 UTC and copied unchanged. Its edited copy tests a missing figure.
+
+| log | contents |
+|---|---|
+| dfrtp_4_clear_largest.log | one point: cell_fall 1439.96 ps, fall_transition 633.27 ps, half period 8750 ps |
+| dfrtp_4_clear_no_transition.log | the same log with `fall_transition_ps 633.27` taken out of its point line (line 92); refused |
