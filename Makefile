@@ -34,6 +34,8 @@ tools.signoff := $(CHECK_TOOLS)
 tools.test := $(CHECK_TOOLS) patch
 tools.synth := yosys
 tools.sta-compare := sta yosys
+tools.mapping := yosys sta
+tools.mapping-report := yosys sta
 tools.bench-read := sta
 
 ifneq ($(filter-out $(KIT_FREE_GOALS),$(GOALS)),)
@@ -401,6 +403,57 @@ build/sta/renamed.rpt: $(EDIT_RENAMED) build/sta/counter_renamed.v build/sta/cou
 	LIBERTY=$(EDIT_RENAMED) NETLIST=build/sta/counter_renamed.v CONSTRAINTS=build/sta/counter_renamed.sdc \
 		$(RUN_STA) > $@.raw
 	sed 's/\<$(EDIT_PREFIX)/$(KIT)__/g' $@.raw > $@
+
+# MAPPING
+# The flops and latch of synth/sequential.v are mapped onto our delivered library and its logic
+# onto the kit's tt library, and the netlist is timed with the delivered library, the refined
+# view and the kit library. make mapping writes its note to build/mapping, and make mapping-report
+# copies it to reports/mapping-timing.md.
+MAPPING_DIR := build/mapping
+MAPPED_NETLIST := $(MAPPING_DIR)/sequential.v
+DELIVERED_LIBERTY := build/lib/$(CORNER)/$(LIBRARY).lib
+REFINED_LIBERTY := build/lib/$(CORNER)/refined/$(LIBRARY).lib
+# Our cells have the kit's names, so our views are read beside a copy of the kit without them.
+KIT_REMAINDER := $(MAPPING_DIR)/kit_remainder.lib
+MAPPING_RUNS := delivered refined kit
+RUN_MAPPED_STA := sta -no_init -no_splash -exit sta/mapped.tcl
+
+.PHONY: mapping mapping-steps mapping-report
+
+mapping:
+	@start=$$(date +%s); \
+	echo "mapping: synth/sequential.v onto our cells, then $(words $(MAPPING_RUNS)) timing runs"; \
+	$(MAKE) --no-print-directory mapping-steps || exit 1; \
+	echo "mapping: done in $$(( $$(date +%s) - start )) s"
+
+mapping-steps: $(MAPPING_DIR)/mapping-timing.md
+
+mapping-report: mapping
+	cp $(MAPPING_DIR)/mapping-timing.md reports/mapping-timing.md
+
+$(MAPPED_NETLIST): synth/sequential.v synth/map_ours.tcl synth/check_stat.tcl $(DELIVERED_LIBERTY) $(KIT_TT_LIBERTY)
+	mkdir -p $(MAPPING_DIR)
+	OUR_LIBERTY=$(DELIVERED_LIBERTY) KIT_LIBERTY=$(KIT_TT_LIBERTY) NETLIST=$@ \
+		yosys -q -l $(MAPPING_DIR)/yosys.log -c synth/map_ours.tcl
+
+$(MAPPING_DIR)/check.txt: $(MAPPED_NETLIST) synth/check_mapping.tcl synth/check_stat.tcl $(LIBERTY_CODE)
+	tclsh synth/check_mapping.tcl $(MAPPING_DIR) $(DELIVERED_LIBERTY) $(KIT_TT_LIBERTY) > $@
+	@cat $@
+
+$(KIT_REMAINDER): $(KIT_TT_LIBERTY) $(DELIVERED_LIBERTY) sta/kit_remainder.tcl $(LIBERTY_CODE)
+	mkdir -p $(MAPPING_DIR)
+	$(SUTURE) sta/kit_remainder.tcl $(KIT_TT_LIBERTY) $(DELIVERED_LIBERTY) $@
+
+define mapped_sta_rule
+$(MAPPING_DIR)/$(1).rpt: $(2) $(MAPPING_DIR)/check.txt sta/mapped.tcl sta/mapped.sdc sta/checked.tcl
+	LIBERTY="$(2)" NETLIST=$(MAPPED_NETLIST) $(RUN_MAPPED_STA) > $$@
+endef
+$(eval $(call mapped_sta_rule,delivered,$(DELIVERED_LIBERTY) $(KIT_REMAINDER)))
+$(eval $(call mapped_sta_rule,refined,$(REFINED_LIBERTY) $(KIT_REMAINDER)))
+$(eval $(call mapped_sta_rule,kit,$(KIT_TT_LIBERTY)))
+
+$(MAPPING_DIR)/mapping-timing.md: $(foreach run,$(MAPPING_RUNS),$(MAPPING_DIR)/$(run).rpt) sta/mapping_report.tcl
+	tclsh sta/mapping_report.tcl $(MAPPING_DIR) $@
 
 # SWEEP
 # The check of the constraint search: each point is simulated at fixed offsets around its table

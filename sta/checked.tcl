@@ -1,5 +1,12 @@
+# OpenSTA sends Tcl's stderr channel to its report on stdout, so the message is written to the
+# process's own standard error, where a report redirected to a file cannot hide it. A file is
+# opened for append, so that nothing in it is written over, but a pipe cannot be.
 proc fail {message} {
-    puts stderr "$::script_name: $message"
+    if {[catch {open /dev/stderr {WRONLY APPEND}} channel]} {
+        set channel [open /dev/stderr WRONLY]
+    }
+    puts $channel "$::script_name: $message"
+    close $channel
     exit 1
 }
 

@@ -1,0 +1,116 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set script_name mapped.tcl
+source [file join $root sta checked.tcl]
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# INPUTS
+# LIBERTY lists the files in the order they are read. Every flop and latch must link to
+# REGISTER_LIBERTY, which is the first of them unless it is given.
+set libraries [setting LIBERTY {}]
+if {[llength $libraries] == 0} {
+    fail "LIBERTY must name the Liberty files to read"
+}
+set register_liberty [setting REGISTER_LIBERTY [lindex $libraries 0]]
+set netlist [setting NETLIST [file join $root build mapping sequential.v]]
+set constraints [setting CONSTRAINTS [file join $root sta mapped.sdc]]
+foreach file [concat $libraries [list $register_liberty $netlist $constraints]] {
+    if {![file isfile $file] || ![file readable $file]} {
+        fail "cannot read $file"
+    }
+}
+
+# DESIGN
+foreach liberty $libraries {
+    checked "read_liberty $liberty" read_liberty $liberty
+}
+checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
+checked "read_verilog $netlist" read_verilog $netlist
+checked "link_design sequential" link_design -no_black_boxes sequential
+checked "read_sdc $constraints" read_sdc $constraints
+
+# CELL SOURCES
+# Our cells have the kit's names. A cell defined in two of the files read is refused, because
+# OpenSTA links the instance to the copy in the first file but times it with the copy in the last.
+foreach instance [get_cells *] {
+    set cellname [get_property $instance ref_name]
+    set copies [get_lib_cells */$cellname]
+    if {[llength $copies] > 1} {
+        set names [lmap copy $copies { get_name [get_property $copy library] }]
+        fail "cell $cellname is defined in more than one library read ([join $names {, }])"
+    }
+}
+set registers [all_registers -cells]
+if {[llength $registers] == 0} {
+    fail "$netlist has no flop or latch"
+}
+foreach instance $registers {
+    set library [get_property [get_property $instance liberty_cell] library]
+    set source [get_property $library filename]
+    if {[file normalize $source] ne [file normalize $register_liberty]} {
+        fail "register [get_full_name $instance] ([get_property $instance ref_name]) links to\
+            [get_name $library] in $source, not to $register_liberty"
+    }
+}
+puts "Registers: [llength $registers], every one from [get_name $library] in $register_liberty"
+
+fully_constrained
+
+# PATHS
+foreach delay {max min} {
+    sta::redirect_string_begin
+    set failed [catch {
+        report_checks -path_delay $delay -sort_by_slack -group_path_count 1000 -endpoint_path_count 1 \
+            -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6
+    } message]
+    set text [sta::redirect_string_end]
+    puts -nonewline $text
+    if {$failed} {
+        fail "report_checks -path_delay $delay: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(Warning|Error)} $line]} {
+            fail "report_checks -path_delay $delay: $line"
+        }
+    }
+    if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
+        fail "report_checks -path_delay $delay gives no constrained path"
+    }
+    if {[string match "*unconstrained*" $text]} {
+        fail "report_checks -path_delay $delay reports an unconstrained path"
+    }
+}
+
+# REGISTER CHECKS
+# A register data pin has a setup or hold check only when its cell has the table, so the checks
+# are counted by their role.
+set data_pins [all_registers -data_pins]
+foreach delay {max min} {
+    set roles($delay) {}
+    if {[llength $data_pins] > 0} {
+        if {[catch {
+            find_timing_paths -path_delay $delay -to $data_pins -group_path_count 1000 -endpoint_path_count 1
+        } ends]} {
+            fail "find_timing_paths -path_delay $delay: $ends"
+        }
+        foreach end $ends {
+            dict incr roles($delay) [$end check_role]
+        }
+    }
+    set worst($delay) [worst_slack -$delay]
+}
+
+# SUMMARY
+puts "Register data pins: [llength $data_pins]"
+foreach delay {max min} {
+    set counts [lmap {role count} [lsort -stride 2 $roles($delay)] { string cat $count " " $role }]
+    puts "Register checks $delay: [expr {[llength $counts] > 0 ? [join $counts {, }] : {none}}]"
+}
+puts [format "Worst slack: max %.6f, min %.6f" $worst(max) $worst(min)]
+puts "OpenSTA [sta::version]"

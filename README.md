@@ -1,6 +1,6 @@
 # suture-lib
 
-suture-lib characterises the sequential cells of the sky130_fd_sc_hd kit with ngspice and writes Liberty that OpenSTA and Yosys read. This release characterises sky130_fd_sc_hd__dfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1, the enable flop sky130_fd_sc_hd__edfxtp_1, the flop with asynchronous clear sky130_fd_sc_hd__dfrtp_4 (without its clear arc yet), the latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_1 at the tt corner (25 C, 1.80 V).
+suture-lib characterises the sequential cells of the sky130_fd_sc_hd kit with ngspice and writes Liberty that OpenSTA and Yosys read. This release characterises sky130_fd_sc_hd__dfxtp_1, the scan flop sky130_fd_sc_hd__sdfxtp_1, the enable flop sky130_fd_sc_hd__edfxtp_1, the flop with asynchronous clear sky130_fd_sc_hd__dfrtp_4, the latch sky130_fd_sc_hd__dlxtp_1 and the clock gate sky130_fd_sc_hd__dlclkp_1 at the tt corner (25 C, 1.80 V).
 
 ## Set-up
 
@@ -22,7 +22,7 @@ python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 
 | ngspice 45 | every deck | ngspice-45 |
 | Magic | extraction of the kit layout | 8.3.629 |
 | OpenSTA (`sta`) | reads the library in tests and in signoff, times the counter of the round-trip check | 3.1.0 |
-| Yosys | reads the library in tests and in signoff, maps the counter of the round-trip check | 0.69 |
+| Yosys | reads the library in tests and in signoff, maps the counter of the round-trip check and maps synth/sequential.v onto our cells | 0.69 |
 | tclsh 8.6 with tcltest | the package and its tests | 8.6.16 |
 | Python with liberty-parser | tests only, as an independent Liberty reader | liberty-parser 0.0.29 |
 | `signoff` | judges the library | 1.6c |
@@ -41,23 +41,26 @@ make lib
 make test
 ```
 
-`make test` runs tests/run, whose ten stages go from the tcltest suites to the constraint sweep, a whole signoff run and the pending list, and which ends with a line `N passed, N failed`. The `signoff` command is a tool the project needs, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
+`make test` runs tests/run, whose eleven stages go from the tcltest suites to the constraint sweep, a whole signoff run and the pending list, and which ends with a line `N passed, N failed`. The `signoff` command is a tool the project needs, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
 
 ## Accuracy
 
-signoff's reference check compares our delay and transition tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per arc and table, from models/reference.tt.csv of `signoff run signoff/suture.toml --only logic,liberty,arcs,reference` of 2026-12-20 21:11 UTC on the committed library, 49 entries each (56 for CLK to GCLK, whose table gained a line). Over all 1400 entries the median is 2.01%.
+signoff's reference check compares our delay and transition tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per arc and table, from models/reference.tt.csv of `signoff run signoff/suture.toml --only logic,liberty,arcs,reference` of 2026-12-20 22:18 UTC on the committed library, 49 entries each (56 for CLK to GCLK and 63 for RESET_B to Q, whose tables gained lines). Over all 1526 entries the median is 2.27%.
 
 | cell | arc | cell_rise | cell_fall | rise_transition | fall_transition | cell |
 |---|---|---|---|---|---|---|
 | dfxtp_1 | CLK to Q | 1.04% | 3.37% | 1.15% | 1.47% | 1.67% |
 | sdfxtp_1 | CLK to Q | 1.45% | 2.96% | 0.44% | 0.80% | 1.18% |
 | edfxtp_1 | CLK to Q | 4.28% | 2.10% | 2.95% | 4.00% | 3.78% |
-| dfrtp_4 | CLK to Q | 1.45% | 3.09% | 5.78% | 3.88% | 3.41% |
+| dfrtp_4 | CLK to Q | 1.45% | 3.09% | 5.78% | 3.88% | 3.90% |
+| dfrtp_4 | RESET_B to Q (clear) | | 4.46% | | 3.81% | |
 | dlxtp_1 | GATE to Q | 0.60% | 4.24% | 0.69% | 1.38% | 1.25% |
 | dlxtp_1 | D to Q | 0.69% | 2.62% | 0.73% | 1.51% | |
 | dlclkp_1 | CLK to GCLK | 2.51% | 4.43% | 4.10% | 0.45% | 2.49% |
 
 Every setup and hold table of the six cells misses the refinement bound at its cap and is left out of the delivered library (doc/caveats.md), so the kit comparison covers the delay arcs only.
+
+Yosys maps synth/sequential.v, a counter with asynchronous reset, two registers and a latch, onto dfrtp_4, dfxtp_1, edfxtp_1 and dlxtp_1 of our delivered library, and OpenSTA times it (doc/commands.md, section Mapping). With the refined view its worst setup and hold slacks are 1.992 ns and 0.239 ns, against 1.993 ns and 0.233 ns with the kit's tt library (reports/mapping-timing.md, `make mapping-report` of 2026-12-20 22:22 UTC).
 
 ## Documents
 

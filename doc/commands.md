@@ -25,6 +25,7 @@ Every step of suture-lib is a make rule, and every rule calls the shell bin/sutu
 | `make edit-roundtrip` | subset and merge, rename and scale_units of the kit's tt file, each undone, into build/edit/ |
 | `make synth` | maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys |
 | `make sta-compare` | `make synth`, then the OpenSTA report with the kit's tt file, its round-trip copy, its scaled copy and its renamed copy, compared with `cmp` |
+| `make mapping` | maps synth/sequential.v onto our delivered library and the kit's logic cells with Yosys, checks that every flop and latch lands on a cell of ours, and times the netlist with OpenSTA (section Mapping) |
 | `make bench-read` | times our reader, OpenSTA's read_liberty and liberty-parser, and writes reports/liberty-read-benchmark.md |
 | `make clean` | removes build/, the venv included |
 
@@ -56,6 +57,7 @@ The kit is checked for every goal except `clean` and `pending`. The tools are ch
 | `test`, `signoff` | tclsh, ngspice, magic, sta, yosys, signoff |
 | `synth` | yosys |
 | `sta-compare` | sta, yosys |
+| `mapping`, `mapping-report` | yosys, sta |
 | `bench-read` | sta |
 
 Because of these checks, make never copies into liberty/ and never merges a library under an empty name.
@@ -77,7 +79,7 @@ The lines above are from a `make sample` of 2026-12-20 on 8 cores, with nothing 
 
 ## Tests
 
-tests/run runs ten stages in order, each with a banner and its wall time:
+tests/run runs eleven stages in order, each with a banner and its wall time:
 
 | stage | command |
 |---|---|
@@ -86,6 +88,7 @@ tests/run runs ten stages in order, each with a banner and its wall time:
 | edit | `make edit-roundtrip` |
 | python | pytest on tests/python, from build/venv |
 | sta | `make sta-compare` |
+| mapping | `make mapping` |
 | sample | `make sample` |
 | library | `make library` |
 | sweep | `make sweep` |
@@ -158,6 +161,15 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 - The script sets the command units to the kit's, so the scaled library is reported in ns. It ends with report_power, which takes internal power and leakage from the library's energy and power units.
 - The scaled copy keeps the kit's voltage unit, for the reason given in "Caveats", section OpenSTA and voltage_map.
 
+## Mapping
+
+synth/sequential.v holds an 8-bit counter with count enable and asynchronous reset, a register without reset, a register with load enable and a transparent latch. synth/map_ours.tcl synthesises it with Yosys, maps its flops and latch with `dfflibmap -liberty` onto our delivered library and its logic with `abc -liberty` onto the kit's tt library, and writes build/mapping/sequential.v. Every Yosys warning is an error but the inference of the design's own latch.
+
+- Before dfflibmap runs, each flop and latch kind of the synthesised design must match a kind that `dfflibmap -info` finds in our library, in its clock or gate edge and its asynchronous pins. An enable or a synchronous reset may be built from logic. Left alone, dfflibmap would place a negative-edge flop on dfxtp_1 with an inverter on its clock.
+- After mapping, synth/check_mapping.tcl reads Yosys's `stat -json`. No internal cell may be left, every flop and latch must be a cell of our library, and their count must equal that of the synthesised design. Each failure names the cell kind.
+- sta/mapped.tcl times the netlist with sta/mapped.sdc (5 ns clock), max and min, and fails on any warning or error, on a missing file and on an SDC that does not read, naming the file. Our cells have the kit's names, so our views are read beside a copy of the kit's tt library without them (sta/kit_remainder.tcl), and every register must link to our file.
+- The netlist is timed with the delivered library, the refined view and the kit's tt library. `make mapping-report` copies the note of the run, with the cells used and the worst slacks, to reports/mapping-timing.md.
+
 ## Reports
 
 | report | what it shows | made by |
@@ -169,6 +181,7 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 | reports/benchmark.md | peak memory of a 100-transient deck and the time of one transient | `make bench` |
 | reports/liberty-read-benchmark.md | time and peak memory of our reader, OpenSTA and liberty-parser on the tt file and a ccsnoise file | `make bench-read` |
 | reports/refinement-CELL.md, one for each of the six cells | the refined grids, candidate lines with their residuals, and the sweep points with table value, sweep value and difference (dfxtp_1 only) | `make refinement-report` after `make sweep-release` |
+| reports/mapping-timing.md | the cells that Yosys used for synth/sequential.v and the worst setup and hold slack with our two views and with the kit's library | `make mapping-report` |
 | reports/sdfxtp_1-setup-swap.md | rise and fall setup of sdfxtp_1 D at (10 ps, 10 ps) and at signoff's setup point, by the search and by a second simulation at fixed offsets | `make swap-study` after `make sample` |
 
 Each report names the run that made it.
