@@ -291,10 +291,14 @@ bench: build/netlist/$(KIT)__dfxtp_1.spice
 	tclsh bench/run.tcl
 
 # ROUND TRIP OF THE KIT LIBERTY
-# Every shipped sky130_fd_sc_hd file, read and written by our reader and writer, one job each.
-# The copies are test artefacts and are never delivered.
+# Every shipped sky130_fd_sc_hd file and every Liberty file of the kit's SRAM macros, read and
+# written by our reader and writer, one job each. The copies are test artefacts and are never
+# delivered.
 KIT_LIBERTY_FILES := $(sort $(wildcard $(KIT_LIBERTY_DIR)/*.lib))
-ROUNDTRIP_FILES := $(patsubst $(KIT_LIBERTY_DIR)/%,build/roundtrip/%,$(KIT_LIBERTY_FILES))
+SRAM_LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_sram_macros/lib
+SRAM_LIBERTY_FILES := $(sort $(wildcard $(SRAM_LIBERTY_DIR)/*.lib))
+ROUNDTRIP_FILES := $(patsubst $(KIT_LIBERTY_DIR)/%,build/roundtrip/%,$(KIT_LIBERTY_FILES)) \
+	$(patsubst $(SRAM_LIBERTY_DIR)/%,build/roundtrip/sram/%,$(SRAM_LIBERTY_FILES))
 LIBERTY_CODE := $(wildcard lib/suture/*.tcl lib/suture/liberty/*.tcl) lib/suture/char/commands.tcl
 
 .PHONY: roundtrip bench-read
@@ -303,6 +307,9 @@ roundtrip: $(ROUNDTRIP_FILES)
 	@echo "roundtrip: $(words $(ROUNDTRIP_FILES)) files in build/roundtrip"
 
 build/roundtrip/%.lib: $(KIT_LIBERTY_DIR)/%.lib $(LIBERTY_CODE)
+	$(SUTURE) roundtrip $< $@
+
+build/roundtrip/sram/%.lib: $(SRAM_LIBERTY_DIR)/%.lib $(LIBERTY_CODE)
 	$(SUTURE) roundtrip $< $@
 
 # Not a test: time and peak memory of our reader, OpenSTA's read_liberty and liberty-parser on

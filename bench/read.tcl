@@ -3,6 +3,7 @@ cd $root
 set work [file join $root build bench-read]
 set report [file join $root reports liberty-read-benchmark.md]
 set rounds 3
+set pair_rounds 15 ;# ours and OpenSTA on the tt file and its licence copy
 set readers {ours opensta parser}
 set names {ours ours opensta OpenSTA parser liberty-parser}
 set calls {ours read_tree opensta read_liberty parser parse_liberty}
@@ -44,11 +45,42 @@ foreach name {sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__ss_n40C_1v60_ccsnoi
     dict set sizes $name [expr {[file size $path] / 1e6}]
 }
 
+# LICENCE COPY
+# The tt file with a licence comment in front of it, whose quotes once sent the whole file to
+# our line reader. The copy is read right after the plain file in every round, so that both
+# meet the same load.
+file delete -force $work
+file mkdir $work
+set licence {/*
+ * Licensed under the Apache License, Version 2.0 (the "License");
+ * you may not use this file except in compliance with the License.
+ * You may obtain a copy of the License at
+ *
+ *     http://www.apache.org/licenses/LICENSE-2.0
+ *
+ * Unless required by applicable law or agreed to in writing, software
+ * distributed under the License is distributed on an "AS IS" BASIS,
+ * WITHOUT WARRANTIES OR CONDITIONS OF ANY KIND, either express or implied.
+ * See the License for the specific language governing permissions and
+ * limitations under the License.
+ */
+}
+set plain_tt sky130_fd_sc_hd__tt_025C_1v80
+set licensed_tt ${plain_tt}_licence
+set path [file join $work $licensed_tt.lib]
+set channel [open $path wb]
+puts -nonewline $channel $licence
+set source [open [dict get $paths $plain_tt] rb]
+fcopy $source $channel
+close $source
+close $channel
+set files [linsert $files 1 $licensed_tt]
+dict set paths $licensed_tt $path
+dict set sizes $licensed_tt [expr {[file size $path] / 1e6}]
+
 # SCRIPTS
 # Every read prints the number of cell groups it holds, so that a reader which stops early
 # shows up as a count unlike the others.
-file delete -force $work
-file mkdir $work
 set scripts [dict create \
     ours,start.tcl {lappend auto_path lib
 package require suture
@@ -162,23 +194,30 @@ proc median {values} {
     return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
 
-# The kit files are read once before the first run so that no reader pays for the disk.
+# The files are read once before the first run so that no reader pays for the disk.
 foreach file $files {
     set channel [open [dict get $paths $file] r]
     while {[read $channel 1048576] ne ""} {}
     close $channel
 }
 
+# The licence goal compares two ratios within 10%, which three runs on a shared machine cannot
+# settle, so ours and OpenSTA go on reading the tt file and its copy for the extra rounds.
+set paired [list ours,$plain_tt opensta,$plain_tt ours,$licensed_tt opensta,$licensed_tt]
 set run_number 0
-set run_count [expr {$rounds * [llength $readers] * (1 + [llength $files])}]
+set run_count [expr {$rounds * [llength $readers] * (1 + [llength $files])
+    + ($pair_rounds - $rounds) * [llength $paired]}]
 set load_before [lindex [split [exec cat /proc/loadavg]] 0]
 set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set started [clock milliseconds]
-puts "bench-read: $run_count runs started, one at a time, $rounds rounds"
+puts "bench-read: $run_count runs started, one at a time, $rounds rounds and $pair_rounds for the licence goal"
 set samples [dict create]
-for {set round 1} {$round <= $rounds} {incr round} {
+for {set round 1} {$round <= max($rounds, $pair_rounds)} {incr round} {
     foreach file [list "" {*}$files] {
         foreach reader $readers {
+            if {$round > $rounds && "$reader,$file" ni $paired} {
+                continue
+            }
             dict lappend samples $reader,$file [measure $reader $file]
         }
     }
@@ -228,6 +267,14 @@ foreach file $files {
     }
 }
 
+# The licence copy's ratio to OpenSTA over the plain tt file's, which must be within 10% of 1
+set licence_limit 0.1
+foreach measure {wall less} {
+    set drift [expr {[dict get $ratios $licensed_tt,opensta,$measure] / [dict get $ratios $plain_tt,opensta,$measure]}]
+    dict set drifts $measure $drift
+    dict set drift_verdicts $measure [expr {abs($drift - 1) <= $licence_limit ? "met" : "missed"}]
+}
+
 # TABLE
 set rows [list [format "%-40s %-15s %8s %8s %9s %12s" file reader "wall s" "user s" "peak MB" "less start s"]]
 foreach file [list "" {*}$files] {
@@ -251,6 +298,9 @@ foreach file $files {
             $limit [dict get $verdicts $file,$reader,wall] [dict get $verdicts $file,$reader,less]]
     }
 }
+puts [format "%s: ratio to OpenSTA over the plain file's %.3f whole, %.3f less start, within %.0f%%: %s, %s" \
+    $licensed_tt [dict get $drifts wall] [dict get $drifts less] [expr {$licence_limit * 100}] \
+    [dict get $drift_verdicts wall] [dict get $drift_verdicts less]]
 
 # REPORT
 proc versions {} {
@@ -273,14 +323,16 @@ proc judged {reader} {
     foreach verdict {met missed} {
         if {[dict get $found $verdict] eq ""} {
             set other [expr {$verdict eq "met" ? "missed" : "met"}]
-            return "$other on both files, both as a whole process and less start"
+            return "$other on every file, both as a whole process and less start"
         }
     }
     return "met on [join [dict get $found met] { and }], and missed on [join [dict get $found missed] { and }]"
 }
 
-set labels [dict create sky130_fd_sc_hd__tt_025C_1v80 tt sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise ccsnoise]
+set labels [dict create sky130_fd_sc_hd__tt_025C_1v80 tt sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise ccsnoise \
+    $licensed_tt "tt with licence"]
 set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+set machine_cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc --all]
 if {![regexp -line {^MemTotal:\s+(\d+) kB} [exec cat /proc/meminfo] -> memory]} {
     fail "no MemTotal line in /proc/meminfo"
 }
@@ -291,7 +343,9 @@ if {![regexp -line {^model name\s*:\s*(.*)$} [exec cat /proc/cpuinfo] -> process
 set lines [list \
     "# Liberty reading benchmark" \
     "" \
-    "We time our reader `::suture::liberty::read_tree` against OpenSTA's `read_liberty` and liberty-parser's `parse_liberty` on two files of the sky130_fd_sc_hd kit, the tt file and the ss ccsnoise file. Every reader runs in a process of its own under GNU time, which gives the wall time, the user time and the peak resident memory. The start of each tool is timed alone in the same way (the interpreter with its package loaded and no file read), so every reader has a time for the whole process and a time less its start. Every figure is the median of its own $rounds values, and the runs go one at a time in a fixed order." \
+    "We time our reader `::suture::liberty::read_tree` against OpenSTA's `read_liberty` and liberty-parser's `parse_liberty` on two files of the sky130_fd_sc_hd kit, the tt file and the ss ccsnoise file, and on a copy of the tt file with a licence comment in front of it. Every reader runs in a process of its own under GNU time, which gives the wall time, the user time and the peak resident memory. The start of each tool is timed alone in the same way (the interpreter with its package loaded and no file read), so every reader has a time for the whole process and a time less its start. Every figure is the median of its own values, and the runs go one at a time in a fixed order. There are $rounds values a figure, and $pair_rounds for ours and OpenSTA on the tt file and its licence copy, because the licence goal below compares two ratios within a narrow band." \
+    "" \
+    "The licence copy is written to build/bench-read at the start of each run and is never committed. Its comment is the Apache licence header, whose quotes (\"AS IS\") once sent the whole file to our slower line reader. Our ratio to OpenSTA's time on the copy must be within [format %.0f [expr {$licence_limit * 100}]]% of the ratio on the plain tt file." \
     ""]
 foreach file $files {
     lappend lines [format "On %s our reader takes %.2f s less start, against %.2f s for OpenSTA and %.2f s for liberty-parser, which is %.2f times OpenSTA's time and %.2f times liberty-parser's." \
@@ -302,6 +356,9 @@ lappend lines \
     "" \
     "- The goal of at most 2 times OpenSTA's time is [judged opensta]." \
     "- The goal of at most a fifth of liberty-parser's time is [judged parser]." \
+    [format "- On the licence copy our ratio to OpenSTA's time is %.2f times the plain tt file's as a whole process and %.2f times less start, so the goal of at most %.0f%% apart is %s as a whole process and %s less start." \
+        [dict get $drifts wall] [dict get $drifts less] [expr {$licence_limit * 100}] \
+        [dict get $drift_verdicts wall] [dict get $drift_verdicts less]] \
     ""
 foreach file $files {
     lappend lines \
@@ -359,15 +416,18 @@ foreach {reader limit} $goals {
             [dict get $ratios $file,$reader,less] [dict get $verdicts $file,$reader,less]]
     }
 }
+lappend lines [format "| ours / OpenSTA on the licence copy within %.0f%% of the plain tt file's | tt with licence | %.2f, %s | %.2f, %s |" \
+    [expr {$licence_limit * 100}] [dict get $drifts wall] [dict get $drift_verdicts wall] \
+    [dict get $drifts less] [dict get $drift_verdicts less]]
 lappend lines \
     "" \
     "## Run" \
     "" \
     "- `make bench-read` runs bench/read.tcl. The figures above come from its run of $date, whose $run_count runs took [format %.0f $total] s in all." \
-    [format "- The machine has %d cores (%s) and %.1f GiB of memory. The one-minute load average was %s before the first run and %s after the last." \
-        $cores [string trim $processor] [expr {$memory / 1048576.0}] $load_before $load_after] \
+    [format "- The machine has %d cores (%s), of which the run could use %d, and %.1f GiB of memory. The one-minute load average was %s before the first run and %s after the last." \
+        $machine_cores [string trim $processor] $cores [expr {$memory / 1048576.0}] $load_before $load_after] \
     "- The tools were [versions]." \
-    "- The kit files are read once before the first run, so every reader finds them in the page cache. The time less start is the median wall time of the read less the median wall time of the start alone." \
+    "- The kit files and the licence copy are read once before the first run, so every reader finds them in the page cache. The time less start is the median wall time of the read less the median wall time of the start alone." \
     ""
 set channel [open $report w]
 puts -nonewline $channel [join $lines \n]

@@ -2,6 +2,8 @@ import contextlib
 import multiprocessing
 import os
 import re
+import shutil
+import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -11,21 +13,26 @@ import pytest
 import liberty_compare
 
 KIT_FOLDER = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+SRAM_FOLDER = Path("sky130A", "libs.ref", "sky130_sram_macros", "lib")
 ROUNDTRIP = Path(__file__).resolve().parents[2] / "build" / "roundtrip"
 
 
-def kit_folder():
+def kit_folder(part=KIT_FOLDER):
     pdk_root = os.environ.get("PDK_ROOT")
-    return Path(pdk_root) / KIT_FOLDER if pdk_root else None
+    return Path(pdk_root) / part if pdk_root else None
 
 
-def kit_files():
-    folder = kit_folder()
+def kit_files(part=KIT_FOLDER):
+    folder = kit_folder(part)
     return sorted(folder.glob("*.lib")) if folder and folder.is_dir() else []
 
 
+# The SRAM macros' copies go to build/roundtrip/sram, and their keys carry that folder.
 KIT_FILES = {path.name: path for path in kit_files()}
+SRAM_FILES = {f"sram/{path.name}": path for path in kit_files(SRAM_FOLDER)}
+ORIGINALS = {**KIT_FILES, **SRAM_FILES}
 NO_KIT = "no kit Liberty"
+NO_SRAM = "no SRAM Liberty"
 
 # Each edit round trip of `make edit-roundtrip` undoes its edit, so its output must equal the kit's
 # tt file.
@@ -42,15 +49,15 @@ EDIT = ROUNDTRIP.parent / "edit"
 def comparison_files(key):
     if key in EDITS:
         return KIT_FILES.get(KIT_TT), EDIT / EDITS[key]
-    return KIT_FILES.get(key), ROUNDTRIP / key
+    return ORIGINALS.get(key), ROUNDTRIP / key
 
 
 def counted(count, noun):
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
 
 
-def missing_kit():
-    folder = kit_folder()
+def missing_kit(part=KIT_FOLDER):
+    folder = kit_folder(part)
     if folder is None:
         return "PDK_ROOT is not set, and it must name the folder that holds sky130A"
     return f"no .lib files in {folder}, and PDK_ROOT must name the folder that holds sky130A"
@@ -104,10 +111,19 @@ def expect_equal(comparisons, key, copy):
         pytest.fail(f"{key}: {copy} differs from the kit file\n" + "\n".join(lines), pytrace=False)
 
 
-@pytest.mark.parametrize("name", list(KIT_FILES) or [NO_KIT])
-def test_roundtrip_copy_equals_kit_file(name, comparisons):
+ROUNDTRIP_NAMES = (list(KIT_FILES) or [NO_KIT]) + (list(SRAM_FILES) or [NO_SRAM])
+
+
+def require_originals(name):
     if name == NO_KIT:
         pytest.fail(missing_kit(), pytrace=False)
+    if name == NO_SRAM:
+        pytest.fail(missing_kit(SRAM_FOLDER), pytrace=False)
+
+
+@pytest.mark.parametrize("name", ROUNDTRIP_NAMES)
+def test_roundtrip_copy_equals_kit_file(name, comparisons):
+    require_originals(name)
     expect_equal(comparisons, name, f"build/roundtrip/{name}")
 
 
@@ -132,14 +148,13 @@ def first_difference(original, copy):
     return min(len(original), len(copy))
 
 
-@pytest.mark.parametrize("name", list(KIT_FILES) or [NO_KIT])
+@pytest.mark.parametrize("name", ROUNDTRIP_NAMES)
 def test_roundtrip_copy_keeps_every_token(name):
-    if name == NO_KIT:
-        pytest.fail(missing_kit(), pytrace=False)
+    require_originals(name)
     copy = ROUNDTRIP / name
     if not copy.is_file():
         pytest.fail(f"{name}: build/roundtrip/{name} not found; run make roundtrip", pytrace=False)
-    original = tokens(KIT_FILES[name])
+    original = tokens(ORIGINALS[name])
     written = tokens(copy)
     if original != written:
         index = first_difference(original, written)
@@ -158,6 +173,38 @@ def test_tokens_see_an_attribute_moved_past_a_group(tmp_path):
     assert tokens(original) == tokens(respaced)
     assert tokens(original) != tokens(moved)
     assert first_difference(tokens(original), tokens(moved)) == 5
+
+
+# OPENSTA ON THE SRAM COPIES
+# OpenSTA must read each SRAM copy with exactly as many warnings as its original, and without an
+# error.
+def opensta_messages(path, tmp_path):
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta (OpenSTA) is not on PATH", pytrace=False)
+    script = tmp_path / f"read_{path.stem}.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, encoding="latin-1", timeout=120)
+    lines = (run.stdout + run.stderr).splitlines()
+    if run.returncode != 0 or any(line.startswith("Error") for line in lines):
+        pytest.fail(f"OpenSTA could not read {path} (exit {run.returncode})\n" + "\n".join(lines[-10:]),
+                    pytrace=False)
+    return [line for line in lines if line.startswith("Warning")]
+
+
+@pytest.mark.parametrize("name", list(SRAM_FILES) or [NO_SRAM])
+def test_sram_copy_gives_opensta_the_same_warnings(name, tmp_path):
+    require_originals(name)
+    copy = ROUNDTRIP / name
+    if not copy.is_file():
+        pytest.fail(f"{name}: build/roundtrip/{name} not found; run make roundtrip", pytrace=False)
+    original = opensta_messages(SRAM_FILES[name], tmp_path)
+    written = opensta_messages(copy, tmp_path)
+    if len(original) != len(written):
+        pytest.fail(f"{name}: OpenSTA gives {counted(len(written), 'warning')} on the copy and "
+                    f"{counted(len(original), 'warning')} on the original\n" + "\n".join(written[:10]),
+                    pytrace=False)
 
 
 # EDIT ROUND TRIPS

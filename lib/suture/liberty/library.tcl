@@ -207,7 +207,10 @@ proc ::suture::liberty::get_cells {library {pattern *}} {
     return [get_groups [get_library $library] cell $pattern]
 }
 
-# Pins of a cell, internal pins included; -direction keeps one direction.
+# Pins of a cell, internal pins included, with each bus and bundle followed by the pin groups
+# it holds, in file order. A name matches the pattern or equals it, so that D[3] finds the pin
+# of that name. -direction keeps one direction, which a pin in a bus or bundle takes from the
+# bus or bundle unless it has its own.
 proc ::suture::liberty::get_pins {cell args} {
     set pattern *
     set direction ""
@@ -224,14 +227,50 @@ proc ::suture::liberty::get_pins {cell args} {
             default { set pattern $option }
         }
     }
+    lassign $cell library path
     set pins {}
-    foreach pin [get_groups $cell pin $pattern] {
-        if {$direction eq "" || ([has_attribute $pin direction]
-                && [get_attribute $pin direction] eq $direction)} {
-            lappend pins $pin
+    set index 0
+    foreach item [lindex [object_node $cell] 3] {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] in {pin bus bundle}} {
+            set own [pin_direction $item ""]
+            if {[pin_matches $item $pattern $direction $own]} {
+                lappend pins [list $library [concat $path 3 $index]]
+            }
+            if {[lindex $item 1] ne "pin"} {
+                set member 0
+                foreach child [lindex $item 3] {
+                    if {[lindex $child 0] eq "group" && [lindex $child 1] eq "pin"
+                            && [pin_matches $child $pattern $direction [pin_direction $child $own]]} {
+                        lappend pins [list $library [concat $path 3 $index 3 $member]]
+                    }
+                    incr member
+                }
+            }
         }
+        incr index
     }
     return $pins
+}
+
+proc ::suture::liberty::pin_direction {node inherited} {
+    set found [node_attributes $node direction]
+    if {[llength $found] == 0} {
+        return $inherited
+    }
+    return [unquote [lindex $found 0 2]]
+}
+
+proc ::suture::liberty::pin_matches {node pattern direction actual} {
+    if {$direction ne "" && $actual ne $direction} {
+        return 0
+    }
+    foreach argument [lindex $node 2] {
+        set name [unquote $argument]
+        if {$name eq $pattern || [string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc ::suture::liberty::get_pg_pins {cell {pattern *}} {
@@ -285,6 +324,35 @@ proc ::suture::liberty::get_timing_arcs {pin args} {
     return $arcs
 }
 
+# The rows of a statetable's table, each a list of its three fields (input values, current
+# internal values, next internal values) and each field a list of its values. Lines continued
+# with a backslash are read as one.
+proc ::suture::liberty::get_statetable_rows {statetable} {
+    set node [object_node $statetable]
+    set name [get_object_name $statetable]
+    if {[lindex $node 1] ne "statetable"} {
+        error "$name is a [lindex $node 1] group, not a statetable"
+    }
+    lassign [lmap argument [lindex $node 2] {unquote $argument}] inputs internals
+    set widths [list [llength $inputs] [llength $internals] [llength $internals]]
+    regsub -all {\\[ \t]*\r?\n} [get_attribute $statetable table] " " text
+    set rows {}
+    foreach row [split $text ,] {
+        set fields [lmap field [split $row :] {regexp -all -inline {\S+} $field}]
+        set number [expr {[llength $rows] + 1}]
+        if {[llength $fields] != 3} {
+            error "$name: row $number of the table has [llength $fields] fields, not 3: \"[string trim $row]\""
+        }
+        foreach field $fields width $widths part {input current next} nodes {input internal internal} {
+            if {[llength $field] != $width} {
+                error "$name: row $number of the table has [llength $field] $part values for $width $nodes nodes: \"[string trim $row]\""
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
 # The parsed form of a function string attribute.
 proc ::suture::liberty::get_function {object name} {
     return [parse_function [get_attribute $object $name]]
@@ -294,7 +362,7 @@ proc ::suture::liberty::get_function {object name} {
 namespace eval ::suture::liberty {
     namespace export read_library write_library remove_library get_libraries get_library \
         get_cells get_pins get_pg_pins get_timing_arcs get_groups get_attribute has_attribute \
-        set_attribute get_arguments get_object_name get_object_type get_function
+        set_attribute get_arguments get_object_name get_object_type get_function get_statetable_rows
 }
 namespace eval ::suture::shell {
     namespace import ::suture::liberty::*

@@ -3,7 +3,10 @@ namespace eval ::suture::liberty {
         function next_state clocked_on clocked_on_also enable data_in clear preset when state_function
     }
     variable token_pattern {"(?:[^"\\]|\\.)*"|"(?:[^"\\]|\\.)*$|[{}();:,]|[^\s{}();:,"\\]+|\S}
+    # A line that holds a "[" may name a bus range such as A[31:0], which is one token
+    variable range_pattern {"(?:[^"\\]|\\.)*"|"(?:[^"\\]|\\.)*$|[{}();:,]|[A-Za-z_][\w.]*\[[\d \t:]*\]?|[^\s{}();:,"\\]+|\S}
     variable name_pattern {^[A-Za-z_][\w.]*$}
+    variable line_reads 0 ;# files read by the line reader, for the tests
 }
 
 # READER
@@ -54,15 +57,35 @@ proc ::suture::liberty::liberty_text {path} {
     }
     set channel [open $path r]
     try {
-        fconfigure $channel -encoding iso8859-1
         if {[string match *.gz $path]} {
-            zlib push gunzip $channel
+            fconfigure $channel -translation binary
+        } else {
+            fconfigure $channel -encoding iso8859-1
         }
         set text [read $channel]
     } on error message {
         error "$path: $message"
     } finally {
         close $channel
+    }
+
+    # Line ends of a gzip file are made LF, as a text channel reads them from a plain file
+    if {[string match *.gz $path]} {
+        set text [string map {\r\n \n \r \n} [encoding convertfrom iso8859-1 [gunzip_text $path $text]]]
+    }
+    return $text
+}
+
+# A gunzip channel ends quietly at the end of a truncated file, so the whole file is inflated at
+# once, which fails on it. The length in the trailer then catches a file of several members, of
+# which zlib inflates only the first.
+proc ::suture::liberty::gunzip_text {path data} {
+    if {[catch {zlib gunzip $data} text]} {
+        error "$path: gzip data is truncated or damaged (zlib: $text)"
+    }
+    binary scan [string range $data end-3 end] iu size
+    if {[string length $text] % 4294967296 != $size % 4294967296} {
+        error "$path: gzip data holds more than one member, which the reader does not take"
     }
     return $text
 }
@@ -73,25 +96,40 @@ proc ::suture::liberty::liberty_text {path} {
 #
 # In the list a string stands as the token (s), a continued line as (c) and any other backslash
 # as (b). None of them can come from Liberty text, where every parenthesis becomes a token of
-# its own.
+# its own. The colon of a bus range such as A[31:0] stands as \x06 until its argument is read.
 proc ::suture::liberty::whole_text {text} {
     if {[string first "\\\"" $text] >= 0 || [regexp {[\x00-\x08\x0b\x0c\x0e-\x1f\x7f]} $text]} {
         error irregular
     }
+    set quoted_comments {}
+    if {[string first /* $text] >= 0} {
+        set quoted_comments [quoted_comments $text]
+    }
     set parts [split $text \"]
+
+    # A comment that holds quotes is put together again from the parts the split made of it.
+    foreach {inside first} [lreverse $quoted_comments] {
+        set last [expr {$first + $inside}]
+        set comment [join [lrange $parts $first $last] \"]
+        set parts [lreplace $parts[set parts {}] $first $last $comment]
+    }
     if {[llength $parts] % 2 == 0} {
         error irregular
     }
     set strings [lrange [lmap {plain string} $parts {set string}] 0 end-1]
     set plain [join [lmap {plain string} $parts {set plain}] \x05]
 
-    # A string that holds a line break is left to the line reader.
+    # CONTINUED STRINGS
+    # A line break in a string must follow a backslash, and the string keeps both.
     if {[newlines $text] != [newlines $plain]} {
-        error irregular
+        foreach string [lsearch -all -inline -glob $strings *\n*] {
+            if {[string first \n [string map {"\\\r\n" {} "\\\n" {}} $string]] >= 0} {
+                error irregular
+            }
+        }
     }
 
     # COMMENTS
-    # A comment that holds a quote is left to the line reader too.
     set start 0
     while {[set open [string first /* $plain $start]] >= 0} {
         set close [string first */ $plain [expr {$open + 2}]]
@@ -100,6 +138,12 @@ proc ::suture::liberty::whole_text {text} {
         }
         set plain [string replace $plain $open [expr {$close + 1}] " "]
         set start $open
+    }
+
+    # BUS RANGES
+    set buses 0
+    if {[string first \[ $plain] >= 0} {
+        set buses [regsub -all {\[(\d+):(\d+)\]} $plain "\[\\1\x06\\2\]" plain]
     }
 
     set mapped [string map {
@@ -116,18 +160,55 @@ proc ::suture::liberty::whole_text {text} {
         set arguments [list "\"[lindex $strings 0]\""]
         incr position
     }
-    set items [whole_body [lindex $mapped 4] $strings position]
+    set items [whole_body [lindex $mapped 4] $strings position $buses]
     if {$position != [llength $strings]} {
         error irregular
     }
     return [list group library $arguments $items]
 }
 
+# The comments that hold quotes, each as the index of the part that the split at quotes starts
+# it in, then the number of its quotes. A "/*" starts a comment where the quotes before it,
+# outside comments, are even in number, so that a "/*" in a string stays text.
+proc ::suture::liberty::quoted_comments {text} {
+    set found {}
+    set quotes 0
+    set commented 0
+    set counted 0
+    set start 0
+    while {[set open [string first /* $text $start]] >= 0} {
+        incr quotes [quote_count $text $counted $open]
+        set counted $open
+        set start [expr {$open + 2}]
+        if {($quotes - $commented) % 2 == 1} {
+            continue
+        }
+        set close [string first */ $text $start]
+        if {$close < 0} {
+            error irregular
+        }
+        set inside [quote_count $text $open $close]
+        if {$inside > 0} {
+            lappend found $quotes $inside
+        }
+        incr quotes $inside
+        incr commented $inside
+        set counted $close
+        set start [expr {$close + 2}]
+    }
+    return $found
+}
+
+proc ::suture::liberty::quote_count {text from to} {
+    set range [string range $text $from [expr {$to - 1}]]
+    return [expr {[string length $range] - [string length [string map {\" {}} $range]]}]
+}
+
 proc ::suture::liberty::newlines {text} {
     return [expr {[string length $text] - [string length [string map {\n {}} $text]]}]
 }
 
-proc ::suture::liberty::whole_body {body strings variable} {
+proc ::suture::liberty::whole_body {body strings variable {buses 0}} {
     variable function_attributes
     variable name_pattern
     upvar 1 $variable position
@@ -168,12 +249,20 @@ proc ::suture::liberty::whole_body {body strings variable} {
                         set value "\"[lindex $strings $position]\""
                         incr position
                     }
-                    ";" - "(" - ")" - "," - ":" - "(c)" - "(b)" {
+                    "(" {
+                        set expression [list $token]
+                        set state expression
+                        continue
+                    }
+                    ";" - ")" - "," - ":" - "(c)" - "(b)" {
                         error irregular
                     }
                     default {
                         if {[string first " " $token] >= 0} {
                             error irregular
+                        }
+                        if {$buses && [string first \x06 $token] >= 0} {
+                            set token [string map {\x06 :} $token]
                         }
                         set value $token
                     }
@@ -182,13 +271,43 @@ proc ::suture::liberty::whole_body {body strings variable} {
             }
             semicolon {
                 if {$token ne ";"} {
-                    error irregular
+                    if {[string first " " $token] >= 0 || [string index $value 0] eq "\""} {
+                        error irregular
+                    }
+                    set expression [list $value $token]
+                    set state expression
+                    continue
                 }
                 if {$name in $function_attributes} {
                     check_function_text [string trim $value \"]
                 }
                 lappend items [list simple $name $value]
                 set state start
+            }
+            expression {
+                switch -- $token {
+                    ";" {
+                        if {[expression_check $expression] ne ""} {
+                            error irregular
+                        }
+                        set value [expression_text $expression]
+                        if {$name in $function_attributes} {
+                            check_function_text $value
+                        }
+                        lappend items [list simple $name $value]
+                        set state start
+                    }
+                    "(c)" {}
+                    "(s)" - "(b)" - "," - ":" {
+                        error irregular
+                    }
+                    default {
+                        if {[string first " " $token] >= 0} {
+                            error irregular
+                        }
+                        lappend expression $token
+                    }
+                }
             }
             arguments {
                 switch -- $token {
@@ -216,6 +335,9 @@ proc ::suture::liberty::whole_body {body strings variable} {
                         if {[string first " " $token] >= 0} {
                             error irregular
                         }
+                        if {$buses && [string first \x06 $token] >= 0} {
+                            set token [string map {\x06 :} $token]
+                        }
                         lappend current $token
                     }
                 }
@@ -224,7 +346,7 @@ proc ::suture::liberty::whole_body {body strings variable} {
                 if {$token eq ";"} {
                     lappend items [list complex $name $arguments $layout]
                 } elseif {[string index $token 0] eq " "} {
-                    lappend items [list group $name $arguments [whole_body $token $strings position]]
+                    lappend items [list group $name $arguments [whole_body $token $strings position $buses]]
                 } else {
                     error irregular
                 }
@@ -241,22 +363,51 @@ proc ::suture::liberty::whole_body {body strings variable} {
 # LINE READER
 # Reads a statement, a part of one, or the end of one left open by an earlier line. A simple
 # attribute may end at the end of its line without a semicolon, and a group's "{" may stand on
-# the next line.
+# the next line. A string whose line ends in a backslash goes on over the next line, and is
+# read as one token on the line where it closes.
 proc ::suture::liberty::parse_lines {path text {cut 0} {lines 0}} {
+    variable line_reads
+    incr line_reads
     set state [dict create path $path depth 0 stack {} items {} library {} cell {} \
         partial {} partial_line 0 continued 0 comment 0 comment_line 0 lines $lines]
     set number 0
+    set pending ""
+    set pending_line 0
     foreach line [split $text \n] {
         incr number
+
+        # CONTINUED STRING
+        set head ""
+        if {$pending ne ""} {
+            if {![regexp -indices {\A(?:[^"\\]|\\.)*"} $line where]} {
+                if {[string index [string trimright $line] end] eq "\\"} {
+                    append pending $line \n
+                    continue
+                }
+                error "$path:$pending_line: string [string trimright [lindex [split $pending \n] 0]] has no closing quote"
+            }
+            set close [lindex $where 1]
+            set head $pending[string range $line 0 $close]
+            set line [string range $line [expr {$close + 1}] end]
+            set pending ""
+        }
+
         if {[dict get $state comment] || [string first /* $line] >= 0} {
             set line [strip_comment $line state $number]
         }
         set trimmed [string trimright $line]
         set continues [expr {[string index $trimmed end] eq "\\"}]
+        if {$continues && ([llength [split $line \"]] % 2 == 0 || [string first "\\\"" $line] >= 0)
+                && [set quote [open_string $line]] >= 0} {
+            read_tokens state $head[string range $line 0 [expr {$quote - 1}]] $number
+            set pending [string range $line $quote end]\n
+            set pending_line $number
+            continue
+        }
         if {$continues} {
             set line [string range $trimmed 0 end-1]
         }
-        read_tokens state $line $number
+        read_tokens state $head$line $number
         if {$continues} {
             if {[llength [dict get $state partial]] > 0} {
                 dict set state continued 1
@@ -267,6 +418,9 @@ proc ::suture::liberty::parse_lines {path text {cut 0} {lines 0}} {
     }
 
     # END OF FILE
+    if {$pending ne ""} {
+        error "$path:$pending_line: string [string trimright [lindex [split $pending \n] 0]] has no closing quote"
+    }
     if {[dict get $state comment]} {
         error "$path:[dict get $state comment_line]: comment \"/*\" has no ending"
     }
@@ -286,12 +440,26 @@ proc ::suture::liberty::parse_lines {path text {cut 0} {lines 0}} {
     return [dict get $state library]
 }
 
+# The index of the quote that opens a string left open at the end of the line, or -1
+proc ::suture::liberty::open_string {line} {
+    set start 0
+    while {[set quote [string first \" $line $start]] >= 0} {
+        if {![regexp -start $quote -indices {\A"(?:[^"\\]|\\.)*"} $line where]} {
+            return $quote
+        }
+        set start [expr {[lindex $where 1] + 1}]
+    }
+    return -1
+}
+
 proc ::suture::liberty::read_tokens {variable text number} {
     variable token_pattern
+    variable range_pattern
     variable name_pattern
     upvar 1 $variable state
     set path [dict get $state path]
-    foreach token [regexp -all -inline $token_pattern $text] {
+    set ranges [expr {[string first \[ $text] >= 0}]
+    foreach token [regexp -all -inline [expr {$ranges ? $range_pattern : $token_pattern}] $text] {
         set partial [dict get $state partial]
         set first [string index $token 0]
         if {$first eq "\"" && ![regexp {^"(?:[^"\\]|\\.)*"$} $token]} {
@@ -299,6 +467,9 @@ proc ::suture::liberty::read_tokens {variable text number} {
         }
         if {$first eq "\\"} {
             error "$path:$number: unexpected \"\\\" before the end of the line"
+        }
+        if {$ranges && [regexp {^[A-Za-z_][\w.]*\[[\d \t:]*$} $token]} {
+            error "$path:$number: bus range \"$token\" has no closing \"\]\""
         }
         if {[regexp {[\x00-\x08\x0b\x0c\x0e-\x1f\x7f]} $token control]} {
             error "$path:$number: unexpected character [format {\x%02x} [scan $control %c]], which Liberty text never holds"
@@ -335,12 +506,19 @@ proc ::suture::liberty::read_tokens {variable text number} {
                             close_group state $number
                         }
                     }
-                    "\{" - "(" - ")" - ":" - "," {
+                    "\{" - ":" - "," {
                         error "$path:$number: unexpected \"$token\" in the value of \"$name\""
                     }
                     default {
-                        if {[llength $partial] > 2} {
-                            error "$path:$number: attribute \"$name\" has a second value \"$token\", or a semicolon is missing"
+                        if {[llength $partial] > 2 || $token in {( )}} {
+                            switch -- [expression_check [lrange [linsert $partial end $token] 2 end]] {
+                                second {
+                                    error "$path:$number: attribute \"$name\" has a second value \"$token\", or a semicolon is missing"
+                                }
+                                unexpected {
+                                    error "$path:$number: unexpected \"$token\" in the value of \"$name\""
+                                }
+                            }
                         }
                         dict lappend state partial $token
                     }
@@ -400,6 +578,13 @@ proc ::suture::liberty::finish_simple {variable number} {
         error "[dict get $state path]:$number: attribute \"$name\" has no value"
     }
     set value [lindex $partial 2]
+    if {[llength $partial] > 3} {
+        set tokens [lrange $partial 2 end]
+        if {[expression_check $tokens] ne ""} {
+            error "[dict get $state path]:$number: attribute \"$name\" ends inside the expression \"[join $tokens { }]\""
+        }
+        set value [expression_text $tokens]
+    }
     if {$name in $function_attributes} {
         if {[catch {check_function_text [string trim $value \"]} message]} {
             set cell [dict get $state cell]
@@ -508,6 +693,55 @@ proc ::suture::liberty::add_item {variable node} {
         lappend node [dict get $state partial_line]
     }
     dict lappend state items $node
+}
+
+# EXPRESSIONS
+# A simple attribute may hold an arithmetic expression of numbers and names (0.3 * VDD), which
+# is kept as text. The check gives "" for a whole expression, "open" for the start of one, and
+# for a token out of place "second" where a second value follows the first and "unexpected"
+# otherwise.
+proc ::suture::liberty::expression_check {tokens} {
+    set depth 0
+    set operand 0
+    set first 1
+    foreach token $tokens {
+        if {$token in {+ - * /}} {
+            if {!$operand} {
+                return unexpected
+            }
+            set operand 0
+        } elseif {$token eq "("} {
+            if {$operand} {
+                return unexpected
+            }
+            incr depth
+        } elseif {$token eq ")"} {
+            if {!$operand || $depth == 0} {
+                return unexpected
+            }
+            incr depth -1
+        } elseif {$operand} {
+            # A sign or an operator against the operand after it, as in VDD -0.2
+            if {![regexp {^[-+*/][\w.]+(?:[-+*/][\w.]+)*$} $token]} {
+                return second
+            }
+        } elseif {[regexp {^[-+]?[\w.]+(?:[-+*/][\w.]+)*$} $token]} {
+            set operand 1
+        } elseif {$first} {
+            return [expr {[llength $tokens] > 1 ? "second" : "unexpected"}]
+        } else {
+            return unexpected
+        }
+        set first 0
+    }
+    if {!$operand || $depth > 0} {
+        return open
+    }
+    return ""
+}
+
+proc ::suture::liberty::expression_text {tokens} {
+    return [string map {"( " ( " )" )} [join $tokens " "]]
 }
 
 # FUNCTION STRINGS

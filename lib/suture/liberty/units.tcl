@@ -160,7 +160,8 @@ namespace eval ::suture::liberty {
         fanout_number none
     }
 
-    variable number_pattern {^(\s*)([-+]?)(\d*)(?:(\.)(\d*))?(?:([eE])([-+]?)(\d+))?(\s*)$}
+    # Blanks around a number may hold a line continuation, which is kept as it is
+    variable number_pattern {^((?:\s|\\\r?\n)*)([-+]?)(\d*)(?:(\.)(\d*))?(?:([eE])([-+]?)(\d+))?((?:\s|\\\r?\n)*)$}
 
     # Rules as arrays for the walk: simple_rule(NAME) and simple_rule(GROUP,NAME)
     variable function_attributes

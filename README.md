@@ -21,7 +21,7 @@ python3 -m venv build/venv && build/venv/bin/pip install liberty-parser==0.0.29 
 |---|---|---|
 | ngspice 45 | every deck | ngspice-45 |
 | Magic | extraction of the kit layout | 8.3.629 |
-| OpenSTA (`sta`) | reads the library in tests and in signoff, times the counter of the round-trip check | 3.1.0 |
+| OpenSTA (`sta`) | reads the library in tests and in signoff, times the counter of the round-trip check and the mapped design, and reads the SRAM round-trip copies | 3.1.0 |
 | Yosys | reads the library in tests and in signoff, maps the counter of the round-trip check and maps synth/sequential.v onto our cells | 0.69 |
 | tclsh 8.6 with tcltest | the package and its tests | 8.6.16 |
 | Python with liberty-parser | tests only, as an independent Liberty reader | liberty-parser 0.0.29 |
@@ -61,6 +61,14 @@ signoff's reference check compares our delay and transition tables with the kit'
 Every setup and hold table of the six cells misses the refinement bound at its cap and is left out of the delivered library (doc/caveats.md), so the kit comparison covers the delay arcs only.
 
 Yosys maps synth/sequential.v, a counter with asynchronous reset, two registers and a latch, onto dfrtp_4, dfxtp_1, edfxtp_1 and dlxtp_1 of our delivered library, and OpenSTA times it (doc/commands.md, section Mapping). With the refined view its worst setup and hold slacks are 1.992 ns and 0.239 ns, against 1.993 ns and 0.233 ns with the kit's tt library (reports/mapping-timing.md, `make mapping-report` of 2026-12-20 22:22 UTC).
+
+## Liberty core
+
+One reader and one writer serve every command (doc/design.md, section Liberty core). Besides the groups and attributes of the sky130_fd_sc_hd files, they take strings continued over lines, bus and bundle pins with their bus types, and arithmetic expressions as attribute values, which the kit's SRAM macro libraries use. Text is read and written as bytes.
+
+- `make roundtrip` reads and writes the 18 sky130_fd_sc_hd files and the 10 files of sky130_sram_macros. liberty-parser and a plain token check find each copy equal to its original, and OpenSTA reads each SRAM copy with as many warnings as its original (CI run 21 in doc/budget.md).
+- Our reader takes 1.35 s on the 13 MB tt file, 2.37 times OpenSTA's time, and misses the goal of 2 times (`make bench-read` of 2026-12-20 23:22 UTC, reports/liberty-read-benchmark.md). A licence comment in front of the file costs it 0.12 s.
+- The Liberty commands refuse an output that is a folder or a read-only file, a library that defines a cell twice, and a cell name that split_library cannot use as a file name (doc/commands.md, section Files and names).
 
 ## Documents
 

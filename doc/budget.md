@@ -26,7 +26,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | `signoff run signoff/suture.toml` | | 210 s wall on 8 cores, 436 s on 2 cores, of which the faults take 200 s and 425 s | signoff run of 2026-12-19 23:21 UTC, CI run 1 |
 | six cells at tt, `make lib` | 8 to 10 CPU hours | not yet measured for six cells. dfxtp_1 refined: 13 min 50 s wall on 6 cores, about 57 CPU minutes (the sum of its job times). sdfxtp_1 and edfxtp_1 refined: 1 h 49 min wall on 6 cores and 10.4 CPU hours, the sum of their 24 job times, of which the 8 jobs of two cases take 5.9 hours. dlxtp_1 and dlclkp_1 refined: 1.6 CPU hours, the sum of their 13 job times. dfrtp_4 without its clear arc: 1.4 CPU hours, and its clear job, run on its own afterwards, 2 CPU minutes more. The six cells together: 14.4 CPU hours | `make lib` of 2026-12-20 15:45 UTC, of 17:20 UTC, of 19:51 UTC and of 20:44 UTC |
 | one sweep point | 52 transients, 30 to 80 s | 52 transients with the settling runs (tests/sweep.test sweep-53); 24 to 55 s wall a point, 196 points in 23 min 21 s on 6 cores | `make sweep-release` of 2026-12-20 16:01 UTC |
-| read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.44 s as a whole process, 2.67 times OpenSTA's 0.54 s | `make bench-read`, 2026-12-20 07:50 UTC (reports/liberty-read-benchmark.md) |
+| read the 13 MB tt Liberty | under 4 s, goal 2 times OpenSTA's time | 1.35 s as a whole process, 2.37 times OpenSTA's 0.57 s; 1.47 s with a licence comment in front | `make bench-read`, 2026-12-20 23:22 UTC (reports/liberty-read-benchmark.md) |
 | `make roundtrip`, the 18 kit Liberty files | | 24.2 s wall on 2 cores, 28.8 s in CI run 5 | CI run 4, CI run 5 |
 | `make edit-roundtrip`, split and merge, rename and scale_units of the tt file and back | | 13.7 s wall on 2 cores | CI run 5 |
 | Python tests, 18 liberty-parser comparisons and 18 token checks of the round trip with 29 smaller tests | | 373 s wall on 2 cores | CI run 4 |

@@ -36,14 +36,17 @@ The specification counts 19 Liberty files shipped for sky130_fd_sc_hd (17 NLDM, 
 
 ## Reader speed
 
-Our reader misses the goal of reading a file in at most 2 times OpenSTA's read_liberty time. `make bench-read` of 2026-12-20 07:50 UTC ("Liberty reading benchmark", reports/liberty-read-benchmark.md) measured these whole-process figures:
+Our reader misses the goal of reading a file in at most 2 times OpenSTA's read_liberty time. `make bench-read` of 2026-12-20 23:22 UTC ("Liberty reading benchmark", reports/liberty-read-benchmark.md) measured these whole-process figures:
 
 | file | ours | OpenSTA | ratio to OpenSTA | ratio to liberty-parser |
 |---|---|---|---|---|
-| tt, 13 MB | 1.44 s | 0.54 s | 2.67 | 0.13 |
-| ss ccsnoise | 8.58 s | 2.03 s | 4.23 | 0.17 |
+| tt, 13 MB | 1.35 s | 0.57 s | 2.37 | 0.18 |
+| tt with a licence comment in front | 1.47 s | 0.61 s | 2.41 | 0.19 |
+| ss ccsnoise | 5.38 s | 1.80 s | 2.99 | 0.15 |
 
-The goal of a fifth of liberty-parser's time is met on both files, and so is the bound of 4 s on the tt file. signoff/pending lists the miss as `suture-lib:reader:speed_goal`.
+The goal of a fifth of liberty-parser's time is met on every file as a whole process. Less the start of each tool, the licence copy comes to 0.20 of liberty-parser's time and misses it at the rounding. The bound of 4 s on the tt file is met. signoff/pending lists the misses as `suture-lib:reader:speed_goal`.
+
+Single reads of the tt file by our reader have ranged from 0.98 to 1.56 s on this machine, so the benchmark takes the median of 15 runs for the tt file and its licence copy.
 
 ## OpenSTA and voltage_map
 

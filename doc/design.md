@@ -134,9 +134,24 @@ One reader and one writer serve the whole package. The kit header of each corner
 
 - A library is a tree of nodes, each a Tcl list (`{group TYPE ARGUMENTS ITEMS}`, `{simple NAME VALUE}` and `{complex NAME VALUES LAYOUT}`). Items stay in file order, and every value keeps the text it was read with, quotes included, so an unedited value is written back exactly. `define`, `library_features` and `voltage_map` are complex attributes like any other. Comments are dropped.
 - The reader cuts the strings out of the file at their quotes and lets Tcl's list parser read the rest, in which each group body becomes one braced element. It then walks the lists once. Its speed misses the goal of 2 times OpenSTA's time (figures in "Caveats", section Reader speed).
-- Anything that this whole-file reader does not expect sends the file to a line reader. The line reader takes comments that hold quotes, attributes without a semicolon at the end of a line, a group's `{` on the next line and several statements on one line, and it names the file, the line and the token of any error. Reading with `-lines` gives every node its line, which the comparison reports use in their messages.
+- Anything that this whole-file reader does not expect sends the file to a line reader. The line reader takes attributes without a semicolon at the end of a line, a group's `{` on the next line, several statements on one line and a string with an escaped quote, and it names the file, the line and the token of any error. Reading with `-lines` gives every node its line, which the comparison reports use in their messages.
+- A comment may stand anywhere and hold quotes, as a licence header does (`"AS IS"`), and a `/*` inside a string is text. Neither sends the file to the line reader, because a comment is only taken to start where the quotes before it are even in number. `make bench-read` times a copy of the tt file with a licence comment in front, and our ratio to OpenSTA's time on the copy must be within 10% of the ratio on the plain file.
+- A file whose name ends in `.gz` is inflated whole before it is read. A truncated or damaged file fails with a gzip error that names it, and so does a file of several gzip members, which zlib would otherwise read only in part.
 - Every `function`, `next_state`, `clocked_on`, `enable`, `data_in`, `clear`, `preset`, `when` and `state_function` is parsed as it is read, with Liberty's operators and precedence (inversion, then XOR, then AND, then OR). A string that does not parse stops the read with the file, the line and the cell. The parsed form (`parse_function`, `evaluate_function`) serves the side-state enumeration that comes later. An unedited string is never rewritten.
 - A failed read loads nothing.
+
+Beyond plain groups and attributes, both readers take the constructs below. The kit's SRAM macro libraries use the bus pins and bus types.
+
+| construct | example | read as |
+|---|---|---|
+| continued string | `table : "L L : - : L, \` with the next rows on the lines after | one string whose text keeps each backslash and line break, written back as it was read |
+| bus and bundle pins | `bus (D)` with `bus_type : bus8`, `pin (D[7:0])`, `pin (D[3])`, `bundle (Q)` with `members (Q0, Q1)` | groups like any other, with the range as the pin's argument |
+| bus type | `type (bus8)` with `bit_width`, `bit_from` and `bit_to` | a group in the library header |
+| expression | `vil : 0.3 * VDD;`, `vimax : VDD + 0.3;` | a simple value kept as text, its tokens joined by single spaces |
+
+- An expression holds numbers, names, `+`, `-`, `*`, `/` and parentheses. A value with a second operand and no operator between them is still an error ("a second value, or a semicolon is missing"). `scale_units` refuses an expression that it would have to scale and names the group path, so that nothing is left in the old unit.
+- A bus range is written `NAME[N:M]` or `NAME[N]`. The whole-file reader takes it without spaces and leaves any other spacing to the line reader, which keeps the text as written. A range without its closing bracket fails with its line.
+- `get_pins` gives every `pin`, `bus` and `bundle` group of a cell, each bus and bundle followed by the pin groups inside it. A pin inside a bus or bundle takes the direction of its bus or bundle unless it has its own. `get_statetable_rows` splits a statetable's `table` into rows of three fields (input values, current internal values, next internal values), with continued lines joined, and checks each row against the statetable's nodes.
 
 The commands of the core and its edits are listed in "Commands", section Liberty commands.
 
