@@ -94,10 +94,10 @@ test shell-9 {a command of the right count that fails gives its own message} -bo
     list [dict get $run code] [dict get $run err] [file exists $outfile]
 } -result {1 {suture: merge_library: no Liberty file given} 0}
 
-test shell-10 {an option error of a command stays as the command gives it} -body {
+test shell-10 {an option error of a command stays as the command gives it, and exits as a usage error} -body {
     set run [shell extract sky130_fd_sc_hd__dfxtp_1 -colour red]
     list [dict get $run code] [dict get $run err]
-} -result {1 {suture: extract: unknown option "-colour"; expected -stress, -output}}
+} -result {2 {suture: extract: unknown option "-colour"; expected -stress, -output}}
 
 test shell-11 {an argument with a default value may be left out} -setup {
     proc ::suture::commands::probe {root first {second {}} {third {}}} {}

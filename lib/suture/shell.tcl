@@ -40,7 +40,7 @@ namespace eval ::suture::help {
             summary {Liberty file read and written again, with the time each step took}
         }
         subset_library {
-            usage {IN OUT ?CELL ...?}
+            usage {IN OUT CELL...}
             summary {Liberty file reduced to the cells named}
         }
         split_library {

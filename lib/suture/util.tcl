@@ -48,14 +48,57 @@ proc ::suture::read_dict_file {path} {
     return $text
 }
 
-# Write through a temporary name so that a failed job never leaves a partial file behind.
+# OUTPUT FILES
+# A folder would swallow the renamed temporary file, and a read-only file would be replaced
+# by a writable one, so both are refused before anything is written. The mode bits are read
+# as well, because root may write any file.
+proc ::suture::check_output {path} {
+    if {[file isdirectory $path]} {
+        error "$path: not written, it is a folder"
+    }
+    if {[file exists $path] && (![file writable $path]
+            || ([scan [file attributes $path -permissions] %o] & 0o222) == 0)} {
+        error "$path: not written, the file is read-only"
+    }
+}
+
+# Text is written as bytes (iso8859-1), as the Liberty reader takes it, and through gzip for a
+# .gz path. It goes through a temporary name so that a failed write never leaves a partial
+# file behind.
 proc ::suture::write_text {path text} {
+    check_output $path
+    if {![string is ascii $text] && [regexp {[^\x00-\xff]} $text character]} {
+        error [format "%s: not written, character U+%04X is not one byte" $path [scan $character %c]]
+    }
     file mkdir [file dirname $path]
     set temporary $path.partial
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    set created 0
+    set open 0
+    try {
+        set channel [open $temporary w]
+        set created 1
+        set open 1
+        if {[string match *.gz $path]} {
+            zlib push gzip $channel
+        }
+        fconfigure $channel -encoding iso8859-1
+        puts -nonewline $channel $text
+        set open 0
+        close $channel
+        file rename -force $temporary $path
+    } on error {message options} {
+        if {$open} {
+            catch {close $channel}
+        }
+        if {$created} {
+            file delete $temporary
+        }
+        lassign [dict get $options -errorcode] kind - reason
+        if {$kind eq "POSIX"} {
+            set message $reason
+        }
+        error "$path: not written, $message"
+    }
 }
 
 proc ::suture::write_dict_file {path data} {

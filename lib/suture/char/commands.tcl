@@ -262,10 +262,12 @@ proc ::suture::commands::merge {root corner outfile args} {
 
 # A shipped Liberty file read and written again, for the round-trip tests.
 proc ::suture::commands::roundtrip {root infile outfile} {
+    ::suture::check_output $outfile
     set name [file tail $infile]
     puts "roundtrip: $name: reading [format %.1f [expr {[file size $infile] / 1e6}]] MB"
     set start [clock milliseconds]
     set tree [::suture::liberty::read_tree $infile]
+    ::suture::liberty::check_unique_cells $tree $infile
     set read [clock milliseconds]
     ::suture::liberty::write_tree $tree $outfile
     set done [clock milliseconds]
@@ -309,34 +311,59 @@ proc ::suture::edit::finish {command library outfile start} {
         [expr {([clock milliseconds] - $start) / 1e3}]]
 }
 
-proc ::suture::commands::subset_library {root infile outfile args} {
+# A word that starts with "-" is a mistyped option rather than a cell, because the command has
+# no options.
+proc ::suture::commands::subset_library {root infile outfile cell args} {
+    set cells [list $cell {*}$args]
+    foreach word $cells {
+        if {[string index $word 0] eq "-"} {
+            return -code error -errorcode {SUTURE USAGE} \
+                "subset_library: unknown option \"$word\"; [::suture::help::usage subset_library]"
+        }
+    }
+    ::suture::check_output $outfile
     ::suture::edit::isolated {
         set start [clock milliseconds]
         set library [::suture::edit::load subset_library $infile]
-        set subset [::suture::liberty::subset_library $library -cells $args]
+        ::suture::liberty::check_unique_cells [::suture::liberty::library_tree $library] $infile
+        set subset [::suture::liberty::subset_library $library \
+            -cells [lmap word $cells { ::suture::liberty::typed_name $word }]]
         return [::suture::edit::finish subset_library $subset $outfile $start]
     }
 }
 
 # One file a cell, named after the cell, and cells.list with their paths in library order.
+# Every name and path is checked before the first file is written. Cell names are held as the
+# file's bytes, so the file names are made from them in the system encoding.
 proc ::suture::commands::split_library {root infile folder} {
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        error "split_library: $folder is not a folder"
+    }
+    set list [file join $folder cells.list]
+    ::suture::check_output $list
     ::suture::edit::isolated {
         set start [clock milliseconds]
         set library [::suture::edit::load split_library $infile]
-        file mkdir $folder
+        ::suture::liberty::check_unique_cells [::suture::liberty::library_tree $library] $infile
+
+        set names {}
         set paths {}
         foreach cell [::suture::liberty::get_cells $library] {
-            set name [::suture::liberty::get_arguments $cell]
-            set path [file join $folder $name.lib]
-            if {$path in $paths} {
-                error "split_library: $infile: cell $name appears twice"
-            }
+            set name [lindex [::suture::liberty::get_arguments $cell] 0]
+            ::suture::liberty::check_file_name split_library $name
+            set path [file join $folder [encoding convertfrom [encoding system] $name].lib]
+            ::suture::check_output $path
+            lappend names $name
+            lappend paths $path
+        }
+
+        file mkdir $folder
+        foreach name $names path $paths {
             set subset [::suture::liberty::subset_library $library -cells [list $name] -name $path]
             ::suture::liberty::write_library $subset $path
             ::suture::liberty::remove_library $subset
-            lappend paths $path
         }
-        ::suture::write_text [file join $folder cells.list] [join $paths \n]\n
+        ::suture::write_text $list [::suture::liberty::typed_name [join $paths \n]\n]
         return [format "split_library: %d cells written to %s, %.1f s" [llength $paths] $folder \
             [expr {([clock milliseconds] - $start) / 1e3}]]
     }
@@ -348,6 +375,7 @@ proc ::suture::commands::merge_library {root outfile args} {
         if {[llength $args] == 0} {
             error "merge_library: no Liberty file given"
         }
+        ::suture::check_output $outfile
         puts "merge_library: reading [llength $args] files"
         flush stdout
         set inputs {}
@@ -355,7 +383,9 @@ proc ::suture::commands::merge_library {root outfile args} {
             if {![file isfile $path]} {
                 error "merge_library: $path: Liberty file not found"
             }
-            lappend inputs [::suture::liberty::read_library $path -name $path]
+            set library [::suture::liberty::read_library $path -name $path]
+            ::suture::liberty::check_unique_cells [::suture::liberty::library_tree $library] $path
+            lappend inputs $library
         }
         set merged [::suture::liberty::merge_library -name $outfile {*}$inputs]
         return [::suture::edit::finish merge_library $merged $outfile $start]
@@ -363,9 +393,11 @@ proc ::suture::commands::merge_library {root outfile args} {
 }
 
 proc ::suture::commands::scale_units {root infile outfile args} {
+    ::suture::check_output $outfile
     ::suture::edit::isolated {
         set start [clock milliseconds]
         set library [::suture::edit::load scale_units $infile]
+        ::suture::liberty::check_unique_cells [::suture::liberty::library_tree $library] $infile
         ::suture::liberty::scale_units $library {*}$args
         return [::suture::edit::finish scale_units $library $outfile $start]
     }
@@ -378,7 +410,9 @@ proc ::suture::commands::rename {root infile outfile args} {
         if {[llength $args] == 0} {
             error "rename: no edit given; expected -cell OLD NEW, -prefix OLD NEW or -library NAME"
         }
+        ::suture::check_output $outfile
         set library [::suture::edit::load rename $infile]
+        ::suture::liberty::check_unique_cells [::suture::liberty::library_tree $library] $infile
         while {[llength $args] > 0} {
             set args [lassign $args option]
             switch -- $option {
@@ -388,7 +422,8 @@ proc ::suture::commands::rename {root infile outfile args} {
                     }
                     set args [lassign $args old new]
                     set flag [expr {$option eq "-prefix" ? "-prefix" : ""}]
-                    set renamed [::suture::liberty::rename_cell $library {*}$flag $old $new]
+                    set renamed [::suture::liberty::rename_cell $library {*}$flag \
+                        [::suture::liberty::typed_name $old] [::suture::liberty::typed_name $new]]
                     puts "rename: [llength $renamed] cells renamed by $option $old $new"
                 }
                 -library {
@@ -396,7 +431,7 @@ proc ::suture::commands::rename {root infile outfile args} {
                         error "rename: -library needs a name"
                     }
                     set args [lassign $args name]
-                    set library [::suture::liberty::rename_library $library $name]
+                    set library [::suture::liberty::rename_library $library [::suture::liberty::typed_name $name]]
                 }
                 default {
                     error "rename: unknown option \"$option\"; expected -cell, -prefix or -library"

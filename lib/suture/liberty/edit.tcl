@@ -4,6 +4,8 @@ namespace eval ::suture::liberty {
     # Groups (by their first argument) and attributes other than a cell's own group that name a cell
     variable cell_reference_groups {scaled_cell}
     variable cell_reference_attributes {single_bit_degenerate}
+    # Names written without quotes
+    variable bare_name_pattern {^[A-Za-z_][A-Za-z0-9_.]*$}
 }
 
 # ARGUMENTS
@@ -15,10 +17,11 @@ proc ::suture::liberty::edit_options {command arguments names} {
         if {[string index $word 0] eq "-" && ![string is double -strict $word]} {
             set option [string range $word 1 end]
             if {$option ni $names} {
-                error "$command: unknown option \"$word\"; expected [join [lmap name $names {string cat - $name}] {, }]"
+                return -code error -errorcode {SUTURE USAGE} \
+                    "$command: unknown option \"$word\"; expected [join [lmap name $names {string cat - $name}] {, }]"
             }
             if {[llength $arguments] == 0} {
-                error "$command: $word needs a value"
+                return -code error -errorcode {SUTURE USAGE} "$command: $word needs a value"
             }
             set arguments [lassign $arguments value]
             dict set options $option $value
@@ -45,18 +48,26 @@ proc ::suture::liberty::new_library_name {command options default} {
 }
 
 proc ::suture::liberty::checked_cell_name {command name} {
-    if {$name eq "" || [regexp {["\\\s]} $name]} {
+    if {$name eq "" || [regexp {["\\\s\x00-\x1f\x7f]} $name]} {
         error "$command: \"$name\" is not a cell name"
     }
     return $name
 }
 
-# Writes NAME in the quoting of TEXT.
+# Writes NAME in the quoting of TEXT. A name that is not bare is quoted, so that a comma or a
+# parenthesis in it reads back as part of the one name.
 proc ::suture::liberty::requoted {text name} {
-    if {[string index $text 0] eq "\""} {
+    variable bare_name_pattern
+    if {[string index $text 0] eq "\"" || ![regexp $bare_name_pattern $name]} {
         return "\"$name\""
     }
     return $name
+}
+
+# Liberty text is held as bytes, read as iso8859-1, so a name typed in the shell is turned into
+# the bytes of the system encoding before it is looked up or written.
+proc ::suture::liberty::typed_name {text} {
+    return [encoding convertto [encoding system] $text]
 }
 
 # SUBSET
@@ -452,7 +463,7 @@ proc ::suture::liberty::renamed_tree {tree renames} {
 proc ::suture::liberty::rename_library {library name} {
     variable libraries
     set tree [library_tree $library]
-    if {$name eq "" || [regexp {["\\\s]} $name]} {
+    if {$name eq "" || [regexp {["\\\s\x00-\x1f\x7f]} $name]} {
         error "rename_library: \"$name\" is not a library name"
     }
     if {$name ne $library && [info exists libraries($name)]} {
@@ -462,6 +473,39 @@ proc ::suture::liberty::rename_library {library name} {
     unset libraries($library)
     set libraries($name) $tree
     return $name
+}
+
+# DUPLICATE CELLS
+# The file commands refuse a library with a cell defined twice. The lines are found only then,
+# by reading the file again with the line reader, which takes a few seconds on the tt file.
+proc ::suture::liberty::check_unique_cells {tree path} {
+    set seen {}
+    foreach index [node_groups $tree cell] {
+        set name [unquote [lindex $tree 3 $index 2 0]]
+        if {[dict exists $seen $name]} {
+            lassign [cell_lines $path $name] first second
+            error "$path: cell $name defined twice, at lines $first and $second"
+        }
+        dict set seen $name 1
+    }
+}
+
+proc ::suture::liberty::cell_lines {path name} {
+    set lines {}
+    foreach item [lindex [read_tree $path -lines] 3] {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq "cell"
+                && [unquote [lindex $item 2 0]] eq $name} {
+            lappend lines [lindex $item 4]
+        }
+    }
+    return $lines
+}
+
+# A cell name that split_library can take as a file name in its folder
+proc ::suture::liberty::check_file_name {command name} {
+    if {$name in {"" . ..} || [regexp {[/\\]} $name]} {
+        error "$command: cell \"$name\" is not a plain file name"
+    }
 }
 
 # SCRIPT COMMANDS

@@ -1,0 +1,16 @@
+library (output_tt_025C_1v80) {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    capacitive_load_unit (1.0000000000, "pf");
+    cell (nand2_1) {
+        area : 3.7536000000;
+    }
+    cell (nor2_1) {
+        area : 3.7536000000;
+    }
+    cell ("nand2_1") {
+        area : 5.0048000000;
+    }
+}

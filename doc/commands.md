@@ -21,7 +21,7 @@ Every step of suture-lib is a make rule, and every rule calls the shell bin/sutu
 | `make assemble` | writes the cell Liberty again from the results already in build/, with no simulation, copies it to liberty/tt/ and merges the library |
 | `make netlist` | extracts every cell of `CELLS` into build/netlist/ |
 | `make tcltest` | runs the tcltest suites alone (`tclsh tests/all.tcl`) |
-| `make roundtrip` | reads and writes every kit Liberty file of sky130_fd_sc_hd into build/roundtrip/ |
+| `make roundtrip` | reads and writes every kit Liberty file of sky130_fd_sc_hd into build/roundtrip/, and those of sky130_sram_macros into build/roundtrip/sram/ |
 | `make edit-roundtrip` | subset and merge, rename and scale_units of the kit's tt file, each undone, into build/edit/ |
 | `make synth` | maps the 8-bit counter of synth/counter.v onto the kit's tt cells with Yosys |
 | `make sta-compare` | `make synth`, then the OpenSTA report with the kit's tt file, its round-trip copy, its scaled copy and its renamed copy, compared with `cmp` |
@@ -125,11 +125,12 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 |---|---|
 | `read_library FILE ?-name NAME?` | loads a library under its own name or NAME, and returns the name |
 | `write_library NAME FILE` | writes it through a temporary file |
-| `get_cells NAME ?PATTERN?`, `get_pins CELL ?PATTERN? ?-direction DIR?`, `get_pg_pins CELL` | objects, internal pins included |
+| `get_cells NAME ?PATTERN?`, `get_pins CELL ?PATTERN? ?-direction DIR?`, `get_pg_pins CELL` | objects, internal pins included, and for get_pins each bus and bundle followed by its pins (a pin name such as `D[7:0]` matches itself) |
 | `get_timing_arcs PIN ?-type T? ?-related_pin P? ?-sense S? ?-when W?` | timing groups, where a group without `timing_type` is combinational |
 | `get_groups OBJECT TYPE ?PATTERN?` | child groups of any type (`ff`, `latch`, `statetable`, `leakage_power`, `operating_conditions`, `lu_table_template`, tables) |
 | `get_attribute OBJECT NAME`, `set_attribute OBJECT NAME VALUE` | a value without its quotes, and an edit that keeps the old value's quoting and refuses a function string that does not parse |
 | `get_object_name`, `get_object_type`, `get_arguments`, `get_function` | names, group type, group arguments, parsed function |
+| `get_statetable_rows STATETABLE` | the rows of its `table`, each a list of three fields and each field a list of values (`{{L L} - L}`) |
 
 ### Edits
 
@@ -148,9 +149,21 @@ The commands live in ::suture::liberty and are available in scripts run by `bin/
 - rename_cell renames the `cell` group, `scaled_cell` groups and `single_bit_degenerate`. `cell_footprint` names a footprint class and not a cell, so it stays.
 - `make library` joins the committed cell files with merge_library. The merged header must then match the corner's header attribute by attribute and hold each group that the corner writes.
 
+### Files and names
+
+We read and write Liberty text as bytes (iso8859-1 both ways), so a comment or a name in UTF-8 comes back byte for byte. A path that ends in `.gz` is written through gzip, and read_library reads it back. Every file is written under a temporary name (`OUT.partial`) and renamed when it is complete.
+
+- An output that is a folder, or an existing file without write permission, is refused before anything is written.
+- A write that fails part way (a full disk, a file size limit) removes its partial file, and the error names the output path.
+- A new cell or library name that is not a bare name (letters, digits, `_` and `.`, not starting with a digit) is written quoted, so that a name with a comma reads back as one name. A bare name keeps the quoting of the name it replaces. A quote, a backslash, white space or a control character in a name is refused.
+- The shell commands take the names typed after them in the system encoding, which are the bytes that a UTF-8 file holds.
+- subset_library, split_library, merge_library, scale_units, rename and roundtrip refuse an input that defines a cell twice, with one message for all of them (`FILE: cell INV defined twice, at lines 12 and 40`). The lines are found only after a name repeats, by reading the file again with the line reader, which takes a few seconds on the tt file.
+- split_library refuses a cell name that is empty, is `.` or `..`, or holds `/` or `\`, before it writes any file.
+- subset_library needs at least one cell. It has no options, so a word that starts with `-` is refused as an unknown option rather than taken as a cell. An unknown option of any command is a usage error and exits with 2, as a wrong argument count does.
+
 ## Round trips and the STA comparison
 
-`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser, which must find the same groups in the same order, the same attribute names and equal values, numbers compared as numbers. liberty-parser keeps a group's attributes apart from its child groups. The same test therefore also reads both files as plain tokens, with neither reader, and must find every token in the same order.
+`make roundtrip` reads and writes each kit file into build/roundtrip/, one job a file. These copies are test artefacts and are never delivered. tests/python/test_roundtrip.py compares each copy with its original through liberty-parser, which must find the same groups in the same order, the same attribute names and equal values, numbers compared as numbers. liberty-parser keeps a group's attributes apart from its child groups. The same test therefore also reads both files as plain tokens, with neither reader, and must find every token in the same order. The 10 Liberty files of the kit's SRAM macros go through the same round trip and the same two comparisons, and OpenSTA must read each of their copies without an error and with as many warnings as the original.
 
 `make edit-roundtrip` undoes each edit of the kit's tt file into build/edit/. The file is split into its 428 cells (as `make bench-read` of 2026-12-20 07:50 UTC counted them) and merged back, renamed to the made-up prefix `nokit__` and back, and scaled to ps, ff, mV, uA, ohm and pW and back. tests/python/test_roundtrip.py compares each result with the kit file through liberty-parser, and the merged and the renamed file must also be byte for byte our writer's round-trip copy.
 
