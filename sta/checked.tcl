@@ -39,3 +39,37 @@ proc fully_constrained {} {
         fail "check_setup reports unconstrained or untimed points"
     }
 }
+
+# An environment setting, or the default when it is unset or empty
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# The worst path to every endpoint, printed in full. Fails on an error, a warning, a report
+# without a constrained path and an unconstrained path.
+proc report_paths {delay} {
+    sta::redirect_string_begin
+    set failed [catch {
+        report_checks -path_delay $delay -sort_by_slack -group_path_count 1000 -endpoint_path_count 1 \
+            -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6
+    } message]
+    set text [sta::redirect_string_end]
+    puts -nonewline $text
+    if {$failed} {
+        fail "report_checks -path_delay $delay: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(Warning|Error)} $line]} {
+            fail "report_checks -path_delay $delay: $line"
+        }
+    }
+    if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
+        fail "report_checks -path_delay $delay gives no constrained path"
+    }
+    if {[string match "*unconstrained*" $text]} {
+        fail "report_checks -path_delay $delay reports an unconstrained path"
+    }
+}

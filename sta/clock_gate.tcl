@@ -4,13 +4,6 @@ set gate_cell sky130_fd_sc_hd__dlclkp_1
 set script_name clock_gate.tcl
 source [file join $root sta checked.tcl]
 
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
 # INPUTS
 # LIBERTY is a list, so one run can take a kit library and a library of our own cells.
 set libraries [setting LIBERTY {}]

@@ -3,13 +3,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script_name mapped.tcl
 source [file join $root sta checked.tcl]
 
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
 # INPUTS
 # LIBERTY lists the files in the order they are read. Every flop and latch must link to
 # REGISTER_LIBERTY, which is the first of them unless it is given.
@@ -64,27 +57,7 @@ fully_constrained
 
 # PATHS
 foreach delay {max min} {
-    sta::redirect_string_begin
-    set failed [catch {
-        report_checks -path_delay $delay -sort_by_slack -group_path_count 1000 -endpoint_path_count 1 \
-            -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6
-    } message]
-    set text [sta::redirect_string_end]
-    puts -nonewline $text
-    if {$failed} {
-        fail "report_checks -path_delay $delay: $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^(Warning|Error)} $line]} {
-            fail "report_checks -path_delay $delay: $line"
-        }
-    }
-    if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
-        fail "report_checks -path_delay $delay gives no constrained path"
-    }
-    if {[string match "*unconstrained*" $text]} {
-        fail "report_checks -path_delay $delay reports an unconstrained path"
-    }
+    report_paths $delay
 }
 
 # REGISTER CHECKS

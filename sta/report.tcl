@@ -4,18 +4,12 @@ set script_name report.tcl
 source [file join $root sta checked.tcl]
 
 # INPUTS
-if {![info exists ::env(LIBERTY)] || $::env(LIBERTY) eq ""} {
+set liberty [setting LIBERTY {}]
+if {$liberty eq ""} {
     fail "LIBERTY must name the Liberty file to read"
 }
-set liberty $::env(LIBERTY)
-set netlist [file join $root build synth counter.v]
-if {[info exists ::env(NETLIST)] && $::env(NETLIST) ne ""} {
-    set netlist $::env(NETLIST)
-}
-set constraints [file join $root sta counter.sdc]
-if {[info exists ::env(CONSTRAINTS)] && $::env(CONSTRAINTS) ne ""} {
-    set constraints $::env(CONSTRAINTS)
-}
+set netlist [setting NETLIST [file join $root build synth counter.v]]
+set constraints [setting CONSTRAINTS [file join $root sta counter.sdc]]
 foreach file [list $liberty $netlist $constraints] {
     if {![file readable $file]} {
         fail "cannot read $file"
@@ -37,22 +31,7 @@ fully_constrained
 # The worst path to every endpoint is printed, so the text carries the tables of every cell in
 # the netlist and not only those of the worst path.
 foreach delay {max min} {
-    sta::redirect_string_begin
-    set failed [catch {
-        report_checks -path_delay $delay -sort_by_slack -group_path_count 1000 -endpoint_path_count 1 \
-            -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6
-    } message]
-    set text [sta::redirect_string_end]
-    puts -nonewline $text
-    if {$failed} {
-        fail "report_checks -path_delay $delay: $message"
-    }
-    if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
-        fail "report_checks -path_delay $delay gives no constrained path"
-    }
-    if {[string match "*unconstrained*" $text]} {
-        fail "report_checks -path_delay $delay reports an unconstrained path"
-    }
+    report_paths $delay
 }
 
 # POWER
