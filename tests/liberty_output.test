@@ -283,5 +283,11 @@ test usage-2 {an unknown option of subset_library is not taken as a cell} -body 
     lappend results [file exists $outfile]
 } -result {2 {suture: subset_library: unknown option "-cells"; usage: suture subset_library IN OUT CELL...} 2 {suture: subset_library: unknown option "-name"; usage: suture subset_library IN OUT CELL...} 0}
 
+test usage-3 {an unknown option of scale_units and of rename exits as a usage error} -body {
+    set outfile [fresh option.lib]
+    list [dict get [shell scale_units [case output_small.lib] $outfile -length 1um] code] \
+        [dict get [shell rename [case output_small.lib] $outfile -cells inv_1 inv_2] code] [file exists $outfile]
+} -result {2 2 0}
+
 file delete -force $work
 cleanupTests

@@ -434,7 +434,8 @@ proc ::suture::commands::rename {root infile outfile args} {
                     set library [::suture::liberty::rename_library $library [::suture::liberty::typed_name $name]]
                 }
                 default {
-                    error "rename: unknown option \"$option\"; expected -cell, -prefix or -library"
+                    return -code error -errorcode {SUTURE USAGE} \
+                        "rename: unknown option \"$option\"; expected -cell, -prefix or -library"
                 }
             }
         }

@@ -695,7 +695,8 @@ proc ::suture::liberty::scale_units {library args} {
         set args [lassign $args option]
         set kind [string range $option 1 end]
         if {[string index $option 0] ne "-" || ![dict exists $unit_attributes $kind]} {
-            error "scale_units: unknown option \"$option\", the options are -[join [dict keys $unit_attributes] {, -}]"
+            return -code error -errorcode {SUTURE USAGE} \
+                "scale_units: unknown option \"$option\", the options are -[join [dict keys $unit_attributes] {, -}]"
         }
         if {[llength $args] == 0} {
             error "scale_units: $option needs a unit"
