@@ -43,6 +43,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, with all five cells in the library and the second simulations of the new criteria | under 60 minutes, aim 40 | 16 min 56 s: set-up 32 s, tcltest 163 s, roundtrip 23 s, edit 10 s, Python 292 s, sta 1.5 s, sample 212 s, library 1.3 s, sweep 181 s, signoff 100 s, of which the faults take 83 s | CI run 15 |
 | CI, 2 cores, with dfrtp_4 in the library | under 60 minutes, aim 40 | 17 min 6 s: set-up 35 s, tcltest 124 s, roundtrip 21 s, edit 9 s, Python 291 s, sta 1.8 s, sample 243 s, library 2.6 s, sweep 197 s, signoff 108 s, of which the faults take 89 s | CI run 17 |
 | CI, 2 cores, with the dfrtp_4 clear arc and the mapping stage | under 60 minutes, aim 40 | 16 min 8 s: set-up 30 s, tcltest 155 s, roundtrip 17 s, edit 9 s, Python 253 s, sta 2.2 s, mapping 2.9 s, sample 261 s, library 1.5 s, sweep 151 s, signoff 85 s, of which the faults take 66 s | CI run 20 |
+| CI, 2 cores, with the SRAM round trips and the Liberty core repairs | under 60 minutes, aim 40 | 16 min 38 s: set-up 30 s, tcltest 169 s, roundtrip 23 s, edit 12 s, Python 284 s, sta 2.0 s, mapping 2.9 s, sample 230 s, library 1.4 s, sweep 166 s, signoff 81 s, of which the faults take 66 s | CI run 21 |
 | `make mapping`, synth/sequential.v mapped, checked and timed three times | | 2.9 s wall on 2 cores; 3 s on 2 other cores for `make mapping-report` from an empty build/mapping | CI run 20, `make mapping-report` of 2026-12-20 22:22 UTC |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
@@ -74,6 +75,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 18 is the same command under `taskset -c 0,1` on a clean clone of commit "OpenSTA scripts: fail and checked in one file that both scripts source". Its start time was not kept. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 41 s.
 - CI run 19 is `bash .ci/run` on all 8 cores, with an empty HOME and CI=true, on a clean clone of commit "OpenSTA scripts: the check_setup gate in the shared file too", started 2026-12-20 21:50 UTC. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 8 min 40 s.
 - CI run 20 is the same command under `taskset -c 0,1` on a clean clone of commit "Mapping: synth/sequential.v onto our delivered library ...", started 2026-12-20 22:26 UTC, while helpers worked on the Liberty core on the other six cores. All eleven stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1526 delay and slew entries of the six cells, the dfrtp_4 clear arc among them, was 2.27%, as in the run that the README's accuracy table names. It took 16 min 8 s.
+- CI run 21 is the same command on a clean clone of commit "Liberty outputs: a folder or read-only output refused before writing, ...", started 2026-12-20 23:32 UTC, with nothing else running on the machine. All eleven stages passed, the Python stage ran 100 tests with the 31 liberty-parser comparisons of the 18 kit files, the 10 SRAM macro files and the 3 edit round trips, and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 38 s.
 
 ## Consequences
 
