@@ -10,7 +10,8 @@ proc fail {message} {
     exit 1
 }
 
-# Runs one command with its report text captured, and fails on an error or a warning.
+# Runs one command with its report text captured, and fails on an error or a warning. Returns
+# the text.
 proc checked {label args} {
     sta::redirect_string_begin
     set failed [catch {uplevel 1 $args} message]
@@ -24,6 +25,25 @@ proc checked {label args} {
             fail "$label: $line"
         }
     }
+    return $text
+}
+
+# Reads the Liberty files in order, the netlist with its top and the SDC, each file checked
+# first. Commands and reports take the kit's units whatever the library's own, so a library in
+# other units gives the same text.
+proc read_design {libraries netlist top constraints} {
+    foreach file [concat $libraries [list $netlist $constraints]] {
+        if {![file isfile $file] || ![file readable $file]} {
+            fail "cannot read $file"
+        }
+    }
+    foreach liberty $libraries {
+        checked "read_liberty $liberty" read_liberty $liberty
+    }
+    checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
+    checked "read_verilog $netlist" read_verilog $netlist
+    checked "link_design $top" link_design -no_black_boxes $top
+    checked "read_sdc $constraints" read_sdc $constraints
 }
 
 # Every endpoint must be timed, so an empty check_setup report is the only pass.
@@ -51,21 +71,9 @@ proc setting {name default} {
 # The worst path to every endpoint, printed in full. Fails on an error, a warning, a report
 # without a constrained path and an unconstrained path.
 proc report_paths {delay} {
-    sta::redirect_string_begin
-    set failed [catch {
-        report_checks -path_delay $delay -sort_by_slack -group_path_count 1000 -endpoint_path_count 1 \
-            -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6
-    } message]
-    set text [sta::redirect_string_end]
-    puts -nonewline $text
-    if {$failed} {
-        fail "report_checks -path_delay $delay: $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^(Warning|Error)} $line]} {
-            fail "report_checks -path_delay $delay: $line"
-        }
-    }
+    set text [checked "report_checks -path_delay $delay" report_checks -path_delay $delay -sort_by_slack \
+        -group_path_count 1000 -endpoint_path_count 1 -format full_clock_expanded \
+        -fields {input_pin slew capacitance} -digits 6]
     if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
         fail "report_checks -path_delay $delay gives no constrained path"
     }

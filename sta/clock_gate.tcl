@@ -12,20 +12,9 @@ if {[llength $libraries] == 0} {
 }
 set netlist [setting NETLIST [file join $root tests cases sta clock_gate.v]]
 set constraints [setting CONSTRAINTS [file join $root tests cases sta clock_gate.sdc]]
-foreach file [concat $libraries [list $netlist $constraints]] {
-    if {![file isfile $file] || ![file readable $file]} {
-        fail "cannot read $file"
-    }
-}
 
 # DESIGN
-foreach liberty $libraries {
-    checked "read_liberty $liberty" read_liberty $liberty
-}
-checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
-checked "read_verilog $netlist" read_verilog $netlist
-checked "link_design clock_gate" link_design -no_black_boxes clock_gate
-checked "read_sdc $constraints" read_sdc $constraints
+read_design $libraries $netlist clock_gate $constraints
 
 # CELL SOURCES
 # A cell defined in two of the files read is refused. OpenSTA links the instance to the copy
@@ -59,16 +48,8 @@ fully_constrained
 foreach instance $gates {
     set pin [get_full_name $instance]/GATE
     foreach {delay margin} {max "library setup time" min "library hold time"} {
-        sta::redirect_string_begin
-        set failed [catch {
-            report_checks -path_delay $delay -to [get_pins $pin] -format full_clock_expanded \
-                -fields {input_pin slew capacitance} -digits 6
-        } message]
-        set text [sta::redirect_string_end]
-        puts -nonewline $text
-        if {$failed} {
-            fail "report_checks -path_delay $delay -to $pin: $message"
-        }
+        set text [checked "report_checks -path_delay $delay -to $pin" report_checks -path_delay $delay \
+            -to [get_pins $pin] -format full_clock_expanded -fields {input_pin slew capacitance} -digits 6]
         if {[string match "*No paths found*" $text] || ![regexp {slack \((MET|VIOLATED)\)} $text]} {
             fail "report_checks -path_delay $delay gives no path to $pin"
         }

@@ -13,20 +13,12 @@ if {[llength $libraries] == 0} {
 set register_liberty [setting REGISTER_LIBERTY [lindex $libraries 0]]
 set netlist [setting NETLIST [file join $root build mapping sequential.v]]
 set constraints [setting CONSTRAINTS [file join $root sta mapped.sdc]]
-foreach file [concat $libraries [list $register_liberty $netlist $constraints]] {
-    if {![file isfile $file] || ![file readable $file]} {
-        fail "cannot read $file"
-    }
+if {![file isfile $register_liberty] || ![file readable $register_liberty]} {
+    fail "cannot read $register_liberty"
 }
 
 # DESIGN
-foreach liberty $libraries {
-    checked "read_liberty $liberty" read_liberty $liberty
-}
-checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
-checked "read_verilog $netlist" read_verilog $netlist
-checked "link_design sequential" link_design -no_black_boxes sequential
-checked "read_sdc $constraints" read_sdc $constraints
+read_design $libraries $netlist sequential $constraints
 
 # CELL SOURCES
 # Our cells have the kit's names. A cell defined in two of the files read is refused, because

@@ -10,20 +10,9 @@ if {$liberty eq ""} {
 }
 set netlist [setting NETLIST [file join $root build synth counter.v]]
 set constraints [setting CONSTRAINTS [file join $root sta counter.sdc]]
-foreach file [list $liberty $netlist $constraints] {
-    if {![file readable $file]} {
-        fail "cannot read $file"
-    }
-}
 
 # DESIGN
-checked "read_liberty $liberty" read_liberty $liberty
-# Commands and reports take the kit's units whatever the library's own, so a library in other
-# units gives the same text.
-checked "set_cmd_units" set_cmd_units -time ns -capacitance pF -resistance kohm -voltage V -current mA
-checked "read_verilog $netlist" read_verilog $netlist
-checked "link_design counter" link_design -no_black_boxes counter
-checked "read_sdc $constraints" read_sdc $constraints
+read_design [list $liberty] $netlist counter $constraints
 
 fully_constrained
 
