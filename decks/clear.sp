@@ -11,10 +11,10 @@
 
 * INPUTS
 * The clock edge at t1 loads Q high and the clock is low again from t1 + half. The related pin
-* falls at t2 with the clock low and asserts the clear, and stays low to the end.
+* falls at t2 and asserts the clear, and stays low to the end.
 Vclock clock 0 pwl(0 0
 + 't1-ramp_clock/2' 0 't1+ramp_clock/2' @VDD@
-+ 't1+half-ramp_clock/2' @VDD@ 't1+half+ramp_clock/2' 0)
++ 't1+half-ramp_clock/2' @VDD@ 't1+half+ramp_clock/2' 0@CLOCK_AT_CLEAR@)
 Vrelated related 0 pwl(0 @VDD@
 + 't2-ramp_related/2' @VDD@ 't2+ramp_related/2' 0)
 

@@ -128,6 +128,69 @@ test reset_flop-8 {with D low in a copy of that deck, Q is not high before the c
     list $failed [regexp {never reached its rail after the clock edge|not settled high before the clear} $message]
 } -result {1 1}
 
+# SLOWER CLOCK STATE
+# The clear arc has no when, so STA applies it whatever CLK does when RESET_B falls, and each
+# delivered table must lie within 5% or 2 ps of the slower of the two clock levels. The point
+# (0.75 ns, 0.5 fF) lies between the slew indices 0.65 and 1.5 ns, where the two levels cross.
+proc clear_point {level slew load} {
+    set arc [reset_arc reset_q]
+    set side [dict merge [dict get $arc side] [dict create CLK $level]]
+    set arc [dict remove [dict replace $arc side $side] cases]
+    set corner [::suture::corner::load $::root tt]
+    set netlist [extracted_netlist [file join $::work root] $::cellname]
+    set text [::suture::spice::delay_deck $::root [reset_cell] $arc $corner $netlist \
+        index_1 [list $slew] index_2 [list $load]]
+    lassign [clear_run clock_$level $text] log data
+    return [dict get $data points {0 0}]
+}
+
+proc delivered_clear {table slew load} {
+    set path [file join $::root liberty tt $::cellname.lib]
+    set units [dict get [::suture::liberty::read_header $path] units]
+    set library [::suture::liberty::read_library $path -name reset_flop_delivered]
+    try {
+        set cell [lindex [::suture::liberty::get_cells $library $::cellname] 0]
+        set pin [lindex [::suture::liberty::get_pins $cell Q] 0]
+        set arcs [::suture::liberty::get_timing_arcs $pin -type clear -related_pin RESET_B]
+        if {[llength $arcs] != 1} {
+            error "$path: [llength $arcs] clear arcs from RESET_B to Q"
+        }
+        set group [lindex [::suture::liberty::get_groups [lindex $arcs 0] $table] 0]
+        if {$group eq {}} {
+            error "$path: the clear arc has no $table table"
+        }
+        set data {}
+        foreach name {index_1 index_2 values} {
+            dict set data $name [lmap row [::suture::liberty::get_attribute $group $name] {
+                ::suture::sweep::numbers "$path $table $name" [list $row]
+            }]
+        }
+    } finally {
+        ::suture::liberty::remove_library $library
+    }
+    set value [::suture::liberty::table_lookup [lindex [dict get $data index_1] 0] \
+        [lindex [dict get $data index_2] 0] [dict get $data values] \
+        [expr {$slew / [dict get $units time]}] [expr {$load / [dict get $units capacitance]}]]
+    return [expr {$value * [dict get $units time]}]
+}
+
+# The issue's bar, checked at the point of its failing case. The delivered tables hold the
+# CLK low state only, so this test is a listed miss
+# (suture-lib:clear_arc:sky130_fd_sc_hd__dfrtp_4/clock_high in signoff/pending) and runs only
+# with -constraints listedMiss.
+test reset_flop-13 {at (0.75 ns, 0.5 fF) the delivered clear tables lie within 5% or 2 ps of the slower clock level} -constraints listedMiss -body {
+    set points [lmap level {0 1} {clear_point $level 0.75e-9 0.5e-15}]
+    set report {}
+    foreach table {cell_fall fall_transition} {
+        set slower [::suture::char::worst_case [lmap point $points {dict get $point ${table}_ps}]]
+        set written [expr {[delivered_clear $table 0.75e-9 0.5e-15] * 1e12}]
+        set allowed [expr {max(0.05 * $slower, 2.0)}]
+        lappend report $table [expr {abs($written - $slower) <= $allowed ? "within" :
+            [format "%.2f ps against %.2f ps" $written $slower]}]
+    }
+    return $report
+} -result {cell_fall within fall_transition within}
+
 # SECOND SIMULATION OF D SETUP AND HOLD
 # Signoff compares constraints only roughly, so each written D table of the refined view is
 # simulated again at (10 ps, 10 ps), with RESET_B high, at fixed offsets 2 ps on either side of

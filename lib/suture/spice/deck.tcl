@@ -359,19 +359,28 @@ proc ::suture::spice::delay_deck {root cell arc corner netlist args} {
     return [fill_template [template_path $root delay] $map]
 }
 
-# The clock pulses once, at the first grid's least slew, to load Q high, and is low again when
-# the related pin falls. Its side level is the one at the reset edge, so the clock takes its role
-# and no DC source.
+# The clock pulses once, at the first grid's least slew, to load Q high. Its side level is the one
+# at the reset edge, so the clock takes its role and no DC source. With the clock high there, it
+# rises again a quarter period before the clear. Q must stay high through a low phase first,
+# because the slave's internal node between its feedback devices keeps the charge of that phase:
+# a clock held high from the loading edge gave a fall_transition 1.1 ps shorter at (0.75 ns, 0.5 fF)
+# in a probe of 2026-12-21.
 proc ::suture::spice::clear_deck {root cell arc corner netlist options} {
     set header [dict get $corner header]
+    set vdd [dict get $corner vdd]
     set clock [dict get $cell storage clocked_on]
-    if {![dict exists $arc side $clock] || [dict get $arc side $clock] != 0} {
-        error "[dict get $cell name] arc [dict get $arc name]: the clear deck needs $clock low at the reset edge"
+    if {![dict exists $arc side $clock] || [dict get $arc side $clock] ni {0 1}} {
+        error "[dict get $cell name] arc [dict get $arc name]: the clear deck needs the level of $clock at the reset edge"
+    }
+    set again {}
+    if {[dict get $arc side $clock] == 1} {
+        set again "\n+ 't1+1.5*half-ramp_clock/2' 0 't1+1.5*half+ramp_clock/2' $vdd"
     }
     set roles [dict create [dict get $arc related] related [dict get $arc pin] output $clock clock]
     set deck_arc [dict set arc side [dict remove [dict get $arc side] $clock]]
     set map [timing_map $cell $deck_arc [dict get $arc name] $corner $netlist $options $roles]
     dict set map CLOCK_SLEW [number [dict get [dict merge {clock_slew 1e-11} $options] clock_slew]]
+    dict set map CLOCK_AT_CLEAR $again
     dict set map SLEW_DERATE [dict get $header slew_derate]
     dict set map OUTPUT_FALL [threshold $header output_fall]
     dict set map SLEW_LOWER_FALL [threshold $header slew_lower_fall]
