@@ -17,9 +17,9 @@ define_ff IQ IQ_N -clocked_on CLK -next_state D -clear !RESET_B
 # ARCS
 define_arc clk_q -kind delay -type rising_edge -related CLK -pin Q -data D -sense non_unate \
     -side {RESET_B 1}
-# Q is loaded high by a CLK pulse, and RESET_B falls once CLK is low again.
+# Q is loaded high by a CLK pulse, and RESET_B falls with CLK low or high; the tables are the slower.
 define_arc reset_q -kind delay -type clear -related RESET_B -pin Q -sense positive_unate \
-    -side {CLK 0 D 1}
+    -side {D 1} -cases {{CLK 0} {CLK 1}}
 define_arc setup_rising_D -kind constraint -type setup_rising -related CLK -pin D -output Q \
     -criterion pushout -side {RESET_B 1}
 define_arc hold_rising_D -kind constraint -type hold_rising -related CLK -pin D -output Q \

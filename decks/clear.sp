@@ -10,8 +10,9 @@
 .param t2='t1 + 2*half'
 
 * INPUTS
-* The clock edge at t1 loads Q high and the clock is low again from t1 + half. The related pin
-* falls at t2 and asserts the clear, and stays low to the end.
+* The clock edge at t1 loads Q high and the clock is low again from t1 + half. For a clear with
+* the clock high, it rises again at t1 + 1.5*half. The related pin falls at t2 and asserts the
+* clear, and stays low to the end.
 Vclock clock 0 pwl(0 0
 + 't1-ramp_clock/2' 0 't1+ramp_clock/2' @VDD@
 + 't1+half-ramp_clock/2' @VDD@ 't1+half+ramp_clock/2' 0@CLOCK_AT_CLEAR@)

@@ -3,9 +3,10 @@ Design review findings
 
 The plan had three design review rounds. This table holds the findings of the first, DR1 to
 DR14, of the second, on index refinement, the seeded search and the sweep, DR15 to DR19, and of
-the third, on the stress parameters of the kit's CDL, DR20 to DR23. Each row gives the case that
-failed, the fix we made or the reason there is none yet, and the test or run that covers it.
-Where the part comes with a later cell or issue, the row says so, and signoff/pending lists it.
+the third, on the stress parameters of the kit's CDL, DR20 to DR23, and one fault found later,
+I32. Each row gives the case that failed, the fix we made or the reason there is none yet, and
+the test or run that covers it. Where the part comes with a later cell or issue, the row says
+so, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +301,10 @@ Where the part comes with a later cell or issue, the row says so, and signoff/pe
      - reports/netlist-comparison.md with three rows from one run, and the master-gate study of
        reports/master-gate-fault.md run again on the stress netlist. tests/compare.test
        report-1 to report-4.
+   * - I32
+     - clear arc measured with CLK low only
+     - moderate
+     - With CLK high at (0.75 ns, 0.5 fF), fall_transition was 59.8 ps against the written
+       56.6 ps.
+     - Both clock levels measured, each table the slower.
+     - tests/reset_flop.test reset_flop-13.

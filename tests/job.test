@@ -151,6 +151,60 @@ test job-9 {a failing deck of the second case fails the arc and leaves no result
     rename ::suture::spice::run_deck_saved ::suture::spice::run_deck
 } -result {1 {FOLDER/deck2/deck.log: ngspice failed: point 0 0 output not settled before edge 4} {deck1 deck2} 0}
 
+# SLOWEST OF SEVERAL DELAY CASES
+test job-10 {the slowest case takes each table's larger value and the earlier contamination, in either order} -body {
+    set one [dict create values {cell_fall 5e-10 fall_transition 6e-11} contamination_fall 1.2e-10]
+    set two [dict create values {cell_fall 4.9e-10 fall_transition 6.3e-11} contamination_fall 1.1e-10]
+    list [::suture::char::slowest_case [list $one $two]] [::suture::char::slowest_case [list $two $one]]
+} -result [lrepeat 2 {values {cell_fall 5e-10 fall_transition 6.3e-11} contamination_fall 1.1e-10}]
+
+test job-11 {a case figure that is not a number fails, and so do no cases} -body {
+    set one [dict create values {cell_fall 5e-10 fall_transition 6e-11} contamination_fall 1.2e-10]
+    set bad [dict create values {cell_fall 5e-10 fall_transition 6e-11} contamination_fall none]
+    list [catch {::suture::char::slowest_case [list $one $bad]} message] $message \
+        [catch {::suture::char::slowest_case {}} message] $message
+} -result {1 {case value "none" is not a number} 1 {no case points to take the slowest of}}
+
+# The deck runner is replaced for this test. Each case's deck gives the canned clear log, the
+# second with its fall figures changed, so that each case is the slower in one table.
+proc clear_cases_job {second_cell_fall second_transition second_contamination} {
+    set text [::suture::read_text [file join $::logs dfrtp_4_clear_largest.log] log]
+    set changed [string map [list "cell_fall_ps 1439.96 fall_transition_ps 633.27 contamination_fall_ps 498.317" \
+        "cell_fall_ps $second_cell_fall fall_transition_ps $second_transition contamination_fall_ps $second_contamination"] $text]
+    if {$changed eq $text} {
+        error "the canned clear log has no delay line to change"
+    }
+    set ::case_logs [list $text $changed]
+    rename ::suture::spice::run_deck ::suture::spice::run_deck_saved
+    proc ::suture::spice::run_deck {folder text {on_line {}}} {
+        file mkdir $folder
+        set log [file join $folder deck.log]
+        set number [string range [file tail $folder] 4 end]
+        ::suture::write_text $log [lindex $::case_logs [expr {$number - 1}]]
+        return $log
+    }
+    set folder [file join $::work clear_cases]
+    ::suture::write_text [file join $::work stub.spice] "* not simulated\n"
+    try {
+        set path [::suture::char::char_job $::project sky130_fd_sc_hd__dfrtp_4 reset_q tt \
+            index_1 {1.5e-9} index_2 {5.51157e-13} folder $folder netlist [file join $::work stub.spice]]
+    } finally {
+        rename ::suture::spice::run_deck {}
+        rename ::suture::spice::run_deck_saved ::suture::spice::run_deck
+    }
+    set result [::suture::read_dict_file $path]
+    list [dict get $result values] [dict get $result contamination] \
+        [dict map {name case} [dict get $result case_values] {
+            list [dict get $case side] [dict get $case values]
+        }]
+}
+
+test job-12 {a clear arc of two clock levels writes the slower of its two decks, table by table, in either order} -body {
+    list [clear_cases_job 1400.5 650.25 480.5] [clear_cases_job 1450.5 610.25 510.5]
+} -result [list \
+    {{cell_fall 1.43996e-09 fall_transition 6.5025e-10} {fall 4.805e-10} {case_1 {{D 1 CLK 0} {cell_fall 1.43996e-09 fall_transition 6.3327e-10}} case_2 {{D 1 CLK 1} {cell_fall 1.4005e-09 fall_transition 6.5025e-10}}}} \
+    {{cell_fall 1.4505e-09 fall_transition 6.3327e-10} {fall 4.98317e-10} {case_1 {{D 1 CLK 0} {cell_fall 1.43996e-09 fall_transition 6.3327e-10}} case_2 {{D 1 CLK 1} {cell_fall 1.4505e-09 fall_transition 6.1025e-10}}}}]
+
 # POINT TABLES
 test points-1 {a table is built in index order from points in any order} -body {
     set points [list \
@@ -184,6 +238,16 @@ test points-4 {a clear arc's delay result takes the falling tables from its log}
 } -result {{cell_fall 1.43996e-09 fall_transition 6.3327e-10} {fall 4.98317e-10} clear}
 
 # RECORD
+test record-0 {a record counts a constraint point's iterations, a delay point of two cases as two transients and one of one case as one} -body {
+    lmap point {
+        {x 1 y 1 values {value 1e-11} iterations 17}
+        {x 1 y 1 values {cell_fall 5e-10} contamination_fall 1e-10 cases {{side {CLK 0}} {side {CLK 1}}}}
+        {x 1 y 1 deck 1 values {cell_fall 5e-10} contamination_fall 1e-10}
+    } {
+        ::suture::char::point_transients $point
+    }
+} -result {17 2 1}
+
 test record-1 {a record refuses a first-grid result} -setup {
     set root [file join $work record]
     set folder [file join $root build char tt sky130_fd_sc_hd__dfxtp_1]

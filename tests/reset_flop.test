@@ -44,19 +44,30 @@ proc recipe_error {name old new} {
     list $failed $rest
 }
 
-test reset_flop-1 {the committed recipe has a clear arc with its falling tables only} -body {
+test reset_flop-1 {the committed recipe has a clear arc with its falling tables only, measured with CLK low and high} -body {
     set arc [reset_arc reset_q]
     list [dict get $arc type] [dict get $arc related] [dict get $arc sense] \
-        [::suture::recipe::delay_tables $arc] [::suture::recipe::delay_edges $arc]
-} -result {clear RESET_B positive_unate {cell_fall fall_transition} fall}
+        [::suture::recipe::delay_tables $arc] [::suture::recipe::delay_edges $arc] \
+        [::suture::recipe::arc_cases $arc]
+} -result {clear RESET_B positive_unate {cell_fall fall_transition} fall {{D 1 CLK 0} {D 1 CLK 1}}}
 
-test reset_flop-2 {a reset edge with CLK high is refused} -body {
-    recipe_error clock_high {-side {CLK 0 D 1}} {-side {CLK 1 D 1}}
-} -result {1 {arc reset_q: the reset edge needs CLK low, and -side sets it to 1}}
+set committed_side {-side {D 1} -cases {{CLK 0} {CLK 1}}}
 
-test reset_flop-3 {side levels that load Q low are refused} -body {
-    recipe_error data_low {-side {CLK 0 D 1}} {-side {CLK 0 D 0}}
-} -result {1 {arc reset_q: the side levels load D = 0, and the clear arc needs Q high first}}
+test reset_flop-2 {a clear arc measured at one clock level is refused, low or high} -body {
+    list [recipe_error clock_low $committed_side {-side {CLK 0 D 1}}] \
+        [recipe_error clock_high $committed_side {-side {D 1} -cases {{CLK 1} {CLK 1}}}]
+} -result {{1 {arc reset_q: a clear arc has no when, so its cases need CLK low and CLK high, not only 0}} {1 {arc reset_q: a clear arc has no when, so its cases need CLK low and CLK high, not only 1}}}
+
+test reset_flop-3 {side levels that load Q low are refused, in any case} -body {
+    list [recipe_error data_low $committed_side {-side {D 0} -cases {{CLK 0} {CLK 1}}}] \
+        [recipe_error data_low_high $committed_side {-side {} -cases {{CLK 0 D 1} {CLK 1 D 0}}}]
+} -result {{1 {arc reset_q: the side levels load D = 0 in case 1, and the clear arc needs Q high first}} {1 {arc reset_q: the side levels load D = 0 in case 2, and the clear arc needs Q high first}}}
+
+test reset_flop-3a {cases on a delay arc that is not a clear arc are refused, and so is a single case} -body {
+    list [recipe_error clk_cases "-sense non_unate \\\n    -side {RESET_B 1}" \
+        "-sense non_unate \\\n    -side {} -cases {{RESET_B 1} {RESET_B 1}}"] \
+        [recipe_error one_case $committed_side {-side {D 1} -cases {{CLK 0}}}]
+} -result {{1 {arc clk_q: -cases is for constraint and clear arcs}} {1 {arc reset_q: -cases needs two cases or more}}}
 
 test reset_flop-4 {a clear arc of negative sense is refused} -body {
     recipe_error negative {-type clear -related RESET_B -pin Q -sense positive_unate} \
@@ -69,15 +80,17 @@ test reset_flop-5 {a clear arc of a flop without -clear is refused} -body {
 
 test reset_flop-6 {a clear that the related pin does not assert alone is refused} -body {
     recipe_error other_pin {-clear !RESET_B} {-clear !D}
-} -result {1 {arc reset_q: !D is not asserted by RESET_B falling alone}}
+} -result {1 {arc reset_q: !D is not asserted by RESET_B falling alone in case 1}}
 
 # CLEAR DECK
 # The deck at the largest slew and load: the clock pulse ends before RESET_B starts to fall,
 # RESET_B's PWL times rise, and Q is high before the clear, which the deck checks itself.
-proc clear_deck_text {args} {
+proc clear_deck_text {{level 0} args} {
     set corner [::suture::corner::load $::root tt]
     set netlist [extracted_netlist [file join $::work root] $::cellname]
-    ::suture::spice::delay_deck $::root [reset_cell] [reset_arc reset_q] $corner $netlist \
+    set arc [reset_arc reset_q]
+    set arc [dict replace $arc side [dict merge [dict get $arc side] [dict create CLK $level]]]
+    ::suture::spice::delay_deck $::root [reset_cell] $arc $corner $netlist \
         index_1 {1.5e-9} index_2 {5.51157e-13} {*}$args
 }
 
@@ -121,6 +134,15 @@ test reset_flop-7 {at (1.5 ns, 551 fF) RESET_B falls after the clock pulse, in P
     list [llength $related] $ordered $clock_low [expr {[dict get $point cell_fall_ps] > 0}] \
         [regexp -line {^Vside_d d 0 1.8$} $text]
 } -result {3 1 1 1 1}
+
+test reset_flop-7a {with CLK high at the clear, the clock rises again a quarter period before RESET_B falls} -body {
+    set text [clear_deck_text 1]
+    set values [list t2 10 t1 0 half 5 ramp_related 2 ramp_clock 0.01]
+    set clock [pwl_times $text Vclock $values]
+    set related [pwl_times $text Vrelated $values]
+    regexp -line {^\+ '[^']*' 0 '[^']*' (\S+)\)$} $text -> last_level
+    list $clock [expr {[lindex $clock end] < [lindex $related 1]}] $last_level
+} -result {{0 -0.005 0.005 4.995 5.005 7.495 7.505} 1 1.8}
 
 test reset_flop-8 {with D low in a copy of that deck, Q is not high before the clear and the deck fails} -body {
     set text [string map {"Vside_d d 0 1.8" "Vside_d d 0 0"} [clear_deck_text]]
@@ -174,11 +196,7 @@ proc delivered_clear {table slew load} {
     return [expr {$value * [dict get $units time]}]
 }
 
-# The issue's bar, checked at the point of its failing case. The delivered tables hold the
-# CLK low state only, so this test is a listed miss
-# (suture-lib:clear_arc:sky130_fd_sc_hd__dfrtp_4/clock_high in signoff/pending) and runs only
-# with -constraints listedMiss.
-test reset_flop-13 {at (0.75 ns, 0.5 fF) the delivered clear tables lie within 5% or 2 ps of the slower clock level} -constraints listedMiss -body {
+test reset_flop-13 {at (0.75 ns, 0.5 fF) the delivered clear tables lie within 5% or 2 ps of the slower clock level} -body {
     set points [lmap level {0 1} {clear_point $level 0.75e-9 0.5e-15}]
     set report {}
     foreach table {cell_fall fall_transition} {

@@ -132,8 +132,9 @@ proc ::suture::char::table_job {contextVar first grid {measure ::suture::char::m
 
 # One deck over a cross product of index_1 and index_2, each point keyed by its slews. seeds
 # holds, for constraints, a row of planner values for every index_1 value: value, and case_N for
-# each case of an arc with several. Such an arc runs one deck a case; each point's value is the
-# largest of its cases, the worse setup or hold, and the point keeps every case.
+# each case of an arc with several. Such an arc runs one deck a case, and the point keeps every
+# case. A constraint point's value is the largest of its cases, the worse setup or hold, and a
+# delay point's tables are those of slowest_case.
 proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
     upvar 1 $contextVar context
     variable delay_tables_measured
@@ -146,21 +147,35 @@ proc ::suture::char::measure_block {contextVar index_1 index_2 seeds} {
     set points {}
     switch -- [dict get $arc kind] {
         delay {
-            set number [next_deck context $index_1 $index_2]
-            set folder [file join [dict get $context folder] deck$number]
-            set text [::suture::spice::delay_deck $root $cell $arc $corner $netlist {*}$grid]
-            set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
-            set result [delay_result $log $arc $grid]
-            foreach x $index_1 i [range [llength $index_1]] {
-                foreach y $index_2 j [range [llength $index_2]] {
-                    set point [dict create x $x y $y deck $number]
-                    foreach table [::suture::recipe::delay_tables $arc] {
-                        dict set point values $table [lindex [dict get $result values $table] $i $j]
+            set cases [::suture::recipe::arc_cases $arc]
+            set by_case {}
+            foreach side $cases {
+                set number [next_deck context $index_1 $index_2]
+                set folder [file join [dict get $context folder] deck$number]
+                set text [::suture::spice::delay_deck $root $cell [dict replace $arc side $side] \
+                    $corner $netlist {*}$grid]
+                set log [::suture::spice::run_deck $folder $text ::suture::progress::deck_line]
+                set result [delay_result $log $arc $grid]
+                foreach i [range [llength $index_1]] {
+                    foreach j [range [llength $index_2]] {
+                        set point [dict create deck $number side $side]
+                        foreach table [::suture::recipe::delay_tables $arc] {
+                            dict set point values $table [lindex [dict get $result values $table] $i $j]
+                        }
+                        foreach edge [::suture::recipe::delay_edges $arc] {
+                            dict set point contamination_$edge [lindex [dict get $result contamination $edge] $i $j]
+                        }
+                        dict lappend by_case [list $i $j] $point
                     }
-                    foreach edge [::suture::recipe::delay_edges $arc] {
-                        dict set point contamination_$edge [lindex [dict get $result contamination $edge] $i $j]
-                    }
-                    lappend points $point
+                }
+            }
+            dict for {ij measured} $by_case {
+                lassign $ij i j
+                set point [dict create x [lindex $index_1 $i] y [lindex $index_2 $j]]
+                if {[llength $measured] == 1} {
+                    lappend points [dict merge $point [dict remove [lindex $measured 0] side]]
+                } else {
+                    lappend points [dict merge $point [slowest_case $measured] [dict create cases $measured]]
                 }
             }
         }
@@ -224,7 +239,8 @@ proc ::suture::char::next_deck {contextVar index_1 index_2} {
 }
 
 # WORST OF SEVERAL CASES
-# A larger setup or hold is the worse one, for every constraint type we build.
+# A larger setup or hold is the worse one, for every constraint type we build, and a larger delay
+# or transition.
 proc ::suture::char::worst_case {values} {
     if {[llength $values] == 0} {
         error "no case values to take the worst of"
@@ -239,6 +255,29 @@ proc ::suture::char::worst_case {values} {
         }
     }
     return $worst
+}
+
+# The slowest of several cases of a delay point: each table's largest value, taken table by
+# table, and the earliest contamination figure, which is the worse one for hold.
+proc ::suture::char::slowest_case {points} {
+    if {[llength $points] == 0} {
+        error "no case points to take the slowest of"
+    }
+    set first [lindex $points 0]
+    set slowest {}
+    foreach table [dict keys [dict get $first values]] {
+        dict set slowest values $table [worst_case [lmap point $points {dict get $point values $table}]]
+    }
+    foreach key [dict keys $first contamination_*] {
+        set values [lmap point $points {dict get $point $key}]
+        foreach value $values {
+            if {![::suture::liberty::is_number $value]} {
+                error "case value \"$value\" is not a number"
+            }
+        }
+        dict set slowest $key [::tcl::mathfunc::min {*}$values]
+    }
+    return $slowest
 }
 
 proc ::suture::char::range {count} {
@@ -312,6 +351,22 @@ proc ::suture::char::points_table {kind index_1 index_2 points} {
         foreach name $extra {
             dict set table contamination [string range $name [string length contamination_] end] \
                 [dict get $tables $name]
+        }
+        # each case of a delay arc with several, by its side levels
+        if {[llength $points] > 0 && [dict exists [lindex $points 0] cases]} {
+            dict set table case_values {}
+            foreach case [dict get [lindex $points 0] cases] k [range [llength [dict get [lindex $points 0] cases]]] {
+                set case_tables {}
+                foreach name $names {
+                    dict set case_tables $name [lmap x $index_1 {
+                        lmap y $index_2 {
+                            dict get [lindex [dict get $lookup [list $x $y] cases] $k] values $name
+                        }
+                    }]
+                }
+                dict set table case_values case_[expr {$k + 1}] \
+                    [dict create side [dict get $case side] values $case_tables]
+            }
         }
     } else {
         dict set table values [dict get $tables value]

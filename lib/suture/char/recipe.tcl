@@ -94,9 +94,9 @@ proc ::suture::recipe::define_clock_gate {args} {
 
 # One arc is one or more deck jobs; a constraint arc is searched once for each data edge.
 # -side gives the level of every input other than the arc's own pins while it is measured, and
-# -cases a list of such levels, one for each case of an arc whose written table is the worst of
-# several; a case's levels add to those of -side. -criterion names one criterion for both data
-# edges, or a dict of rise and fall.
+# -cases a list of such levels, one for each case of a constraint or clear arc whose written
+# table is the worst of several; a case's levels add to those of -side. -criterion names one
+# criterion for both data edges, or a dict of rise and fall.
 proc ::suture::recipe::define_arc {name args} {
     variable cell
     variable criteria
@@ -115,6 +115,9 @@ proc ::suture::recipe::define_arc {name args} {
             error "arc $name: -$required is missing"
         }
     }
+    if {[dict exists $arc cases] && [llength [dict get $arc cases]] < 2} {
+        error "arc $name: -cases needs two cases or more"
+    }
     switch -- [dict get $arc kind] {
         delay {
             # A combinational arc moves its related pin alone; an edge arc also needs the data
@@ -126,7 +129,9 @@ proc ::suture::recipe::define_arc {name args} {
             foreach required $needed {
                 if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
             }
-            if {[dict exists $arc cases]} { error "arc $name: -cases is for constraint arcs" }
+            if {[dict exists $arc cases] && [dict get $arc type] ne "clear"} {
+                error "arc $name: -cases is for constraint and clear arcs"
+            }
             set own [list [dict get $arc related]]
             if {[dict exists $arc data]} {
                 lappend own [dict get $arc data]
@@ -141,9 +146,6 @@ proc ::suture::recipe::define_arc {name args} {
                 if {![dict exists $arc $required]} { error "arc $name: -$required is missing" }
             }
             dict set arc criterion [edge_criteria $name [dict get $arc criterion]]
-            if {[dict exists $arc cases] && [llength [dict get $arc cases]] < 2} {
-                error "arc $name: -cases needs two cases or more"
-            }
             check_levels $name $arc [list [dict get $arc related] [dict get $arc pin]]
         }
         capacitance {
@@ -156,9 +158,10 @@ proc ::suture::recipe::define_arc {name args} {
     dict lappend cell arc_order $name
 }
 
-# A clear arc loads 1 at a clock edge, brings the clock back low and then asserts the clear with
-# the related pin. The side levels are those at the reset edge, so the clock's must be 0, and
-# they must load a 1 and leave the clear to the related pin alone.
+# A clear arc loads 1 at a clock edge and then asserts the clear with the related pin. The side
+# levels are those at the reset edge, and in every case they must load a 1 and leave the clear to
+# the related pin alone. The arc has no when, so STA applies it whatever the clock does, and its
+# cases must hold the clock low and high so that the written tables are the slower of the two.
 proc ::suture::recipe::check_clear {name arc} {
     variable cell
     set storage [dict get $cell storage]
@@ -172,28 +175,35 @@ proc ::suture::recipe::check_clear {name arc} {
     if {$clock ni [dict get $cell pin_order]} {
         error "arc $name: clear arcs are built for a flop clocked on one pin, not \"$clock\""
     }
-    set side [dict get $arc side]
-    if {[dict get $side $clock] != 0} {
-        error "arc $name: the reset edge needs $clock low, and -side sets it to [dict get $side $clock]"
-    }
     set related [dict get $arc related]
     set state [lindex [dict get $storage names] 0]
     set clear [::suture::liberty::parse_function [dict get $storage clear]]
     set next [::suture::liberty::parse_function [dict get $storage next_state]]
-    foreach tree [list $clear $next] {
-        foreach variable [::suture::liberty::function_variables $tree] {
-            if {$variable ne $related && $variable ne $state && ![dict exists $side $variable]} {
-                error "arc $name: $variable has no level for the clear arc"
+    set clock_levels {}
+    set number 0
+    foreach side [arc_cases $arc] {
+        incr number
+        set where [expr {[dict exists $arc cases] ? " in case $number" : ""}]
+        lappend clock_levels [dict get $side $clock]
+        foreach tree [list $clear $next] {
+            foreach variable [::suture::liberty::function_variables $tree] {
+                if {$variable ne $related && $variable ne $state && ![dict exists $side $variable]} {
+                    error "arc $name: $variable has no level for the clear arc$where"
+                }
             }
         }
+        set levels [dict merge $side [dict create $state 0]]
+        if {[::suture::liberty::evaluate_function $clear [dict merge $levels [dict create $related 1]]] != 0
+                || [::suture::liberty::evaluate_function $clear [dict merge $levels [dict create $related 0]]] != 1} {
+            error "arc $name: [dict get $storage clear] is not asserted by $related falling alone$where"
+        }
+        if {[::suture::liberty::evaluate_function $next $levels] != 1} {
+            error "arc $name: the side levels load [dict get $storage next_state] = 0$where, and the clear arc needs Q high first"
+        }
     }
-    set levels [dict merge $side [dict create $state 0]]
-    if {[::suture::liberty::evaluate_function $clear [dict merge $levels [dict create $related 1]]] != 0
-            || [::suture::liberty::evaluate_function $clear [dict merge $levels [dict create $related 0]]] != 1} {
-        error "arc $name: [dict get $storage clear] is not asserted by $related falling alone"
-    }
-    if {[::suture::liberty::evaluate_function $next $levels] != 1} {
-        error "arc $name: the side levels load [dict get $storage next_state] = 0, and the clear arc needs Q high first"
+    set clock_levels [lsort -unique $clock_levels]
+    if {$clock_levels ne {0 1}} {
+        error "arc $name: a clear arc has no when, so its cases need $clock low and $clock high, not only [join $clock_levels { and }]"
     }
 }
 

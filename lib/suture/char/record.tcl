@@ -25,11 +25,7 @@ proc ::suture::char::refinement_record {root cellname corner} {
         }
         set transients 0
         foreach point [dict get $result points] {
-            if {[dict exists $point iterations]} {
-                incr transients [dict get $point iterations]
-            } else {
-                incr transients
-            }
+            incr transients [point_transients $point]
         }
         set entry [dict create job $job kind $kind \
             first [dict create index_1 [dict get $result first index_1] index_2 [dict get $result first index_2]] \
@@ -47,4 +43,15 @@ proc ::suture::char::refinement_record {root cellname corner} {
         }
     }
     return $record
+}
+
+# A constraint point counts its iterations, over all its cases, and a delay point one transient a case.
+proc ::suture::char::point_transients {point} {
+    if {[dict exists $point iterations]} {
+        return [dict get $point iterations]
+    }
+    if {[dict exists $point cases]} {
+        return [llength [dict get $point cases]]
+    }
+    return 1
 }

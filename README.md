@@ -45,15 +45,15 @@ make test
 
 ## Accuracy
 
-signoff's reference check compares our delay and transition tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per arc and table, from models/reference.tt.csv of `signoff run signoff/suture.toml --only logic,liberty,arcs,reference` of 2026-12-20 22:18 UTC on the committed library, 49 entries each (56 for CLK to GCLK and 63 for RESET_B to Q, whose tables gained lines). Over all 1526 entries the median is 2.27%.
+signoff's reference check compares our delay and transition tables with the kit's tt tables at every grid point, and its median error over all of them must be at most 10%. The table below gives the median of |ours / kit - 1| per arc and table, from models/reference.tt.csv of `signoff run signoff/suture.toml --only logic,liberty,arcs,reference` of 2026-12-21 08:27 UTC on the committed library, 49 entries each (56 for CLK to GCLK and 72 for RESET_B to Q, whose tables gained lines). Over all 1544 entries the median is 2.36%.
 
 | cell | arc | cell_rise | cell_fall | rise_transition | fall_transition | cell |
 |---|---|---|---|---|---|---|
 | dfxtp_1 | CLK to Q | 1.04% | 3.37% | 1.15% | 1.47% | 1.67% |
 | sdfxtp_1 | CLK to Q | 1.45% | 2.96% | 0.44% | 0.80% | 1.18% |
 | edfxtp_1 | CLK to Q | 4.28% | 2.10% | 2.95% | 4.00% | 3.78% |
-| dfrtp_4 | CLK to Q | 1.45% | 3.09% | 5.78% | 3.88% | 3.90% |
-| dfrtp_4 | RESET_B to Q (clear) | | 4.46% | | 3.81% | |
+| dfrtp_4 | CLK to Q | 1.45% | 3.09% | 5.78% | 3.88% | 3.80% |
+| dfrtp_4 | RESET_B to Q (clear, the slower of CLK low and high) | | 4.09% | | 3.43% | |
 | dlxtp_1 | GATE to Q | 0.60% | 4.24% | 0.69% | 1.38% | 1.25% |
 | dlxtp_1 | D to Q | 0.69% | 2.62% | 0.73% | 1.51% | |
 | dlclkp_1 | CLK to GCLK | 2.51% | 4.43% | 4.10% | 0.45% | 2.49% |

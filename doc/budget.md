@@ -16,8 +16,8 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | one constraint job, refined, sdfxtp_1 and edfxtp_1 | | 977 to 1444 s wall for 153 to 225 measured points (8 by 7 to 9 by 9 in the table), 8.1 to 8.2 transients a point, one job a core on 6 cores | `make lib` of 2026-12-20 17:20 UTC |
 | one constraint job, refined, worse of two cases (sdfxtp_1 SCE, edfxtp_1 DE) | | 2469 to 3292 s wall for 176 to 225 table points, one deck a case for each block, 16.3 to 16.4 transients a table point | `make lib` of 2026-12-20 17:20 UTC |
 | one constraint job, refined, dlxtp_1 and dlclkp_1 | | 548 to 783 s wall for 153 to 225 measured points (7 by 8 to 9 by 9 in the table) | `make lib` of 2026-12-20 19:51 UTC and the jobs run after it |
-| dfrtp_4, refined | | D constraint jobs 1234 to 1293 s wall, 8 by 8 each; CLK to Q 141 s, 7 by 7 kept up to 551 fF; pin capacitance 7 s | `make lib` of 2026-12-20 20:44 UTC |
-| dfrtp_4 RESET_B to Q clear job, refined at 2.5% | | 125 s wall, 173 points in 5 decks, two index_2 lines joined (7 by 9) | `bin/suture char_job sky130_fd_sc_hd__dfrtp_4 reset_q tt -grid refined` of 2026-12-20 22:12 UTC, alone on one core |
+| dfrtp_4, refined | | D constraint jobs 1333 to 1378 s wall, 8 by 8 each; CLK to Q 139 s, 7 by 7 kept up to 551 fF; pin capacitance 7 s; the cell in 23 min 0 s wall and 97 CPU minutes on 7 cores | the dfrtp_4 run of 2026-12-21 08:01 UTC (doc/caveats.md) |
+| dfrtp_4 RESET_B to Q clear job, refined at 2.5%, CLK low and high | | 291 s wall, 199 points in 12 decks, one deck a case for each block, 398 transients; one index_1 line and two index_2 lines joined (8 by 9) | the dfrtp_4 run of 2026-12-21 08:01 UTC |
 | delay jobs of dlxtp_1 and dlclkp_1, refined at 2.5% | | GATE to Q 105 s, D to Q 62 s, both 7 by 7 kept; CLK to GCLK 62 s, one index_1 line joined (8 by 7) | `make lib` of 2026-12-20 19:51 UTC and the jobs run after it |
 | CLK to Q job, refined at 2.5% | | 98 s wall, 133 points in 3 decks, no line joined; 134 s for sdfxtp_1 and for edfxtp_1, 7 by 7 kept | `make lib` of 2026-12-20 15:45 UTC and of 17:20 UTC |
 | CLK to Q job, 7 by 7 | | 69 s wall for 56 transients | sample run C |
@@ -74,7 +74,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - CI run 17 is the same command on a clean clone of commit "dfrtp_4 at tt without its clear arc: ...", started 2026-12-20 21:11 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1400 delay and slew entries of the six cells was 2.01%, as in the run that the README's accuracy table names.
 - CI run 18 is the same command under `taskset -c 0,1` on a clean clone of commit "OpenSTA scripts: fail and checked in one file that both scripts source". Its start time was not kept. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 41 s.
 - CI run 19 is `bash .ci/run` on all 8 cores, with an empty HOME and CI=true, on a clean clone of commit "OpenSTA scripts: the check_setup gate in the shared file too", started 2026-12-20 21:50 UTC. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 8 min 40 s.
-- CI run 20 is the same command under `taskset -c 0,1` on a clean clone of commit "Mapping: synth/sequential.v onto our delivered library ...", started 2026-12-20 22:26 UTC, while helpers worked on the Liberty core on the other six cores. All eleven stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1526 delay and slew entries of the six cells, the dfrtp_4 clear arc among them, was 2.27%, as in the run that the README's accuracy table names. It took 16 min 8 s.
+- CI run 20 is the same command under `taskset -c 0,1` on a clean clone of commit "Mapping: synth/sequential.v onto our delivered library ...", started 2026-12-20 22:26 UTC, while helpers worked on the Liberty core on the other six cores. All eleven stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1526 delay and slew entries of the six cells, the dfrtp_4 clear arc among them, was 2.27%, as in the signoff run of 2026-12-20 22:18 UTC. It took 16 min 8 s.
 - CI run 21 is the same command on a clean clone of commit "Liberty outputs: a folder or read-only output refused before writing, ...", started 2026-12-20 23:32 UTC, with nothing else running on the machine. All eleven stages passed, the Python stage ran 100 tests with the 31 liberty-parser comparisons of the 18 kit files, the 10 SRAM macro files and the 3 edit round trips, and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 38 s.
 
 ## Consequences

@@ -24,11 +24,13 @@ dlxtp_1 and dlclkp_1 follow. In `make lib` of 2026-12-20 19:51 UTC their 8 const
 
 At (10 ps, 10 ps) our dlclkp_1 GATE setup rise is 26.5 ps and hold rise -1.2 ps, against the kit's 100.9 ps and -54.2 ps, while setup fall (155.7 ps against 126.5 ps) and hold fall (-130.1 ps against -121.3 ps) lie closer (first-grid runs of 2026-12-20 19:50 UTC). Our values follow the gated-clock and held criteria of this project, a 10% pushout of the GCLK pulse and a 10% glitch, and we do not know the kit's criterion. The latch tables of dlxtp_1 lie within 6.5 ps of the kit's at (10 ps, 10 ps), and within 25 ps along the first row of each table (clock slew 10 ps, first-grid runs of 19:50 UTC).
 
-The four D tables of dfrtp_4, with RESET_B high, miss at the cap by 4.3 to 4.9 ps (`make lib` of 2026-12-20 20:44 UTC), so the delivered cell holds CLK to Q, the RESET_B to Q clear arc and the pin capacitances. Recovery and removal of RESET_B are not built in this release. The clear job was run after that `make lib`, with `bin/suture char_job sky130_fd_sc_hd__dfrtp_4 reset_q tt -grid refined` at 22:12 UTC, because the deck code it needed was newer than every other result of the cell. The cell was then assembled again with `make assemble` and its record written with `bin/suture refinement_record`, so reports/refinement-sky130_fd_sc_hd__dfrtp_4.md, which says `make lib`, spans both runs.
+The four D tables of dfrtp_4, with RESET_B high, miss at the cap by 4.3 to 4.9 ps, so the delivered cell holds CLK to Q, the RESET_B to Q clear arc and the pin capacitances. Recovery and removal of RESET_B are not built in this release. The committed dfrtp_4 views and record come from one run of all seven jobs of the cell, `make build/lib/tt/cells/sky130_fd_sc_hd__dfrtp_4.lib build/lib/tt/lib-refined/sky130_fd_sc_hd__dfrtp_4.lib build/lib/tt/refinement/sky130_fd_sc_hd__dfrtp_4.tcl` from 2026-12-21 08:01 UTC on 7 cores. That run ran the rules that `make lib` runs for the cell, without the sample views of the other cells. Every table but the two of the clear arc came out equal to those of `make lib` of 2026-12-20 20:44 UTC, number for number, and so did their refinement records.
 
 ## Views made before later deck changes
 
 The committed views of dfxtp_1 (`make lib` of 2026-12-20 15:45 UTC) and of sdfxtp_1 and edfxtp_1 (17:20 UTC) were made before the constraint deck gained its latch and clock-gate paths and before a seeded bracket fell back to the full bracket whenever it would leave it, rather than only when its seed did. For a flop the two fallback rules differ only for a seed within 32 ps of the half period. Of the 5986 points in the deck logs of those runs, none had such a seed, so the same runs would have taken the same trials. The sample views are measured again by CI and compared by signoff's rebuilt check.
+
+The committed views of the five cells other than dfrtp_4 were also made before the delay job learned to run one deck per case, for the clear arc. A delay arc of one case takes the same path as before, and dfrtp_4's CLK to Q tables came out of the new code equal to the old ones, number for number.
 
 ## Kit Liberty files
 

@@ -9,7 +9,7 @@ This release characterises four flip-flops, a latch and a clock gate at the tt c
 | dfxtp_1 | CLK to Q | D setup_rising and hold_rising | none |
 | sdfxtp_1 | CLK to Q, SCE low | D (SCE low), SCD (SCE high), SCE (worse of D 1 SCD 0 and D 0 SCD 1) | as listed |
 | edfxtp_1 | CLK to Q, DE high | D (DE high), DE (worse of D 1 and D 0, with Q the other level) | as listed |
-| dfrtp_4 | CLK to Q, RESET_B high; RESET_B to Q (clear, falling tables only) | D setup_rising and hold_rising | RESET_B high |
+| dfrtp_4 | CLK to Q, RESET_B high; RESET_B to Q (clear, falling tables only, the slower of CLK low and CLK high) | D setup_rising and hold_rising | RESET_B high; D high and CLK low or high for the clear |
 | dlxtp_1 | GATE to Q (rising_edge); D to Q (combinational, GATE high) | D setup_falling and hold_falling | none |
 | dlclkp_1 | CLK to GCLK (combinational, GATE high) | GATE setup_rising and hold_rising, the clock-gating checks | none |
 
@@ -49,7 +49,13 @@ cell recipe cells/CELL.tcl + corner corners/tt.tcl + kit Liberty header
 
 An arc of a cell recipe names the level of every input that is not one of its own pins, for example `-side {SCE 0 SCD 0}` on the D arcs of sdfxtp_1. An arc whose table is the worst of several cases lists them with `-cases {{D 1 SCD 0} {D 0 SCD 1}}`, and each case adds its levels to those of `-side`. The recipe reader refuses a side input that is not a port or not an input pin, a level other than 0 or 1, and an input without a level.
 
-The clear arc of dfrtp_4 has a deck of its own (decks/clear.sp). A CLK pulse with D high loads Q high, CLK returns low, and RESET_B falls a half period later and stays low, so the deck measures cell_fall and fall_transition only. The arc's side levels are those at the reset edge, `-side {CLK 0 D 1}`. The recipe reader refuses a clear arc with CLK high at that edge, side levels that load Q low, a sense other than positive_unate, or a flop whose clear the related pin does not assert alone. The deck checks that Q is within 0.1% of the supply before RESET_B falls and within 0.1% of ground at its end.
+The clear arc of dfrtp_4 has a deck of its own (decks/clear.sp). A CLK pulse with D high loads Q high and CLK returns low. RESET_B falls a half period after the loading edge and stays low, so the deck measures cell_fall and fall_transition only. The deck checks that Q is within 0.1% of the supply before RESET_B falls and within 0.1% of ground at its end.
+
+The arc has no `when`, so STA applies it whatever CLK does when RESET_B falls, and its tables must hold the slower clock level. The recipe gives it two cases, `-side {D 1} -cases {{CLK 0} {CLK 1}}`. Each block of points runs one deck per case, and every table takes the larger of the two values at each point, table by table. The contamination figure takes the earlier. Refinement judges the tables so taken. In the CLK high case the clock rises again a quarter period before the clear. Q is then high through a low phase of the clock first, which leaves the slave's internal node charged, and this gave a fall_transition about 1.1 ps longer than a clock held high from the loading edge.
+
+Neither level is the slower everywhere. At 0.5 fF, CLK high gives the longer cell_fall up to 1.3 ns of RESET_B slew and the longer fall_transition up to 0.9 ns, while from 25 fF CLK low is the slower in both tables beyond 0.8 ns. These figures come from a probe of 2026-12-21 at 72 points, RESET_B slews of 0.4 to 1.3 ns and loads of 0.5 to 300 fF, where the delivered tables lie within 2.4% of the slower level. In a second probe, of 20 points from 0.65 to 1.5 ns, D low at the reset edge moved no figure by more than 0.2 ps against D high, so both cases keep D high.
+
+The recipe reader refuses a clear arc whose cases do not hold CLK both low and high, side levels that load Q low in any case, a sense other than positive_unate, or a flop whose clear the related pin does not assert alone.
 
 A constraint deck runs four active edges. Edge 1 sets the state whatever the cell held before, the output toggles at edge 2 (the reference) and back at edge 3, and edge 4 is the test edge. The level of every input at edges 1 to 3 follows from the cell's `next_state` (lib/suture/spice/stimulus.tcl). Of the patterns that give this sequence, and at edge 4 the expected result with the right level of the constrained pin and the other result with the wrong one, we take the one with the fewest changes of side inputs. Each change lies a quarter period after an active edge, and the test edge must stay clear of the last one.
 

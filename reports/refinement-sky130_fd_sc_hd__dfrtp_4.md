@@ -2,7 +2,7 @@
 
 `make lib` measures every table on its first grid (3 by 3 for constraints, 7 by 7 for delays) and then on candidate lines at the midpoints of its intervals. A line joins the table when one of its points lies more than 1.0 ps (constraints) or 2.5% (delays) from the table interpolated without it. The axes alternate until no line joins, and each first interval is split at most twice. Where a second split joins, the midpoints beside it are measured as check lines, which never join, and a check point off by more than the bound is a miss at the cap. Dropped and check lines count as seen, so the sweep never takes a point on them.
 
-Made by `make refinement-report` from liberty/tt/refinement/sky130_fd_sc_hd__dfrtp_4.tcl, written by `make lib` from results that finished between 2026-12-20 20:47 UTC and 2026-12-20 22:15 UTC. The sweep section lists 0 points.
+Made by `make refinement-report` from liberty/tt/refinement/sky130_fd_sc_hd__dfrtp_4.tcl, written by `make lib` from results that finished between 2026-12-21 08:04 UTC and 2026-12-21 08:24 UTC. The sweep section lists 0 points.
 
 ## Grids
 
@@ -11,7 +11,7 @@ Transients are counted from the iteration lines of the decks, without the settli
 | job | tables | first grid | final grid | measured points | decks | transients | transients per point | miss |
 |---|---|---|---|---|---|---|---|---|
 | clk_q | cell_rise, cell_fall, rise_transition, fall_transition | 7 by 7 | 7 by 7 | 133 | 3 | 133 | 1.0 | none |
-| reset_q | cell_fall, fall_transition | 7 by 7 | 7 by 9 | 173 | 5 | 173 | 1.0 | none |
+| reset_q | cell_fall, fall_transition | 7 by 7 | 8 by 9 | 199 | 12 | 398 | 2.0 | none |
 | setup_rising_D_rise | rise_constraint | 3 by 3 | 8 by 8 | 176 | 8 | 1443 | 8.2 | 4.59 ps at 344.0 ps |
 | setup_rising_D_fall | fall_constraint | 3 by 3 | 8 by 8 | 176 | 8 | 1445 | 8.2 | 4.66 ps at 344.0 ps |
 | hold_rising_D_rise | rise_constraint | 3 by 3 | 8 by 8 | 176 | 8 | 1443 | 8.2 | 4.29 ps at 344.0 ps |
@@ -35,18 +35,20 @@ Residuals are the largest over each line's points, against the table without the
 | clk_q | load | 35 fF | 1 | 2 | dropped | 1.34% | 650.7 ps, 35 fF |
 | clk_q | load | 112 fF | 1 | 2 | dropped | 0.85% | 10.0 ps, 112 fF |
 | clk_q | load | 361 fF | 1 | 2 | dropped | 0.85% | 650.7 ps, 361 fF |
-| reset_q | input slew | 16.5 ps | 1 | 3 | dropped | 0.07% | 16.5 ps, 53.4 fF |
-| reset_q | input slew | 38.1 ps | 1 | 3 | dropped | 0.11% | 38.1 ps, 35 fF |
-| reset_q | input slew | 87.8 ps | 1 | 3 | dropped | 0.05% | 87.8 ps, 0.5 fF |
-| reset_q | input slew | 202.4 ps | 1 | 3 | dropped | 0.12% | 202.4 ps, 1.61 fF |
-| reset_q | input slew | 466.5 ps | 1 | 3 | dropped | 2.06% | 466.5 ps, 0.5 fF |
-| reset_q | input slew | 1075.4 ps | 1 | 3 | dropped | 1.96% | 1075.4 ps, 0.5 fF |
-| reset_q | load | 1.05 fF | 1 | 2 | dropped | 0.24% | 53.1 ps, 1.05 fF |
-| reset_q | load | 3.39 fF | 1 | 2 | dropped | 0.35% | 122.5 ps, 3.39 fF |
-| reset_q | load | 10.9 fF | 1 | 2 | dropped | 0.97% | 282.3 ps, 10.9 fF |
+| reset_q | input slew | 16.5 ps | 1 | 3 | dropped | 0.15% | 16.5 ps, 112 fF |
+| reset_q | input slew | 38.1 ps | 1 | 3 | dropped | 0.15% | 38.1 ps, 112 fF |
+| reset_q | input slew | 87.8 ps | 1 | 3 | dropped | 0.11% | 87.8 ps, 35 fF |
+| reset_q | input slew | 202.4 ps | 1 | 3 | dropped | 0.60% | 202.4 ps, 112 fF |
+| reset_q | input slew | 466.5 ps | 1 | 3 | dropped | 2.37% | 466.5 ps, 0.5 fF |
+| reset_q | input slew | 863.1 ps | 2 | 3 | dropped | 1.67% | 863.1 ps, 0.5 fF |
+| reset_q | input slew | 1075.4 ps | 1 | 1 | joined | 2.93% | 1075.4 ps, 0.5 fF |
+| reset_q | input slew | 1287.7 ps | 2 | 3 | dropped | 0.49% | 1287.7 ps, 0.5 fF |
+| reset_q | load | 1.05 fF | 1 | 2 | dropped | 0.26% | 282.3 ps, 1.05 fF |
+| reset_q | load | 3.39 fF | 1 | 2 | dropped | 0.58% | 650.7 ps, 3.39 fF |
+| reset_q | load | 10.9 fF | 1 | 2 | dropped | 0.96% | 1075.4 ps, 10.9 fF |
 | reset_q | load | 25.8 fF | 2 | 4 | dropped | 1.79% | 1500.0 ps, 25.8 fF |
 | reset_q | load | 35 fF | 1 | 2 | joined | 3.42% | 1500.0 ps, 35 fF |
-| reset_q | load | 44.2 fF | 2 | 4 | dropped | 0.34% | 23.1 ps, 44.2 fF |
+| reset_q | load | 44.2 fF | 2 | 4 | dropped | 0.36% | 1075.4 ps, 44.2 fF |
 | reset_q | load | 82.9 fF | 2 | 4 | dropped | 0.87% | 1500.0 ps, 82.9 fF |
 | reset_q | load | 112 fF | 1 | 2 | joined | 3.40% | 1500.0 ps, 112 fF |
 | reset_q | load | 142 fF | 2 | 4 | dropped | 0.69% | 1500.0 ps, 142 fF |
