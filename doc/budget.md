@@ -44,6 +44,7 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 | CI, 2 cores, with dfrtp_4 in the library | under 60 minutes, aim 40 | 17 min 6 s: set-up 35 s, tcltest 124 s, roundtrip 21 s, edit 9 s, Python 291 s, sta 1.8 s, sample 243 s, library 2.6 s, sweep 197 s, signoff 108 s, of which the faults take 89 s | CI run 17 |
 | CI, 2 cores, with the dfrtp_4 clear arc and the mapping stage | under 60 minutes, aim 40 | 16 min 8 s: set-up 30 s, tcltest 155 s, roundtrip 17 s, edit 9 s, Python 253 s, sta 2.2 s, mapping 2.9 s, sample 261 s, library 1.5 s, sweep 151 s, signoff 85 s, of which the faults take 66 s | CI run 20 |
 | CI, 2 cores, with the SRAM round trips and the Liberty core repairs | under 60 minutes, aim 40 | 16 min 38 s: set-up 30 s, tcltest 169 s, roundtrip 23 s, edit 12 s, Python 284 s, sta 2.0 s, mapping 2.9 s, sample 230 s, library 1.4 s, sweep 166 s, signoff 81 s, of which the faults take 66 s | CI run 21 |
+| CI, 2 cores, with the dfrtp_4 clear arc at both clock levels | under 60 minutes, aim 40 | 21 min 49 s: set-up 29 s, tcltest 211 s, roundtrip 30 s, edit 11 s, Python 375 s, sta 2.1 s, mapping 3.6 s, sample 285 s, library 2.1 s, sweep 234 s, signoff 126 s, of which the faults take 100 s | CI run 24 |
 | `make mapping`, synth/sequential.v mapped, checked and timed three times | | 2.9 s wall on 2 cores; 3 s on 2 other cores for `make mapping-report` from an empty build/mapping | CI run 20, `make mapping-report` of 2026-12-20 22:22 UTC |
 | ngspice memory per job | under 1 GB | 81.0 MB peak for 100 transients | `make bench`, 2026-12-19 23:39 UTC and 2026-12-20 12:32 UTC |
 
@@ -69,13 +70,14 @@ The plan set a budget for each stage of characterisation and CI. We measured it 
 - `make lib` of 2026-12-20 19:51 UTC ran dlxtp_1 and dlclkp_1 on 6 cores. Its setup_rising_GATE_rise job stopped after 114 s, because the log reader refused a trial whose pushout lay on the 1.10 limit within the six printed digits (265.87 ps against 1.10 times 241.7 ps). We changed the reader to keep the deck's verdict there (doc/design.md, section Side inputs and criteria), and ran that job and the six that make had not started with `bin/suture char_job CELL JOB tt -grid refined`, then `make lib` again, which found every result made and only assembled. The job times above come from these runs.
 - CI run 14 is the same command on a clean clone of commit "Commands: the fault builds, SAMPLE entries of one arc, the swap study and the refinement reports of the three cells", started 2026-12-20 19:37 UTC, while characterisation jobs ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS, with the swap fault now caught by rebuilt on the values of both D setup tables. It took 19 min 16 s.
 
-- CI run 15 is the same command on a clean clone of commit "Commands: a refinement report for each of the five cells", started 2026-12-20 20:26 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1204 delay and slew entries of the five cells was 1.78%, as in the run that the README's accuracy table names. Its tcltest stage took 163 s against 89 s in run 13, because the new tests run ngspice for the second simulations of the held, latch and gated-clock criteria and for the dlxtp_1 and dlclkp_1 decks.
+- CI run 15 is the same command on a clean clone of commit "Commands: a refinement report for each of the five cells", started 2026-12-20 20:26 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1204 delay and slew entries of the five cells was 1.78%. Its tcltest stage took 163 s against 89 s in run 13, because the new tests run ngspice for the second simulations of the held, latch and gated-clock criteria and for the dlxtp_1 and dlclkp_1 decks.
 - CI run 16 is the same command on a clean clone of commit "Caveats: views made before the latch and clock-gate deck changes, ...", started 2026-12-20 20:43 UTC, while `make lib` of dfrtp_4 ran on the other six cores. All ten stages passed and signoff ended in SIGNOFF PASS. It took 18 min 54 s.
-- CI run 17 is the same command on a clean clone of commit "dfrtp_4 at tt without its clear arc: ...", started 2026-12-20 21:11 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1400 delay and slew entries of the six cells was 2.01%, as in the run that the README's accuracy table names.
+- CI run 17 is the same command on a clean clone of commit "dfrtp_4 at tt without its clear arc: ...", started 2026-12-20 21:11 UTC, with nothing else running on the machine. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1400 delay and slew entries of the six cells was 2.01%.
 - CI run 18 is the same command under `taskset -c 0,1` on a clean clone of commit "OpenSTA scripts: fail and checked in one file that both scripts source". Its start time was not kept. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 41 s.
 - CI run 19 is `bash .ci/run` on all 8 cores, with an empty HOME and CI=true, on a clean clone of commit "OpenSTA scripts: the check_setup gate in the shared file too", started 2026-12-20 21:50 UTC. All ten stages passed and signoff ended in SIGNOFF PASS with its three faults caught. It took 8 min 40 s.
 - CI run 20 is the same command under `taskset -c 0,1` on a clean clone of commit "Mapping: synth/sequential.v onto our delivered library ...", started 2026-12-20 22:26 UTC, while helpers worked on the Liberty core on the other six cores. All eleven stages passed and signoff ended in SIGNOFF PASS with its three faults caught, and the kit median over the 1526 delay and slew entries of the six cells, the dfrtp_4 clear arc among them, was 2.27%, as in the signoff run of 2026-12-20 22:18 UTC. It took 16 min 8 s.
 - CI run 21 is the same command on a clean clone of commit "Liberty outputs: a folder or read-only output refused before writing, ...", started 2026-12-20 23:32 UTC, with nothing else running on the machine. All eleven stages passed, the Python stage ran 100 tests with the 31 liberty-parser comparisons of the 18 kit files, the 10 SRAM macro files and the 3 edit round trips, and signoff ended in SIGNOFF PASS with its three faults caught. It took 16 min 38 s.
+- CI run 24 is the same command under `taskset -c 0,1`, with an empty HOME and CI=true, on a clean clone of commit "dfrtp_4 clear arc: measured with CLK low and with CLK high at the reset edge, ...", started 2026-12-21 08:31 UTC, with nothing else running on the machine. All eleven stages passed and signoff ended in SIGNOFF PASS with its three faults caught. Its tcltest stage took 211 s against 169 s in run 21, because reset_flop-13 runs the clear deck at both clock levels. It took 21 min 49 s.
 
 ## Consequences
 
