@@ -51,7 +51,7 @@ An arc of a cell recipe names the level of every input that is not one of its ow
 
 The clear arc of dfrtp_4 has a deck of its own (decks/clear.sp). A CLK pulse with D high loads Q high and CLK returns low. RESET_B falls a half period after the loading edge and stays low, so the deck measures cell_fall and fall_transition only. The deck checks that Q is within 0.1% of the supply before RESET_B falls and within 0.1% of ground at its end.
 
-The arc has no `when`, so STA applies it whatever CLK does when RESET_B falls, and its tables must hold the slower clock level. The recipe gives it two cases, `-side {D 1} -cases {{CLK 0} {CLK 1}}`. Each block of points runs one deck per case, and every table takes the larger of the two values at each point, table by table. The contamination figure takes the earlier. Refinement judges the tables so taken. In the CLK high case the clock rises again a quarter period before the clear. Q is then high through a low phase of the clock first, which leaves the slave's internal node charged, and this gave a fall_transition about 1.1 ps longer than a clock held high from the loading edge.
+The arc has no `when`, so STA applies it whatever CLK does when RESET_B falls, and its tables must hold the slower clock level. The recipe gives it two cases, `-side {D 1} -cases {{CLK 0} {CLK 1}}`. Each block of points runs one deck per case, and every table takes the larger of the two values at each point, table by table. The contamination figure takes the earlier. Refinement judges the tables so taken. In the CLK high case the clock rises again a quarter period before the clear. Q is then high through a low phase of the clock first, which charges the node between the slave's two feedback NMOS devices (a_1217_47#) to 0.77 V at the clear, against -0.19 V with a clock held high from the loading edge. At (0.75 ns, 0.5 fF) that gave a fall_transition 1.1 ps longer (probe of 2026-12-21).
 
 Neither level is the slower everywhere. At 0.5 fF, CLK high gives the longer cell_fall up to 1.3 ns of RESET_B slew and the longer fall_transition up to 0.9 ns, while from 25 fF CLK low is the slower in both tables beyond 0.8 ns. These figures come from a probe of 2026-12-21 at 72 points, RESET_B slews of 0.4 to 1.3 ns and loads of 0.5 to 300 fF, where the delivered tables lie within 2.4% of the slower level. In a second probe, of 20 points from 0.65 to 1.5 ns, D low at the reset edge moved no figure by more than 0.2 ps against D high, so both cases keep D high.
 
